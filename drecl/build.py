@@ -1,0 +1,92 @@
+# ------------------------------------------------------------------------------
+# build.py : every view of one cell from its specification
+# ------------------------------------------------------------------------------
+import os
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from drecl import verilog
+from drecl.spec import load_spec
+from drecl.topologies import topology
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def build_dir() -> Path:
+    return Path(os.environ.get("DRECL_BUILD", "build"))
+
+
+def write_atomic(path: Path, text: str):
+    """Write through a temporary file so that a failed step leaves no half-written view."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with tempfile.NamedTemporaryFile("w", dir=path.parent, delete=False, suffix=".part") as handle:
+        handle.write(text)
+    Path(handle.name).replace(path)
+
+
+# ------------------------------------------------------------------------------
+# GDS from the gdsfactory source
+# ------------------------------------------------------------------------------
+def gds_from_source(source: str, name: str, path: Path):
+    import gdsfactory as gf
+
+    gf.clear_cache()
+    namespace = {}
+    exec(compile(source, f"{name}.py", "exec"), namespace)
+    component = namespace[name]()
+    partial = path.with_name(path.stem + ".part.gds")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    component.write_gds(partial)
+    partial.replace(path)
+
+
+# ------------------------------------------------------------------------------
+# LEF through Magic
+# ------------------------------------------------------------------------------
+def lef_from_gds(name: str, gds: Path, lef: Path, power: dict):
+    magicrc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+    with tempfile.TemporaryDirectory(prefix="drecl_lef_") as folder:
+        env = dict(os.environ, DRECL_CELL=name, DRECL_GDS=str(gds.resolve()),
+                   DRECL_LEF=str(Path(folder) / f"{name}.lef"),
+                   DRECL_POWER=" ".join(f"{net}:{use}" for net, use in power.items()))
+        result = subprocess.run(
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(ROOT / "magic" / "lef.tcl")],
+            cwd=folder, env=env, capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL,
+        )
+        written = Path(folder) / f"{name}.lef"
+        if result.returncode != 0 or not written.exists():
+            raise RuntimeError(f"{name}: Magic wrote no LEF\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+        lef.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(written, lef.with_suffix(".part"))
+        lef.with_suffix(".part").replace(lef)
+
+
+# ------------------------------------------------------------------------------
+# one cell
+# ------------------------------------------------------------------------------
+def build_cell(spec_path: Path, out: Path = None, lef: bool = True) -> dict:
+    spec = load_spec(spec_path)
+    out = Path(out or build_dir())
+    generator = topology(spec.topology)
+    relative = Path(spec_path).as_posix()
+
+    circuit = generator.schematic(spec)
+    canvas = generator.layout(spec)
+    source = canvas.source(relative)
+
+    paths = {
+        "cdl":        out / "cdl" / f"{spec.name}.cdl",
+        "gdsfactory": out / "gdsfactory" / f"{spec.name}.py",
+        "gds":        out / "gds" / f"{spec.name}.gds",
+        "lef":        out / "lef" / f"{spec.name}.lef",
+        "verilog":    out / "verilog" / f"{spec.name}.v",
+    }
+    write_atomic(paths["cdl"], circuit.cdl(relative))
+    write_atomic(paths["gdsfactory"], source)
+    gds_from_source(source, spec.name, paths["gds"])
+    if lef:
+        lef_from_gds(spec.name, paths["gds"], paths["lef"], {"VCC": "POWER", "VEE": "GROUND"})
+    write_atomic(paths["verilog"], verilog.model(spec, circuit, generator))
+    return paths
