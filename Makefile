@@ -10,9 +10,12 @@ CELLS     := $(basename $(notdir $(wildcard cells/*.yaml)))
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all venv views test pytest signoff clean
+SPECS     := $(addprefix cells/,$(addsuffix .yaml,$(CELLS)))
+CORNERS   := tt ss
 
-all: views
+.PHONY: all venv views extract liberty verilog accept test pytest signoff clean
+
+all: views extract liberty verilog
 
 # ------------------------------------------------------------------ environment
 $(UV):
@@ -29,13 +32,32 @@ venv: $(VENV)/.installed
 
 # ------------------------------------------------------------------ views
 views: venv
-	$(PY) -m drecl build $(addprefix cells/,$(addsuffix .yaml,$(CELLS)))
+	$(PY) -m drecl build $(SPECS)
+
+extract: views
+	signoff extract signoff/drecl.toml $(CELLS)
+
+liberty: extract
+	$(foreach corner,$(CORNERS),$(PY) -m drecl characterise --corner $(corner) $(SPECS) &&) true
+
+# Verilog delays come from the committed Liberty, so the model follows what is signed off.
+verilog: venv
+	$(PY) -m drecl verilog --liberty lib/tt/drecl_tt.lib $(SPECS)
+
+# copy freshly built views over the committed ones
+accept:
+	cp build/cdl/*.cdl cdl/
+	cp build/lef/*.lef lef/
+	cp build/gdsfactory/*.py gdsfactory/
+	$(foreach corner,$(CORNERS),cp build/lib/$(corner)/*.lib lib/$(corner)/ &&) true
+	$(PY) -m drecl verilog --liberty lib/tt/drecl_tt.lib $(SPECS)
+	cp build/verilog/*.v verilog/
 
 # ------------------------------------------------------------------ tests
 pytest: venv
 	$(PY) -m pytest -q
 
-signoff: views
+signoff: all
 	signoff run signoff/drecl.toml
 
 test: pytest signoff

@@ -45,12 +45,13 @@ def gds_from_source(source: str, name: str, path: Path):
 # ------------------------------------------------------------------------------
 # LEF through Magic
 # ------------------------------------------------------------------------------
-def lef_from_gds(name: str, gds: Path, lef: Path, power: dict):
+def lef_from_gds(name: str, gds: Path, lef: Path, power: dict, signal: dict):
     magicrc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
     with tempfile.TemporaryDirectory(prefix="drecl_lef_") as folder:
         env = dict(os.environ, DRECL_CELL=name, DRECL_GDS=str(gds.resolve()),
                    DRECL_LEF=str(Path(folder) / f"{name}.lef"),
-                   DRECL_POWER=" ".join(f"{net}:{use}" for net, use in power.items()))
+                   DRECL_POWER=" ".join(f"{net}:{use}" for net, use in power.items()),
+                   DRECL_SIGNAL=" ".join(f"{net}:{direction}" for net, direction in signal.items()))
         result = subprocess.run(
             ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(ROOT / "magic" / "lef.tcl")],
             cwd=folder, env=env, capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL,
@@ -61,6 +62,16 @@ def lef_from_gds(name: str, gds: Path, lef: Path, power: dict):
         lef.parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(written, lef.with_suffix(".part"))
         lef.with_suffix(".part").replace(lef)
+
+
+def port_directions(generator) -> dict:
+    """Signal ports and their LEF direction; VB is an input of every cell but the bias cell."""
+    directions = {}
+    for port in generator.PORTS:
+        if port in ("VCC", "VEE"):
+            continue
+        directions[port] = "output" if port in generator.FUNCTION or port in getattr(generator, "DRIVES", ()) else "input"
+    return directions
 
 
 # ------------------------------------------------------------------------------
@@ -81,12 +92,57 @@ def build_cell(spec_path: Path, out: Path = None, lef: bool = True) -> dict:
         "gdsfactory": out / "gdsfactory" / f"{spec.name}.py",
         "gds":        out / "gds" / f"{spec.name}.gds",
         "lef":        out / "lef" / f"{spec.name}.lef",
-        "verilog":    out / "verilog" / f"{spec.name}.v",
     }
     write_atomic(paths["cdl"], circuit.cdl(relative))
     write_atomic(paths["gdsfactory"], source)
     gds_from_source(source, spec.name, paths["gds"])
     if lef:
-        lef_from_gds(spec.name, paths["gds"], paths["lef"], {"VCC": "POWER", "VEE": "GROUND"})
-    write_atomic(paths["verilog"], verilog.model(spec, circuit, generator))
+        lef_from_gds(spec.name, paths["gds"], paths["lef"], {"VCC": "POWER", "VEE": "GROUND"},
+                     port_directions(generator))
     return paths
+
+
+# ------------------------------------------------------------------------------
+# Liberty and Verilog
+# ------------------------------------------------------------------------------
+def outline_area(gds: Path) -> float:
+    import klayout.db as kdb
+
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    boundary = layout.find_layer(189, 4)
+    if boundary is None:
+        raise RuntimeError(f"{gds}: no prBoundary outline")
+    box = layout.top_cell().dbbox_per_layer(boundary)
+    return round(box.width() * box.height(), 4)
+
+
+def characterise_corner(spec_paths: list, corner_name: str, out: Path = None, workers: int = 1) -> Path:
+    from drecl import characterise, liberty, spice
+
+    out = Path(out or build_dir())
+    corner = spice.corners()[corner_name]
+    tables, functions, directions = [], {}, {}
+    for spec_path in spec_paths:
+        spec = load_spec(spec_path)
+        generator = topology(spec.topology)
+        netlist = out / "extracted" / f"{spec.name}.spice"
+        if not netlist.exists():
+            raise RuntimeError(f"{netlist} is missing: run signoff extract first")
+        cell = characterise.characterise(spec.name, generator, netlist, corner, out / "characterise", workers)
+        cell.area_um2 = outline_area(out / "gds" / f"{spec.name}.gds")
+        tables.append(cell)
+        functions[spec.name] = generator.FUNCTION
+        directions[spec.name] = {}
+    name = f"drecl_{corner_name}"
+    path = out / "lib" / corner_name / f"{name}.lib"
+    write_atomic(path, liberty.library(name, corner_name, corner.vdd, corner.temp, tables, functions, directions))
+    return path
+
+
+def verilog_model(spec_path: Path, liberty_path: Path, out: Path = None) -> Path:
+    spec = load_spec(spec_path)
+    out = Path(out or build_dir())
+    path = out / "verilog" / f"{spec.name}.v"
+    write_atomic(path, verilog.model(spec.name, topology(spec.topology), liberty_path))
+    return path

@@ -2,6 +2,7 @@
 # cli.py : drecl command line
 # ------------------------------------------------------------------------------
 import argparse
+import os
 import sys
 
 from drecl.spec import SpecError, load_spec
@@ -16,6 +17,15 @@ def main(argv=None) -> int:
     build.add_argument("specs", nargs="+")
     build.add_argument("--out", default=None)
     build.add_argument("--no-lef", action="store_true")
+    characterise = commands.add_parser("characterise", help="Liberty of every cell at one corner")
+    characterise.add_argument("specs", nargs="+")
+    characterise.add_argument("--corner", required=True)
+    characterise.add_argument("--out", default=None)
+    characterise.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    model = commands.add_parser("verilog", help="Verilog models with delays from a Liberty file")
+    model.add_argument("specs", nargs="+")
+    model.add_argument("--liberty", required=True)
+    model.add_argument("--out", default=None)
     arguments = parser.parse_args(argv)
 
     # refuse every bad specification before anything is written
@@ -28,8 +38,17 @@ def main(argv=None) -> int:
     if arguments.command == "check":
         return 0
 
-    from drecl.build import build_cell
+    from drecl import build
 
+    if arguments.command == "characterise":
+        print(build.characterise_corner(arguments.specs, arguments.corner, arguments.out, arguments.workers))
+        return 0
+    if arguments.command == "verilog":
+        for path in arguments.specs:
+            print(build.verilog_model(path, arguments.liberty, arguments.out))
+        return 0
+
+    build_cell = build.build_cell
     for path in arguments.specs:
         written = build_cell(path, arguments.out, lef=not arguments.no_lef)
         print(f"{path}: " + " ".join(str(value) for value in written.values()))

@@ -1,21 +1,31 @@
 # ------------------------------------------------------------------------------
 # verilog.py : behavioural models with delays from Liberty
 # ------------------------------------------------------------------------------
-def model(spec, circuit, generator) -> str:
-    ports = circuit.ports
-    inputs = [port for port in ports if generator.LEVELS.get(port) and port not in generator.FUNCTION]
+from pathlib import Path
+
+from drecl import liberty
+
+
+def model(name: str, generator, liberty_path: Path) -> str:
+    ports = generator.PORTS
     outputs = list(generator.FUNCTION)
+    inputs = [port for port in ports if port in generator.LEVELS and port not in outputs]
     supplies = [port for port in ports if port not in inputs and port not in outputs]
     lines = [
-        f"// {spec.name}.v : behavioural model, written by drecl",
+        f"// {name}.v : behavioural model, written by drecl; delays from {Path(liberty_path).as_posix()}",
         "`timescale 1ps/1fs",
-        f"module {spec.name} ({', '.join(ports)});",
+        f"module {name} ({', '.join(ports)});",
     ]
     lines += [f"  input  {port};" for port in inputs]
     lines += [f"  output {port};" for port in outputs]
     lines += [f"  inout  {port};" for port in supplies]
     lines.append("")
     for port, expression in generator.FUNCTION.items():
-        lines.append(f"  assign {port} = {expression};")
-    lines += ["endmodule", ""]
+        lines.append(f"  assign {port} = {expression.replace('!', '~')};")
+
+    # delays at the middle point of each Liberty table, in ps
+    lines += ["", "  specify"]
+    for related, output, rise, fall in liberty.arcs(liberty_path, name):
+        lines.append(f"    ({related} => {output}) = ({rise * 1000:.1f}, {fall * 1000:.1f});")
+    lines += ["  endspecify", "endmodule", ""]
     return "\n".join(lines)

@@ -5,6 +5,7 @@ set cell  $::env(DRECL_CELL)
 set gds   $::env(DRECL_GDS)
 set lef   $::env(DRECL_LEF)
 set power $::env(DRECL_POWER)
+set signal $::env(DRECL_SIGNAL)
 
 # read the layout, keeping the kit's device layers as drawn
 gds readonly true
@@ -14,13 +15,16 @@ load $cell
 select top cell
 
 # ports from the pin labels
-set index 1
-foreach label [lsort -unique [port list]] {}
 port makeall
 foreach entry $power {
     lassign [split $entry :] net use
     port $net use [string tolower $use]
     port $net class inout
+}
+foreach entry $signal {
+    lassign [split $entry :] net direction
+    port $net use signal
+    port $net class $direction
 }
 
 # block abstract

@@ -1,4 +1,4 @@
-// drecl_buf_x1.v : behavioural model, written by drecl
+// drecl_buf_x1.v : behavioural model, written by drecl; delays from lib/tt/drecl_tt.lib
 `timescale 1ps/1fs
 module drecl_buf_x1 (A, A_N, Y, Y_N, VB, VCC, VEE);
   input  A;
@@ -11,4 +11,11 @@ module drecl_buf_x1 (A, A_N, Y, Y_N, VB, VCC, VEE);
 
   assign Y = A;
   assign Y_N = ~A;
+
+  specify
+    (A => Y) = (3.7, 3.4);
+    (A_N => Y) = (3.7, 3.4);
+    (A => Y_N) = (3.3, 3.9);
+    (A_N => Y_N) = (3.3, 3.9);
+  endspecify
 endmodule

@@ -176,4 +176,5 @@ def layout(spec) -> Canvas:
 
     return canvas
 
-FUNCTION = {"Y": "A", "Y_N": "~A"}
+FUNCTION = {"Y": "A", "Y_N": "!A"}
+SWITCHED = ("A", "A_N")

@@ -1,0 +1,117 @@
+# ------------------------------------------------------------------------------
+# spice.py : ngspice runs, corners and measured figures
+# ------------------------------------------------------------------------------
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from drecl import kit
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS_FILE = ROOT / "signoff" / "drecl.limits.toml"
+CONFIG_FILE = ROOT / "signoff" / "drecl.toml"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+FAILED_MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=?\s*failed", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# corners
+# ------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Corner:
+    name:    str
+    process: str
+    vdd:     float
+    temp:    float
+    hbt:     str = "typ"
+    res:     str = "typ"
+    cap:     str = "typ"
+
+    def header(self) -> str:
+        return "\n".join([
+            f".lib cornerHBT.lib hbt_{self.hbt}",
+            f".lib cornerRES.lib res_{self.res}",
+            f".lib cornerCAP.lib cap_{self.cap}",
+            f".temp {self.temp:g}",
+        ])
+
+
+def corners(path: Path = LIMITS_FILE) -> dict:
+    """The specification's corners, read from the locked limits file."""
+    data = tomllib.loads(Path(path).read_text())
+    found = {}
+    for entry in data.get("corner", []):
+        found[entry["name"]] = Corner(
+            name=entry["name"], process=entry["process"], vdd=float(entry["vdd"]), temp=float(entry["temp"]),
+            hbt=entry.get("hbt", "typ"), res=entry.get("res", "typ"), cap=entry.get("cap", "typ"),
+        )
+    if not found:
+        raise SimulationError(f"{path}: no corner found")
+    return found
+
+
+def fixture_lines(path: Path = CONFIG_FILE) -> list:
+    """The VB fixture that sign-off puts around every cell, so benches see the same bias."""
+    data = tomllib.loads(Path(path).read_text())
+    text = data.get("library", {}).get("fixture", "")
+    return [line for line in text.splitlines() if line.strip()]
+
+
+# ------------------------------------------------------------------------------
+# running
+# ------------------------------------------------------------------------------
+def run(deck: str, folder: Path, timeout_s: int = 600) -> dict:
+    """Run one deck in its own folder with one thread; return every 'name = value' it printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit = kit.kit_dir() / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.exists():
+        raise SimulationError(f"the kit's ngspice set-up {spiceinit} is missing")
+    shutil.copyfile(spiceinit, folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as handle:
+        handle.write("\nset num_threads=1\n")
+    (folder / "deck.sp").write_text(deck)
+
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    env.setdefault("PDK_ROOT", str(kit.pdk_root()))
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True,
+                                text=True, timeout=timeout_s, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{folder}: ngspice did not finish") from error
+    log = result.stdout + result.stderr
+    (folder / "run.out").write_text(log)
+    return parse(log, folder)
+
+
+def parse(log: str, where="ngspice") -> dict:
+    """Figures printed as 'name = value'; any error or failed measure voids the run."""
+    figures = {}
+    for line in log.splitlines():
+        if line.lstrip().lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower():
+            raise SimulationError(f"{where}: {line.strip()}")
+        failed = FAILED_MEASURE.match(line)
+        if failed:
+            raise SimulationError(f"{where}: measure {failed.group(1)} failed")
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    if "drecl_done" not in figures:
+        raise SimulationError(f"{where}: the run ended before its last line")
+    return figures
+
+
+def need(figures: dict, *names) -> list:
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SimulationError(f"missing figures: {', '.join(missing)}")
+    return [figures[name] for name in names]
