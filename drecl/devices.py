@@ -195,3 +195,33 @@ def geometry(pcell: str, params: dict) -> dict:
     else:
         result["pins"] = {"T": as_box(metal1_pins[0])}
     return result
+
+
+# ------------------------------------------------------------------------------
+# emitter windows measured from GDS
+# ------------------------------------------------------------------------------
+EMWIND = (33, 0)
+
+
+def emitter_windows(gds: Path) -> list:
+    """Every EmWind shape of the top cell, flattened, in um, sorted left to right."""
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    index = layout.find_layer(*EMWIND)
+    if index is None:
+        return []
+    region = kdb.Region(layout.top_cell().begin_shapes_rec(index))
+    return sorted((box.to_dtype(layout.dbu) for box in (polygon.bbox() for polygon in region.each())),
+                  key=lambda box: (box.left, box.bottom))
+
+
+def finger_pitch(gds: Path) -> float:
+    """Centre-to-centre pitch of the emitter fingers; every gap must be the same."""
+    windows = emitter_windows(gds)
+    if len(windows) < 2:
+        raise ValueError(f"{gds}: {len(windows)} emitter window(s), a pitch needs two or more")
+    centres = [box.center().x for box in windows]
+    gaps = {round(second - first, 4) for first, second in zip(centres, centres[1:])}
+    if len(gaps) != 1:
+        raise ValueError(f"{gds}: emitter pitch is not uniform: {sorted(gaps)}")
+    return gaps.pop()

@@ -1,0 +1,123 @@
+=======================
+drecl design review
+=======================
+
+1. Scope
+========
+
+The plan of drecl was reviewed before any design work by reviewers who saw only the brief and the plan. Each finding below was worked with numbers against the plan, and the plan was fixed. A second review of the plan and the specification followed, also without simulation. This document keeps the result, with the test or run that covers each finding. A finding whose part is not built yet names the part that will carry its test.
+
+2. First review
+===============
+
+The first review reported the findings in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A one-level cell with its tail straight under the pair puts VCC - VB across the tail: 1.92 V at tt and up to 2.10 V at 3.465 V and 85 C, over the 1.5 V limit and the model's vce_max of 1.6 V. The AND2's branch that skips the upper level fails the same way.
+     - high
+     - One-level cells put a diode-connected npn13G2 between the pair emitters and the tail. A skipped upper level gets a device with its base on VCC.
+     - drecl_buf_x1 has the diode (QD in its schematic). Operating point at tt on the extracted netlist: tail Vce 1.04 V, diode 0.88 V, conducting pair device 0.58 V. The headroom benches headroom_buf_x1, headroom_efls_x1 and headroom_and2_x1 at the four extremes come with the benches.
+   * - R2
+     - The bias cell's VB follower, with its collector on VCC, sees 1.68 V to 2.10 V. A beta-helper reference sits at up to 2.0 V.
+     - high
+     - The follower collector hangs from a diode-connected npn13G2 and the reference side is a stack of diodes.
+     - headroom_bias at the four extremes, with the bias cell.
+   * - R3
+     - A level-1 output on a level-2 input saturates the lower device with 0.88 V of forward Vbc and puts 1.9 V across its tail. drecl_div8 first joined the level-1 buffer to the divide-by-2 clock.
+     - high
+     - Every port has a stated level. Whatever joins cells refuses a mismatch, and drecl_div8 uses the level shifter.
+     - drecl_buf_x1 states level 1 on all four signal ports in its topology and in the sign-off levels. The refusal case (buffer output on the divide-by-2 clock) needs the divide-by-2 and the row builder. headroom_div8 comes with the demonstrator.
+   * - R4
+     - A reference current taken from VCC across a resistor moves about three times the relative supply change and drops about 25 % from 27 C to -40 C. At 3.135 V and -40 C the swing falls to about 225 mV, under the 255 mV floor.
+     - high
+     - A self-biased Vbe-referenced rppd source with a start-up branch. The specification holds supply sensitivity to 0.3 and judges swing and tail current at the four extremes.
+     - bias_supply, bias_tail and the swing and tail rows of every headroom bench, with the bias cell and benches.
+   * - R5
+     - The upset rule never struck Q and Q_N, and judged a held latch after the next edge, which loads fresh data. No upset was counted.
+     - high
+     - Every net but the supplies, VB and driven inputs is struck. An upset is a wrong output sign for over 5 ps before the output is next rewritten.
+     - A held latch struck with 200 fC on Q must report an upset, and one storage net is compared with the hand estimate of 50 fC to 57 fC. Both come with the upset bench.
+   * - R6
+     - The upset search printed its ends as numbers (998 fC for a net that never upsets) and never tried 50 fC, so a non-monotonic window went unseen.
+     - medium
+     - The share is judged by one run at exactly 50 fC. The bisection has 7 steps and its ends print as >1000 fC or <1 fC.
+     - Unit cases for both ends and for a non-monotonic response, with the upset bench.
+   * - R7
+     - The hardening deck found no storage pair in the divide-by-2, ran outside sign-off, and could not tell an unreadable input from a violation. Removing a ptap segment also changed the LVS device count.
+     - high
+     - Storage pairs are found by cross-coupling. The deck runs as a sign-off bench whose counts are held by locked rows, an unreadable input prints no figures, and the ring fault keeps LVS unchanged.
+     - The faults ring-gap and spacing with ``fails = "spec:ROW"``, and a divide-by-2 with its hold pair at 3.9 um, with the hardening deck.
+   * - R8
+     - Garbled YAML was accepted: a key given twice kept its last value, ``yes`` loaded as Nx = 1, and the Nx fault in YAML counted as caught on any exit status.
+     - medium
+     - Strict types, duplicate keys refused, hardening values may only tighten. Two Nx faults, each caught by its own message.
+     - tests/test_spec.py has one case for each form (duplicate key, ``yes`` for Nx, Nx of 0 and 11, wrong unit, spacing under the rule). tests/test_layout.py checks that a refused specification writes nothing. The two Nx fault entries come with the device study.
+   * - R9
+     - A lone latch cannot divide, so its toggle figure had no verdict.
+     - medium
+     - The latch's toggle figure is the D rate while transparent that keeps 80 % of the swing.
+     - latch_x1_toggle, with the latch.
+   * - R10
+     - CI did not close: the planned steps summed to 58 of 60 minutes on 8 cores and benches ran twice.
+     - high
+     - Each bench runs once inside ``signoff run``. Characterisation is Liberty only, and the upset search is one ngspice process per net.
+     - The closing note of each issue gives the measured CI time. With drecl_buf_x1 alone, ``make`` took 31 s and ``signoff run`` 8 s on 8 cores.
+
+3. Second review
+================
+
+The second review reported the cases below from the plan and the specification. Each held for the plan as written. None of the parts that they concern is built yet, so each rule is written here for the part that will carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Test or run
+   * - S1
+     - The upset search fixes no data state. A latch holding Q = 1 with D = 1 is only reinforced by a strike on Q_N or on the data pair's emitters, so weak nets count as holding and the table prints a false charge.
+     - high
+     - Every strike runs for both stored values and both values of D, and for every input state of a combinational cell. A net holds only if it holds in all of them, and its lowest charge is printed.
+     - A latch case in which Q_N upsets only with Q = 0, with the upset bench.
+   * - S2
+     - No strike is ever placed in the bias cell, though a strike on the VB follower's base moves every tail of a row at once.
+     - high
+     - An upset bench in which the bias cell feeds latches holding both values strikes every bias net and VB and judges the latch outputs against 50 fC.
+     - A row of the project's own configuration, with the bias cell.
+   * - S3
+     - Bias start-up is tested only with a 1 ns supply ramp, whose displacement current can start a loop with a dead start-up branch, and not at -40 C and 3.135 V.
+     - high
+     - The bias cell has a DC start-up path. Start-up is tested from a forced zero-current state with a slow ramp at the four temperature and supply extremes, and the bench fails when VB does not settle.
+     - A start-up bench of the project's own configuration, with the bias cell.
+   * - S4
+     - With ``row = false`` no cell but those of drecl_div8 ever meets a neighbour in a check, so a width- or net-dependent spacing across a boundary, or a rail that stops short, goes unseen.
+     - medium
+     - A test row in which every cell meets every other cell in both orientations, with a schematic written from the specifications, is listed as a cell so that DRC and LVS judge it.
+     - Not built. It is named in the closing note of the issue that drew the buffer, because the pending list takes no new row of this kind.
+   * - S5
+     - The matched-delay figures do not say which input switches or what sign they take. The AND2's B arc and a negative duty-cycle distortion or ripple figure pass unseen.
+     - high
+     - Every input-to-output arc is measured in every sensitising state, select, clock and lower-level inputs included. Skew, duty-cycle distortion and ripple are magnitudes, and the worst arc is reported.
+     - Unit cases with the benches: a negative difference must report its magnitude, and the worst of two arcs is picked in both orders.
+   * - S6
+     - The hardening deck passes when it finds one pair, so a missed slave storage pair or a level shifter with no pair found passes every row.
+     - high
+     - The expected number of pairs and storage pairs is counted from each cell's schematic, and the bench fails unless the deck finds exactly those numbers.
+     - Rows of the project's own configuration, with the hardening deck.
+
+4. Not reached
+==============
+
+Neither review reached the Liberty thresholds for 300 mV pins, start states of the latch and DFF, coupling into the VB rail, IR drop along a long row, follower rise and fall skew, or memory. The first of these is settled for drecl_buf_x1: its Liberty delays are taken at 50 % of the drive levels and of the output's own swing, and the arcs check of ``signoff run`` passes on them at tt and ss.
