@@ -9,6 +9,8 @@ CELLS     := $(basename $(notdir $(wildcard cells/*.yaml)))
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
+export UV_NATIVE_TLS := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 SPECS     := $(addprefix cells/,$(addsuffix .yaml,$(CELLS)))
 CORNERS   := tt ss
