@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # characterise.py : NLDM tables from the extracted netlist
 # ------------------------------------------------------------------------------
+import ast
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -46,13 +47,28 @@ class CellTables:
 # ------------------------------------------------------------------------------
 # drive levels as sign-off states them
 # ------------------------------------------------------------------------------
+ARITHMETIC = (ast.Expression, ast.BinOp, ast.UnaryOp, ast.Add, ast.Sub, ast.Mult, ast.Div, ast.USub, ast.UAdd,
+              ast.Constant, ast.Name, ast.Load)
+
+
 def evaluate(expression, vdd: float) -> float:
+    """A level as sign-off writes it: a number, or arithmetic on vdd."""
+    if isinstance(expression, bool):
+        raise ValueError(f"level {expression!r} is not a voltage")
     if isinstance(expression, (int, float)):
         return float(expression)
-    allowed = set("0123456789.+-*/() vd")
-    if not set(expression) <= allowed:
-        raise ValueError(f"level expression {expression!r} has characters other than vdd and arithmetic")
-    return float(eval(expression, {"__builtins__": {}}, {"vdd": vdd}))
+    try:
+        tree = ast.parse(str(expression), mode="eval")
+    except SyntaxError as error:
+        raise ValueError(f"level expression {expression!r} does not parse") from error
+    for node in ast.walk(tree):
+        if not isinstance(node, ARITHMETIC):
+            raise ValueError(f"level expression {expression!r} holds more than arithmetic on vdd")
+        if isinstance(node, ast.Name) and node.id != "vdd":
+            raise ValueError(f"level expression {expression!r} names {node.id}, and only vdd is known")
+        if isinstance(node, ast.Constant) and not isinstance(node.value, (int, float)):
+            raise ValueError(f"level expression {expression!r} holds a non-number")
+    return float(eval(compile(tree, "level", "eval"), {"__builtins__": {}}, {"vdd": vdd}))
 
 
 def cell_levels(name: str, config: Path = spice.CONFIG_FILE) -> dict:

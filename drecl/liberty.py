@@ -21,7 +21,7 @@ def _table(kind: str, numbers: list) -> list:
     return [f"        {kind} ({TEMPLATE}) {{", f"          {_values(numbers)}", "        }"]
 
 
-def library(name: str, corner: str, vdd: float, temp: float, cells: list, functions: dict, directions: dict) -> str:
+def library(name: str, corner: str, vdd: float, temp: float, cells: list, functions: dict) -> str:
     lines = [
         f"/* {name} : drecl cells at {corner}, written by the drecl characteriser */",
         f"library ({name}) {{",
@@ -65,12 +65,12 @@ def library(name: str, corner: str, vdd: float, temp: float, cells: list, functi
         "  }",
     ]
     for tables in cells:
-        lines += cell(tables, functions[tables.name], directions[tables.name])
+        lines += cell(tables, functions[tables.name])
     lines += ["}", ""]
     return "\n".join(lines)
 
 
-def cell(tables: CellTables, functions: dict, directions: dict) -> list:
+def cell(tables: CellTables, functions: dict) -> list:
     lines = [
         f"  cell ({tables.name}) {{",
         f"    area : {tables.area_um2:.4f};",

@@ -28,20 +28,28 @@ def read_wrdata(path: Path, names: list) -> dict:
 
 
 def crossing(time, values, level: float, rising: bool, after: float = 0.0, before: float = None) -> float:
-    """First time after 'after' at which the waveform passes 'level' in the given sense."""
+    """First time in [after, before] at which the waveform passes 'level' in the given sense."""
     time = np.asarray(time)
     values = np.asarray(values)
-    window = time >= after
-    if before is not None:
-        window &= time <= before
-    indices = np.nonzero(window)[0]
-    if len(indices) < 2:
+    last = len(time) - 1
+    if last < 1:
+        raise MeasureError("no samples: the waveform has fewer than two")
+
+    # segments that overlap the window, including those that straddle its ends
+    first = max(0, int(np.searchsorted(time, after, side="right")) - 1)
+    stop = last if before is None else min(last, int(np.searchsorted(time, before, side="left")))
+    if stop <= first:
         raise MeasureError(f"no samples between {after} and {before}")
-    for index in indices[:-1]:
+    for index in range(first, stop):
         low, high = values[index], values[index + 1]
         if rising and low < level <= high or not rising and low > level >= high:
             fraction = (level - low) / (high - low)
-            return float(time[index] + fraction * (time[index + 1] - time[index]))
+            moment = float(time[index] + fraction * (time[index + 1] - time[index]))
+            if moment < after:
+                continue
+            if before is not None and moment > before:
+                break
+            return moment
     sense = "rising" if rising else "falling"
     raise MeasureError(f"no {sense} crossing of {level:.4f} between {after} and {before}")
 

@@ -15,7 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS_FILE = ROOT / "signoff" / "drecl.limits.toml"
 CONFIG_FILE = ROOT / "signoff" / "drecl.toml"
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+NUMBER = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(" + NUMBER + r")\s*$")
+ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 FAILED_MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=?\s*failed", re.IGNORECASE)
 
 
@@ -97,7 +99,7 @@ def parse(log: str, where="ngspice") -> dict:
     """Figures printed as 'name = value'; any error or failed measure voids the run."""
     figures = {}
     for line in log.splitlines():
-        if line.lstrip().lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower():
+        if ERROR.match(line) or "simulation(s) aborted" in line.lower():
             raise SimulationError(f"{where}: {line.strip()}")
         failed = FAILED_MEASURE.match(line)
         if failed:

@@ -63,7 +63,6 @@ def test_crossing_before_closes_window():
         measure.crossing(TRAIN_TIME, TRAIN_VALUES, 0.5, True, after=2.0, before=5.0)
 
 
-@pytest.mark.xfail(strict=True, reason="crossing skips the sampled segment that straddles 'after'")
 def test_crossing_inside_segment_after_window_start():
     assert measure.crossing([0.0, 1.0, 2.0], [0.0, 1.0, 1.0], 0.7, True, after=0.5) == pytest.approx(0.7, abs=1e-9)
 
@@ -84,7 +83,7 @@ def test_crossing_level_above_swing_raises():
     (TRAIN_TIME, TRAIN_VALUES, 8.5),
 ])
 def test_crossing_too_few_samples_raises(time, values, after):
-    with pytest.raises(MeasureError, match="no samples"):
+    with pytest.raises(MeasureError, match="no samples|no rising crossing"):
         measure.crossing(time, values, 0.5, True, after=after)
 
 
@@ -109,7 +108,6 @@ def test_edge_other_thresholds():
     assert transition == pytest.approx(0.8 * RAMP_DURATION, abs=1e-9)
 
 
-@pytest.mark.xfail(strict=True, reason="edge seeks the second threshold only from the sample after the first")
 def test_edge_ramp_given_by_corners():
     time = [0.0, RAMP_START, RAMP_START + RAMP_DURATION, 30.0]
     values = ramp(RAMP_LOW, RAMP_HIGH, time)
@@ -233,13 +231,25 @@ def test_evaluate_number_passes_through(number):
     assert evaluate(number, 3.3) == number
 
 
+def test_evaluate_power_is_refused():
+    with pytest.raises(ValueError):
+        evaluate("9 ** 9 ** 9", 3.3)
+
+
 def test_evaluate_import_raises():
     with pytest.raises(ValueError):
         evaluate("__import__('os')", 3.3)
 
 
-@pytest.mark.xfail(strict=True, raises=NameError,
-                   reason="evaluate lets through names other than vdd spelt from v and d, raising NameError")
 def test_evaluate_other_name_raises():
     with pytest.raises(ValueError):
         evaluate("vd - 0.3", 3.3)
+
+
+def test_a_figure_named_error_is_not_an_error():
+    assert spice.parse("error_ps = 0.5\ndrecl_done = 1\n")["error_ps"] == 0.5
+
+
+def test_a_malformed_number_is_not_a_figure():
+    with pytest.raises(SimulationError):
+        spice.need(spice.parse("tout = 1.2.3\ndrecl_done = 1\n"), "tout")

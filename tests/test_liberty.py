@@ -1,0 +1,133 @@
+# ------------------------------------------------------------------------------
+# test_liberty.py : Liberty writer and arc reader tests
+# ------------------------------------------------------------------------------
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from drecl import liberty
+from drecl.characterise import LOADS_PF, SLEWS_NS, Arc, CellTables
+
+CASES   = Path(__file__).parent / "cases" / "liberty"
+TIMED   = "drecl_timed_x1"
+UNTIMED = "drecl_untimed_x1"
+MIDDLE  = 4
+STEP    = 0.001
+
+
+def table(base: float) -> list:
+    """Nine distinct entries whose middle one is base + 4 steps."""
+    return [round(base + STEP * index, 5) for index in range(len(SLEWS_NS) * len(LOADS_PF))]
+
+
+def middle(base: float) -> float:
+    return round(base + STEP * MIDDLE, 5)
+
+
+# rise above fall on A, fall above rise on A_N; transitions apart from both
+ARC_BASES = {
+    "A":   {"rise_delay": 0.050, "fall_delay": 0.030, "rise_transition": 0.070, "fall_transition": 0.090},
+    "A_N": {"rise_delay": 0.020, "fall_delay": 0.060, "rise_transition": 0.110, "fall_transition": 0.130},
+}
+
+
+def timed_cell() -> CellTables:
+    arcs = [
+        Arc("A", "Q", True, **{kind: table(base) for kind, base in ARC_BASES["A"].items()}),
+        Arc("A_N", "Q", False, **{kind: table(base) for kind, base in ARC_BASES["A_N"].items()}),
+    ]
+    return CellTables(TIMED, "tt", 3.3, 27.0, arcs, {"A": 0.00831, "A_N": 0.00829}, 3311.5, 745.92)
+
+
+def untimed_cell() -> CellTables:
+    return CellTables(UNTIMED, "tt", 3.3, 27.0, [], {"A": 0.00831}, 1000.0, 100.0)
+
+
+@pytest.fixture
+def written(tmp_path) -> Path:
+    functions  = {TIMED: {"Q": "A"}, UNTIMED: {"Q": "A"}}
+    text = liberty.library("drecl_tt", "tt", 3.3, 27.0, [timed_cell(), untimed_cell()], functions)
+    path = tmp_path / "drecl_tt.lib"
+    path.write_text(text)
+    return path
+
+
+# ------------------------------------------------------------------------------
+# written library read back
+# ------------------------------------------------------------------------------
+def test_arcs_read_back_in_order(written):
+    assert [(related, output) for related, output, _, _ in liberty.arcs(written, TIMED)] == [("A", "Q"), ("A_N", "Q")]
+
+
+@pytest.mark.parametrize("related", ["A", "A_N"])
+def test_arc_middle_entries(written, related):
+    found = {arc[0]: arc for arc in liberty.arcs(written, TIMED)}
+    _, _, rise, fall = found[related]
+    assert rise == pytest.approx(middle(ARC_BASES[related]["rise_delay"]), abs=1e-9)
+    assert fall == pytest.approx(middle(ARC_BASES[related]["fall_delay"]), abs=1e-9)
+
+
+def test_written_table_holds_all_entries(written):
+    text = written.read_text()
+    cell_text = text[text.index(f"cell ({TIMED})"):]
+    assert liberty._table_values(cell_text, "rise_transition") == table(ARC_BASES["A"]["rise_transition"])
+
+
+def test_pg_pins_written_not_read_as_pins(written):
+    text = written.read_text()
+    assert "pg_pin (VCC)" in text and "pg_pin (VEE)" in text
+    assert {output for _, output, _, _ in liberty.arcs(written, TIMED)} == {"Q"}
+
+
+def test_pg_pin_with_output_direction_skipped():
+    assert liberty.arcs(CASES / "pg_pin_output.lib", "drecl_case_x1") == [("A", "Q", 0.05, 0.03)]
+
+
+# ------------------------------------------------------------------------------
+# refusals
+# ------------------------------------------------------------------------------
+def test_cell_not_in_file_raises(written):
+    with pytest.raises(ValueError, match="no cell drecl_absent_x1"):
+        liberty.arcs(written, "drecl_absent_x1")
+
+
+def test_cell_name_prefix_not_matched(written):
+    with pytest.raises(ValueError, match="no cell drecl_timed"):
+        liberty.arcs(written, "drecl_timed")
+
+
+def test_cell_without_arc_raises(written):
+    with pytest.raises(ValueError, match="no timing arc"):
+        liberty.arcs(written, UNTIMED)
+
+
+def test_truncated_file_raises():
+    with pytest.raises(ValueError, match="unbalanced braces"):
+        liberty.arcs(CASES / "truncated.lib", "drecl_case_x1")
+
+
+def test_timing_without_related_pin_raises():
+    with pytest.raises(ValueError, match="no related pin"):
+        liberty.arcs(CASES / "no_related_pin.lib", "drecl_case_x1")
+
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        liberty.arcs(tmp_path / "absent.lib", TIMED)
+
+
+# ------------------------------------------------------------------------------
+# OpenSTA
+# ------------------------------------------------------------------------------
+@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA's sta is not on PATH")
+def test_opensta_reads_library_cleanly(written, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {written}\nexit\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+                            text=True, timeout=60, stdin=subprocess.DEVNULL)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    assert "Warning" not in log, log
+    assert "Error" not in log, log
