@@ -13,7 +13,7 @@ class Device:
 
     def line(self) -> str:
         text = " ".join(f"{key}={value}" for key, value in self.params)
-        return f"X{self.name} {' '.join(self.nets)} {self.model} {text}".rstrip()
+        return f"{self.name} {' '.join(self.nets)} {self.model} {text}".rstrip()
 
 
 @dataclass
@@ -44,13 +44,18 @@ class Circuit:
 
 
 def npn(circuit: Circuit, name: str, collector: str, base: str, emitter: str, nx: int, substrate: str = "VEE"):
+    """A Q element with Nx last: the form that both Magic with netgen and the kit's KLayout LVS match."""
     from drecl import kit
 
+    if not name.startswith("Q"):
+        raise ValueError(f"{circuit.name}: npn13G2 {name} must be a Q element")
     kit.check_nx(nx, f"{circuit.name}.{name}")
-    return circuit.add(name, "npn13G2", (collector, base, emitter, substrate), Nx=nx,
-                       le=f"{kit.NPN_EMITTER_LENGTH_UM}u", we=f"{kit.NPN_EMITTER_WIDTH_UM}u")
+    return circuit.add(name, "npn13G2", (collector, base, emitter, substrate),
+                       le=f"{kit.NPN_EMITTER_LENGTH_UM}u", we=f"{kit.NPN_EMITTER_WIDTH_UM}u", Nx=nx)
 
 
 def resistor(circuit: Circuit, name: str, model: str, plus: str, minus: str, width_um: float,
              length_um: float, substrate: str = "VEE"):
+    if not name.startswith("X"):
+        raise ValueError(f"{circuit.name}: {model} {name} must be an X element")
     return circuit.add(name, model, (plus, minus, substrate), w=f"{width_um:g}u", l=f"{length_um:g}u", b=0)

@@ -141,8 +141,8 @@ def test_vb_shares_no_shape_with_a_supply_rail(built):
 def test_schematic_is_written_from_the_specification(built):
     text = built["cdl"].read_text()
     assert "schematic written from" in text
-    assert text.count("npn13G2 Nx=1") == 4
-    assert "XQD E E T VEE npn13G2" in text
+    assert text.count("npn13G2 le=0.9u we=0.07u Nx=1") == 4
+    assert "QD E E T VEE npn13G2" in text
 
 
 # ------------------------------------------------------------------------------

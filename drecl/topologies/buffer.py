@@ -37,13 +37,13 @@ def schematic(spec) -> Circuit:
     circuit = Circuit(spec.name, list(PORTS), levels=dict(LEVELS))
     nx = spec.npn_nx
 
-    resistor(circuit, "RL1", "rppd", "VCC", "Y_N", LOAD_WIDTH_UM, size["load_l_um"])
-    resistor(circuit, "RL2", "rppd", "VCC", "Y", LOAD_WIDTH_UM, size["load_l_um"])
+    resistor(circuit, "XRL1", "rppd", "VCC", "Y_N", LOAD_WIDTH_UM, size["load_l_um"])
+    resistor(circuit, "XRL2", "rppd", "VCC", "Y", LOAD_WIDTH_UM, size["load_l_um"])
     npn(circuit, "Q1", "Y_N", "A", "E", nx.pair)
     npn(circuit, "Q2", "Y", "A_N", "E", nx.pair)
     npn(circuit, "QD", "E", "E", "T", nx.tail)
     npn(circuit, "QT", "T", "VB", "S", nx.tail)
-    resistor(circuit, "RE", "rppd", "S", "VEE", DEGEN_WIDTH_UM, size["degen_l_um"])
+    resistor(circuit, "XRE", "rppd", "S", "VEE", DEGEN_WIDTH_UM, size["degen_l_um"])
     return circuit
 
 
