@@ -15,9 +15,9 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 SPECS     := $(addprefix cells/,$(addsuffix .yaml,$(CELLS)))
 CORNERS   := tt ss
 
-.PHONY: all venv views extract liberty verilog accept test pytest signoff clean
+.PHONY: all venv views device-cells device-study extract liberty verilog accept test pytest signoff clean
 
-all: views extract liberty verilog
+all: views device-cells extract liberty verilog
 
 # ------------------------------------------------------------------ environment
 $(UV):
@@ -36,6 +36,12 @@ venv: $(VENV)/.installed
 views: venv
 	$(PY) -m drecl build $(SPECS)
 
+device-cells: venv
+	$(PY) -m drecl device-cells --out build/device_cells
+
+device-study: device-cells
+	$(PY) -m drecl.study --out build/study
+
 extract: views
 	signoff extract signoff/drecl.toml $(CELLS)
 
@@ -49,6 +55,7 @@ verilog: venv
 # copy freshly built views over the committed ones
 accept:
 	cp build/cdl/*.cdl cdl/
+	cp build/device_cells/*.cdl cdl/devices/
 	cp build/lef/*.lef lef/
 	cp build/gdsfactory/*.py gdsfactory/
 	$(foreach corner,$(CORNERS),cp build/lib/$(corner)/*.lib lib/$(corner)/ &&) true
@@ -61,8 +68,9 @@ pytest: venv
 
 signoff: all
 	signoff run signoff/drecl.toml
+	signoff run signoff/devices.toml
 
-test: pytest signoff
+test: pytest device-study signoff
 
 clean:
 	rm -rf build

@@ -26,7 +26,17 @@ def main(argv=None) -> int:
     model.add_argument("specs", nargs="+")
     model.add_argument("--liberty", required=True)
     model.add_argument("--out", default=None)
+    cells = commands.add_parser("device-cells", help="labelled single-device cells of the device study")
+    cells.add_argument("--out", default="build/device_cells")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "device-cells":
+        from drecl import device_cells
+
+        for variant in device_cells.VARIANTS:
+            print(device_cells.write_cell(variant, arguments.out))
+            device_cells.write_schematic(variant, arguments.out)
+        return 0
 
     # refuse every bad specification before anything is written
     try:

@@ -138,6 +138,13 @@ def write_cell(variant: Variant, folder: Path) -> Path:
     return path
 
 
+def write_schematic(variant: Variant, folder: Path) -> Path:
+    path = Path(folder) / f"{variant.name}.cdl"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(cdl(variant))
+    return path
+
+
 def cdl(variant: Variant) -> str:
     lines = [f"* {variant.name} : one {variant.pcell} as the wrapper places it",
              f".SUBCKT {variant.name} {' '.join(variant.ports)}", *variant.lines, f".ENDS {variant.name}", ""]
