@@ -1,0 +1,318 @@
+# ------------------------------------------------------------------------------
+# bench.py : sign-off command benches of the CML cells
+# ------------------------------------------------------------------------------
+import argparse
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from drecl import characterise, measure, spice
+from drecl.spec import load_spec
+from drecl.topologies import topology
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ------------------------------------------------------------------------------
+# bench settings
+# ------------------------------------------------------------------------------
+INPUT_SLEW_PS   = 10.0
+SETTLE_PS       = 300.0
+STEP_PS         = 0.1
+RIPPLE_STEP_V   = 0.010
+TOGGLE_LOW_GHZ  = 5.0
+TOGGLE_HIGH_GHZ = 160.0
+TOGGLE_STEPS    = 7
+TOGGLE_KEEP     = 0.80
+TOGGLE_CYCLES   = 12
+
+
+@dataclass(frozen=True)
+class Setting:
+    """Where and how a bench runs: sign-off's header and netlist, or the project's own corner."""
+    header:  str
+    netlist: Path
+    vdd:     float
+    folder:  Path
+
+
+def from_environment() -> Setting:
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR")
+               if not os.environ.get(name)]
+    if missing:
+        raise spice.SimulationError(f"sign-off variables missing: {', '.join(missing)}")
+    return Setting(f".include {os.environ['SIGNOFF_HEADER']}", Path(os.environ["SIGNOFF_NETLIST"]),
+                   float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_DIR"]))
+
+
+# ------------------------------------------------------------------------------
+# decks
+# ------------------------------------------------------------------------------
+class Cell:
+    """A cell's ports, switched pair, outputs and drive levels, from its specification."""
+
+    def __init__(self, name: str):
+        self.spec = load_spec(ROOT / "cells" / f"{name}.yaml")
+        self.name = name
+        self.generator = topology(self.spec.topology)
+        self.circuit = self.generator.schematic(self.spec)
+        self.levels = characterise.cell_levels(name)
+        self.pair = self.generator.SWITCHED
+        self.outputs = list(self.generator.FUNCTION)
+
+    def drive(self, vdd: float) -> tuple:
+        return tuple(characterise.evaluate(value, vdd) for value in self.levels[self.pair[0]])
+
+    def device_nets(self) -> dict:
+        true_pin, complement_pin = self.pair
+        return {true_pin: "d_t", complement_pin: "d_c", self.outputs[0]: "q_t", self.outputs[1]: "q_c",
+                "VCC": "vcc_dut"}
+
+    def instance(self, label: str, nets: dict) -> str:
+        return f"X{label} " + " ".join(nets.get(port, port) for port in self.generator.PORTS) + f" {self.name}"
+
+    def npn_terminals(self) -> list:
+        """(name, collector, base, emitter) of every HBT, with inner nets as ngspice names them."""
+        outside = self.device_nets()
+
+        def probe(net):
+            if net in self.generator.PORTS:
+                return outside.get(net, net).lower()
+            return f"xdut.{net.lower()}"
+
+        found = []
+        for device in self.circuit.devices:
+            if device.model == "npn13G2":
+                collector, base, emitter = device.nets[:3]
+                found.append((device.name, probe(collector), probe(base), probe(emitter)))
+        return found
+
+
+def chain_deck(cell: Cell, setting: Setting, drive_points: list, stop_ps: float, vdd: float,
+               probes: list = ()) -> str:
+    """Driver, device and load, all like cells: an ideal edge into the driver, the device timed between."""
+    true_pin, complement_pin = cell.pair
+    low, high = cell.drive(setting.vdd)
+    wave_true = " ".join(f"{time:.4f}p {low + share * (high - low):.6f}" for time, share in drive_points)
+    wave_complement = " ".join(f"{time:.4f}p {high - share * (high - low):.6f}" for time, share in drive_points)
+
+    driver = {true_pin: "in_t", complement_pin: "in_c", cell.outputs[0]: "d_t", cell.outputs[1]: "d_c"}
+    device = cell.device_nets()
+    load = {true_pin: "q_t", complement_pin: "q_c", cell.outputs[0]: "l_t", cell.outputs[1]: "l_c"}
+    lines = [
+        f"* {cell.name} bench",
+        setting.header,
+        f".include {setting.netlist}",
+        f"VCC VCC 0 {vdd}",
+        "VDUT vcc_dut VCC 0",
+        "VEE VEE 0 0",
+        *spice.fixture_lines(),
+        f"VIN_T in_t 0 pwl({wave_true})",
+        f"VIN_C in_c 0 pwl({wave_complement})",
+        cell.instance("DRV", driver),
+        cell.instance("DUT", device),
+        cell.instance("LOAD", load),
+        f".tran {STEP_PS}p {stop_ps:.1f}p",
+        ".control",
+        "run",
+        "wrdata wave.txt v(d_t) v(d_c) v(q_t) v(q_c) i(VDUT)",
+        *(["wrdata nodes.txt " + " ".join(f"v({node})" for node in probes)] if probes else []),
+        "echo drecl_done = 1",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+WAVE_NAMES = ["in_t", "in_c", "out_t", "out_c", "i_vcc"]
+
+
+def edge_points(ramp_ps: float, rise_at: float, fall_at: float) -> list:
+    return [(0, 0), (rise_at, 0), (rise_at + ramp_ps, 1), (fall_at, 1), (fall_at + ramp_ps, 0)]
+
+
+# ------------------------------------------------------------------------------
+# timing of one rising and one falling edge
+# ------------------------------------------------------------------------------
+def edge_timing(wave: dict, rise_at: float, fall_at: float) -> dict:
+    """Delays between differential crossings, single-ended skew and settled levels, in ps and V."""
+    time = wave["time"] * 1e12
+    differential_in = wave["in_t"] - wave["in_c"]
+    differential_out = wave["out_t"] - wave["out_c"]
+    window = (rise_at - 80, rise_at - 5)
+
+    result = {}
+    for edge, start in (("rise", rise_at), ("fall", fall_at)):
+        rising = edge == "rise"
+        input_cross = measure.crossing(time, differential_in, 0.0, rising, start - 1)
+        output_cross = measure.crossing(time, differential_out, 0.0, rising, input_cross - 5)
+        result[f"{edge}_delay"] = output_cross - input_cross
+
+        # single-ended mid-swing crossings of true and complement
+        crossings = []
+        for name, sense in (("out_t", rising), ("out_c", not rising)):
+            low = min(measure.level(time, wave[name], *window),
+                      measure.level(time, wave[name], fall_at - 80, fall_at - 5))
+            high = max(measure.level(time, wave[name], *window),
+                       measure.level(time, wave[name], fall_at - 80, fall_at - 5))
+            crossings.append(measure.crossing(time, wave[name], (low + high) / 2, sense, input_cross - 5))
+        result[f"{edge}_skew"] = abs(crossings[0] - crossings[1])
+
+    swings = []
+    for name in ("out_t", "out_c"):
+        before = measure.level(time, wave[name], *window)
+        after = measure.level(time, wave[name], fall_at - 80, fall_at - 5)
+        swings.append(abs(after - before))
+    result["swing"] = min(swings)
+    result["supply"] = -measure.level(time, wave["i_vcc"], *window)
+    return result
+
+
+def run_edges(cell: Cell, setting: Setting, folder: Path, vdd: float) -> dict:
+    ramp_ps = INPUT_SLEW_PS / 0.6
+    rise_at = SETTLE_PS
+    fall_at = rise_at + ramp_ps + SETTLE_PS
+    stop = fall_at + ramp_ps + SETTLE_PS
+    deck = chain_deck(cell, setting, edge_points(ramp_ps, rise_at, fall_at), stop, vdd)
+    spice.run(deck, folder)
+    wave = measure.read_wrdata(Path(folder) / "wave.txt", WAVE_NAMES)
+    return edge_timing(wave, rise_at, fall_at)
+
+
+# ------------------------------------------------------------------------------
+# figures
+# ------------------------------------------------------------------------------
+def delay_figures(rise_delay: float, fall_delay: float) -> dict:
+    return {"delay_ps": (rise_delay + fall_delay) / 2, "dcd_ps": abs(rise_delay - fall_delay)}
+
+
+def ripple_figure(nominal_ps: float, raised_ps: float, lowered_ps: float, step_v: float) -> float:
+    """Larger delay change per mV of either supply step, in fs/mV."""
+    step_mv = step_v * 1000
+    return max(abs(raised_ps - nominal_ps), abs(lowered_ps - nominal_ps)) / step_mv * 1000
+
+
+def tail_error(supply_ma: float, stages: int, specified_ma: float) -> float:
+    return (supply_ma / stages - specified_ma) / specified_ma * 100
+
+
+def bisect_rate(keeps, low: float, high: float, steps: int) -> float:
+    """Highest rate that keeps its swing, bisected in log space; ends are reported as the range limits."""
+    if not keeps(low):
+        raise measure.MeasureError(f"the output does not keep its swing even at {low} GHz")
+    if keeps(high):
+        return high
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if keeps(middle):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def toggle_keeps(cell: Cell, setting: Setting, folder: Path, rate_ghz: float, static_swing: float) -> bool:
+    period_ps = 1000.0 / rate_ghz
+    ramp_ps = period_ps * 0.2
+    start = SETTLE_PS
+    points = [(0, 0), (start, 0)]
+    for cycle in range(TOGGLE_CYCLES):
+        base = start + cycle * period_ps
+        points += [(base + ramp_ps, 1), (base + period_ps / 2, 1), (base + period_ps / 2 + ramp_ps, 0),
+                   (base + period_ps, 0)]
+    stop = start + TOGGLE_CYCLES * period_ps
+    spice.run(chain_deck(cell, setting, points, stop, setting.vdd), folder)
+    wave = measure.read_wrdata(Path(folder) / "wave.txt", WAVE_NAMES)
+    time = wave["time"] * 1e12
+    settled = time >= start + (TOGGLE_CYCLES // 2) * period_ps
+    if np.count_nonzero(settled) < 4:
+        raise measure.MeasureError(f"too few samples in the settled cycles at {rate_ghz} GHz")
+    swing = min(np.ptp(wave["out_t"][settled]), np.ptp(wave["out_c"][settled]))
+    return swing >= TOGGLE_KEEP * static_swing
+
+
+def cell_bench(name: str, setting: Setting) -> dict:
+    cell = Cell(name)
+    folder = setting.folder
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jobs = {label: pool.submit(run_edges, cell, setting, folder / label, setting.vdd + offset)
+                for label, offset in (("nominal", 0.0), ("raised", RIPPLE_STEP_V), ("lowered", -RIPPLE_STEP_V))}
+        runs = {label: job.result() for label, job in jobs.items()}
+
+    nominal = runs["nominal"]
+    figures = {"swing_mv": nominal["swing"] * 1000,
+               "tail_error_pct": tail_error(nominal["supply"] * 1000, 1, cell.spec.tail_ma)}
+    figures.update(delay_figures(nominal["rise_delay"], nominal["fall_delay"]))
+    figures["skew_ps"] = max(nominal["rise_skew"], nominal["fall_skew"])
+
+    def mean_delay(run):
+        return (run["rise_delay"] + run["fall_delay"]) / 2
+
+    figures["ripple_fs_per_mv"] = ripple_figure(mean_delay(nominal), mean_delay(runs["raised"]),
+                                                mean_delay(runs["lowered"]), RIPPLE_STEP_V)
+    counter = iter(range(100))
+    figures["toggle_ghz"] = bisect_rate(
+        lambda rate: toggle_keeps(cell, setting, folder / f"toggle{next(counter)}", rate, nominal["swing"]),
+        TOGGLE_LOW_GHZ, TOGGLE_HIGH_GHZ, TOGGLE_STEPS)
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# headroom
+# ------------------------------------------------------------------------------
+def headroom_bench(name: str, setting: Setting) -> dict:
+    cell = Cell(name)
+    ramp_ps = INPUT_SLEW_PS / 0.6
+    rise_at = SETTLE_PS
+    fall_at = rise_at + ramp_ps + SETTLE_PS
+    stop = fall_at + ramp_ps + SETTLE_PS
+    terminals = cell.npn_terminals()
+    nodes = sorted({node for _, *nets in terminals for node in nets})
+    deck = chain_deck(cell, setting, edge_points(ramp_ps, rise_at, fall_at), stop, setting.vdd, nodes)
+    spice.run(deck, setting.folder)
+    wave = measure.read_wrdata(setting.folder / "wave.txt", WAVE_NAMES)
+    voltages = measure.read_wrdata(setting.folder / "nodes.txt", nodes)
+    timing = edge_timing(wave, rise_at, fall_at)
+    vce, vbc = stress(terminals, voltages)
+    return {"vce_max_v": vce, "vbc_max_v": vbc, "swing_mv": timing["swing"] * 1000,
+            "tail_error_pct": tail_error(timing["supply"] * 1000, 1, cell.spec.tail_ma)}
+
+
+def stress(terminals: list, voltages: dict) -> tuple:
+    """Largest Vce and largest forward Vbc of any HBT over the whole run."""
+    vce = -math.inf
+    vbc = -math.inf
+    for _, collector, base, emitter in terminals:
+        vce = max(vce, float(np.max(voltages[collector] - voltages[emitter])))
+        vbc = max(vbc, float(np.max(voltages[base] - voltages[collector])))
+    if not terminals:
+        raise measure.MeasureError("the cell has no HBT to judge")
+    return vce, vbc
+
+
+# ------------------------------------------------------------------------------
+# entry
+# ------------------------------------------------------------------------------
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="drecl.bench")
+    parser.add_argument("kind", choices=["cell", "headroom"])
+    parser.add_argument("cell")
+    arguments = parser.parse_args(argv)
+    try:
+        setting = from_environment()
+        figures = (cell_bench if arguments.kind == "cell" else headroom_bench)(arguments.cell, setting)
+    except (spice.SimulationError, measure.MeasureError, ValueError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
