@@ -63,7 +63,7 @@ accept:
 	cp build/verilog/*.v verilog/
 
 # ------------------------------------------------------------------ tests
-pytest: venv
+pytest: all
 	$(PY) -m pytest -q
 
 signoff: all
