@@ -32,7 +32,6 @@ def write_atomic(path: Path, text: str):
 def gds_from_source(source: str, name: str, path: Path):
     import gdsfactory as gf
 
-    gf.clear_cache()
     namespace = {}
     exec(compile(source, f"{name}.py", "exec"), namespace)
     component = namespace[name]()
@@ -126,6 +125,8 @@ def characterise_corner(spec_paths: list, corner_name: str, out: Path = None, wo
     for spec_path in spec_paths:
         spec = load_spec(spec_path)
         generator = topology(spec.topology)
+        if not generator.FUNCTION:
+            continue
         netlist = out / "extracted" / f"{spec.name}.spice"
         if not netlist.exists():
             raise RuntimeError(f"{netlist} is missing: run signoff extract first")

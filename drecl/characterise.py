@@ -102,6 +102,7 @@ def deck(cell: str, netlist: Path, corner: spice.Corner, ports: list, pair: tupl
         f"* {cell} characterisation at {corner.name}, {slew_ns} ns, {load_pf} pF",
         corner.header(),
         f".include {Path(netlist).resolve()}",
+        *spice.fixture_includes([netlist]),
         f"VCC VCC 0 {corner.vdd}",
         "VEE VEE 0 0",
         *spice.fixture_lines(),

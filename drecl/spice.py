@@ -44,6 +44,7 @@ class Corner:
             f".lib cornerRES.lib res_{self.res}",
             f".lib cornerCAP.lib cap_{self.cap}",
             f".temp {self.temp:g}",
+            f".param vdd={self.vdd:g}",
         ])
 
 
@@ -66,6 +67,28 @@ def fixture_lines(path: Path = CONFIG_FILE) -> list:
     data = tomllib.loads(Path(path).read_text())
     text = data.get("library", {}).get("fixture", "")
     return [line for line in text.splitlines() if line.strip()]
+
+
+def fixture_includes(netlists: list, extracted: Path = ROOT / "build" / "extracted") -> list:
+    """Include lines for every cell that the fixture instantiates and the given netlists lack."""
+    defined = set()
+    for netlist in netlists:
+        defined |= {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(),
+                                                          re.MULTILINE | re.IGNORECASE)}
+    lines = []
+    for line in fixture_lines():
+        words = line.split()
+        if not words[0].upper().startswith("X"):
+            continue
+        cell = words[-1]
+        if cell.lower() in defined:
+            continue
+        path = Path(extracted) / f"{cell}.spice"
+        if not path.exists():
+            raise SimulationError(f"the fixture needs {cell}, and {path} is missing: run signoff extract first")
+        lines.append(f".include {path.resolve()}")
+        defined.add(cell.lower())
+    return lines
 
 
 # ------------------------------------------------------------------------------

@@ -1,9 +1,10 @@
 # ------------------------------------------------------------------------------
 # __init__.py : cell topologies by name
 # ------------------------------------------------------------------------------
-from drecl.topologies import buffer
+from drecl.topologies import bias, buffer
 
 TOPOLOGIES = {
+    "bias":   bias,
     "buffer": buffer,
 }
 

@@ -40,7 +40,7 @@ library (drecl_ss) {
   }
   cell (drecl_buf_x1) {
     area : 745.9200;
-    cell_leakage_power : 3017229.1;
+    cell_leakage_power : 2693047.6;
     pg_pin (VCC) {
       pg_type : primary_power;
       voltage_name : VCC;
@@ -53,13 +53,13 @@ library (drecl_ss) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00953;
+      capacitance : 0.00912;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00953;
+      capacitance : 0.00912;
     }
     pin (Y) {
       direction : output;
@@ -71,27 +71,27 @@ library (drecl_ss) {
         timing_sense : positive_unate;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00246, 0.00337, 0.00530", \
-            "0.00341, 0.00435, 0.00630", \
-            "0.00412, 0.00531, 0.00777" );
+            "0.00232, 0.00325, 0.00521", \
+            "0.00328, 0.00421, 0.00614", \
+            "0.00405, 0.00523, 0.00765" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00542, 0.00643, 0.00964", \
-            "0.00884, 0.00967, 0.01224", \
-            "0.01720, 0.01779, 0.01961" );
+            "0.00554, 0.00654, 0.00971", \
+            "0.00935, 0.01004, 0.01248", \
+            "0.01687, 0.01749, 0.01936" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00297, 0.00363, 0.00490", \
-            "0.00321, 0.00418, 0.00607", \
-            "0.00310, 0.00430, 0.00678" );
+            "0.00299, 0.00364, 0.00488", \
+            "0.00323, 0.00419, 0.00605", \
+            "0.00311, 0.00430, 0.00676" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00240, 0.00297, 0.00640", \
-            "0.00603, 0.00665, 0.00847", \
-            "0.01536, 0.01581, 0.01725" );
+            "0.00229, 0.00284, 0.00601", \
+            "0.00572, 0.00634, 0.00811", \
+            "0.01466, 0.01512, 0.01657" );
         }
       }
       timing () {
@@ -99,27 +99,27 @@ library (drecl_ss) {
         timing_sense : negative_unate;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00246, 0.00337, 0.00530", \
-            "0.00341, 0.00435, 0.00630", \
-            "0.00412, 0.00531, 0.00777" );
+            "0.00232, 0.00325, 0.00521", \
+            "0.00328, 0.00421, 0.00614", \
+            "0.00405, 0.00523, 0.00765" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00542, 0.00643, 0.00964", \
-            "0.00884, 0.00967, 0.01224", \
-            "0.01720, 0.01779, 0.01961" );
+            "0.00554, 0.00654, 0.00971", \
+            "0.00935, 0.01004, 0.01248", \
+            "0.01687, 0.01749, 0.01936" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00297, 0.00363, 0.00490", \
-            "0.00321, 0.00418, 0.00607", \
-            "0.00310, 0.00430, 0.00678" );
+            "0.00299, 0.00364, 0.00488", \
+            "0.00323, 0.00419, 0.00605", \
+            "0.00311, 0.00430, 0.00676" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00240, 0.00297, 0.00640", \
-            "0.00603, 0.00665, 0.00847", \
-            "0.01536, 0.01581, 0.01725" );
+            "0.00229, 0.00284, 0.00601", \
+            "0.00572, 0.00634, 0.00811", \
+            "0.01466, 0.01512, 0.01657" );
         }
       }
     }
@@ -133,27 +133,27 @@ library (drecl_ss) {
         timing_sense : negative_unate;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00235, 0.00325, 0.00520", \
-            "0.00300, 0.00394, 0.00590", \
-            "0.00305, 0.00424, 0.00670" );
+            "0.00222, 0.00315, 0.00512", \
+            "0.00289, 0.00382, 0.00575", \
+            "0.00303, 0.00421, 0.00663" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00536, 0.00639, 0.00963", \
-            "0.00883, 0.00964, 0.01225", \
-            "0.01722, 0.01781, 0.01960" );
+            "0.00548, 0.00649, 0.00969", \
+            "0.00931, 0.00999, 0.01247", \
+            "0.01690, 0.01751, 0.01936" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00310, 0.00376, 0.00503", \
-            "0.00360, 0.00458, 0.00647", \
-            "0.00414, 0.00534, 0.00783" );
+            "0.00311, 0.00377, 0.00501", \
+            "0.00360, 0.00456, 0.00642", \
+            "0.00410, 0.00530, 0.00775" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00238, 0.00297, 0.00657", \
-            "0.00601, 0.00664, 0.00846", \
-            "0.01534, 0.01580, 0.01724" );
+            "0.00227, 0.00284, 0.00620", \
+            "0.00571, 0.00633, 0.00810", \
+            "0.01464, 0.01511, 0.01657" );
         }
       }
       timing () {
@@ -161,27 +161,27 @@ library (drecl_ss) {
         timing_sense : positive_unate;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00235, 0.00325, 0.00520", \
-            "0.00300, 0.00394, 0.00590", \
-            "0.00305, 0.00424, 0.00670" );
+            "0.00222, 0.00315, 0.00512", \
+            "0.00289, 0.00382, 0.00575", \
+            "0.00303, 0.00421, 0.00663" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00536, 0.00639, 0.00963", \
-            "0.00883, 0.00964, 0.01225", \
-            "0.01722, 0.01781, 0.01960" );
+            "0.00548, 0.00649, 0.00969", \
+            "0.00931, 0.00999, 0.01247", \
+            "0.01690, 0.01751, 0.01936" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00310, 0.00376, 0.00503", \
-            "0.00360, 0.00458, 0.00647", \
-            "0.00414, 0.00534, 0.00783" );
+            "0.00311, 0.00377, 0.00501", \
+            "0.00360, 0.00456, 0.00642", \
+            "0.00410, 0.00530, 0.00775" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00238, 0.00297, 0.00657", \
-            "0.00601, 0.00664, 0.00846", \
-            "0.01534, 0.01580, 0.01724" );
+            "0.00227, 0.00284, 0.00620", \
+            "0.00571, 0.00633, 0.00810", \
+            "0.01464, 0.01511, 0.01657" );
         }
       }
     }

@@ -40,7 +40,7 @@ library (drecl_tt) {
   }
   cell (drecl_buf_x1) {
     area : 745.9200;
-    cell_leakage_power : 3311551.4;
+    cell_leakage_power : 3265472.7;
     pg_pin (VCC) {
       pg_type : primary_power;
       voltage_name : VCC;
@@ -53,13 +53,13 @@ library (drecl_tt) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00831;
+      capacitance : 0.00826;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00831;
+      capacitance : 0.00826;
     }
     pin (Y) {
       direction : output;
@@ -71,27 +71,27 @@ library (drecl_tt) {
         timing_sense : positive_unate;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00198, 0.00276, 0.00454", \
-            "0.00289, 0.00374, 0.00548", \
-            "0.00355, 0.00464, 0.00688" );
+            "0.00195, 0.00273, 0.00452", \
+            "0.00286, 0.00371, 0.00544", \
+            "0.00354, 0.00463, 0.00686" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00525, 0.00599, 0.00874", \
-            "0.00715, 0.00806, 0.01065", \
-            "0.01443, 0.01498, 0.01668" );
+            "0.00526, 0.00601, 0.00875", \
+            "0.00728, 0.00816, 0.01072", \
+            "0.01441, 0.01496, 0.01668" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00237, 0.00298, 0.00418", \
-            "0.00256, 0.00345, 0.00517", \
+            "0.00238, 0.00299, 0.00420", \
+            "0.00257, 0.00345, 0.00517", \
             "0.00238, 0.00348, 0.00573" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00207, 0.00264, 0.00553", \
-            "0.00517, 0.00576, 0.00754", \
-            "0.01308, 0.01351, 0.01488" );
+            "0.00207, 0.00264, 0.00544", \
+            "0.00512, 0.00571, 0.00747", \
+            "0.01299, 0.01342, 0.01479" );
         }
       }
       timing () {
@@ -99,27 +99,27 @@ library (drecl_tt) {
         timing_sense : negative_unate;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00198, 0.00276, 0.00454", \
-            "0.00289, 0.00374, 0.00548", \
-            "0.00355, 0.00464, 0.00688" );
+            "0.00195, 0.00273, 0.00452", \
+            "0.00286, 0.00371, 0.00544", \
+            "0.00354, 0.00463, 0.00686" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00525, 0.00599, 0.00874", \
-            "0.00715, 0.00806, 0.01065", \
-            "0.01443, 0.01498, 0.01668" );
+            "0.00526, 0.00601, 0.00875", \
+            "0.00728, 0.00816, 0.01072", \
+            "0.01441, 0.01496, 0.01668" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00237, 0.00298, 0.00418", \
-            "0.00256, 0.00345, 0.00517", \
+            "0.00238, 0.00299, 0.00420", \
+            "0.00257, 0.00345, 0.00517", \
             "0.00238, 0.00348, 0.00573" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00207, 0.00264, 0.00553", \
-            "0.00517, 0.00576, 0.00754", \
-            "0.01308, 0.01351, 0.01488" );
+            "0.00207, 0.00264, 0.00544", \
+            "0.00512, 0.00571, 0.00747", \
+            "0.01299, 0.01342, 0.01479" );
         }
       }
     }
@@ -133,27 +133,27 @@ library (drecl_tt) {
         timing_sense : negative_unate;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00184, 0.00262, 0.00442", \
-            "0.00242, 0.00328, 0.00501", \
-            "0.00234, 0.00343, 0.00566" );
+            "0.00181, 0.00260, 0.00441", \
+            "0.00240, 0.00325, 0.00498", \
+            "0.00234, 0.00343, 0.00565" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00516, 0.00593, 0.00872", \
-            "0.00716, 0.00805, 0.01063", \
-            "0.01445, 0.01499, 0.01668" );
+            "0.00517, 0.00594, 0.00873", \
+            "0.00728, 0.00815, 0.01069", \
+            "0.01443, 0.01498, 0.01667" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00252, 0.00312, 0.00432", \
-            "0.00301, 0.00390, 0.00562", \
-            "0.00357, 0.00467, 0.00692" );
+            "0.00253, 0.00314, 0.00435", \
+            "0.00301, 0.00390, 0.00561", \
+            "0.00356, 0.00466, 0.00692" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00206, 0.00262, 0.00573", \
-            "0.00516, 0.00576, 0.00754", \
-            "0.01306, 0.01349, 0.01488" );
+            "0.00206, 0.00263, 0.00564", \
+            "0.00511, 0.00571, 0.00747", \
+            "0.01297, 0.01341, 0.01479" );
         }
       }
       timing () {
@@ -161,27 +161,27 @@ library (drecl_tt) {
         timing_sense : positive_unate;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00184, 0.00262, 0.00442", \
-            "0.00242, 0.00328, 0.00501", \
-            "0.00234, 0.00343, 0.00566" );
+            "0.00181, 0.00260, 0.00441", \
+            "0.00240, 0.00325, 0.00498", \
+            "0.00234, 0.00343, 0.00565" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00516, 0.00593, 0.00872", \
-            "0.00716, 0.00805, 0.01063", \
-            "0.01445, 0.01499, 0.01668" );
+            "0.00517, 0.00594, 0.00873", \
+            "0.00728, 0.00815, 0.01069", \
+            "0.01443, 0.01498, 0.01667" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00252, 0.00312, 0.00432", \
-            "0.00301, 0.00390, 0.00562", \
-            "0.00357, 0.00467, 0.00692" );
+            "0.00253, 0.00314, 0.00435", \
+            "0.00301, 0.00390, 0.00561", \
+            "0.00356, 0.00466, 0.00692" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00206, 0.00262, 0.00573", \
-            "0.00516, 0.00576, 0.00754", \
-            "0.01306, 0.01349, 0.01488" );
+            "0.00206, 0.00263, 0.00564", \
+            "0.00511, 0.00571, 0.00747", \
+            "0.01297, 0.01341, 0.01479" );
         }
       }
     }

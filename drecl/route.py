@@ -1,0 +1,89 @@
+# ------------------------------------------------------------------------------
+# route.py : channel wiring on Metal2 stubs and Metal3 tracks
+# ------------------------------------------------------------------------------
+from dataclasses import dataclass, field
+
+from drecl.canvas import Canvas
+from drecl.slice import via
+
+STUB_UM        = 0.30
+TRACK_UM       = 0.40
+TRACK_PITCH_UM = 0.80
+STUB_SPACE_UM  = 0.21 + 0.20
+
+
+@dataclass
+class Stub:
+    net: str
+    x:   float
+    y0:  float
+    y1:  float
+
+
+@dataclass
+class Channel:
+    """Horizontal Metal3 tracks, one a net, reached by vertical Metal2 stubs from above and below."""
+
+    canvas: Canvas
+    bottom: float
+    nets:   list
+    stubs:  list = field(default_factory=list)
+
+    @property
+    def top(self) -> float:
+        return self.bottom + len(self.nets) * TRACK_PITCH_UM
+
+    def track_y(self, net: str) -> float:
+        if net not in self.nets:
+            raise KeyError(f"{self.canvas.name}: net {net} has no track")
+        return self.bottom + (self.nets.index(net) + 0.5) * TRACK_PITCH_UM
+
+    def stub(self, net: str, x: float, y: float, layer: str = "Metal1"):
+        """A stub from a terminal at (x, y) on Metal1 or Metal2 to the net's track."""
+        track = self.track_y(net)
+        if layer == "Metal1":
+            via(self.canvas, 1, x, y)
+        elif layer != "Metal2":
+            raise ValueError(f"{self.canvas.name}: a stub starts on Metal1 or Metal2, not {layer}")
+        half = STUB_UM / 2
+        self.canvas.rect("Metal2", x - half, min(y, track) - half, x + half, max(y, track) + half)
+        via(self.canvas, 2, x, track)
+        self.stubs.append(Stub(net, x, min(y, track), max(y, track)))
+
+    def rail_stub(self, net: str, x: float, rail_y: float, rail_layer: str):
+        """A stub from a rail: Metal2 straps join directly, the Metal3 bias rail through a via."""
+        track = self.track_y(net)
+        half = STUB_UM / 2
+        self.canvas.rect("Metal2", x - half, min(rail_y, track) - half, x + half, max(rail_y, track) + half)
+        via(self.canvas, 2, x, track)
+        if rail_layer == "Metal3":
+            via(self.canvas, 2, x, rail_y)
+        self.stubs.append(Stub(net, x, min(rail_y, track), max(rail_y, track)))
+
+    def free(self, net: str, x: float, y: float) -> bool:
+        """Whether a stub of net from y to its track at x would clear every stub already drawn."""
+        track = self.track_y(net)
+        candidate = Stub(net, x, min(y, track), max(y, track))
+        return not any(_meet(candidate, stub) for stub in self.stubs)
+
+    def finish(self):
+        """Draw each track across its stubs, after checking that no two stubs of other nets touch."""
+        for index, first in enumerate(self.stubs):
+            for second in self.stubs[index + 1:]:
+                if _meet(first, second):
+                    raise ValueError(f"{self.canvas.name}: stubs of {first.net} and {second.net} meet near x = {first.x}")
+        half = TRACK_UM / 2
+        for net in self.nets:
+            xs = [stub.x for stub in self.stubs if stub.net == net]
+            if len(xs) < 2:
+                raise ValueError(f"{self.canvas.name}: net {net} has {len(xs)} stub(s) on its track")
+            y = self.track_y(net)
+            self.canvas.rect("Metal3", min(xs) - 0.25, y - half, max(xs) + 0.25, y + half)
+
+
+def _meet(first: Stub, second: Stub) -> bool:
+    if first.net == second.net and abs(first.x - second.x) < 1e-6:
+        return False
+    apart = abs(first.x - second.x) >= STUB_UM + STUB_SPACE_UM
+    clear = first.y1 + 0.5 < second.y0 or second.y1 + 0.5 < first.y0
+    return not (apart or clear)
