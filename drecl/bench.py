@@ -346,10 +346,12 @@ def settle_time(time, values, after: float, band: float) -> float:
     outside = np.nonzero((np.abs(values - final) > band * final) & (time >= after))[0]
     if len(outside) == 0:
         return 0.0
-    last = outside[-1]
-    if last == len(time) - 1:
+    entered = float(time[outside[-1] + 1])
+
+    # the final value is trusted only after a quiet tenth of the run
+    if time[-1] - entered < 0.1 * (time[-1] - after):
         raise measure.MeasureError("the waveform has not settled by the end of the run")
-    return float(time[last + 1] - after)
+    return entered - after
 
 
 def supply_sensitivity(low: float, nominal: float, high: float, step: float) -> float:

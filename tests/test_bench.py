@@ -184,8 +184,9 @@ def test_skew_against_a_deliberate_load_on_one_output(typical, monkeypatch):
     assert 0.85 * math.log(2) * added_tau < mean_skew < 1.15 * added_tau, timing
 
 
-def test_ripple_with_a_fixed_bias_is_near_zero_as_by_hand(typical, nominal):
-    # With VB fixed against VEE the tail current, and so the delay, cannot follow VCC.
+def test_ripple_within_the_hand_bound_from_the_bias_sensitivity(typical, nominal):
+    # A CML delay is R C and does not depend on the tail current to first order. Even if it were
+    # inversely proportional to it, a supply change dV moves the delay by delay * S * dV / VCC.
     cell = bench.Cell("drecl_buf_x1")
     raised = bench.run_edges(cell, typical, typical.folder / "raised", typical.vdd + 0.010)
     lowered = bench.run_edges(cell, typical, typical.folder / "lowered", typical.vdd - 0.010)
@@ -193,7 +194,15 @@ def test_ripple_with_a_fixed_bias_is_near_zero_as_by_hand(typical, nominal):
     def mean(run):
         return (run["rise_delay"] + run["fall_delay"]) / 2
 
-    assert bench.ripple_figure(mean(nominal), mean(raised), mean(lowered), 0.010) < 2.0
+    points = [bench.bias_point(bias_setting(typical), typical.folder / f"bias{index}", typical.vdd * factor)
+              for index, factor in enumerate((0.95, 1.0, 1.05))]
+    sensitivity = abs(bench.supply_sensitivity(*points, 0.05))
+    bound_fs_per_mv = mean(nominal) * 1000 * max(sensitivity, 0.05) / (typical.vdd * 1000)
+    assert bench.ripple_figure(mean(nominal), mean(raised), mean(lowered), 0.010) < 2 * bound_fs_per_mv
+
+
+def bias_setting(typical):
+    return bench.Setting(typical.header, ROOT / "build" / "extracted" / "drecl_bias.spice", typical.vdd, typical.folder)
 
 
 def test_toggle_against_a_first_order_rc_stage(typical, nominal):
@@ -214,3 +223,56 @@ def test_headroom_at_nominal_against_the_stack_budget(typical, tmp_path):
     # stack budget at 3.3 V and 27 C: the tail has the largest Vce, the swing is the largest forward Vbc
     assert figures["vce_max_v"] == pytest.approx(1.05, rel=0.10)
     assert figures["vbc_max_v"] == pytest.approx(0.30, rel=0.15)
+
+
+# ------------------------------------------------------------------------------
+# bias cell
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("low, high, expected", [(0.95, 1.05, 1.0), (1.05, 0.95, -1.0)])
+def test_supply_sensitivity_keeps_its_sign(low, high, expected):
+    assert bench.supply_sensitivity(low, 1.0, high, 0.05) == pytest.approx(expected)
+
+
+def test_supply_sensitivity_just_past_its_limit():
+    assert bench.supply_sensitivity(0.9849, 1.0, 1.0151, 0.05) > 0.3
+
+
+def test_supply_sensitivity_fails_without_current():
+    with pytest.raises(measure.MeasureError):
+        bench.supply_sensitivity(0.0, 0.0, 0.0, 0.05)
+
+
+def test_settle_time_of_a_first_order_rise():
+    time = np.linspace(0, 10, 10001)
+    values = 1.4 * (1 - np.exp(-time / 0.5))
+    # within 1 % after ln(100) time constants
+    assert bench.settle_time(time, values, 0.0, 0.01) == pytest.approx(0.5 * math.log(100), abs=0.01)
+
+
+def test_settle_time_fails_when_the_bias_never_starts():
+    time = np.linspace(0, 10, 101)
+    with pytest.raises(measure.MeasureError, match="never started"):
+        bench.settle_time(time, np.zeros_like(time), 1.0, 0.01)
+
+
+def test_settle_time_fails_when_still_moving_at_the_end():
+    time = np.linspace(0, 10, 101)
+    values = 1.0 + 0.1 * np.sin(time * 3)
+    values[-1] = 1.0
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        bench.settle_time(time, values, 1.0, 0.01)
+
+
+def test_bias_tail_against_the_multiplier_by_hand(typical):
+    # P = (1 + RA/RB)(Vbe1 + Vbe2) - RA1 (VCC - V(N1)) / RC and VB = P - Vbe(QF), with every Vbe
+    # taken as 0.86 V (the stack runs near 0.3 mA); the tail carries (VB - 0.877 V) / 500 ohm.
+    from drecl.topologies import bias
+
+    vbe = 0.86
+    ratio = bias.RESISTORS["XRA1"][2] / bias.RESISTORS["XRB1"][2]
+    bottom = (1 + ratio) * vbe
+    injected = (typical.vdd - (bottom + vbe)) / bias.RESISTORS["XRC"][2]
+    top = (1 + ratio) * 2 * vbe - bias.RESISTORS["XRA1"][2] * injected
+    by_hand = (top - vbe - 0.877) / 500.0
+    measured = bench.bias_point(bias_setting(typical), typical.folder / "bias_hand", typical.vdd)
+    assert measured == pytest.approx(by_hand, rel=0.20)
