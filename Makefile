@@ -15,7 +15,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 SPECS     := $(addprefix cells/,$(addsuffix .yaml,$(CELLS)))
 CORNERS   := tt ss
 
-.PHONY: all venv views device-cells device-study extract liberty verilog accept test pytest signoff clean
+.PHONY: all venv views device-cells device-study extract liberty verilog accept datasheets test pytest signoff clean
 
 all: views device-cells extract liberty verilog
 
@@ -52,6 +52,10 @@ liberty: extract
 verilog: venv
 	$(PY) -m drecl verilog --liberty lib/tt/drecl_tt.lib $(SPECS)
 
+# datasheets read the figures of the last sign-off run
+datasheets: venv
+	$(PY) -m drecl.datasheet $(CELLS)
+
 # copy freshly built views over the committed ones
 accept:
 	cp build/cdl/*.cdl cdl/
@@ -61,6 +65,8 @@ accept:
 	$(foreach corner,$(CORNERS),cp build/lib/$(corner)/*.lib lib/$(corner)/ &&) true
 	$(PY) -m drecl verilog --liberty lib/tt/drecl_tt.lib $(SPECS)
 	cp build/verilog/*.v verilog/
+	mkdir -p doc/datasheets
+	cp build/datasheets/*.md doc/datasheets/
 
 # ------------------------------------------------------------------ tests
 pytest: all
@@ -70,7 +76,7 @@ signoff: all
 	signoff run signoff/drecl.toml
 	signoff run signoff/devices.toml
 
-test: pytest device-study signoff
+test: pytest device-study signoff datasheets
 
 clean:
 	rm -rf build
