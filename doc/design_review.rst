@@ -25,12 +25,12 @@ The first review reported the findings in the table below.
      - A one-level cell with its tail straight under the pair puts VCC - VB across the tail: 1.92 V at tt and up to 2.10 V at 3.465 V and 85 C, over the 1.5 V limit and the model's vce_max of 1.6 V. The AND2's branch that skips the upper level fails the same way.
      - high
      - One-level cells put a diode-connected npn13G2 between the pair emitters and the tail. A skipped upper level gets a device with its base on VCC.
-     - drecl_buf_x1 has the diode (QD in its schematic). Operating point at tt on the extracted netlist: tail Vce 1.04 V, diode 0.88 V, conducting pair device 0.58 V. The headroom benches headroom_buf_x1, headroom_efls_x1 and headroom_and2_x1 at the four extremes come with the benches.
+     - drecl_buf_x1 has the diode (QD in its schematic). Operating point at tt on the extracted netlist: tail Vce 1.04 V, diode 0.88 V, conducting pair device 0.58 V. headroom_buf_x1 at the four extremes gives a largest Vce of 1.35 V and a largest forward Vbc of 0.35 V, and tests/test_bench.py compares its nominal point with the stack budget. headroom_efls_x1 and headroom_and2_x1 come with their cells.
    * - R2
      - The bias cell's VB follower, with its collector on VCC, sees 1.68 V to 2.10 V. A beta-helper reference sits at up to 2.0 V.
      - high
      - The follower collector hangs from a diode-connected npn13G2 and the reference side is a stack of diodes.
-     - headroom_bias at the four extremes, with the bias cell.
+     - headroom_bias at the four extremes: largest Vce 1.41 V (QF at tt, 85 C, 3.465 V) and largest forward Vbc 0.11 V in the run that the datasheet of drecl_bias names.
    * - R3
      - A level-1 output on a level-2 input saturates the lower device with 0.88 V of forward Vbc and puts 1.9 V across its tail. drecl_div8 first joined the level-1 buffer to the divide-by-2 clock.
      - high
@@ -40,7 +40,7 @@ The first review reported the findings in the table below.
      - A reference current taken from VCC across a resistor moves about three times the relative supply change and drops about 25 % from 27 C to -40 C. At 3.135 V and -40 C the swing falls to about 225 mV, under the 255 mV floor.
      - high
      - A self-biased Vbe-referenced rppd source with a start-up branch. The specification holds supply sensitivity to 0.3 and judges swing and tail current at the four extremes.
-     - bias_supply, bias_tail and the swing and tail rows of every headroom bench, with the bias cell and benches.
+     - bias_supply (0.007 at tt, 0.217 at ss), bias_tail and the swing and tail rows of headroom_buf_x1 and headroom_bias, all met in the run that the datasheets name. The bias cell differs from the plan's self-biased source (section 4).
    * - R5
      - The upset rule never struck Q and Q_N, and judged a held latch after the next edge, which loads fresh data. No upset was counted.
      - high
@@ -117,7 +117,44 @@ The second review reported the cases below from the plan and the specification. 
      - The expected number of pairs and storage pairs is counted from each cell's schematic, and the bench fails unless the deck finds exactly those numbers.
      - Rows of the project's own configuration, with the hardening deck.
 
-4. Not reached
+4. Change to the bias cell
+==========================
+
+The plan asked for a self-biased Vbe-referenced source with a start-up branch. A self-biased loop needs a device that sources current from VCC, and the library has only npn13G2, rppd and taps, so drecl_bias was drawn instead as two Vbe multipliers fed from VCC through RT, with a resistor RC from VCC into the upper multiplier's base that cancels most of the supply dependence. VB = P - Vbe is about 1.57 Vbe and every tail with 500 ohm carries about 0.57 Vbe / 500 ohm. The stack has no zero-current state, so RT is its DC start-up path. The change was reviewed once by a reviewer who saw only the brief, the plan and the change, and who ran schematic simulations of it. The findings are listed in the table below, with the values that the cell now has.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - Supply sensitivity 0.315 with HBT wcs, resistors typical, 85 C and 32 x2 tails, and 0.278 at the ss corner, against the limit of 0.3. The cancellation by RC was tuned at one point, and a tail held at a fixed collector voltage hid its own Early effect.
+     - medium
+     - RC lowered from 5.5 kohm to 5.0 kohm and RA raised to 1.06 kohm to re-centre the tail. The figure is measured on a real stack: the bias bench mirrors into a drecl_buf_x1.
+     - bias_supply: 0.007 at tt and 0.217 at ss. The mixed corner (HBT wcs, resistors typical) is not one of the specification's corners and was not rerun, so it stays open.
+   * - B2
+     - The hand equation for P left out the drop that RC's current makes across RA1, 0.18 V at tt, so a hand check built on it would be 34 % off.
+     - low
+     - P = (1 + RA/RB)(Vbe1 + Vbe2) - RA1 (VCC - V(N1)) / RC.
+     - tests/test_bench.py compares the tail current with this equation (Vbe of 0.86 V) within 20 %.
+   * - B3
+     - 50 fC into N1 drops every tail of a row from 0.90 mA to 0.36 mA and every swing to 115 mV for 160 ps (wcs, 85 C, 3.135 V, eight x1 tails). No logic upset was seen in four divide-by-2 stages, but output edges moved by up to 2.4 ps.
+     - low
+     - Judge strikes on the bias nets on a row, as second-review case S2 asks. A capacitor of about 1 pF from VB to VEE limits the dip to -8 %, but needs cmim in the device set.
+     - Not built: the upset bench is a later part.
+   * - B4
+     - 32 x2 tails switched in phase at 5 GHz dip VB by 45 mV at the far end of a row (an assumed 2 ohm and 4 fF per tail of rail), a 7.6 % tail drop for about 15 ps.
+     - low
+     - State the rail resistance and put a row load into the bias bench.
+     - Not built: needs the row of the demonstrator.
+
+The reviewer found these claims to hold: the tail current (1.030 mA at tt, within 15 % at every matched corner and with 32 x2 tails), Vce in the bias cell under 1.5 V, tail headroom with a real stack, row loading (VB falls by at most 20 mV with 32 x2 tails), start-up within 1.2 ns after a 100 ps or 1 ns ramp with no ringing, and the supply current of about 1.1 mA. bcs corners, extracted parasitics and mismatch were not checked in that review.
+
+5. Not reached
 ==============
 
 Neither review reached the Liberty thresholds for 300 mV pins, start states of the latch and DFF, coupling into the VB rail, IR drop along a long row, follower rise and fall skew, or memory. The first of these is settled for drecl_buf_x1: its Liberty delays are taken at 50 % of the drive levels and of the output's own swing, and the arcs check of ``signoff run`` passes on them at tt and ss.
