@@ -9,11 +9,15 @@ Two commands are needed, run from the project's root.
 | Command | Result |
 |---|---|
 | `make` | builds every cell: views in `build/`, extraction, Liberty at tt and ss, Verilog |
-| `make test` | runs the unit tests, then `signoff run signoff/drecl.toml` on what was just built |
+| `make test` | runs the unit tests and the device study, then `signoff run` on the library and on the device cells, then writes the datasheets |
 
-`make` creates its own Python 3.12 virtual environment in `.venv` with uv. After a change to a generator, `make accept` copies the rebuilt views over the committed ones in `cdl/`, `lef/`, `gdsfactory/`, `lib/` and `verilog/`.
+`make` creates its own Python 3.12 virtual environment in `.venv` with uv. After a change to a generator, `make accept` copies the rebuilt views over the committed ones in `cdl/`, `lef/`, `gdsfactory/`, `lib/`, `verilog/` and `doc/datasheets/`.
 
-## 2. Tools
+## 2. Verification
+
+Every figure of the specification is measured by the project's own benches (`drecl/bench.py`), which `signoff run` calls once per corner on the netlist that `signoff extract` writes. Every cell is biased by the library's own bias cell, drecl_bias. The datasheets in `doc/datasheets/` are written from the figures of the last sign-off run and name that run. The device study (`make device-study`) runs every device that the wrapper places, from the kit's PCells and from ihp-gdsfactory, through the kit's own DRC and LVS decks, and `doc/device_study.rst` gives its findings.
+
+## 3. Tools
 
 The tools below must be on the machine. They are not installed by the project.
 
@@ -29,7 +33,7 @@ Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOF
 
 The Python packages are gdsfactory 9.51 and ihp-gdsfactory 2.0.1, the latter installed with `--no-deps`. ihp-gdsfactory imports sax and pdk-schema at start-up, so these two are installed beside it. Every package that the brief names is served by the registry, so no stand-in is used.
 
-## 3. Layout of the repository
+## 4. Layout of the repository
 
 The tree is laid out as shown below.
 
@@ -38,9 +42,10 @@ The tree is laid out as shown below.
 | `drecl/` | Python package: specification loader, device wrapper, slice template, topologies, views, characteriser |
 | `cells/` | one YAML specification per cell |
 | `magic/` | Magic Tcl for LEF abstracts |
+| `benches/` | SPICE decks of the device study's own bench |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `cdl/`, `lef/`, `verilog/`, `lib/`, `gdsfactory/` | committed views |
-| `doc/` | design review and, later, datasheets and the device study |
+| `doc/` | design review, device study and datasheets |
 | `tests/` | pytest cases, with self-written inputs in `tests/cases/` |
 
 GDS, extraction output and waveforms are written to `build/` and never committed.
