@@ -60,6 +60,7 @@ datasheets: venv
 accept:
 	cp build/cdl/*.cdl cdl/
 	cp build/device_cells/*.cdl cdl/devices/
+	cp build/study/device_study_table.rst doc/
 	cp build/lef/*.lef lef/
 	cp build/gdsfactory/*.py gdsfactory/
 	$(foreach corner,$(CORNERS),cp build/lib/$(corner)/*.lib lib/$(corner)/ &&) true

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from drecl import characterise, measure, spice
+from drecl.arcs import Arc, held_levels
 from drecl.spec import load_spec
 from drecl.topologies import topology
 
@@ -52,25 +53,32 @@ def from_environment() -> Setting:
 # ------------------------------------------------------------------------------
 # decks
 # ------------------------------------------------------------------------------
+DRIVER_CELL = "drecl_buf_x1"
+
+
 class Cell:
-    """A cell's ports, switched pair, outputs and drive levels, from its specification."""
+    """A cell's ports, arcs, outputs and drive levels, from its specification."""
 
     def __init__(self, name: str):
         self.spec = load_spec(ROOT / "cells" / f"{name}.yaml")
         self.name = name
         self.generator = topology(self.spec.topology)
         self.circuit = self.generator.schematic(self.spec)
-        self.pair = getattr(self.generator, "SWITCHED", ())
+        self.arcs = list(getattr(self.generator, "ARCS", ()))
+        self.pair = self.arcs[0].pair if self.arcs else ()
         self.outputs = list(self.generator.FUNCTION)
-        self.levels = characterise.cell_levels(name) if self.pair else {}
+        self.levels = characterise.cell_levels(name) if self.arcs else {}
 
-    def drive(self, vdd: float) -> tuple:
-        return tuple(characterise.evaluate(value, vdd) for value in self.levels[self.pair[0]])
+    def drive(self, vdd: float, pin: str = None) -> tuple:
+        return tuple(characterise.evaluate(value, vdd) for value in self.levels[pin or self.pair[0]])
 
-    def device_nets(self) -> dict:
-        true_pin, complement_pin = self.pair
-        return {true_pin: "d_t", complement_pin: "d_c", self.outputs[0]: "q_t", self.outputs[1]: "q_c",
+    def device_nets(self, arc: Arc = None, state: dict = None) -> dict:
+        arc = arc or self.arcs[0]
+        state = arc.states()[0] if state is None else state
+        nets = {arc.pair[0]: "d_t", arc.pair[1]: "d_c", self.outputs[0]: "q_t", self.outputs[1]: "q_c",
                 "VCC": "vcc_dut"}
+        nets.update({pin: f"h_{pin.lower()}" for pin in held_levels(state, self.levels, characterise.evaluate, 0)})
+        return nets
 
     def instance(self, label: str, nets: dict) -> str:
         return f"X{label} " + " ".join(nets.get(port, port) for port in self.generator.PORTS) + f" {self.name}"
@@ -92,29 +100,58 @@ class Cell:
         return found
 
 
+def held_sources(prefix: str, cell: Cell, state: dict, vdd: float) -> list:
+    voltages = held_levels(state, cell.levels, characterise.evaluate, vdd)
+    return [f"VHOLD_{prefix}_{pin} {prefix}_{pin.lower()} 0 {voltage:.6f}" for pin, voltage in sorted(voltages.items())]
+
+
 def chain_deck(cell: Cell, setting: Setting, drive_points: list, stop_ps: float, vdd: float,
-               probes: list = ()) -> str:
-    """Driver, device and load, all like cells: an ideal edge into the driver, the device timed between."""
-    true_pin, complement_pin = cell.pair
-    low, high = cell.drive(setting.vdd)
+               probes: list = (), arc: Arc = None, state: dict = None) -> str:
+    """Driver, device and a like cell as load: an ideal edge into the driver, the device timed between.
+    A level-1 pair is driven through the library's buffer; a level-2 pair straight from the ideal edge,
+    because no cell drives level 2 yet."""
+    arc = arc or cell.arcs[0]
+    state = arc.states()[0] if state is None else state
+    true_pin, complement_pin = arc.pair
+    low, high = cell.drive(setting.vdd, true_pin)
     wave_true = " ".join(f"{time:.4f}p {low + share * (high - low):.6f}" for time, share in drive_points)
     wave_complement = " ".join(f"{time:.4f}p {high - share * (high - low):.6f}" for time, share in drive_points)
+    level = cell.generator.LEVELS[true_pin]
 
-    driver = {true_pin: "in_t", complement_pin: "in_c", cell.outputs[0]: "d_t", cell.outputs[1]: "d_c"}
-    device = cell.device_nets()
-    load = {true_pin: "q_t", complement_pin: "q_c", cell.outputs[0]: "l_t", cell.outputs[1]: "l_c"}
+    netlists = [setting.netlist]
+    driver_lines = []
+    if level == 1:
+        driver = Cell(DRIVER_CELL)
+        if cell.name != DRIVER_CELL:
+            netlists.append(ROOT / "build" / "extracted" / f"{DRIVER_CELL}.spice")
+        driver_nets = {driver.pair[0]: "in_t", driver.pair[1]: "in_c", driver.outputs[0]: "d_t",
+                       driver.outputs[1]: "d_c"}
+        driver_lines = [driver.instance("DRV", driver_nets)]
+        sources = [f"VIN_T in_t 0 pwl({wave_true})", f"VIN_C in_c 0 pwl({wave_complement})"]
+    else:
+        sources = [f"VIN_T d_t 0 pwl({wave_true})", f"VIN_C d_c 0 pwl({wave_complement})"]
+
+    device = cell.device_nets(arc, state)
+    load_arc = cell.arcs[0]
+    load = {load_arc.pair[0]: "q_t", load_arc.pair[1]: "q_c", cell.outputs[0]: "l_t", cell.outputs[1]: "l_c"}
+    load.update({pin: f"lh_{pin.lower()}" for pin in held_levels(load_arc.states()[0], cell.levels,
+                                                                characterise.evaluate, 0)})
+    for path in netlists[1:]:
+        if not Path(path).exists():
+            raise spice.SimulationError(f"{path} is missing: run signoff extract first")
     lines = [
         f"* {cell.name} bench",
         setting.header,
-        f".include {setting.netlist}",
-        *spice.fixture_includes([setting.netlist]),
+        *[f".include {path}" for path in netlists],
+        *spice.fixture_includes(netlists),
         f"VCC VCC 0 {vdd}",
         "VDUT vcc_dut VCC 0",
         "VEE VEE 0 0",
         *spice.fixture_lines(),
-        f"VIN_T in_t 0 pwl({wave_true})",
-        f"VIN_C in_c 0 pwl({wave_complement})",
-        cell.instance("DRV", driver),
+        *sources,
+        *held_sources("h", cell, state, setting.vdd),
+        *held_sources("lh", cell, load_arc.states()[0], setting.vdd),
+        *driver_lines,
         cell.instance("DUT", device),
         cell.instance("LOAD", load),
         f".tran {STEP_PS}p {stop_ps:.1f}p",
@@ -174,12 +211,12 @@ def edge_timing(wave: dict, rise_at: float, fall_at: float) -> dict:
     return result
 
 
-def run_edges(cell: Cell, setting: Setting, folder: Path, vdd: float) -> dict:
+def run_edges(cell: Cell, setting: Setting, folder: Path, vdd: float, arc: Arc = None, state: dict = None) -> dict:
     ramp_ps = INPUT_SLEW_PS / 0.6
     rise_at = SETTLE_PS
     fall_at = rise_at + ramp_ps + SETTLE_PS
     stop = fall_at + ramp_ps + SETTLE_PS
-    deck = chain_deck(cell, setting, edge_points(ramp_ps, rise_at, fall_at), stop, vdd)
+    deck = chain_deck(cell, setting, edge_points(ramp_ps, rise_at, fall_at), stop, vdd, (), arc, state)
     spice.run(deck, folder)
     wave = measure.read_wrdata(Path(folder) / "wave.txt", WAVE_NAMES)
     return edge_timing(wave, rise_at, fall_at)
@@ -237,28 +274,48 @@ def toggle_keeps(cell: Cell, setting: Setting, folder: Path, rate_ghz: float, st
     return swing >= TOGGLE_KEEP * static_swing
 
 
+def mean_delay(run: dict) -> float:
+    return (run["rise_delay"] + run["fall_delay"]) / 2
+
+
+def combine_arcs(runs: dict) -> tuple:
+    """Worst figures over every arc and held state, and the key of the slowest one."""
+    if not runs:
+        raise measure.MeasureError("no arc was measured")
+    slowest = max(runs, key=lambda key: mean_delay(runs[key]))
+    figures = {
+        "delay_ps": mean_delay(runs[slowest]),
+        "dcd_ps": max(delay_figures(run["rise_delay"], run["fall_delay"])["dcd_ps"] for run in runs.values()),
+        "skew_ps": max(max(run["rise_skew"], run["fall_skew"]) for run in runs.values()),
+        "swing_mv": min(run["swing"] for run in runs.values()) * 1000,
+    }
+    return figures, slowest
+
+
 def cell_bench(name: str, setting: Setting) -> dict:
     cell = Cell(name)
     folder = setting.folder
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        jobs = {label: pool.submit(run_edges, cell, setting, folder / label, setting.vdd + offset)
-                for label, offset in (("nominal", 0.0), ("raised", RIPPLE_STEP_V), ("lowered", -RIPPLE_STEP_V))}
-        runs = {label: job.result() for label, job in jobs.items()}
+    cases = {(arc_index, state_index): (arc, state) for arc_index, arc in enumerate(cell.arcs)
+             for state_index, state in enumerate(arc.states())}
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        jobs = {key: pool.submit(run_edges, cell, setting, folder / f"arc{key[0]}_state{key[1]}", setting.vdd,
+                                 *cases[key]) for key in cases}
+        runs = {key: job.result() for key, job in jobs.items()}
 
-    nominal = runs["nominal"]
-    figures = {"swing_mv": nominal["swing"] * 1000,
-               "tail_error_pct": tail_error(nominal["supply"] * 1000, 1, cell.spec.tail_ma)}
-    figures.update(delay_figures(nominal["rise_delay"], nominal["fall_delay"]))
-    figures["skew_ps"] = max(nominal["rise_skew"], nominal["fall_skew"])
+    figures, slowest = combine_arcs(runs)
+    first = runs[0, 0]
+    figures["tail_error_pct"] = tail_error(first["supply"] * 1000, 1, cell.spec.tail_ma)
 
-    def mean_delay(run):
-        return (run["rise_delay"] + run["fall_delay"]) / 2
-
-    figures["ripple_fs_per_mv"] = ripple_figure(mean_delay(nominal), mean_delay(runs["raised"]),
-                                                mean_delay(runs["lowered"]), RIPPLE_STEP_V)
+    # supply steps on the slowest arc
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        raised, lowered = [pool.submit(run_edges, cell, setting, folder / label, setting.vdd + offset,
+                                       *cases[slowest]).result()
+                           for label, offset in (("raised", RIPPLE_STEP_V), ("lowered", -RIPPLE_STEP_V))]
+    figures["ripple_fs_per_mv"] = ripple_figure(mean_delay(runs[slowest]), mean_delay(raised), mean_delay(lowered),
+                                                RIPPLE_STEP_V)
     counter = iter(range(100))
     figures["toggle_ghz"] = bisect_rate(
-        lambda rate: toggle_keeps(cell, setting, folder / f"toggle{next(counter)}", rate, nominal["swing"]),
+        lambda rate: toggle_keeps(cell, setting, folder / f"toggle{next(counter)}", rate, first["swing"]),
         TOGGLE_LOW_GHZ, TOGGLE_HIGH_GHZ, TOGGLE_STEPS)
     return figures
 

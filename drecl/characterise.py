@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from drecl import measure, spice
+from drecl.arcs import held_levels
 
 # table grid: input transition (ns, 20-80 %) and output load (pF)
 SLEWS_NS = (0.005, 0.015, 0.040)
@@ -26,6 +27,7 @@ class Arc:
     related: str
     output:  str
     positive: bool
+    when:    str = ""
     rise_delay:      list = field(default_factory=list)
     fall_delay:      list = field(default_factory=list)
     rise_transition: list = field(default_factory=list)
@@ -85,7 +87,7 @@ def cell_levels(name: str, config: Path = spice.CONFIG_FILE) -> dict:
 # one transient
 # ------------------------------------------------------------------------------
 def deck(cell: str, netlist: Path, corner: spice.Corner, ports: list, pair: tuple, outputs: list,
-         drive: tuple, slew_ns: float, load_pf: float) -> tuple:
+         drive: tuple, slew_ns: float, load_pf: float, held: dict = None) -> tuple:
     true_pin, complement_pin = pair
     low, high = drive
     ramp_ps = slew_ns * 1000 / ((SLEW_HIGH_PCT - SLEW_LOW_PCT) / 100)
@@ -108,6 +110,7 @@ def deck(cell: str, netlist: Path, corner: spice.Corner, ports: list, pair: tupl
         *spice.fixture_lines(),
         f"VDRIVE_T {true_pin} 0 {pwl(low, high)}",
         f"VDRIVE_C {complement_pin} 0 {pwl(high, low)}",
+        *[f"VHOLD_{pin} {pin} 0 {voltage:.6f}" for pin, voltage in sorted((held or {}).items())],
         f"XDUT {' '.join(ports)} {cell}",
         *[f"CLOAD_{output} {output} 0 {load_pf}p" for output in outputs],
         f".tran 0.1p {stop:.1f}p",
@@ -123,8 +126,10 @@ def deck(cell: str, netlist: Path, corner: spice.Corner, ports: list, pair: tupl
     return "\n".join(lines), rise_at, fall_at, ramp_ps
 
 
-def measure_point(cell, netlist, corner, ports, pair, outputs, drive, slew_ns, load_pf, folder: Path) -> dict:
-    text, rise_at, fall_at, ramp_ps = deck(cell, netlist, corner, ports, pair, outputs, drive, slew_ns, load_pf)
+def measure_point(cell, netlist, corner, ports, pair, outputs, drive, slew_ns, load_pf, folder: Path,
+                  held: dict = None) -> dict:
+    text, rise_at, fall_at, ramp_ps = deck(cell, netlist, corner, ports, pair, outputs, drive, slew_ns, load_pf,
+                                           held)
     spice.run(text, folder)
     names = [pair[0], pair[1], *outputs, "i_drive", "i_vcc"]
     wave = measure.read_wrdata(folder / "wave.txt", names)
@@ -170,36 +175,51 @@ def measure_point(cell, netlist, corner, ports, pair, outputs, drive, slew_ns, l
 # ------------------------------------------------------------------------------
 def characterise(cell: str, generator, netlist: Path, corner: spice.Corner, work: Path, workers: int = 1) -> CellTables:
     levels = cell_levels(cell)
-    pair = generator.SWITCHED
-    drive = tuple(evaluate(value, corner.vdd) for value in levels[pair[0]])
     outputs = list(generator.FUNCTION)
     ports = generator.PORTS
-
     grid = [(slew, load) for slew in SLEWS_NS for load in LOADS_PF]
-    jobs = []
+
+    jobs = {}
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        for index, (slew, load) in enumerate(grid):
-            folder = Path(work) / corner.name / cell / f"point{index}"
-            jobs.append(pool.submit(measure_point, cell, netlist, corner, ports, pair, outputs, drive, slew, load, folder))
-        points = [job.result() for job in jobs]
+        for arc_index, arc in enumerate(generator.ARCS):
+            drive = tuple(evaluate(value, corner.vdd) for value in levels[arc.pair[0]])
+            for state_index, state in enumerate(arc.states()):
+                held = held_levels(state, levels, evaluate, corner.vdd)
+                for point_index, (slew, load) in enumerate(grid):
+                    folder = Path(work) / corner.name / cell / f"arc{arc_index}_state{state_index}_point{point_index}"
+                    jobs[arc_index, state_index, point_index] = pool.submit(
+                        measure_point, cell, netlist, corner, ports, arc.pair, outputs, drive, slew, load, folder,
+                        held)
+        points = {key: job.result() for key, job in jobs.items()}
 
-    arcs = []
-    for output in outputs:
-        positive = points[0]["outputs"][output]["positive"]
-        for related, sense in ((pair[0], positive), (pair[1], not positive)):
-            arc = Arc(related, output, sense)
-            for point in points:
-                figures = point["outputs"][output]
-                if figures["positive"] != positive:
-                    raise measure.MeasureError(f"{cell}: {output} changes sense across the grid")
-                rise_key, fall_key = ("first", "second") if positive else ("second", "first")
-                arc.rise_delay.append(figures[f"{rise_key}_delay"] / 1000)
-                arc.fall_delay.append(figures[f"{fall_key}_delay"] / 1000)
-                arc.rise_transition.append(figures[f"{rise_key}_slew"] / 1000)
-                arc.fall_transition.append(figures[f"{fall_key}_slew"] / 1000)
-            arcs.append(arc)
+    tables = []
+    for arc_index, arc in enumerate(generator.ARCS):
+        states = range(len(arc.states()))
+        for output in outputs:
+            positive = points[arc_index, 0, 0]["outputs"][output]["positive"]
+            rise_key, fall_key = ("first", "second") if positive else ("second", "first")
+            table = {"rise_delay": [], "fall_delay": [], "rise_transition": [], "fall_transition": []}
+            for point_index in range(len(grid)):
+                figures = [points[arc_index, state, point_index]["outputs"][output] for state in states]
+                if any(figure["positive"] != positive for figure in figures):
+                    raise measure.MeasureError(f"{cell}: {output} changes sense across states or the grid")
 
-    count = len(points)
-    capacitance = {pin: sum(point["input_pf"] for point in points) / count for pin in pair}
-    leakage_nw = corner.vdd * sum(point["supply_ma"] for point in points) / count * 1e6
-    return CellTables(cell, corner.name, corner.vdd, corner.temp, arcs, capacitance, leakage_nw)
+                # the slowest held state sets each entry
+                table["rise_delay"].append(max(figure[f"{rise_key}_delay"] for figure in figures) / 1000)
+                table["fall_delay"].append(max(figure[f"{fall_key}_delay"] for figure in figures) / 1000)
+                table["rise_transition"].append(max(figure[f"{rise_key}_slew"] for figure in figures) / 1000)
+                table["fall_transition"].append(max(figure[f"{fall_key}_slew"] for figure in figures) / 1000)
+            for related, sense in ((arc.pair[0], positive), (arc.pair[1], not positive)):
+                tables.append(Arc(related, output, sense, arc.when(), list(table["rise_delay"]),
+                                  list(table["fall_delay"]), list(table["rise_transition"]),
+                                  list(table["fall_transition"])))
+
+    capacitance = {}
+    for arc_index, arc in enumerate(generator.ARCS):
+        for pin in arc.pair:
+            found = [point["input_pf"] for (index, _, _), point in points.items() if index == arc_index]
+            capacitance.setdefault(pin, []).extend(found)
+    capacitance = {pin: sum(values) / len(values) for pin, values in capacitance.items()}
+    supplies = [point["supply_ma"] for point in points.values()]
+    leakage_nw = corner.vdd * sum(supplies) / len(supplies) * 1e6
+    return CellTables(cell, corner.name, corner.vdd, corner.temp, tables, capacitance, leakage_nw)

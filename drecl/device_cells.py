@@ -91,7 +91,7 @@ def _resistor_ends(layout, cell, pins: list) -> list:
         if not shared:
             ends.append(pin)
     if len(ends) != 2:
-        raise RuntimeError(f"{cell.name}: found {len(ends)} resistor ends, expected 2 (scale {scale:g})")
+        raise RuntimeError(f"{cell.name}: found {len(ends)} resistor ends, expected 2")
     return sorted(ends, key=lambda box: (box.left, box.bottom))
 
 

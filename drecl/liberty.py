@@ -109,6 +109,8 @@ def cell(tables: CellTables, functions: dict) -> list:
                 f'        related_pin : "{arc.related}";',
                 f"        timing_sense : {'positive_unate' if arc.positive else 'negative_unate'};",
             ]
+            if arc.when:
+                lines += [f'        when : "{arc.when}";', f'        sdf_cond : "{sdf_condition(arc.when)}";']
             lines += _table("cell_rise", arc.rise_delay)
             lines += _table("rise_transition", arc.rise_transition)
             lines += _table("cell_fall", arc.fall_delay)
@@ -117,6 +119,15 @@ def cell(tables: CellTables, functions: dict) -> list:
         lines.append("    }")
     lines.append("  }")
     return lines
+
+
+def sdf_condition(when: str) -> str:
+    """A Liberty condition such as '!S & A1' as SDF writes it: 'S == 1'b0 && A1 == 1'b1'."""
+    terms = []
+    for term in when.split("&"):
+        term = term.strip()
+        terms.append(f"{term[1:]} == 1'b0" if term.startswith("!") else f"{term} == 1'b1")
+    return " && ".join(terms)
 
 
 # ------------------------------------------------------------------------------
@@ -151,7 +162,7 @@ def _table_values(block: str, kind: str) -> list:
 
 
 def arcs(path: Path, cell_name: str) -> list:
-    """(related pin, output, rise ns, fall ns) at the table's middle point, for each timing arc."""
+    """(related pin, output, rise ns, fall ns, condition) at the table's middle point, for each timing arc."""
     text = Path(path).read_text()
     found = re.search(r"cell\s*\(\s*" + re.escape(cell_name) + r"\s*\)", text)
     if not found:
@@ -169,8 +180,10 @@ def arcs(path: Path, cell_name: str) -> list:
                 raise ValueError(f"{path}: a timing arc of {pin_match.group(1)} has no related pin")
             rise = _table_values(timing_body, "cell_rise")
             fall = _table_values(timing_body, "cell_fall")
+            condition = re.search(r'(?<![a-z_])when\s*:\s*"([^"]+)"', timing_body)
             middle = len(rise) // 2
-            result.append((related.group(1), pin_match.group(1), rise[middle], fall[middle]))
+            result.append((related.group(1), pin_match.group(1), rise[middle], fall[middle],
+                           condition.group(1) if condition else ""))
     if not result:
         raise ValueError(f"{path}: {cell_name} has no timing arc")
     return result

@@ -3,13 +3,14 @@
 # ------------------------------------------------------------------------------
 from dataclasses import dataclass, field
 
-from drecl.canvas import Canvas
+from drecl.canvas import Box, Canvas
 from drecl.slice import via
 
 STUB_UM        = 0.30
 TRACK_UM       = 0.40
 TRACK_PITCH_UM = 0.80
 STUB_SPACE_UM  = 0.21 + 0.20
+PIN_REACH_UM   = 0.50
 
 
 @dataclass
@@ -27,6 +28,7 @@ class Channel:
     canvas: Canvas
     bottom: float
     nets:   list
+    pins:   list = field(default_factory=list)
     stubs:  list = field(default_factory=list)
 
     @property
@@ -75,10 +77,15 @@ class Channel:
         half = TRACK_UM / 2
         for net in self.nets:
             xs = [stub.x for stub in self.stubs if stub.net == net]
-            if len(xs) < 2:
+            if len(xs) < (1 if net in self.pins else 2):
                 raise ValueError(f"{self.canvas.name}: net {net} has {len(xs)} stub(s) on its track")
             y = self.track_y(net)
-            self.canvas.rect("Metal3", min(xs) - 0.25, y - half, max(xs) + 0.25, y + half)
+            reach = PIN_REACH_UM if net in self.pins else 0.25
+            track = Box(min(xs) - reach, y - half, max(xs) + reach, y + half)
+            if net in self.pins:
+                self.canvas.pin(net, "Metal3", track)
+            else:
+                self.canvas.box("Metal3", track)
 
 
 def _meet(first: Stub, second: Stub) -> bool:

@@ -129,7 +129,7 @@ def read_lvs(log_path: Path, netlist_path: Path, expected_devices: int = None) -
     if mismatches:
         return LvsVerdict("mismatch", "the kit LVS reports that the netlists don't match", found)
 
-    # The kit deck reports a match for a layout with no device at all.
+    # With --ignore_top_ports_mismatch the kit deck reports a match for a layout with no device at all.
     if not found:
         return LvsVerdict("empty", "the kit LVS reports a match but extracted no device", found)
     if expected_devices is not None and len(found) != expected_devices:
@@ -172,7 +172,13 @@ def read_drc(run_dir: Path) -> DrcResult:
         category = database.category_by_id(item.category_id())
         if category is None:
             raise StudyError(f"{reports[0]}: a marker names no rule")
-        rules[category.path()] = rules.get(category.path(), 0) + 1
+        # path() quotes a name holding a dot, such as 'M1.d', so the names are joined here
+        names = []
+        while category is not None:
+            names.append(category.name())
+            category = category.parent()
+        rule = "/".join(reversed(names))
+        rules[rule] = rules.get(rule, 0) + 1
     return DrcResult(dict(sorted(rules.items())), len(categories), reports[0].name)
 
 
@@ -312,36 +318,40 @@ def compare_layers(reference_gds: Path, other_gds: Path) -> dict:
 # ------------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Case:
-    device:     str
-    variant:    str
-    cell:       str
-    ihp_cell:   str
-    ihp_params: tuple
-    segments:   int
-    expected:   int
-    kit:        bool = True
-    slug:       str = ""
+    device:           str
+    variant:          str
+    cell:             str
+    ihp_function:     str
+    ihp_params:       tuple
+    segments:         int
+    expected_devices: int
+    kit:              bool = True
+    slug:             str = ""
 
     @property
     def folder(self) -> str:
         return self.slug or self.cell
 
 
-NPN_07 = (("emitter_width", kit.NPN_EMITTER_WIDTH_UM), ("emitter_length", kit.NPN_EMITTER_LENGTH_UM))
+NPN_KIT_EMITTER = (("emitter_width", kit.NPN_EMITTER_WIDTH_UM), ("emitter_length", kit.NPN_EMITTER_LENGTH_UM))
+RESISTOR_SIZE   = (("dx", 1.0), ("dy", 4.0))
+TAP_SIZE        = (("width", 1.0), ("length", 1.0))
+TAP_WIDE        = (("width", 2.0), ("length", 1.0))
 
+# device, variant, kit cell, ihp-gdsfactory function and parameters, copies in series, extracted devices
 CASES = [
-    Case("npn13G2", "Nx=1",              "drecl_dev_npn13g2_nx1", "npn13G2", NPN_07 + (("Nx", 1),), 1, 2),
-    Case("npn13G2", "Nx=2",              "drecl_dev_npn13g2_nx2", "npn13G2", NPN_07 + (("Nx", 2),), 1, 2),
-    Case("npn13G2", "Nx=1, ihp default", "drecl_dev_npn13g2_nx1", "npn13G2", (("Nx", 1),),          1, 2,
+    Case("npn13G2", "Nx=1",                "drecl_dev_npn13g2_nx1", "npn13G2", NPN_KIT_EMITTER + (("Nx", 1),), 1, 2),
+    Case("npn13G2", "Nx=2",                "drecl_dev_npn13g2_nx2", "npn13G2", NPN_KIT_EMITTER + (("Nx", 2),), 1, 2),
+    Case("npn13G2", "Nx=1, default width", "drecl_dev_npn13g2_nx1", "npn13G2", (("Nx", 1),),                   1, 2,
          kit=False, slug="drecl_dev_npn13g2_nx1_default"),
-    Case("rppd",    "1 segment",         "drecl_dev_rppd",        "rppd",    (("dx", 1.0), ("dy", 4.0)), 1, 2),
-    Case("rppd",    "2 segments",        "drecl_dev_rppd_s2",     "rppd",    (("dx", 1.0), ("dy", 4.0)), 2, 2),
-    Case("rsil",    "1 segment",         "drecl_dev_rsil",        "rsil",    (("dx", 1.0), ("dy", 4.0)), 1, 2),
-    Case("rsil",    "2 segments",        "drecl_dev_rsil_s2",     "rsil",    (("dx", 1.0), ("dy", 4.0)), 2, 2),
-    Case("ptap1",   "1 um",              "drecl_dev_ptap1",       "ptap1",   (("width", 1.0), ("length", 1.0)), 1, 1),
-    Case("ptap1",   "2 um wide",         "drecl_dev_ptap1_w2",    "ptap1",   (("width", 2.0), ("length", 1.0)), 1, 1),
-    Case("ntap1",   "1 um",              "drecl_dev_ntap1",       "ntap1",   (("width", 1.0), ("length", 1.0)), 1, 1),
-    Case("ntap1",   "2 um wide",         "drecl_dev_ntap1_w2",    "ntap1",   (("width", 2.0), ("length", 1.0)), 1, 1),
+    Case("rppd",    "1 segment",           "drecl_dev_rppd",        "rppd",    RESISTOR_SIZE,                  1, 2),
+    Case("rppd",    "2 segments",          "drecl_dev_rppd_s2",     "rppd",    RESISTOR_SIZE,                  2, 2),
+    Case("rsil",    "1 segment",           "drecl_dev_rsil",        "rsil",    RESISTOR_SIZE,                  1, 2),
+    Case("rsil",    "2 segments",          "drecl_dev_rsil_s2",     "rsil",    RESISTOR_SIZE,                  2, 2),
+    Case("ptap1",   "1 um",                "drecl_dev_ptap1",       "ptap1",   TAP_SIZE,                       1, 1),
+    Case("ptap1",   "2 um wide",           "drecl_dev_ptap1_w2",    "ptap1",   TAP_WIDE,                       1, 1),
+    Case("ntap1",   "1 um",                "drecl_dev_ntap1",       "ntap1",   TAP_SIZE,                       1, 1),
+    Case("ntap1",   "2 um wide",           "drecl_dev_ntap1_w2",    "ntap1",   TAP_WIDE,                       1, 1),
 ]
 
 
@@ -410,8 +420,9 @@ def tap_forms(variant) -> dict:
     width, length = microns(params["w"]), microns(params["l"])
     net = variant.ports[0]
     body = SUBSTRATE if variant.pcell == "ptap1" else "WELL"
+    area, perimeter = width * length, 2 * (width + length)
     return {
-        "R element with A and P": [f"R1 {net} {body} {variant.pcell} A={width * length:g}p P={2 * (width + length):g}u"],
+        "R element with A and P": [f"R1 {net} {body} {variant.pcell} A={area:g}p P={perimeter:g}u"],
         "R element with w and l": [f"R1 {net} {body} {variant.pcell} w={width:g}u l={length:g}u"],
     }
 
@@ -427,11 +438,11 @@ def schematic_forms(variant) -> dict:
         forms = resistor_forms(variant)
     else:
         forms = tap_forms(variant)
-    texts = {name: "\n".join([f"* {variant.name} : {name}", f".SUBCKT {variant.name} {' '.join(variant.ports)}",
-                              *lines, f".ENDS {variant.name}", ""])
-             for name, lines in forms.items()}
-    texts[PROJECT_FORM] = device_cells.cdl(variant)
-    return texts
+    written = {name: "\n".join([f"* {variant.name} : {name}", f".SUBCKT {variant.name} {' '.join(variant.ports)}",
+                                *lines, f".ENDS {variant.name}", ""])
+               for name, lines in forms.items()}
+    written[PROJECT_FORM] = device_cells.cdl(variant)
+    return written
 
 
 def study_schematic(variant) -> str:
@@ -564,13 +575,18 @@ def deck_python() -> str:
     return python
 
 
-def check_tools():
+def check_tools() -> str:
+    """The version of the klayout executable that the kit's decks call."""
     for deck in (KIT_DRC, KIT_LVS):
         if not deck.is_file():
             raise StudyError(f"the kit deck {deck} is missing")
+    deck_python()
     if shutil.which("klayout") is None:
         raise StudyError("the klayout executable that the kit's decks call is not on PATH")
-    deck_python()
+    version = subprocess.run(["klayout", "-b", "-v"], capture_output=True, text=True, timeout=60).stdout.strip()
+    if not version.startswith("KLayout"):
+        raise StudyError(f"klayout -b -v answered {version!r}")
+    return version
 
 
 def drc_job(key: tuple, gds: Path, folder: Path) -> Job:
@@ -580,10 +596,10 @@ def drc_job(key: tuple, gds: Path, folder: Path) -> Job:
     return Job("drc", key, command, run_dir, folder / "drc_console.txt")
 
 
-def lvs_job(key: tuple, gds: Path, schematic: Path, folder: Path, expected: int) -> Job:
+def lvs_job(key: tuple, gds: Path, schematic: Path, folder: Path, expected: int, options: tuple = ()) -> Job:
     run_dir = folder / "lvs"
     command = (deck_python(), str(KIT_LVS), f"--layout={gds}", f"--netlist={schematic}", f"--run_dir={run_dir}",
-               "--run_mode=deep")
+               "--run_mode=deep") + tuple(options)
     return Job("lvs", key, command, run_dir, folder / "lvs_console.txt", Path(gds).stem, expected)
 
 
@@ -724,7 +740,7 @@ def build_records(out: Path) -> tuple:
                 gds = device_cells.write_cell(variant, folder)
                 parameters = {key: value for key, value in variant.params}
             else:
-                raw = ihp_raw_gds(case.ihp_cell, case.ihp_params, out / "raw" / "ihp")
+                raw = ihp_raw_gds(case.ihp_function, case.ihp_params, out / "raw" / "ihp")
                 gds = ihp_cell(case, raw, folder)
                 parameters = {key: value for key, value in case.ihp_params}
                 if case.segments > 1:
@@ -733,10 +749,11 @@ def build_records(out: Path) -> tuple:
             schematic.write_text(study_schematic(variant), encoding="utf-8")
 
             key = (case.folder, generator)
+            joined = generator == "ihp" and case.segments > 1
             records[key] = {
                 "device":          case.device,
                 "generator":       GENERATORS[generator],
-                "variant":         case.variant,
+                "variant":         case.variant + (" (two cells joined on Metal1)" if joined else ""),
                 "cell":            case.cell,
                 "parameters":      parameters,
                 "gds":             str(gds),
@@ -748,7 +765,7 @@ def build_records(out: Path) -> tuple:
                 "schematic":       study_schematic(variant).splitlines(),
             }
             jobs.append(drc_job(key + ("drc",), gds, folder))
-            jobs.append(lvs_job(key + ("lvs",), gds, schematic, folder, case.expected))
+            jobs.append(lvs_job(key + ("lvs",), gds, schematic, folder, case.expected_devices))
     return records, jobs
 
 
@@ -768,9 +785,29 @@ def build_forms(out: Path, records: dict) -> tuple:
                 folder.mkdir(parents=True, exist_ok=True)
                 schematic = folder / f"{case.cell}.cdl"
                 schematic.write_text(text, encoding="utf-8")
-                jobs.append(lvs_job((case.cell, name, "lvs"), gds, schematic, folder, case.expected))
+                jobs.append(lvs_job((case.cell, name, "lvs"), gds, schematic, folder, case.expected_devices))
             forms.append(entry)
     return forms, jobs
+
+
+def empty_layout(out: Path) -> tuple:
+    """An empty top cell named as the Nx=2 npn cell, compared with its schematic in both port modes."""
+    variant = device_cells.by_name("drecl_dev_npn13g2_nx2")
+    folder = out / "empty"
+    folder.mkdir(parents=True, exist_ok=True)
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    layout.create_cell(variant.name)
+    gds = folder / f"{variant.name}.gds"
+    layout.write(str(gds))
+    schematic = folder / f"{variant.name}.cdl"
+    schematic.write_text(study_schematic(variant), encoding="utf-8")
+
+    modes = {"strict ports": (), "top ports ignored": ("--ignore_top_ports_mismatch",)}
+    checks = [{"mode": mode, "cell": variant.name} for mode in modes]
+    jobs = [lvs_job(("empty layout", mode, "lvs"), gds, schematic, folder / slug(mode), 2, options)
+            for mode, options in modes.items()]
+    return checks, jobs
 
 
 def pitch_table(out: Path) -> dict:
@@ -778,7 +815,7 @@ def pitch_table(out: Path) -> dict:
         "kit PCell":                                lambda nx: devices.device_gds(
             "npn13G2", devices.npn13g2_params(nx), out / "pitch" / "kit"),
         "ihp-gdsfactory emitter_width=0.07":        lambda nx: ihp_raw_gds(
-            "npn13G2", NPN_07 + (("Nx", nx),), out / "pitch" / "ihp"),
+            "npn13G2", NPN_KIT_EMITTER + (("Nx", nx),), out / "pitch" / "ihp"),
         "ihp-gdsfactory default emitter_width":     lambda nx: ihp_raw_gds(
             "npn13G2", (("Nx", nx),), out / "pitch" / "ihp"),
     }
@@ -798,12 +835,13 @@ def pitch_table(out: Path) -> dict:
 
 
 def run_study(out: Path) -> dict:
-    check_tools()
+    klayout_version = check_tools()
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
 
     records, record_jobs = build_records(out)
     forms, form_jobs = build_forms(out, records)
+    empty_checks, empty_jobs = empty_layout(out)
 
     comparisons = {}
     for nx in (1, 2):
@@ -813,7 +851,7 @@ def run_study(out: Path) -> dict:
     pitches = pitch_table(out)
 
     # DRC first: it is the long run, and the short LVS runs fill the pool behind it.
-    outcomes = run_jobs(sorted(record_jobs, key=lambda job: job.kind) + form_jobs)
+    outcomes = run_jobs(sorted(record_jobs, key=lambda job: job.kind) + form_jobs + empty_jobs)
 
     failures = []
     for key, record in records.items():
@@ -831,20 +869,29 @@ def run_study(out: Path) -> dict:
         if "failure" in entry["lvs"]:
             failures.append(f"form '{entry['form']}' of {entry['cell']}: {entry['lvs']['failure']}")
 
+    for check in empty_checks:
+        check["lvs"] = outcomes[("empty layout", check["mode"], "lvs")]
+        if "failure" in check["lvs"]:
+            failures.append(f"empty layout, {check['mode']}: {check['lvs']['failure']}")
+        elif check["lvs"]["verdict"] == "match":
+            failures.append(f"empty layout, {check['mode']}: the study read a match from a layout with no device")
+
     order = {case.folder: index for index, case in enumerate(CASES)}
     devices_first = {device: index for index, device in enumerate(dict.fromkeys(case.device for case in CASES))}
     ordered = [records[key] for key in sorted(records, key=lambda key: (
         devices_first[records[key]["device"]], list(GENERATORS).index(key[1]), order[key[0]]))]
     result = {
-        "kit":                 str(kit.kit_dir()),
-        "drc":                 {"deck": str(KIT_DRC), "parts": DRC_PARTS, "density": DENSITY_NOTE},
-        "lvs":                 {"deck": str(KIT_LVS), "run_mode": "deep",
-                                "verdict_source": "the run's CELL.log and CELL_extracted.cir, never the exit status"},
-        "records":             ordered,
-        "schematic_forms":     forms,
+        "kit":                  str(kit.kit_dir()),
+        "klayout":              klayout_version,
+        "drc":                  {"deck": str(KIT_DRC), "parts": DRC_PARTS, "density": DENSITY_NOTE},
+        "lvs":                  {"deck": str(KIT_LVS), "run_mode": "deep",
+                                 "verdict_source": "the run's CELL.log and CELL_extracted.cir, never the exit status"},
+        "records":              ordered,
+        "schematic_forms":      forms,
+        "empty_layout":         empty_checks,
         "npn_layer_comparison": {f"Nx={nx}": comparison for nx, comparison in comparisons.items()},
-        "pitch":               pitches,
-        "failures":            failures,
+        "pitch":                pitches,
+        "failures":             failures,
     }
     if not failures:
         result["claims"] = judge_claims(records, comparisons)
@@ -867,11 +914,20 @@ def drc_cell(record: dict) -> str:
     return ", ".join(f"{rule} ({count})" for rule, count in drc["rules"].items())
 
 
+def device_model(line: str) -> str:
+    """The model of an extracted device line: its last word before the parameters."""
+    return [word for word in line.split() if "=" not in word][-1]
+
+
 def lvs_cell(record: dict) -> str:
     lvs = record.get("lvs", {})
     if "failure" in lvs:
         return f"could not read: {lvs['failure']}"
-    return LVS_WORDS.get(lvs.get("verdict"), "not run")
+    verdict = LVS_WORDS.get(lvs.get("verdict"), "not run")
+    if lvs.get("verdict") == "match":
+        return verdict
+    models = [device_model(line) for line in lvs.get("extracted", [])]
+    return f"{verdict}; extracted {' + '.join(models) if models else 'no device'}"
 
 
 def literal(text: str) -> str:
@@ -892,7 +948,7 @@ def rst_table(result: dict) -> str:
         shown = ", ".join(literal(text) for text in record["texts"]) or "none"
         rows.append([record["device"], record["generator"], record["variant"], drc_cell(record), lvs_cell(record),
                      shown])
-    lines = [".. Generated by drecl.study (python -m drecl.study); do not edit by hand.", ""]
+    lines = [".. Generated by drecl.study (python -m drecl.study). Edit the generator, not this file.", ""]
     lines += list_table("Devices through the kit's DRC (density not run) and LVS",
                         ["Device", "Generator", "Variant", "DRC", "LVS", "Device text (TEXT 63/0)"], rows)
 

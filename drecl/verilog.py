@@ -31,7 +31,8 @@ def model(name: str, generator, liberty_path: Path) -> str:
 
     # delays at the middle point of each Liberty table, in ps
     lines += ["", "  specify"]
-    for related, output, rise, fall in liberty.arcs(liberty_path, name):
-        lines.append(f"    ({related} => {output}) = ({rise * 1000:.1f}, {fall * 1000:.1f});")
+    for related, output, rise, fall, condition in liberty.arcs(liberty_path, name):
+        guard = f"if ({condition}) " if condition else ""
+        lines.append(f"    {guard}({related} => {output}) = ({rise * 1000:.1f}, {fall * 1000:.1f});")
     lines += ["  endspecify", "endmodule", ""]
     return "\n".join(lines)

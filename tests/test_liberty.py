@@ -58,13 +58,13 @@ def written(tmp_path) -> Path:
 # written library read back
 # ------------------------------------------------------------------------------
 def test_arcs_read_back_in_order(written):
-    assert [(related, output) for related, output, _, _ in liberty.arcs(written, TIMED)] == [("A", "Q"), ("A_N", "Q")]
+    assert [(related, output) for related, output, _, _, _ in liberty.arcs(written, TIMED)] == [("A", "Q"), ("A_N", "Q")]
 
 
 @pytest.mark.parametrize("related", ["A", "A_N"])
 def test_arc_middle_entries(written, related):
     found = {arc[0]: arc for arc in liberty.arcs(written, TIMED)}
-    _, _, rise, fall = found[related]
+    _, _, rise, fall, _ = found[related]
     assert rise == pytest.approx(middle(ARC_BASES[related]["rise_delay"]), abs=1e-9)
     assert fall == pytest.approx(middle(ARC_BASES[related]["fall_delay"]), abs=1e-9)
 
@@ -78,11 +78,11 @@ def test_written_table_holds_all_entries(written):
 def test_pg_pins_written_not_read_as_pins(written):
     text = written.read_text()
     assert "pg_pin (VCC)" in text and "pg_pin (VEE)" in text
-    assert {output for _, output, _, _ in liberty.arcs(written, TIMED)} == {"Q"}
+    assert {output for _, output, _, _, _ in liberty.arcs(written, TIMED)} == {"Q"}
 
 
 def test_pg_pin_with_output_direction_skipped():
-    assert liberty.arcs(CASES / "pg_pin_output.lib", "drecl_case_x1") == [("A", "Q", 0.05, 0.03)]
+    assert liberty.arcs(CASES / "pg_pin_output.lib", "drecl_case_x1") == [("A", "Q", 0.05, 0.03, "")]
 
 
 # ------------------------------------------------------------------------------
@@ -131,3 +131,15 @@ def test_opensta_reads_library_cleanly(written, tmp_path):
     assert result.returncode == 0, log
     assert "Warning" not in log, log
     assert "Error" not in log, log
+
+
+def test_a_condition_reads_back_with_its_arc(tmp_path):
+    table = CellTables(TIMED, "tt", 3.3, 27.0, [], {"S": 0.01}, 1000.0, 100.0)
+    arc = Arc("S", "Q", True, "!A0 & A1", *[[0.001 * (index + 1)] * 9 for index in range(4)])
+    table.arcs.append(arc)
+    path = tmp_path / "when.lib"
+    path.write_text(liberty.library("drecl_tt", "tt", 3.3, 27.0, [table], {TIMED: {"Q": "A"}}))
+    text = path.read_text()
+    assert 'when : "!A0 & A1";' in text
+    assert "sdf_cond : \"A0 == 1'b0 && A1 == 1'b1\";" in text
+    assert liberty.arcs(path, TIMED) == [("S", "Q", 0.001, 0.002, "!A0 & A1")]

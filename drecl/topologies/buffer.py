@@ -2,6 +2,7 @@
 # buffer.py : one-level CML buffer
 # ------------------------------------------------------------------------------
 from drecl import devices, slice as template
+from drecl.arcs import Arc
 from drecl.canvas import Box, Canvas
 from drecl.netlist import Circuit, npn, resistor
 from drecl.slice import via, wire
@@ -178,3 +179,4 @@ def layout(spec) -> Canvas:
 
 FUNCTION = {"Y": "A", "Y_N": "!A"}
 SWITCHED = ("A", "A_N")
+ARCS     = [Arc(SWITCHED)]
