@@ -178,27 +178,28 @@ def edge_points(ramp_ps: float, rise_at: float, fall_at: float) -> list:
 # timing of one rising and one falling edge
 # ------------------------------------------------------------------------------
 def edge_timing(wave: dict, rise_at: float, fall_at: float) -> dict:
-    """Delays between differential crossings, single-ended skew and settled levels, in ps and V."""
+    """Delays between differential crossings, single-ended skew and settled levels, in ps and V. Delays and
+    skews are named by the output's edge, so a negative-unate arc's input rise gives its fall delay."""
     time = wave["time"] * 1e12
     differential_in = wave["in_t"] - wave["in_c"]
     differential_out = wave["out_t"] - wave["out_c"]
     window = (rise_at - 80, rise_at - 5)
+    positive = measure.level(time, differential_out, *window) < 0
 
     result = {}
-    for edge, start in (("rise", rise_at), ("fall", fall_at)):
-        rising = edge == "rise"
-        input_cross = measure.crossing(time, differential_in, 0.0, rising, start - 1)
-        output_cross = measure.crossing(time, differential_out, 0.0, rising, input_cross - 5)
+    for input_rising, start in ((True, rise_at), (False, fall_at)):
+        output_rising = input_rising == positive
+        edge = "rise" if output_rising else "fall"
+        input_cross = measure.crossing(time, differential_in, 0.0, input_rising, start - 1)
+        output_cross = measure.crossing(time, differential_out, 0.0, output_rising, input_cross - 5)
         result[f"{edge}_delay"] = output_cross - input_cross
 
         # single-ended mid-swing crossings of true and complement
         crossings = []
-        for name, sense in (("out_t", rising), ("out_c", not rising)):
-            low = min(measure.level(time, wave[name], *window),
-                      measure.level(time, wave[name], fall_at - 80, fall_at - 5))
-            high = max(measure.level(time, wave[name], *window),
-                       measure.level(time, wave[name], fall_at - 80, fall_at - 5))
-            crossings.append(measure.crossing(time, wave[name], (low + high) / 2, sense, input_cross - 5))
+        for name, sense in (("out_t", output_rising), ("out_c", not output_rising)):
+            first = measure.level(time, wave[name], *window)
+            second = measure.level(time, wave[name], fall_at - 80, fall_at - 5)
+            crossings.append(measure.crossing(time, wave[name], (first + second) / 2, sense, input_cross - 5))
         result[f"{edge}_skew"] = abs(crossings[0] - crossings[1])
 
     swings = []

@@ -87,17 +87,18 @@ def cell_levels(name: str, config: Path = spice.CONFIG_FILE) -> dict:
 # one transient
 # ------------------------------------------------------------------------------
 def deck(cell: str, netlist: Path, corner: spice.Corner, ports: list, pair: tuple, outputs: list,
-         drive: tuple, slew_ns: float, load_pf: float, held: dict = None) -> tuple:
+         drive: tuple, slew_ns: float, load_pf: float, held: dict = None, falling: bool = False) -> tuple:
+    """One input edge from the DC state before it, so a node that floats while its pair is off starts where
+    it would after any length of time."""
     true_pin, complement_pin = pair
     low, high = drive
     ramp_ps = slew_ns * 1000 / ((SLEW_HIGH_PCT - SLEW_LOW_PCT) / 100)
-    rise_at = START_PS
-    fall_at = rise_at + ramp_ps + SETTLE_PS
-    stop = fall_at + ramp_ps + SETTLE_PS
+    edge_at = START_PS
+    stop = edge_at + ramp_ps + SETTLE_PS
+    first, second = (high, low) if falling else (low, high)
 
-    def pwl(first, second):
-        points = [(0, first), (rise_at, first), (rise_at + ramp_ps, second),
-                  (fall_at, second), (fall_at + ramp_ps, first)]
+    def pwl(start, end):
+        points = [(0, start), (edge_at, start), (edge_at + ramp_ps, end)]
         return "pwl(" + " ".join(f"{time:.4f}p {value:.6f}" for time, value in points) + ")"
 
     lines = [
@@ -108,8 +109,8 @@ def deck(cell: str, netlist: Path, corner: spice.Corner, ports: list, pair: tupl
         f"VCC VCC 0 {corner.vdd}",
         "VEE VEE 0 0",
         *spice.fixture_lines(),
-        f"VDRIVE_T {true_pin} 0 {pwl(low, high)}",
-        f"VDRIVE_C {complement_pin} 0 {pwl(high, low)}",
+        f"VDRIVE_T {true_pin} 0 {pwl(first, second)}",
+        f"VDRIVE_C {complement_pin} 0 {pwl(second, first)}",
         *[f"VHOLD_{pin} {pin} 0 {voltage:.6f}" for pin, voltage in sorted((held or {}).items())],
         f"XDUT {' '.join(ports)} {cell}",
         *[f"CLOAD_{output} {output} 0 {load_pf}p" for output in outputs],
@@ -123,50 +124,61 @@ def deck(cell: str, netlist: Path, corner: spice.Corner, ports: list, pair: tupl
         ".end",
         "",
     ]
-    return "\n".join(lines), rise_at, fall_at, ramp_ps
+    return "\n".join(lines), edge_at, stop, ramp_ps
 
 
-def measure_point(cell, netlist, corner, ports, pair, outputs, drive, slew_ns, load_pf, folder: Path,
-                  held: dict = None) -> dict:
-    text, rise_at, fall_at, ramp_ps = deck(cell, netlist, corner, ports, pair, outputs, drive, slew_ns, load_pf,
-                                           held)
+def measure_edge(cell, netlist, corner, ports, pair, outputs, drive, slew_ns, load_pf, folder: Path,
+                 held: dict, falling: bool) -> dict:
+    text, edge_at, stop, ramp_ps = deck(cell, netlist, corner, ports, pair, outputs, drive, slew_ns, load_pf,
+                                        held, falling)
     spice.run(text, folder)
     names = [pair[0], pair[1], *outputs, "i_drive", "i_vcc"]
-    wave = measure.read_wrdata(folder / "wave.txt", names)
+    wave = measure.read_wrdata(Path(folder) / "wave.txt", names)
     time = wave["time"] * 1e12
     low, high = drive
-    middle = (low + high) / 2
-    input_rise = measure.crossing(time, wave[pair[0]], middle, True, rise_at - 1)
-    input_fall = measure.crossing(time, wave[pair[0]], middle, False, fall_at - 1)
+    input_cross = measure.crossing(time, wave[pair[0]], (low + high) / 2, not falling, edge_at - 1)
 
     result = {"outputs": {}}
     for output in outputs:
         values = wave[output]
-        before = measure.level(time, values, rise_at - 60, rise_at - 5)
-        after = measure.level(time, values, fall_at - 60, fall_at - 5)
-        rising_first = after > before
-        low_level, high_level = min(before, after), max(before, after)
-        first_mid, first_slew = measure.edge(time, values, low_level, high_level, rising_first, rise_at - 1,
-                                             SLEW_LOW_PCT, SLEW_HIGH_PCT)
-        second_mid, second_slew = measure.edge(time, values, low_level, high_level, not rising_first, fall_at - 1,
-                                               SLEW_LOW_PCT, SLEW_HIGH_PCT)
-        result["outputs"][output] = {
-            "positive": rising_first,
-            "first_delay": first_mid - input_rise, "first_slew": first_slew,
-            "second_delay": second_mid - input_fall, "second_slew": second_slew,
-            "swing": high_level - low_level,
-        }
+        before = measure.level(time, values, edge_at - 60, edge_at - 5)
+        after = measure.level(time, values, stop - 60, stop - 5)
+        rising = after > before
+        middle, slew = measure.edge(time, values, min(before, after), max(before, after), rising, edge_at - 1,
+                                    SLEW_LOW_PCT, SLEW_HIGH_PCT)
+        result["outputs"][output] = {"rising": rising, "delay": middle - input_cross, "slew": slew,
+                                     "swing": abs(after - before)}
 
-    # input charge over the rising edge, less the base current that flows before and after it
-    current = -wave["i_drive"]
-    start, stop = rise_at - 5, rise_at + ramp_ps + SETTLE_PS - 10
-    settled_before = measure.level(time, current, rise_at - 60, rise_at - 5)
-    settled_after = measure.level(time, current, stop - 50, stop)
-    baseline = np.where(time < input_rise, settled_before, settled_after)
-    window = (time >= start) & (time <= stop)
+    # input charge over the edge, less the base current that flows before and after it
+    current = -wave["i_drive"] * (-1 if falling else 1)
+    start, end = edge_at - 5, stop - 10
+    settled_before = measure.level(time, current, edge_at - 60, edge_at - 5)
+    settled_after = measure.level(time, current, end - 50, end)
+    baseline = np.where(time < input_cross, settled_before, settled_after)
+    window = (time >= start) & (time <= end)
     charge = np.trapezoid((current - baseline)[window], time[window] * 1e-12)
     result["input_pf"] = charge / (high - low) * 1e12
-    result["supply_ma"] = -measure.level(time, wave["i_vcc"], rise_at - 60, rise_at - 5) * 1e3
+    result["supply_ma"] = -measure.level(time, wave["i_vcc"], edge_at - 60, edge_at - 5) * 1e3
+    return result
+
+
+def measure_point(cell, netlist, corner, ports, pair, outputs, drive, slew_ns, load_pf, folder: Path,
+                  held: dict = None) -> dict:
+    """Both input edges, each from its own DC state, in the form the tables are built from."""
+    edges = [measure_edge(cell, netlist, corner, ports, pair, outputs, drive, slew_ns, load_pf,
+                          Path(folder) / name, held, falling) for name, falling in (("rise", False), ("fall", True))]
+    result = {"outputs": {}, "input_pf": (edges[0]["input_pf"] + edges[1]["input_pf"]) / 2,
+              "supply_ma": edges[0]["supply_ma"]}
+    for output in outputs:
+        first, second = edges[0]["outputs"][output], edges[1]["outputs"][output]
+        if first["rising"] == second["rising"]:
+            raise measure.MeasureError(f"{cell}: {output} moves the same way on both input edges")
+        result["outputs"][output] = {
+            "positive": first["rising"],
+            "first_delay": first["delay"], "first_slew": first["slew"],
+            "second_delay": second["delay"], "second_slew": second["slew"],
+            "swing": min(first["swing"], second["swing"]),
+        }
     return result
 
 

@@ -29,16 +29,17 @@ class Channel:
     bottom: float
     nets:   list
     pins:   list = field(default_factory=list)
+    pitch:  float = TRACK_PITCH_UM
     stubs:  list = field(default_factory=list)
 
     @property
     def top(self) -> float:
-        return self.bottom + len(self.nets) * TRACK_PITCH_UM
+        return self.bottom + len(self.nets) * self.pitch
 
     def track_y(self, net: str) -> float:
         if net not in self.nets:
             raise KeyError(f"{self.canvas.name}: net {net} has no track")
-        return self.bottom + (self.nets.index(net) + 0.5) * TRACK_PITCH_UM
+        return self.bottom + (self.nets.index(net) + 0.5) * self.pitch
 
     def stub(self, net: str, x: float, y: float, layer: str = "Metal1"):
         """A stub from a terminal at (x, y) on Metal1 or Metal2 to the net's track."""

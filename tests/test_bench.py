@@ -276,3 +276,29 @@ def test_bias_tail_against_the_multiplier_by_hand(typical):
     by_hand = (top - vbe - 0.877) / 500.0
     measured = bench.bias_point(bias_setting(typical), typical.folder / "bias_hand", typical.vdd)
     assert measured == pytest.approx(by_hand, rel=0.20)
+
+
+def test_a_negative_unate_arc_names_its_delays_by_the_output_edge():
+    wave = synthetic_wave(0.0, 0.0)
+    wave["out_t"], wave["out_c"] = wave["out_c"].copy(), wave["out_t"].copy()
+    timing = bench.edge_timing(wave, 100, 400)
+    assert timing["fall_delay"] == pytest.approx(5.0, abs=0.05)
+    assert timing["rise_delay"] == pytest.approx(5.0, abs=0.05)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_slowest_arc_is_picked_in_either_order(order):
+    fast = {"rise_delay": 4.0, "fall_delay": 4.0, "rise_skew": 0.9, "fall_skew": 0.1, "swing": 0.29}
+    slow = {"rise_delay": 6.0, "fall_delay": 9.0, "rise_skew": 0.2, "fall_skew": 0.3, "swing": 0.31}
+    runs = {(0, 0): fast, (1, 0): slow} if order == 0 else {(1, 0): slow, (0, 0): fast}
+    figures, slowest = bench.combine_arcs(runs)
+    assert slowest == (1, 0)
+    assert figures["delay_ps"] == pytest.approx(7.5)
+    assert figures["dcd_ps"] == pytest.approx(3.0)
+    assert figures["skew_ps"] == pytest.approx(0.9)
+    assert figures["swing_mv"] == pytest.approx(290.0)
+
+
+def test_no_arc_is_no_figure():
+    with pytest.raises(measure.MeasureError):
+        bench.combine_arcs({})

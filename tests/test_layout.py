@@ -16,10 +16,13 @@ ROOT = Path(__file__).resolve().parent.parent
 BUFFER = ROOT / "cells" / "drecl_buf_x1.yaml"
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("build")
-    return build_cell(BUFFER, out)
+CELLS = sorted(path.stem for path in (ROOT / "cells").glob("*.yaml"))
+
+
+@pytest.fixture(scope="module", params=CELLS)
+def built(request, tmp_path_factory):
+    out = tmp_path_factory.mktemp(request.param)
+    return build_cell(ROOT / "cells" / f"{request.param}.yaml", out)
 
 
 def read(path):
@@ -90,7 +93,7 @@ def test_port_shapes_lie_on_the_port_and_kit_grids(built):
             for value in (box.left, box.right, box.bottom, box.top):
                 assert on_grid(value, kit.PORT_GRID_UM) and on_grid(value, kit.KIT_GRID_UM), (layer, box)
             count += 1
-    assert count >= 7
+    assert count >= 3
 
 
 def test_gds_and_lef_height_is_the_slice_height_and_width_is_on_pitch(built):
@@ -138,8 +141,8 @@ def test_vb_shares_no_shape_with_a_supply_rail(built):
     assert not vb_shapes[(30, 0)].is_empty()
 
 
-def test_schematic_is_written_from_the_specification(built):
-    text = built["cdl"].read_text()
+def test_schematic_is_written_from_the_specification(tmp_path):
+    text = build_cell(BUFFER, tmp_path, lef=False)["cdl"].read_text()
     assert "schematic written from" in text
     assert text.count("npn13G2 le=0.9u we=0.07u Nx=1") == 4
     assert "QD E E T VEE npn13G2" in text

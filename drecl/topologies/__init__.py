@@ -1,11 +1,12 @@
 # ------------------------------------------------------------------------------
 # __init__.py : cell topologies by name
 # ------------------------------------------------------------------------------
-from drecl.topologies import bias, buffer
+from drecl.topologies import bias, buffer, mux2
 
 TOPOLOGIES = {
     "bias":   bias,
     "buffer": buffer,
+    "mux2":   mux2,
 }
 
 

@@ -1,0 +1,216 @@
+# ------------------------------------------------------------------------------
+# twolevel.py : series-gated cells with two upper pairs
+# ------------------------------------------------------------------------------
+from dataclasses import dataclass
+
+from drecl import devices, slice as template
+from drecl.canvas import Box, Canvas
+from drecl.netlist import Circuit, npn, resistor
+from drecl.route import Channel
+from drecl.slice import via, wire
+
+LOAD_WIDTH_UM  = 2.0
+DEGEN_WIDTH_UM = 2.0
+DEGEN_DROP_V   = 0.5
+RING_GAP_UM    = 0.60
+RING_SPACE_UM  = 0.50
+STUB_OFFSET_UM = 1.60
+ROW_GAP_UM     = 0.40
+OUTPUT_PITCH_UM = 1.40
+
+
+@dataclass(frozen=True)
+class Pair:
+    """Two devices by translation: the first takes bases[0] and drives collectors[0]."""
+    devices:    tuple
+    bases:      tuple
+    collectors: tuple
+    emitter:    str
+
+
+@dataclass(frozen=True)
+class Topology:
+    ports:   tuple
+    levels:  dict
+    outputs: tuple
+    upper:   tuple
+    lower:   Pair
+    stored:  tuple = ()
+
+
+# ------------------------------------------------------------------------------
+# schematic
+# ------------------------------------------------------------------------------
+def sizes(spec) -> dict:
+    load_ohm = spec.load.swing_mv / spec.tail_ma
+    degen_ohm = DEGEN_DROP_V / (spec.tail_ma * 1e-3)
+    return {"load_l_um": devices.rppd_length(load_ohm, LOAD_WIDTH_UM),
+            "degen_l_um": devices.rppd_length(degen_ohm, DEGEN_WIDTH_UM)}
+
+
+def schematic(spec, topology: Topology) -> Circuit:
+    size = sizes(spec)
+    circuit = Circuit(spec.name, list(topology.ports), levels=dict(topology.levels))
+    true_out, complement_out = topology.outputs
+    resistor(circuit, f"XRL_{true_out}", spec.load.resistor, "VCC", true_out, LOAD_WIDTH_UM, size["load_l_um"])
+    resistor(circuit, f"XRL_{complement_out}", spec.load.resistor, "VCC", complement_out, LOAD_WIDTH_UM,
+             size["load_l_um"])
+    for pair in (*topology.upper, topology.lower):
+        for device, base, collector in zip(pair.devices, pair.bases, pair.collectors):
+            npn(circuit, device, collector, base, pair.emitter, spec.npn_nx.pair)
+    npn(circuit, "QT", topology.lower.emitter, "VB", "ET", spec.npn_nx.tail)
+    resistor(circuit, "XRE", spec.load.resistor, "ET", "VEE", DEGEN_WIDTH_UM, size["degen_l_um"])
+    return circuit
+
+
+# ------------------------------------------------------------------------------
+# layout
+# ------------------------------------------------------------------------------
+def pair_pitch(spec, pair: Pair, trans_width: float, stored: tuple) -> float:
+    """Device pitch from the pair rule, or the storage rule where the collectors hold both stored nets."""
+    spacing = spec.hardening.pair_spacing_um
+    if stored and set(pair.collectors) == set(stored):
+        spacing = max(spacing, spec.hardening.storage_spacing_um)
+    return trans_width + spacing + 0.2
+
+
+def layout(spec, topology: Topology) -> Canvas:
+    size = sizes(spec)
+    params = devices.npn13g2_params(spec.npn_nx.pair)
+    tail_params = devices.npn13g2_params(spec.npn_nx.tail)
+    device = devices.geometry("npn13G2", params)
+    tail = devices.geometry("npn13G2", tail_params)
+    load_params = devices.rppd_params(LOAD_WIDTH_UM, size["load_l_um"])
+    degen_params = devices.rppd_params(DEGEN_WIDTH_UM, size["degen_l_um"])
+    load = devices.geometry("rppd", load_params)
+    degen = devices.geometry("rppd", degen_params)
+
+    activ = device["outline"].grown(-0.20)
+    margin = activ.x1 + RING_GAP_UM + template.TAP_UM
+    pitches = [pair_pitch(spec, pair, device["trans"].width, topology.stored) for pair in topology.upper]
+    lower_pitch = pair_pitch(spec, topology.lower, device["trans"].width, topology.stored)
+    spans = [pitch + 2 * margin for pitch in pitches]
+    lower_span = lower_pitch + 2 * margin
+    upper_width = sum(spans) + RING_SPACE_UM
+    lower_width = lower_span + RING_SPACE_UM + 2 * tail["outline"].x1 + 0.8
+    width = template.slice_width(max(upper_width, lower_width) + 1.0)
+    canvas = Canvas(spec.name, width, template.HEIGHT_UM)
+    template.rails(canvas)
+
+    # ------------------------------------------------ rows
+    ring_height = activ.height + 2 * (RING_GAP_UM + template.TAP_UM)
+    degen_bottom = template.VB_TRACK.y1 + 0.20
+    degen_y = degen_bottom - degen["outline"].y0
+    tail_y = degen_y + degen["outline"].y1 + ROW_GAP_UM - tail["outline"].y0
+    lower_y = tail_y
+    lower_ring = Box(0.5, lower_y + activ.y0 - RING_GAP_UM - template.TAP_UM, 0.5 + lower_span,
+                     lower_y + activ.y1 + RING_GAP_UM + template.TAP_UM)
+
+    middle_nets = [*topology.lower.collectors, *topology.lower.bases]
+    for pair in topology.upper:
+        middle_nets += [net for net in pair.bases if net not in middle_nets]
+    middle = Channel(canvas, lower_ring.y1 + 0.3, middle_nets, pins=[net for net in middle_nets
+                                                                     if net in topology.levels])
+    upper_ring_y0 = middle.top + 0.3
+    upper_y = upper_ring_y0 + template.TAP_UM + RING_GAP_UM - activ.y0
+    upper_top = upper_y + activ.y1 + RING_GAP_UM + template.TAP_UM
+    # true and complement outputs on tracks far apart, so that their coupling stays small
+    outputs = Channel(canvas, upper_top + 0.3, list(topology.outputs), pins=list(topology.outputs),
+                      pitch=OUTPUT_PITCH_UM)
+    load_y = outputs.top + 0.6 - load["outline"].y0
+    if load_y + load["outline"].y1 > canvas.height - template.RAIL_UM - 0.3:
+        raise ValueError(f"{spec.name}: the stack does not fit the slice height")
+
+    def place_pair(pair: Pair, left: float, pitch: float, y: float, label: str):
+        """A ringed pair: emitters joined by a bar, stubs mirrored about the pair's centre."""
+        ring = Box(left, y + activ.y0 - RING_GAP_UM - template.TAP_UM, left + pitch + 2 * margin,
+                   y + activ.y1 + RING_GAP_UM + template.TAP_UM)
+        template.ptap_ring(canvas, ring, f"ring_{label}")
+        centre = left + margin + pitch / 2
+        xs = (centre - pitch / 2, centre + pitch / 2)
+        for name, x in zip(pair.devices, xs):
+            canvas.place("npn13G2", params, x, y, name.lower())
+        emitters = [device["pins"]["E"].moved(x, y) for x in xs]
+        canvas.rect("Metal2", emitters[0].x1 - 0.1, y - 0.3, emitters[1].x0 + 0.1, y + 0.3)
+        return ring, centre, xs
+
+    # ------------------------------------------------ upper pairs
+    left = (width - upper_width) / 2
+    upper_rings = []
+    for index, (pair, pitch) in enumerate(zip(topology.upper, pitches)):
+        ring, centre, xs = place_pair(pair, left, pitch, upper_y, f"u{index}")
+        upper_rings.append(ring)
+        middle.stub(pair.emitter, centre, upper_y, "Metal2")
+        for side, (x, base, collector) in enumerate(zip(xs, pair.bases, pair.collectors)):
+            outward = -1 if side == 0 else 1
+            c_pin = device["pins"]["C"].moved(x, upper_y)
+            b_pin = device["pins"]["B"].moved(x, upper_y)
+            c_x, b_x = x + outward * STUB_OFFSET_UM, x - outward * STUB_OFFSET_UM
+            canvas.rect("Metal1", min(c_x, c_pin.x0) - 0.2, c_pin.y0, max(c_x, c_pin.x1) + 0.2, c_pin.y1)
+            canvas.rect("Metal1", min(b_x, b_pin.x0) - 0.2, b_pin.y0, max(b_x, b_pin.x1) + 0.2, b_pin.y1)
+            outputs.stub(collector, c_x, c_pin.cy)
+            middle.stub(base, b_x, b_pin.cy)
+        left += pitch + 2 * margin + RING_SPACE_UM
+
+    # ------------------------------------------------ lower pair and tail
+    lower_left = (width - lower_width) / 2
+    ring, centre, xs = place_pair(topology.lower, lower_left, lower_pitch, lower_y, "l")
+    tail_x = ring.x1 + RING_SPACE_UM + tail["outline"].x1 + 0.3
+    canvas.place("npn13G2", tail_params, tail_x, tail_y, "qt")
+    canvas.place("rppd", degen_params, tail_x - DEGEN_WIDTH_UM / 2, degen_y, "re")
+
+    # lower pair: collectors inward and up, bases outward and up, emitters to the tail
+    for side, (x, base, collector) in enumerate(zip(xs, topology.lower.bases, topology.lower.collectors)):
+        inward = 1 if side == 0 else -1
+        c_pin = device["pins"]["C"].moved(x, lower_y)
+        b_pin = device["pins"]["B"].moved(x, lower_y)
+        c_x, b_x = x + inward * STUB_OFFSET_UM, x - inward * STUB_OFFSET_UM
+        canvas.rect("Metal1", min(c_x, c_pin.x0) - 0.2, c_pin.y0, max(c_x, c_pin.x1) + 0.2, c_pin.y1)
+        canvas.rect("Metal1", min(b_x, b_pin.x0) - 0.2, b_pin.y0, max(b_x, b_pin.x1) + 0.2, b_pin.y1)
+        middle.stub(collector, c_x, c_pin.cy)
+        middle.stub(base, b_x, b_pin.cy)
+
+    # common emitter of the lower pair under the devices and up into the tail collector, on Metal2
+    tail_c = tail["pins"]["C"].moved(tail_x, tail_y)
+    run_y = lower_y + activ.y0 + 0.25
+    land_x = tail_x - STUB_OFFSET_UM
+    canvas.rect("Metal2", centre - 0.15, run_y - 0.15, centre + 0.15, lower_y)
+    canvas.rect("Metal2", centre - 0.15, run_y - 0.15, land_x + 0.15, run_y + 0.15)
+    canvas.rect("Metal2", land_x - 0.15, run_y - 0.15, land_x + 0.15, tail_c.cy)
+    canvas.rect("Metal1", land_x - 0.2, tail_c.y0, tail_c.x1, tail_c.y1)
+    via(canvas, 1, land_x, tail_c.cy)
+
+    # tail emitter to the degeneration, base to VB
+    tail_e = tail["pins"]["E"].moved(tail_x, tail_y)
+    degen_top = degen["pins"]["2"].moved(tail_x - DEGEN_WIDTH_UM / 2, degen_y)
+    degen_low = degen["pins"]["1"].moved(tail_x - DEGEN_WIDTH_UM / 2, degen_y)
+    wire(canvas, "Metal2", tail_x, tail_e.cy, tail_x, degen_top.cy, 0.30)
+    via(canvas, 1, tail_x, degen_top.cy, pad_x=0.3)
+    canvas.rect("Metal1", degen_low.cx - 0.4, template.RAIL_UM - 0.1, degen_low.cx + 0.4, degen_low.y1)
+    tail_b = tail["pins"]["B"].moved(tail_x, tail_y)
+    base_x = tail_x + 1.9
+    canvas.rect("Metal1", tail_b.x1 - 0.1, tail_b.y0, base_x + 0.2, tail_b.y1)
+    via(canvas, 1, base_x, tail_b.cy)
+    wire(canvas, "Metal2", base_x, tail_b.cy, base_x, template.VB_TRACK.cy, 0.30)
+    via(canvas, 2, base_x, template.VB_TRACK.cy)
+
+    # ------------------------------------------------ loads on the outputs
+    for index, net in enumerate(topology.outputs):
+        x = width / 2 + (index - 0.5) * (LOAD_WIDTH_UM + 3.0)
+        step = -0.2 if index == 0 else 0.2
+        while not outputs.free(net, x, load_y):
+            x += step
+        canvas.place("rppd", load_params, x - LOAD_WIDTH_UM / 2, load_y, f"rl_{net.lower()}")
+        low = load["pins"]["1"].moved(x - LOAD_WIDTH_UM / 2, load_y)
+        high = load["pins"]["2"].moved(x - LOAD_WIDTH_UM / 2, load_y)
+        outputs.stub(net, x, low.cy)
+        canvas.rect("Metal1", x - 0.5, high.y0, x + 0.5, canvas.height - template.RAIL_UM + 0.1)
+
+    # ------------------------------------------------ rings to VEE down the outer sides
+    for x0 in (upper_rings[0].x0 + 0.14, upper_rings[-1].x1 - template.TAP_UM + 0.14):
+        canvas.rect("Metal1", x0, 0.5, x0 + template.TAP_UM - 0.28, upper_rings[0].y0 + 0.5)
+    canvas.rect("Metal1", ring.x0 + 0.14, 0.5, ring.x0 + template.TAP_UM - 0.14, ring.y0 + 0.5)
+
+    middle.finish()
+    outputs.finish()
+    return canvas
