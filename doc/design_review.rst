@@ -75,7 +75,7 @@ The first review reported the findings in the table below.
 3. Second review
 ================
 
-The second review reported the cases below from the plan and the specification. Each held for the plan as written. None of the parts that they concern is built yet, so each rule is written here for the part that will carry it.
+The second review reported the cases below from the plan and the specification. Each held for the plan as written. Where the part is built, the table gives the run that covers the case. Otherwise the rule is written here for the part that will carry it.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +100,7 @@ The second review reported the cases below from the plan and the specification. 
      - Bias start-up is tested only with a 1 ns supply ramp, whose displacement current can start a loop with a dead start-up branch, and not at -40 C and 3.135 V.
      - high
      - The bias cell has a DC start-up path. Start-up is tested from a forced zero-current state with a slow ramp at the four temperature and supply extremes, and the bench fails when VB does not settle.
-     - A start-up bench of the project's own configuration, with the bias cell.
+     - drecl_bias has no zero-current state (RT is its DC path). The project's own row bias_slow_start starts it from zero (``uic``) with a 100 us ramp at -40 C and 85 C, 3.135 V and 3.465 V, at tt and ss: VB is within 1 % at the end of the ramp at every point. The bench fails when VB ends at zero or is still moving.
    * - S4
      - With ``row = false`` no cell but those of drecl_div8 ever meets a neighbour in a check, so a width- or net-dependent spacing across a boundary, or a rail that stops short, goes unseen.
      - medium
@@ -110,7 +110,7 @@ The second review reported the cases below from the plan and the specification. 
      - The matched-delay figures do not say which input switches or what sign they take. The AND2's B arc and a negative duty-cycle distortion or ripple figure pass unseen.
      - high
      - Every input-to-output arc is measured in every sensitising state, select, clock and lower-level inputs included. Skew, duty-cycle distortion and ripple are magnitudes, and the worst arc is reported.
-     - Unit cases with the benches: a negative difference must report its magnitude, and the worst of two arcs is picked in both orders.
+     - The benches measure every arc that a topology lists, in every held state, and report the slowest delay and the largest skew and duty-cycle distortion. tests/test_bench.py checks magnitudes in both orders and the slowest of two arcs in both orders. drecl_mux2_x1's select arc gives the largest skew (1.65 ps at tt, 1.94 ps at ss) and distortion (1.06 ps, 1.17 ps), over the limits of 1.0 ps, and stands on the pending list.
    * - S6
      - The hardening deck passes when it finds one pair, so a missed slave storage pair or a level shifter with no pair found passes every row.
      - high
