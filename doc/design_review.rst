@@ -110,7 +110,7 @@ The second review reported the cases below from the plan and the specification. 
      - The matched-delay figures do not say which input switches or what sign they take. The AND2's B arc and a negative duty-cycle distortion or ripple figure pass unseen.
      - high
      - Every input-to-output arc is measured in every sensitising state, select, clock and lower-level inputs included. Skew, duty-cycle distortion and ripple are magnitudes, and the worst arc is reported.
-     - The benches measure every arc that a topology lists, in every held state, and report the slowest delay and the largest skew and duty-cycle distortion. tests/test_bench.py checks magnitudes in both orders and the slowest of two arcs in both orders. drecl_mux2_x1's select arc gives the largest skew (1.65 ps at tt, 1.94 ps at ss) and distortion (1.06 ps, 1.17 ps), over the limits of 1.0 ps, and stands on the pending list.
+     - The benches measure every arc that a topology lists, in every held state, and report the slowest delay and the largest skew and duty-cycle distortion. tests/test_bench.py checks magnitudes in both orders and the slowest of two arcs in both orders. drecl_mux2_x1's select arc gives the largest skew (1.65 ps at tt, 1.94 ps at ss) and distortion (1.17 ps at tt, 1.06 ps at ss), over the limits of 1.0 ps, and stands on the pending list.
    * - S6
      - The hardening deck passes when it finds one pair, so a missed slave storage pair or a level shifter with no pair found passes every row.
      - high

@@ -134,6 +134,15 @@ def layout(spec, topology: Topology) -> Canvas:
         canvas.rect("Metal2", emitters[0].x1 - 0.1, y - 0.3, emitters[1].x0 + 0.1, y + 0.3)
         return ring, centre, xs
 
+    def extend_terminals(x: float, y: float, collector_side: int) -> tuple:
+        """Collector strip out to one side and base strip out to the other, for stubs clear of the emitter."""
+        c_pin = device["pins"]["C"].moved(x, y)
+        b_pin = device["pins"]["B"].moved(x, y)
+        c_x, b_x = x + collector_side * STUB_OFFSET_UM, x - collector_side * STUB_OFFSET_UM
+        canvas.rect("Metal1", min(c_x, c_pin.x0) - 0.2, c_pin.y0, max(c_x, c_pin.x1) + 0.2, c_pin.y1)
+        canvas.rect("Metal1", min(b_x, b_pin.x0) - 0.2, b_pin.y0, max(b_x, b_pin.x1) + 0.2, b_pin.y1)
+        return c_x, c_pin.cy, b_x, b_pin.cy
+
     # ------------------------------------------------ upper pairs
     left = (width - upper_width) / 2
     upper_rings = []
@@ -142,14 +151,9 @@ def layout(spec, topology: Topology) -> Canvas:
         upper_rings.append(ring)
         middle.stub(pair.emitter, centre, upper_y, "Metal2")
         for side, (x, base, collector) in enumerate(zip(xs, pair.bases, pair.collectors)):
-            outward = -1 if side == 0 else 1
-            c_pin = device["pins"]["C"].moved(x, upper_y)
-            b_pin = device["pins"]["B"].moved(x, upper_y)
-            c_x, b_x = x + outward * STUB_OFFSET_UM, x - outward * STUB_OFFSET_UM
-            canvas.rect("Metal1", min(c_x, c_pin.x0) - 0.2, c_pin.y0, max(c_x, c_pin.x1) + 0.2, c_pin.y1)
-            canvas.rect("Metal1", min(b_x, b_pin.x0) - 0.2, b_pin.y0, max(b_x, b_pin.x1) + 0.2, b_pin.y1)
-            outputs.stub(collector, c_x, c_pin.cy)
-            middle.stub(base, b_x, b_pin.cy)
+            c_x, c_y, b_x, b_y = extend_terminals(x, upper_y, -1 if side == 0 else 1)
+            outputs.stub(collector, c_x, c_y)
+            middle.stub(base, b_x, b_y)
         left += pitch + 2 * margin + RING_SPACE_UM
 
     # ------------------------------------------------ lower pair and tail
@@ -161,14 +165,9 @@ def layout(spec, topology: Topology) -> Canvas:
 
     # lower pair: collectors inward and up, bases outward and up, emitters to the tail
     for side, (x, base, collector) in enumerate(zip(xs, topology.lower.bases, topology.lower.collectors)):
-        inward = 1 if side == 0 else -1
-        c_pin = device["pins"]["C"].moved(x, lower_y)
-        b_pin = device["pins"]["B"].moved(x, lower_y)
-        c_x, b_x = x + inward * STUB_OFFSET_UM, x - inward * STUB_OFFSET_UM
-        canvas.rect("Metal1", min(c_x, c_pin.x0) - 0.2, c_pin.y0, max(c_x, c_pin.x1) + 0.2, c_pin.y1)
-        canvas.rect("Metal1", min(b_x, b_pin.x0) - 0.2, b_pin.y0, max(b_x, b_pin.x1) + 0.2, b_pin.y1)
-        middle.stub(collector, c_x, c_pin.cy)
-        middle.stub(base, b_x, b_pin.cy)
+        c_x, c_y, b_x, b_y = extend_terminals(x, lower_y, 1 if side == 0 else -1)
+        middle.stub(collector, c_x, c_y)
+        middle.stub(base, b_x, b_y)
 
     # common emitter of the lower pair under the devices and up into the tail collector, on Metal2
     tail_c = tail["pins"]["C"].moved(tail_x, tail_y)
