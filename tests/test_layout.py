@@ -171,3 +171,15 @@ def test_a_missing_specification_is_refused(tmp_path):
     result = run_drecl("check", str(tmp_path / "drecl_nokit_x1.yaml"))
     assert result.returncode == 2
     assert "file not found" in result.stderr
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_a_load_resistor_with_no_generator_is_refused(tmp_path, cell):
+    from drecl.spec import load_spec
+    from drecl.topologies import topology
+
+    spec_path = tmp_path / f"{cell}.yaml"
+    spec_path.write_text((ROOT / "cells" / f"{cell}.yaml").read_text().replace("resistor: rppd", "resistor: rsil"))
+    spec = load_spec(spec_path)
+    with pytest.raises(ValueError, match="rsil has no generator yet"):
+        topology(spec.topology).schematic(spec)

@@ -5,6 +5,7 @@ from drecl import devices, slice as template
 from drecl.canvas import Box, Canvas
 from drecl.netlist import Circuit, npn, resistor
 from drecl.route import Channel
+from drecl.topologies.stage import MODEL, check_resistor
 
 PORTS    = ["VB", "VCC", "VEE"]
 LEVELS   = {}
@@ -45,12 +46,13 @@ def lengths() -> dict:
 # schematic
 # ------------------------------------------------------------------------------
 def schematic(spec) -> Circuit:
+    check_resistor(spec)
     circuit = Circuit(spec.name, list(PORTS), levels={})
     size = lengths()
     for name, (collector, base, emitter) in TRANSISTORS.items():
         npn(circuit, name, collector, base, emitter, spec.npn_nx.tail)
     for name, (plus, minus, _, width) in RESISTORS.items():
-        resistor(circuit, name, spec.load.resistor, plus, minus, width, size[name])
+        resistor(circuit, name, MODEL, plus, minus, width, size[name])
     return circuit
 
 

@@ -1,33 +1,17 @@
 # ------------------------------------------------------------------------------
 # buffer.py : one-level CML buffer
 # ------------------------------------------------------------------------------
-from drecl import devices, slice as template
+from drecl import slice as template
 from drecl.arcs import Arc
 from drecl.canvas import Box, Canvas
 from drecl.netlist import Circuit, npn, resistor
 from drecl.slice import via, wire
+from drecl.topologies.stage import DEGEN_WIDTH_UM, LOAD_WIDTH_UM, sizes, stage_devices
 
 PORTS  = ["A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE"]
 LEVELS = {"A": 1, "A_N": 1, "Y": 1, "Y_N": 1}
 
-LOAD_WIDTH_UM   = 2.0
-DEGEN_WIDTH_UM  = 2.0
-DEGEN_DROP_V    = 0.5
-WIRE_UM         = 0.30
-
-
-# ------------------------------------------------------------------------------
-# sizing
-# ------------------------------------------------------------------------------
-def sizes(spec) -> dict:
-    load_ohm = spec.load.swing_mv / spec.tail_ma
-    degen_ohm = DEGEN_DROP_V / (spec.tail_ma * 1e-3)
-    return {
-        "load_ohm":   load_ohm,
-        "degen_ohm":  degen_ohm,
-        "load_l_um":  devices.rppd_length(load_ohm, LOAD_WIDTH_UM),
-        "degen_l_um": devices.rppd_length(degen_ohm, DEGEN_WIDTH_UM),
-    }
+WIRE_UM = 0.30
 
 
 # ------------------------------------------------------------------------------
@@ -57,16 +41,10 @@ ROW_GAP_UM          = 0.40
 
 
 def layout(spec) -> Canvas:
-    size = sizes(spec)
-    nx = spec.npn_nx
-    pair_params = devices.npn13g2_params(nx.pair)
-    tail_params = devices.npn13g2_params(nx.tail)
-    pair = devices.geometry("npn13G2", pair_params)
-    tail = devices.geometry("npn13G2", tail_params)
-    load_params = devices.rppd_params(LOAD_WIDTH_UM, size["load_l_um"])
-    degen_params = devices.rppd_params(DEGEN_WIDTH_UM, size["degen_l_um"])
-    load = devices.geometry("rppd", load_params)
-    degen = devices.geometry("rppd", degen_params)
+    found = stage_devices(spec)
+    pair_params, tail_params = found["pair_params"], found["tail_params"]
+    load_params, degen_params = found["load_params"], found["degen_params"]
+    pair, tail, load, degen = found["pair"], found["tail"], found["load"], found["degen"]
 
     # pair pitch from the hardening rule on TRANS
     trans = pair["trans"]
@@ -74,7 +52,6 @@ def layout(spec) -> Canvas:
     outline = pair["outline"]
     device_activ = outline.grown(-0.20)
 
-    ring_left = -outline.x1 + 0.0
     ring_span = pitch + 2 * (device_activ.x1 + RING_GAP_UM + template.TAP_UM)
     width = template.slice_width(ring_span + 2 * 0.5)
     canvas = Canvas(spec.name, width, template.HEIGHT_UM)

@@ -3,15 +3,13 @@
 # ------------------------------------------------------------------------------
 from dataclasses import dataclass
 
-from drecl import devices, slice as template
+from drecl import slice as template
 from drecl.canvas import Box, Canvas
 from drecl.netlist import Circuit, npn, resistor
 from drecl.route import Channel
 from drecl.slice import via, wire
+from drecl.topologies.stage import DEGEN_WIDTH_UM, LOAD_WIDTH_UM, MODEL, sizes, stage_devices
 
-LOAD_WIDTH_UM  = 2.0
-DEGEN_WIDTH_UM = 2.0
-DEGEN_DROP_V   = 0.5
 RING_GAP_UM    = 0.60
 RING_SPACE_UM  = 0.50
 STUB_OFFSET_UM = 1.60
@@ -41,25 +39,18 @@ class Topology:
 # ------------------------------------------------------------------------------
 # schematic
 # ------------------------------------------------------------------------------
-def sizes(spec) -> dict:
-    load_ohm = spec.load.swing_mv / spec.tail_ma
-    degen_ohm = DEGEN_DROP_V / (spec.tail_ma * 1e-3)
-    return {"load_l_um": devices.rppd_length(load_ohm, LOAD_WIDTH_UM),
-            "degen_l_um": devices.rppd_length(degen_ohm, DEGEN_WIDTH_UM)}
-
-
 def schematic(spec, topology: Topology) -> Circuit:
     size = sizes(spec)
     circuit = Circuit(spec.name, list(topology.ports), levels=dict(topology.levels))
     true_out, complement_out = topology.outputs
-    resistor(circuit, f"XRL_{true_out}", spec.load.resistor, "VCC", true_out, LOAD_WIDTH_UM, size["load_l_um"])
-    resistor(circuit, f"XRL_{complement_out}", spec.load.resistor, "VCC", complement_out, LOAD_WIDTH_UM,
+    resistor(circuit, f"XRL_{true_out}", MODEL, "VCC", true_out, LOAD_WIDTH_UM, size["load_l_um"])
+    resistor(circuit, f"XRL_{complement_out}", MODEL, "VCC", complement_out, LOAD_WIDTH_UM,
              size["load_l_um"])
     for pair in (*topology.upper, topology.lower):
         for device, base, collector in zip(pair.devices, pair.bases, pair.collectors):
             npn(circuit, device, collector, base, pair.emitter, spec.npn_nx.pair)
     npn(circuit, "QT", topology.lower.emitter, "VB", "ET", spec.npn_nx.tail)
-    resistor(circuit, "XRE", spec.load.resistor, "ET", "VEE", DEGEN_WIDTH_UM, size["degen_l_um"])
+    resistor(circuit, "XRE", MODEL, "ET", "VEE", DEGEN_WIDTH_UM, size["degen_l_um"])
     return circuit
 
 
@@ -75,15 +66,10 @@ def pair_pitch(spec, pair: Pair, trans_width: float, stored: tuple) -> float:
 
 
 def layout(spec, topology: Topology) -> Canvas:
-    size = sizes(spec)
-    params = devices.npn13g2_params(spec.npn_nx.pair)
-    tail_params = devices.npn13g2_params(spec.npn_nx.tail)
-    device = devices.geometry("npn13G2", params)
-    tail = devices.geometry("npn13G2", tail_params)
-    load_params = devices.rppd_params(LOAD_WIDTH_UM, size["load_l_um"])
-    degen_params = devices.rppd_params(DEGEN_WIDTH_UM, size["degen_l_um"])
-    load = devices.geometry("rppd", load_params)
-    degen = devices.geometry("rppd", degen_params)
+    found = stage_devices(spec)
+    params, tail_params = found["pair_params"], found["tail_params"]
+    load_params, degen_params = found["load_params"], found["degen_params"]
+    device, tail, load, degen = found["pair"], found["tail"], found["load"], found["degen"]
 
     activ = device["outline"].grown(-0.20)
     margin = activ.x1 + RING_GAP_UM + template.TAP_UM
