@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------------------
 # Makefile : build, characterise and test every drecl cell
 # ------------------------------------------------------------------------------
-PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
+PYENV312  := /root/.pyenv/versions/3.12.1/bin/python
+PYTHON312 ?= $(firstword $(wildcard $(PYENV312)) $(shell command -v python3.12 2>/dev/null))
 VENV      := .venv
 PY        := $(VENV)/bin/python
 UV        := build/uv/bin/uv
@@ -21,6 +22,7 @@ all: views device-cells extract liberty verilog
 
 # ------------------------------------------------------------------ environment
 $(UV):
+	@test -n "$(PYTHON312)" || { echo "make: no Python 3.12: neither $(PYENV312) nor python3.12 on PATH" >&2; exit 1; }
 	$(PYTHON312) -m venv build/uv
 	build/uv/bin/pip install --quiet uv==0.13.15
 

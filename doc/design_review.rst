@@ -154,7 +154,59 @@ The plan asked for a self-biased Vbe-referenced source with a start-up branch. A
 
 The reviewer found these claims to hold: the tail current (1.030 mA at tt, within 15 % at every matched corner and with 32 x2 tails), Vce in the bias cell under 1.5 V, tail headroom with a real stack, row loading (VB falls by at most 20 mV with 32 x2 tails), start-up within 1.2 ns after a 100 ps or 1 ns ramp with no ringing, and the supply current of about 1.1 mA. bcs corners, extracted parasitics and mismatch were not checked in that review.
 
-5. Not reached
+5. Review of the first three cells
+==================================
+
+The first three cells were run again from a fresh clone, their published figures were simulated a second time with decks written apart from the project, and the faults and the pending list were read. The items below were repaired. The figures in the last column come from ``signoff run signoff/drecl.toml`` on the work tree of these repairs, before they were committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The MUX2 fault planted a select-polarity inversion, not the specification's fault of select and data swapped. The literal swap stopped ngspice at its first time point inside the logic check, and a crash is no catch.
+     - medium
+     - Every topology checks, when its schematic is built, that an upper-pair base takes a level-1 port and a lower-pair base a level-2 port, and refuses the cell with one line naming the pair, the port and both levels. ``drecl check`` builds the schematic, so the refusal shows there.
+     - tests/test_levels.py (a level-2 port on an upper pair and a level-1 port on a lower pair refused, the drawn MUX2 and buffer accepted). Fault ``mux2_select_swap`` is caught by the refusal line, and ``mux2_select_inverted`` by the logic check. Both passed.
+   * - V2
+     - The buffer's skew of 0.081 ps held only for the bench's own 16.7 ps ramp. With a 5 ps ramp it was 0.76 ps, because the load sets the rising output and the pair the falling one, and the two errors cancel near one ramp.
+     - high
+     - Skew and duty-cycle distortion are taken over two like drivers ahead of a level-1 pair and over ideal ramps straight on the pins at the Liberty slews of 5 ps, 15 ps and 40 ps. The largest magnitude is reported. The bench log lists every arc, state and edge.
+     - tests/test_bench.py: a skew that changes sign with the ramp gives the larger magnitude in both orders, and +9 mV and -9 mV of input offset on a 9 mV/ps edge give +1.0 ps and -1.0 ps within 10 %. drecl_buf_x1 now gives 1.33 ps of skew at tt and 1.42 ps at ss, and 1.07 ps and 0.91 ps of distortion, so both rows stand pending with these values.
+   * - V3
+     - The toggle figure judged peak-to-peak swing, and at 20 GHz the buffer peaks at 104 % of its DC swing, so the rate was flattered by about 6 %.
+     - medium
+     - The settled eye is read at the centre of each output bit, clipped to the resting levels, and the least high level less the greatest low level must keep 80 % of the DC swing.
+     - tests/test_bench.py: a peaking stage gets a lower rate from the eye than from peak-to-peak, overshoot opens no more than the resting swing, and 79.9 % and 80.1 % fall either side. The buffer's hand comparison is now 1 - exp(-T / 4 tau). drecl_buf_x1 gives 41.3 GHz at tt and 33.3 GHz at ss (55.7 GHz and 42.5 GHz before).
+   * - V4
+     - The log reader failed on error and fatal lines only and dropped every warning. The kit's rppd model printed vmax warnings on every instance.
+     - medium
+     - Every distinct warning is counted over a bench or characterisation run and printed with its count in the bench's log. The device study explains the rppd warning (section 4 of the device study).
+     - tests/test_spice.py. The MUX2 bench at tt printed 40 distinct warnings, all from the operating-point search.
+   * - V5
+     - The pending row ``drecl:spec:buf_x1_*`` covered every buffer row, so a regression in swing, delay or headroom stood as open instead of failing.
+     - medium
+     - The row is narrowed to the rows that are unmet: skew, distortion, upset and hardening.
+     - The pending list. Every other buffer row is judged as a pass or a failure.
+   * - V6
+     - The Makefile took Python from one machine's pyenv path.
+     - low
+     - It falls back to ``python3.12`` on PATH and stops with one line when neither exists.
+     - ``make`` with a missing pyenv path and no python3.12 prints that line and exits 1.
+   * - V7
+     - The locked limit on arc errors was 0.5 ps, which let a delay table 15 % off pass on the fastest arcs.
+     - medium
+     - The lock now holds 0.25 ps and was copied into the project.
+     - The arcs check passed all 396 items at 0.25 ps.
+
+Two causes were found while measuring V2, each shown by a diagnostic run on the extracted buffer at tt with the kit's self-heating switched off (``selft=0`` on every npn13G2). The distortion on ideal ramps grows with the ramp (1.07 ps at 40 ps and 8.4 ps at 300 ps) and falls to 0.00 ps without self-heating. After the DC start the pair device that was on is warmer, and its thermal time constant (about 5 ns) is much longer than the pulse, so one edge is late and the other early. A DC sweep of the same netlist shows no static offset. The skew stays at 1.27 ps without self-heating. It comes from the common-emitter node, which dips as the inputs cross, and whose capacitance moves the output common mode by up to 17 mV while the single-ended outputs cross. Both causes are left for the issue that brings the MUX2 select arc within its limits.
+
+6. Not reached
 ==============
 
 Neither review reached the Liberty thresholds for 300 mV pins, start states of the latch and DFF, coupling into the VB rail, IR drop along a long row, follower rise and fall skew, or memory. The first of these is settled for drecl_buf_x1: its Liberty delays are taken at 50 % of the drive levels and of the output's own swing, and the arcs check of ``signoff run`` passes on them at tt and ss.

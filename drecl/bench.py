@@ -22,6 +22,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # bench settings
 # ------------------------------------------------------------------------------
 INPUT_SLEW_PS   = 10.0
+CHAIN_DRIVERS   = 2
+TOGGLE_DRIVERS  = 1
 SETTLE_PS       = 300.0
 STEP_PS         = 0.1
 RIPPLE_STEP_V   = 0.010
@@ -106,30 +108,44 @@ def held_sources(prefix: str, cell: Cell, state: dict, vdd: float) -> list:
 
 
 def chain_deck(cell: Cell, setting: Setting, drive_points: list, stop_ps: float, vdd: float,
-               probes: list = (), arc: Arc = None, state: dict = None) -> str:
-    """Driver, device and a like cell as load: an ideal edge into the driver, the device timed between.
-    A level-1 pair is driven through the library's buffer; a level-2 pair straight from the ideal edge,
-    because no cell drives level 2 yet."""
+               probes: list = (), arc: Arc = None, state: dict = None, drivers: int = CHAIN_DRIVERS,
+               offset_v: float = 0.0) -> str:
+    """An ideal edge, through like drivers or straight onto the device's pins, and a like cell as load.
+    A level-2 pair is always driven straight, because no cell drives level 2 yet. An offset sits in series
+    with the true input, and the input waveform is taken ahead of it."""
     arc = arc or cell.arcs[0]
     state = arc.states()[0] if state is None else state
     true_pin, complement_pin = arc.pair
-    low, high = cell.drive(setting.vdd, true_pin)
-    wave_true = " ".join(f"{time:.4f}p {low + share * (high - low):.6f}" for time, share in drive_points)
-    wave_complement = " ".join(f"{time:.4f}p {high - share * (high - low):.6f}" for time, share in drive_points)
     level = cell.generator.LEVELS[true_pin]
+    if level != 1:
+        drivers = 0
+    if drivers and offset_v:
+        raise ValueError("an input offset is applied only to an edge straight on the pins")
 
     netlists = [setting.netlist]
     driver_lines = []
-    if level == 1:
+    drive_levels = cell.drive(setting.vdd, true_pin)
+    if drivers:
         driver = Cell(DRIVER_CELL)
+        drive_levels = driver.drive(setting.vdd)
         if cell.name != DRIVER_CELL:
             netlists.append(ROOT / "build" / "extracted" / f"{DRIVER_CELL}.spice")
-        driver_nets = {driver.pair[0]: "in_t", driver.pair[1]: "in_c", driver.outputs[0]: "d_t",
-                       driver.outputs[1]: "d_c"}
-        driver_lines = [driver.instance("DRV", driver_nets)]
-        sources = [f"VIN_T in_t 0 pwl({wave_true})", f"VIN_C in_c 0 pwl({wave_complement})"]
+        previous = ("e_t", "e_c")
+        for index in range(drivers):
+            following = ("d_t", "d_c") if index == drivers - 1 else (f"k{index}_t", f"k{index}_c")
+            nets = {driver.pair[0]: previous[0], driver.pair[1]: previous[1], driver.outputs[0]: following[0],
+                    driver.outputs[1]: following[1]}
+            driver_lines.append(driver.instance(f"DRV{index + 1}", nets))
+            previous = following
+        recorded = ("d_t", "d_c")
     else:
-        sources = [f"VIN_T d_t 0 pwl({wave_true})", f"VIN_C d_c 0 pwl({wave_complement})"]
+        driver_lines = [f"VOFFSET d_t e_t {offset_v:.6f}", "VSERIES d_c e_c 0"]
+        recorded = ("e_t", "e_c")
+
+    low, high = drive_levels
+    wave_true = " ".join(f"{time:.4f}p {low + share * (high - low):.6f}" for time, share in drive_points)
+    wave_complement = " ".join(f"{time:.4f}p {high - share * (high - low):.6f}" for time, share in drive_points)
+    sources = [f"VIN_T e_t 0 pwl({wave_true})", f"VIN_C e_c 0 pwl({wave_complement})"]
 
     device = cell.device_nets(arc, state)
     load_arc = cell.arcs[0]
@@ -157,7 +173,7 @@ def chain_deck(cell: Cell, setting: Setting, drive_points: list, stop_ps: float,
         f".tran {STEP_PS}p {stop_ps:.1f}p",
         ".control",
         "run",
-        "wrdata wave.txt v(d_t) v(d_c) v(q_t) v(q_c) i(VDUT)",
+        f"wrdata wave.txt v({recorded[0]}) v({recorded[1]}) v(q_t) v(q_c) i(VDUT)",
         *(["wrdata nodes.txt " + " ".join(f"v({node})" for node in probes)] if probes else []),
         "echo drecl_done = 1",
         ".endc",
@@ -175,11 +191,45 @@ def edge_points(ramp_ps: float, rise_at: float, fall_at: float) -> list:
 
 
 # ------------------------------------------------------------------------------
+# input edges
+# ------------------------------------------------------------------------------
+# Slews are 20-80 % as in Liberty, so a straight ramp takes slew / 0.6 from end to end.
+SLEW_SPAN = (characterise.SLEW_HIGH_PCT - characterise.SLEW_LOW_PCT) / 100
+
+
+@dataclass(frozen=True)
+class Edge:
+    name:    str
+    slew_ps: float
+    drivers: int = 0
+
+    @property
+    def ramp_ps(self) -> float:
+        return self.slew_ps / SLEW_SPAN
+
+
+CHAIN_EDGE    = Edge("chain", INPUT_SLEW_PS, CHAIN_DRIVERS)
+STRAIGHT_EDGE = Edge("straight", INPUT_SLEW_PS)
+RAMP_EDGES    = tuple(Edge(f"ramp{slew * 1000:g}", slew * 1000) for slew in characterise.SLEWS_NS)
+
+
+def nominal_edge(cell: Cell, arc: Arc) -> Edge:
+    """Two like drivers ahead of a level-1 pair; an ideal edge on a level-2 pair, which no cell drives yet."""
+    return CHAIN_EDGE if cell.generator.LEVELS[arc.pair[0]] == 1 else STRAIGHT_EDGE
+
+
+def timing_edges(cell: Cell, arc: Arc) -> list:
+    """Every edge over which skew and duty-cycle distortion are judged: the nominal one and the Liberty range."""
+    return [nominal_edge(cell, arc), *RAMP_EDGES]
+
+
+# ------------------------------------------------------------------------------
 # timing of one rising and one falling edge
 # ------------------------------------------------------------------------------
 def edge_timing(wave: dict, rise_at: float, fall_at: float) -> dict:
     """Delays between differential crossings, single-ended skew and settled levels, in ps and V. Delays and
-    skews are named by the output's edge, so a negative-unate arc's input rise gives its fall delay."""
+    skews are named by the output's edge, so a negative-unate arc's input rise gives its fall delay. A skew is
+    signed, the true output's mid-swing crossing less the complement's."""
     time = wave["time"] * 1e12
     differential_in = wave["in_t"] - wave["in_c"]
     differential_out = wave["out_t"] - wave["out_c"]
@@ -200,7 +250,7 @@ def edge_timing(wave: dict, rise_at: float, fall_at: float) -> dict:
             first = measure.level(time, wave[name], *window)
             second = measure.level(time, wave[name], fall_at - 80, fall_at - 5)
             crossings.append(measure.crossing(time, wave[name], (first + second) / 2, sense, input_cross - 5))
-        result[f"{edge}_skew"] = abs(crossings[0] - crossings[1])
+        result[f"{edge}_skew"] = crossings[0] - crossings[1]
 
     swings = []
     for name in ("out_t", "out_c"):
@@ -212,12 +262,15 @@ def edge_timing(wave: dict, rise_at: float, fall_at: float) -> dict:
     return result
 
 
-def run_edges(cell: Cell, setting: Setting, folder: Path, vdd: float, arc: Arc = None, state: dict = None) -> dict:
-    ramp_ps = INPUT_SLEW_PS / 0.6
+def run_edges(cell: Cell, setting: Setting, folder: Path, vdd: float, arc: Arc = None, state: dict = None,
+              edge: Edge = None, offset_v: float = 0.0) -> dict:
+    arc = arc or cell.arcs[0]
+    edge = edge or nominal_edge(cell, arc)
     rise_at = SETTLE_PS
-    fall_at = rise_at + ramp_ps + SETTLE_PS
-    stop = fall_at + ramp_ps + SETTLE_PS
-    deck = chain_deck(cell, setting, edge_points(ramp_ps, rise_at, fall_at), stop, vdd, (), arc, state)
+    fall_at = rise_at + edge.ramp_ps + SETTLE_PS
+    stop = fall_at + edge.ramp_ps + SETTLE_PS
+    deck = chain_deck(cell, setting, edge_points(edge.ramp_ps, rise_at, fall_at), stop, vdd, (), arc, state,
+                      edge.drivers, offset_v)
     spice.run(deck, folder)
     wave = measure.read_wrdata(Path(folder) / "wave.txt", WAVE_NAMES)
     return edge_timing(wave, rise_at, fall_at)
@@ -228,6 +281,11 @@ def run_edges(cell: Cell, setting: Setting, folder: Path, vdd: float, arc: Arc =
 # ------------------------------------------------------------------------------
 def delay_figures(rise_delay: float, fall_delay: float) -> dict:
     return {"delay_ps": (rise_delay + fall_delay) / 2, "dcd_ps": abs(rise_delay - fall_delay)}
+
+
+def signed_distortion(run: dict) -> float:
+    """Fall delay less rise delay: positive when the output's high phase is widened."""
+    return run["fall_delay"] - run["rise_delay"]
 
 
 def ripple_figure(nominal_ps: float, raised_ps: float, lowered_ps: float, step_v: float) -> float:
@@ -255,7 +313,11 @@ def bisect_rate(keeps, low: float, high: float, steps: int) -> float:
     return low
 
 
-def toggle_keeps(cell: Cell, setting: Setting, folder: Path, rate_ghz: float, static_swing: float) -> bool:
+# ------------------------------------------------------------------------------
+# toggle rate
+# ------------------------------------------------------------------------------
+def toggle_points(rate_ghz: float) -> tuple:
+    """A square wave of TOGGLE_CYCLES periods with 20 % ramps, after a settled start; points, start, stop in ps."""
     period_ps = 1000.0 / rate_ghz
     ramp_ps = period_ps * 0.2
     start = SETTLE_PS
@@ -264,54 +326,106 @@ def toggle_keeps(cell: Cell, setting: Setting, folder: Path, rate_ghz: float, st
         base = start + cycle * period_ps
         points += [(base + ramp_ps, 1), (base + period_ps / 2, 1), (base + period_ps / 2 + ramp_ps, 0),
                    (base + period_ps, 0)]
-    stop = start + TOGGLE_CYCLES * period_ps
-    spice.run(chain_deck(cell, setting, points, stop, setting.vdd), folder)
-    wave = measure.read_wrdata(Path(folder) / "wave.txt", WAVE_NAMES)
+    return points, start, start + TOGGLE_CYCLES * period_ps
+
+
+def settled_opening(wave: dict, start: float, settled_from: float) -> float:
+    """Least high level less greatest low level of either output over the settled cycles, in V. Each output bit
+    is read at its centre between two differential output crossings and clipped to the levels resting before
+    the start, so overshoot opens nothing. An eye with too few crossings to frame two bits is shut."""
     time = wave["time"] * 1e12
-    settled = time >= start + (TOGGLE_CYCLES // 2) * period_ps
-    if np.count_nonzero(settled) < 4:
-        raise measure.MeasureError(f"too few samples in the settled cycles at {rate_ghz} GHz")
-    swing = min(np.ptp(wave["out_t"][settled]), np.ptp(wave["out_c"][settled]))
-    return swing >= TOGGLE_KEEP * static_swing
+    differential = wave["out_t"] - wave["out_c"]
+    crossings = measure.crossings(time, differential, 0.0, settled_from)
+    if len(crossings) < 3:
+        return 0.0
+    centres = (crossings[:-1] + crossings[1:]) / 2
+    true_high = np.interp(centres, time, differential) > 0
+    resting = [measure.level(time, wave[name], start - 80, start - 5) for name in ("out_t", "out_c")]
+    low, high = min(resting), max(resting)
+
+    openings = []
+    for name, high_bits in (("out_t", true_high), ("out_c", ~true_high)):
+        samples = np.clip(np.interp(centres, time, wave[name]), low, high)
+        if not np.any(high_bits) or np.all(high_bits):
+            return 0.0
+        openings.append(float(np.min(samples[high_bits]) - np.max(samples[~high_bits])))
+    return max(0.0, min(openings))
 
 
+def toggle_keeps(cell: Cell, setting: Setting, folder: Path, rate_ghz: float, static_swing: float) -> bool:
+    points, start, stop = toggle_points(rate_ghz)
+    period_ps = 1000.0 / rate_ghz
+    spice.run(chain_deck(cell, setting, points, stop, setting.vdd, drivers=TOGGLE_DRIVERS), folder)
+    wave = measure.read_wrdata(Path(folder) / "wave.txt", WAVE_NAMES)
+    opening = settled_opening(wave, start, start + (TOGGLE_CYCLES // 2) * period_ps)
+    return opening >= TOGGLE_KEEP * static_swing
+
+
+# ------------------------------------------------------------------------------
+# every arc, state and edge
+# ------------------------------------------------------------------------------
 def mean_delay(run: dict) -> float:
     return (run["rise_delay"] + run["fall_delay"]) / 2
 
 
-def combine_arcs(runs: dict) -> tuple:
-    """Worst figures over every arc and held state, and the key of the slowest one."""
+def worst_skew(run: dict) -> float:
+    return max(abs(run["rise_skew"]), abs(run["fall_skew"]))
+
+
+def combine_arcs(runs: dict, nominal: set = None) -> tuple:
+    """Delay of the slowest arc at its nominal edge, and the largest skew and duty-cycle distortion, as
+    magnitudes, over every arc, held state and edge. Returns the figures and the key of the slowest run."""
     if not runs:
         raise measure.MeasureError("no arc was measured")
-    slowest = max(runs, key=lambda key: mean_delay(runs[key]))
+    nominal = set(runs) if nominal is None else set(nominal)
+    if not nominal <= set(runs) or not nominal:
+        raise measure.MeasureError("the nominal edges were not all measured")
+    slowest = max((key for key in runs if key in nominal), key=lambda key: mean_delay(runs[key]))
     figures = {
         "delay_ps": mean_delay(runs[slowest]),
-        "dcd_ps": max(delay_figures(run["rise_delay"], run["fall_delay"])["dcd_ps"] for run in runs.values()),
-        "skew_ps": max(max(run["rise_skew"], run["fall_skew"]) for run in runs.values()),
+        "dcd_ps": max(abs(signed_distortion(run)) for run in runs.values()),
+        "skew_ps": max(worst_skew(run) for run in runs.values()),
         "swing_mv": min(run["swing"] for run in runs.values()) * 1000,
     }
     return figures, slowest
 
 
+def case_table(cell: Cell, runs: dict) -> list:
+    """One line per measured case, for the bench's log; no line has the form of a figure."""
+    lines = ["# arc, held state, edge, delay ps, skew rise and fall ps, distortion ps"]
+    for (arc_index, state_index, edge_name), run in runs.items():
+        arc = cell.arcs[arc_index]
+        held = " ".join(f"{pin}:{value}" for pin, value in sorted(arc.states()[state_index].items())) or "none"
+        lines.append(f"# {arc.pair[0]}  {held}  {edge_name}  {mean_delay(run):.3f}  {run['rise_skew']:+.3f} "
+                     f"{run['fall_skew']:+.3f}  {signed_distortion(run):+.3f}")
+    return lines
+
+
 def cell_bench(name: str, setting: Setting) -> dict:
     cell = Cell(name)
     folder = setting.folder
-    cases = {(arc_index, state_index): (arc, state) for arc_index, arc in enumerate(cell.arcs)
-             for state_index, state in enumerate(arc.states())}
+    cases = {}
+    nominal = set()
+    for arc_index, arc in enumerate(cell.arcs):
+        for state_index, state in enumerate(arc.states()):
+            for edge in timing_edges(cell, arc):
+                cases[arc_index, state_index, edge.name] = (arc, state, edge)
+            nominal.add((arc_index, state_index, nominal_edge(cell, arc).name))
     with ThreadPoolExecutor(max_workers=4) as pool:
-        jobs = {key: pool.submit(run_edges, cell, setting, folder / f"arc{key[0]}_state{key[1]}", setting.vdd,
-                                 *cases[key]) for key in cases}
+        jobs = {key: pool.submit(run_edges, cell, setting, folder / f"arc{key[0]}_state{key[1]}_{key[2]}",
+                                 setting.vdd, *cases[key]) for key in cases}
         runs = {key: job.result() for key, job in jobs.items()}
+    print("\n".join(case_table(cell, runs)))
 
-    figures, slowest = combine_arcs(runs)
-    first = runs[0, 0]
+    figures, slowest = combine_arcs(runs, nominal)
+    first = runs[min(nominal)]
     figures["tail_error_pct"] = tail_error(first["supply"] * 1000, 1, cell.spec.tail_ma)
 
     # supply steps on the slowest arc
     with ThreadPoolExecutor(max_workers=2) as pool:
-        raised, lowered = [pool.submit(run_edges, cell, setting, folder / label, setting.vdd + offset,
-                                       *cases[slowest]).result()
-                           for label, offset in (("raised", RIPPLE_STEP_V), ("lowered", -RIPPLE_STEP_V))]
+        jobs = [pool.submit(run_edges, cell, setting, folder / label, setting.vdd + offset, *cases[slowest])
+                for label, offset in (("raised", RIPPLE_STEP_V), ("lowered", -RIPPLE_STEP_V))]
+        raised, lowered = [job.result() for job in jobs]
     figures["ripple_fs_per_mv"] = ripple_figure(mean_delay(runs[slowest]), mean_delay(raised), mean_delay(lowered),
                                                 RIPPLE_STEP_V)
     counter = iter(range(100))
@@ -326,13 +440,14 @@ def cell_bench(name: str, setting: Setting) -> dict:
 # ------------------------------------------------------------------------------
 def headroom_bench(name: str, setting: Setting) -> dict:
     cell = Cell(name)
-    ramp_ps = INPUT_SLEW_PS / 0.6
+    edge = nominal_edge(cell, cell.arcs[0])
     rise_at = SETTLE_PS
-    fall_at = rise_at + ramp_ps + SETTLE_PS
-    stop = fall_at + ramp_ps + SETTLE_PS
+    fall_at = rise_at + edge.ramp_ps + SETTLE_PS
+    stop = fall_at + edge.ramp_ps + SETTLE_PS
     terminals = cell.npn_terminals()
     nodes = sorted({node for _, *nets in terminals for node in nets})
-    deck = chain_deck(cell, setting, edge_points(ramp_ps, rise_at, fall_at), stop, setting.vdd, nodes)
+    deck = chain_deck(cell, setting, edge_points(edge.ramp_ps, rise_at, fall_at), stop, setting.vdd, nodes,
+                      drivers=edge.drivers)
     spice.run(deck, setting.folder)
     wave = measure.read_wrdata(setting.folder / "wave.txt", WAVE_NAMES)
     voltages = measure.read_wrdata(setting.folder / "nodes.txt", nodes)
@@ -482,8 +597,10 @@ def main(argv=None) -> int:
         benches = {"cell": cell_bench, "headroom": headroom_bench, "bias": bias_bench, "bias-headroom": bias_headroom}
         figures = benches[arguments.kind](arguments.cell, setting)
     except (spice.SimulationError, measure.MeasureError, ValueError) as error:
+        print("\n".join(spice.warning_lines()))
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
+    print("\n".join(spice.warning_lines()))
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     return 0

@@ -137,6 +137,10 @@ def characterise_corner(spec_paths: list, corner_name: str, out: Path = None, wo
     name = f"drecl_{corner_name}"
     path = out / "lib" / corner_name / f"{name}.lib"
     write_atomic(path, liberty.library(name, corner_name, corner.vdd, corner.temp, tables, functions))
+
+    # simulator warnings of every run
+    for line in spice.warning_lines():
+        print(line)
     return path
 
 

@@ -6,6 +6,7 @@ import os
 import sys
 
 from drecl.spec import SpecError, load_spec
+from drecl.topologies import topology
 
 
 def main(argv=None) -> int:
@@ -38,11 +39,12 @@ def main(argv=None) -> int:
             device_cells.write_schematic(variant, arguments.out)
         return 0
 
-    # refuse every bad specification before anything is written
+    # refuse bad specifications and misplaced input levels before anything is written
     try:
         for path in arguments.specs:
-            load_spec(path)
-    except SpecError as error:
+            spec = load_spec(path)
+            topology(spec.topology).schematic(spec)
+    except (SpecError, ValueError) as error:
         print(error, file=sys.stderr)
         return 2
     if arguments.command == "check":

@@ -54,6 +54,17 @@ def crossing(time, values, level: float, rising: bool, after: float = 0.0, befor
     raise MeasureError(f"no {sense} crossing of {level:.4f} between {after} and {before}")
 
 
+def crossings(time, values, level: float, after: float = 0.0) -> np.ndarray:
+    """Every time after 'after' at which the waveform passes 'level', in either sense."""
+    time = np.asarray(time)
+    values = np.asarray(values) - level
+    if len(time) < 2:
+        raise MeasureError("no samples: the waveform has fewer than two")
+    index = np.nonzero((values[:-1] < 0) != (values[1:] < 0))[0]
+    moments = time[index] - values[index] * (time[index + 1] - time[index]) / (values[index + 1] - values[index])
+    return moments[moments >= after]
+
+
 def level(time, values, start: float, stop: float) -> float:
     """Mean value over a settled window."""
     time = np.asarray(time)

@@ -5,7 +5,9 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 import tomllib
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,6 +21,11 @@ NUMBER = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(" + NUMBER + r")\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 FAILED_MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=?\s*failed", re.IGNORECASE)
+
+# Verilog-A models log through OSDI(warn), OSDI(err) and OSDI(fatal) on every evaluation, so on Newton
+# iterates as well. These lines are tallied as warnings, and ngspice itself aborts a run that cannot go on.
+WARNING = re.compile(r"warning|^\s*OSDI\((?:warn|err|fatal|unknown)\)|temperature limiting function received NaN",
+                     re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
@@ -92,6 +99,50 @@ def fixture_includes(netlists: list, extracted: Path = ROOT / "build" / "extract
 
 
 # ------------------------------------------------------------------------------
+# simulator warnings
+# ------------------------------------------------------------------------------
+# Benches and the characteriser run ngspice from thread pools, so one lock guards the tally.
+WARNING_LOCK   = threading.Lock()
+WARNING_COUNTS = Counter()
+WARNING_RUNS   = Counter()
+
+
+def warnings_in(log: str) -> Counter:
+    """Every distinct warning line of one log with the number of times it was printed. A deck's own figure
+    is never a warning, even when its name holds the word."""
+    return Counter(line.strip() for line in log.splitlines() if WARNING.search(line) and not FIGURE.match(line))
+
+
+def record_warnings(found: Counter):
+    with WARNING_LOCK:
+        WARNING_COUNTS.update(found)
+        WARNING_RUNS.update(found.keys())
+
+
+def warning_tally() -> dict:
+    """Times printed and runs that printed it, for each distinct warning since the last reset."""
+    with WARNING_LOCK:
+        return {text: (count, WARNING_RUNS[text]) for text, count in WARNING_COUNTS.items()}
+
+
+def reset_warnings():
+    with WARNING_LOCK:
+        WARNING_COUNTS.clear()
+        WARNING_RUNS.clear()
+
+
+def warning_lines() -> list:
+    """One report line per distinct warning, most frequent first. The fixed prefix keeps every line clear of
+    the 'name = number' form that sign-off reads as a figure."""
+    lines = []
+    for text, (count, runs) in sorted(warning_tally().items(), key=lambda item: (-item[1][0], item[0])):
+        times = "once" if count == 1 else f"{count} times"
+        across = "1 run" if runs == 1 else f"{runs} runs"
+        lines.append(f"ngspice warning, {times} in {across}: {text}")
+    return lines
+
+
+# ------------------------------------------------------------------------------
 # running
 # ------------------------------------------------------------------------------
 def run(deck: str, folder: Path, timeout_s: int = 600) -> dict:
@@ -112,6 +163,10 @@ def run(deck: str, folder: Path, timeout_s: int = 600) -> dict:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True,
                                 text=True, timeout=timeout_s, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired as error:
+        partial = "".join(text.decode(errors="replace") if isinstance(text, bytes) else text
+                          for text in (error.stdout, error.stderr) if text)
+        (folder / "run.out").write_text(partial)
+        record_warnings(warnings_in(partial))
         raise SimulationError(f"{folder}: ngspice did not finish") from error
     log = result.stdout + result.stderr
     (folder / "run.out").write_text(log)
@@ -119,7 +174,9 @@ def run(deck: str, folder: Path, timeout_s: int = 600) -> dict:
 
 
 def parse(log: str, where="ngspice") -> dict:
-    """Figures printed as 'name = value'; any error or failed measure voids the run."""
+    """Figures printed as 'name = value'; any error or failed measure voids the run. Warnings go to the
+    process-wide tally first, so a voided run still reports them."""
+    record_warnings(warnings_in(log))
     figures = {}
     for line in log.splitlines():
         if ERROR.match(line) or "simulation(s) aborted" in line.lower():

@@ -25,6 +25,16 @@ def test_duty_cycle_distortion_is_a_magnitude_in_both_orders(rise, fall):
     assert figures["dcd_ps"] == pytest.approx(2.0)
 
 
+@pytest.mark.parametrize("rise, fall, expected", [(3.0, 5.0, 2.0), (5.0, 3.0, -2.0)])
+def test_signed_distortion_is_positive_when_the_high_phase_widens(rise, fall, expected):
+    assert bench.signed_distortion({"rise_delay": rise, "fall_delay": fall}) == pytest.approx(expected)
+
+
+def test_an_edge_ramp_spans_its_slew_over_sixty_percent():
+    assert bench.Edge("ramp", 5.0).ramp_ps == pytest.approx(5.0 / 0.6)
+    assert [edge.slew_ps for edge in bench.RAMP_EDGES] == pytest.approx([5.0, 15.0, 40.0])
+
+
 @pytest.mark.parametrize("raised, lowered", [(10.1, 9.8), (9.8, 10.1), (9.9, 10.2), (10.2, 9.9)])
 def test_ripple_takes_the_larger_change_of_either_sign(raised, lowered):
     assert bench.ripple_figure(10.0, raised, lowered, 0.010) == pytest.approx(20.0)
@@ -92,11 +102,11 @@ def synthetic_wave(true_late_ps: float, complement_late_ps: float) -> dict:
             "out_c": output_complement, "i_vcc": -np.full_like(time, 1e-3)}
 
 
-@pytest.mark.parametrize("true_late, complement_late", [(1.0, 0.0), (0.0, 1.0)])
-def test_skew_is_the_single_ended_difference_whichever_output_is_late(true_late, complement_late):
+@pytest.mark.parametrize("true_late, complement_late, sign", [(1.0, 0.0, 1), (0.0, 1.0, -1)])
+def test_skew_is_the_signed_single_ended_difference_whichever_output_is_late(true_late, complement_late, sign):
     timing = bench.edge_timing(synthetic_wave(true_late, complement_late), 100, 400)
-    assert timing["rise_skew"] == pytest.approx(1.0, abs=0.02)
-    assert timing["fall_skew"] == pytest.approx(1.0, abs=0.02)
+    assert timing["rise_skew"] == pytest.approx(sign * 1.0, abs=0.02)
+    assert timing["fall_skew"] == pytest.approx(sign * 1.0, abs=0.02)
     assert timing["rise_delay"] == pytest.approx(5.5, abs=0.05)
     assert timing["swing"] == pytest.approx(0.3, abs=1e-6)
     assert timing["supply"] == pytest.approx(1e-3)
@@ -212,9 +222,10 @@ def test_toggle_against_a_first_order_rc_stage(typical, nominal):
         lambda rate: bench.toggle_keeps(cell, typical, typical.folder / f"toggle{next(counter)}", rate,
                                         nominal["swing"]),
         bench.TOGGLE_LOW_GHZ, bench.TOGGLE_HIGH_GHZ, bench.TOGGLE_STEPS)
-    # a first-order stage driven by a square wave keeps tanh(T / 4 tau) of its swing
-    by_hand = 1000.0 / (4 * math.atanh(bench.TOGGLE_KEEP) * time_constant_ps())
-    assert 0.6 * by_hand < found < 1.6 * by_hand, (found, by_hand)
+    # A first-order stage driven by a square wave of period T is open by 1 - exp(-T / 4 tau) of its
+    # swing at the centre of each bit, where the eye is read. The driver ahead slows it further.
+    by_hand = 1000.0 / (4 * math.log(1 / (1 - bench.TOGGLE_KEEP)) * time_constant_ps())
+    assert 0.6 * by_hand < found < 1.4 * by_hand, (found, by_hand)
 
 
 def test_headroom_at_nominal_against_the_stack_budget(typical, tmp_path):
@@ -302,3 +313,159 @@ def test_the_slowest_arc_is_picked_in_either_order(order):
 def test_no_arc_is_no_figure():
     with pytest.raises(measure.MeasureError):
         bench.combine_arcs({})
+
+
+# ------------------------------------------------------------------------------
+# worst over every input edge
+# ------------------------------------------------------------------------------
+def timing_run(delay: float, rise_skew: float, fall_skew: float, distortion: float = 0.0) -> dict:
+    return {"rise_delay": delay - distortion / 2, "fall_delay": delay + distortion / 2, "rise_skew": rise_skew,
+            "fall_skew": fall_skew, "swing": 0.3}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_skew_that_changes_sign_with_the_ramp_reports_the_larger_magnitude(order, sign):
+    fast_ramp = timing_run(3.0, sign * 0.76, sign * -0.50)
+    slow_ramp = timing_run(4.0, sign * -0.24, sign * 0.10)
+    keys = [(0, 0, "ramp5"), (0, 0, "ramp40")]
+    runs = dict(zip(keys, (fast_ramp, slow_ramp))) if order == 0 else dict(zip(keys[::-1], (slow_ramp, fast_ramp)))
+    figures, _ = bench.combine_arcs(runs)
+    assert figures["skew_ps"] == pytest.approx(0.76)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_distortion_over_the_edges_is_the_largest_magnitude(order, sign):
+    small = timing_run(3.0, 0.0, 0.0, sign * 0.3)
+    large = timing_run(5.0, 0.0, 0.0, -sign * 1.1)
+    keys = [(0, 0, "chain"), (0, 0, "ramp40")]
+    runs = dict(zip(keys, (small, large))) if order == 0 else dict(zip(keys[::-1], (large, small)))
+    figures, _ = bench.combine_arcs(runs)
+    assert figures["dcd_ps"] == pytest.approx(1.1)
+
+
+def test_delay_comes_from_the_nominal_edge_even_where_a_ramp_is_slower():
+    runs = {(0, 0, "chain"): timing_run(3.2, 0.1, 0.1), (0, 0, "ramp40"): timing_run(4.7, 1.3, -1.2),
+            (1, 0, "straight"): timing_run(5.0, 0.2, 0.2), (1, 0, "ramp40"): timing_run(9.0, 0.2, 0.2)}
+    figures, slowest = bench.combine_arcs(runs, {(0, 0, "chain"), (1, 0, "straight")})
+    assert slowest == (1, 0, "straight")
+    assert figures["delay_ps"] == pytest.approx(5.0)
+    assert figures["skew_ps"] == pytest.approx(1.3)
+
+
+def test_a_nominal_edge_that_was_not_measured_fails():
+    with pytest.raises(measure.MeasureError):
+        bench.combine_arcs({(0, 0, "ramp5"): timing_run(3.0, 0.1, 0.1)}, {(0, 0, "chain")})
+
+
+# ------------------------------------------------------------------------------
+# settled eye opening of the toggle figure
+# ------------------------------------------------------------------------------
+def toggle_wave(rate_ghz: float, response) -> tuple:
+    """Outputs of a stage that follows the bench's own square wave through 'response', a function of the
+    time in ps and the drive from -1 to 1; the outputs swing 300 mV about 3.15 V."""
+    points, start, stop = bench.toggle_points(rate_ghz)
+    time = np.arange(0.0, stop, 0.1)
+    drive = 2 * np.interp(time, [point[0] for point in points], [point[1] for point in points]) - 1
+    shape = response(time, drive)
+    wave = {"time": time * 1e-12, "out_t": 3.15 + 0.15 * shape, "out_c": 3.15 - 0.15 * shape}
+    period = 1000.0 / rate_ghz
+    return wave, start, start + (bench.TOGGLE_CYCLES // 2) * period
+
+
+def lowpass(time, drive, tau_ps: float):
+    step = time[1] - time[0]
+    value = drive[0]
+    shape = np.empty_like(drive)
+    for index, target in enumerate(drive):
+        value += (target - value) * step / tau_ps
+        shape[index] = value
+    return shape
+
+
+def peaking(tau_ps: float, spike: float, spike_tau_ps: float):
+    """A first-order stage with a short spike added on every edge, which overshoots the resting levels."""
+    return lambda time, drive: lowpass(time, drive, tau_ps) + spike * (drive - lowpass(time, drive, spike_tau_ps))
+
+
+def peak_to_peak_keeps(rate_ghz: float, response) -> bool:
+    wave, _, settled_from = toggle_wave(rate_ghz, response)
+    settled = wave["time"] * 1e12 >= settled_from
+    return min(np.ptp(wave["out_t"][settled]), np.ptp(wave["out_c"][settled])) >= bench.TOGGLE_KEEP * 0.3
+
+
+def opening_keeps(rate_ghz: float, response) -> bool:
+    wave, start, settled_from = toggle_wave(rate_ghz, response)
+    return bench.settled_opening(wave, start, settled_from) >= bench.TOGGLE_KEEP * 0.3
+
+
+def test_a_clean_square_wave_opens_its_whole_swing():
+    wave, start, settled_from = toggle_wave(10.0, lambda time, drive: drive)
+    assert bench.settled_opening(wave, start, settled_from) == pytest.approx(0.3, abs=1e-6)
+
+
+def test_overshoot_opens_no_more_than_the_resting_swing():
+    def overshooting(time, drive):
+        return drive + 0.5 * (drive - lowpass(time, drive, 10.0))
+
+    wave, start, settled_from = toggle_wave(5.0, overshooting)
+    assert np.ptp(wave["out_t"][wave["time"] * 1e12 > settled_from]) > 0.33
+    assert bench.settled_opening(wave, start, settled_from) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_an_overshooting_stage_gets_a_lower_rate_from_the_eye_than_from_peak_to_peak():
+    response = peaking(5.0, 0.3, 1.0)
+    by_eye = bench.bisect_rate(lambda rate: opening_keeps(rate, response), 5.0, 160.0, bench.TOGGLE_STEPS)
+    by_peaks = bench.bisect_rate(lambda rate: peak_to_peak_keeps(rate, response), 5.0, 160.0, bench.TOGGLE_STEPS)
+    assert by_eye < by_peaks * 0.97, (by_eye, by_peaks)
+
+
+@pytest.mark.parametrize("share, keeps", [(0.799, False), (0.801, True)])
+def test_opening_just_either_side_of_eighty_percent(share, keeps):
+    # a sine centred in the resting band opens exactly twice its amplitude at the bit centres
+    def response(time, drive):
+        points, start, _ = bench.toggle_points(20.0)
+        shape = share * np.sin(2 * math.pi * 20.0e-3 * (time - start) + math.pi / 2)
+        return np.where(time < start, -1.0, shape)
+    wave, start, settled_from = toggle_wave(20.0, response)
+    opening = bench.settled_opening(wave, start, settled_from)
+    assert (opening >= bench.TOGGLE_KEEP * 0.3) == keeps, opening
+
+
+def test_an_output_that_never_crosses_has_a_shut_eye():
+    wave, start, settled_from = toggle_wave(20.0, lambda time, drive: np.full_like(time, -1.0))
+    assert bench.settled_opening(wave, start, settled_from) == 0.0
+
+
+def test_a_garbled_toggle_waveform_fails(tmp_path):
+    (tmp_path / "wave.txt").write_text("0 3.3 0 3.0\nnot a number\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "wave.txt", bench.WAVE_NAMES)
+
+
+# ------------------------------------------------------------------------------
+# duty-cycle distortion against an input offset, on the extracted buffer at tt
+# ------------------------------------------------------------------------------
+# An offset in series with the true input moves the switching point by Vos over the differential slope,
+# earlier on one edge and later on the other, so 9 mV on 9 mV/ps per side gives 2 x 9 / 18 = 1.0 ps.
+# The run without offset is subtracted, because a DC start leaves the pair device that was on warmer
+# (the kit's HBT model has self-heating), which alone gives a distortion that grows with the ramp.
+def test_duty_cycle_distortion_against_an_input_offset(typical):
+    cell = bench.Cell("drecl_buf_x1")
+    low, high = cell.drive(typical.vdd)
+    slope_mv_per_ps = 9.0
+    edge = bench.Edge("offset", (high - low) * 1000 / slope_mv_per_ps * bench.SLEW_SPAN)
+    distortion = {}
+    for index, offset in enumerate((0.009, 0.0, -0.009)):
+        run = bench.run_edges(cell, typical, typical.folder / f"offset{index}", typical.vdd, edge=edge,
+                              offset_v=offset)
+        distortion[offset] = bench.signed_distortion(run)
+    assert distortion[0.009] - distortion[0.0] == pytest.approx(1.0, rel=0.10), distortion
+    assert distortion[-0.009] - distortion[0.0] == pytest.approx(-1.0, rel=0.10), distortion
+
+
+def test_an_offset_is_refused_on_an_edge_through_drivers(typical):
+    cell = bench.Cell("drecl_buf_x1")
+    with pytest.raises(ValueError):
+        bench.chain_deck(cell, typical, bench.edge_points(10, 100, 200), 300, typical.vdd, drivers=2, offset_v=0.009)

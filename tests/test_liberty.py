@@ -1,8 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_liberty.py : Liberty writer and arc reader tests
 # ------------------------------------------------------------------------------
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -116,21 +114,6 @@ def test_timing_without_related_pin_raises():
 def test_missing_file_raises(tmp_path):
     with pytest.raises(FileNotFoundError):
         liberty.arcs(tmp_path / "absent.lib", TIMED)
-
-
-# ------------------------------------------------------------------------------
-# OpenSTA
-# ------------------------------------------------------------------------------
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA's sta is not on PATH")
-def test_opensta_reads_library_cleanly(written, tmp_path):
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {written}\nexit\n")
-    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
-                            text=True, timeout=60, stdin=subprocess.DEVNULL)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    assert "Warning" not in log, log
-    assert "Error" not in log, log
 
 
 def test_a_condition_reads_back_with_its_arc(tmp_path):

@@ -6,10 +6,11 @@ from drecl.arcs import Arc
 from drecl.canvas import Box, Canvas
 from drecl.netlist import Circuit, npn, resistor
 from drecl.slice import via, wire
-from drecl.topologies.stage import DEGEN_WIDTH_UM, LOAD_WIDTH_UM, sizes, stage_devices
+from drecl.topologies.stage import DEGEN_WIDTH_UM, LOAD_WIDTH_UM, Pair, check_levels, sizes, stage_devices
 
 PORTS  = ["A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE"]
 LEVELS = {"A": 1, "A_N": 1, "Y": 1, "Y_N": 1}
+PAIR   = Pair(("Q1", "Q2"), ("A", "A_N"), ("Y_N", "Y"), "E")
 
 WIRE_UM = 0.30
 
@@ -18,14 +19,15 @@ WIRE_UM = 0.30
 # schematic
 # ------------------------------------------------------------------------------
 def schematic(spec) -> Circuit:
+    check_levels(spec.name, PORTS, LEVELS, [("pair", PAIR, 1)])
     size = sizes(spec)
     circuit = Circuit(spec.name, list(PORTS), levels=dict(LEVELS))
     nx = spec.npn_nx
 
     resistor(circuit, "XRL1", "rppd", "VCC", "Y_N", LOAD_WIDTH_UM, size["load_l_um"])
     resistor(circuit, "XRL2", "rppd", "VCC", "Y", LOAD_WIDTH_UM, size["load_l_um"])
-    npn(circuit, "Q1", "Y_N", "A", "E", nx.pair)
-    npn(circuit, "Q2", "Y", "A_N", "E", nx.pair)
+    for device, base, collector in zip(PAIR.devices, PAIR.bases, PAIR.collectors):
+        npn(circuit, device, collector, base, PAIR.emitter, nx.pair)
     npn(circuit, "QD", "E", "E", "T", nx.tail)
     npn(circuit, "QT", "T", "VB", "S", nx.tail)
     resistor(circuit, "XRE", "rppd", "S", "VEE", DEGEN_WIDTH_UM, size["degen_l_um"])
@@ -130,7 +132,7 @@ def layout(spec) -> Canvas:
     # mirrored collector and base wiring
     load_y = ring.y1 + 0.8 - load["outline"].y0
     pin_bottom = ring.y0 - 2.6
-    for x, collector, base in ((x_left, "Y_N", "A"), (x_right, "Y", "A_N")):
+    for x, collector, base in zip((x_left, x_right), PAIR.collectors, PAIR.bases):
         c_pin = pin_at(pair, "C", x, pair_y)
         b_pin = pin_at(pair, "B", x, pair_y)
         top_land = pair_y + device_activ.y1 - 0.25

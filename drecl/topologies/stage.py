@@ -1,12 +1,23 @@
 # ------------------------------------------------------------------------------
-# stage.py : loads, tail degeneration and devices of a stage
+# stage.py : pairs, loads, degeneration and input levels of a stage
 # ------------------------------------------------------------------------------
+from dataclasses import dataclass
+
 from drecl import devices
 
 LOAD_WIDTH_UM  = 2.0
 DEGEN_WIDTH_UM = 2.0
 DEGEN_DROP_V   = 0.5
 MODEL          = "rppd"
+
+
+@dataclass(frozen=True)
+class Pair:
+    """Two devices by translation: the first takes bases[0] and drives collectors[0]."""
+    devices:    tuple
+    bases:      tuple
+    collectors: tuple
+    emitter:    str
 
 
 def check_resistor(spec):
@@ -41,3 +52,25 @@ def stage_devices(spec) -> dict:
     found["load"] = devices.geometry("rppd", found["load_params"])
     found["degen"] = devices.geometry("rppd", found["degen_params"])
     return found
+
+
+# ------------------------------------------------------------------------------
+# input levels
+# ------------------------------------------------------------------------------
+class LevelError(ValueError):
+    pass
+
+
+def check_levels(cell: str, ports, levels: dict, stack) -> None:
+    """Refuse a pair whose base takes a port of another level; stack holds (label, pair, needed level)."""
+    for label, pair, needed in stack:
+        for base in pair.bases:
+            if base not in ports:
+                continue
+            stated = levels.get(base)
+            if stated == needed:
+                continue
+            # a port with no stated level cannot drive a switching pair, so it is refused too
+            found = f"of level {stated}" if stated is not None else "of no stated level"
+            raise LevelError(f"{cell}: {label} {'/'.join(pair.devices)} takes port {base} {found} "
+                             f"on a base that needs level {needed}")

@@ -8,22 +8,14 @@ from drecl.canvas import Box, Canvas
 from drecl.netlist import Circuit, npn, resistor
 from drecl.route import Channel
 from drecl.slice import via, wire
-from drecl.topologies.stage import DEGEN_WIDTH_UM, LOAD_WIDTH_UM, MODEL, sizes, stage_devices
+from drecl.topologies.stage import (DEGEN_WIDTH_UM, LOAD_WIDTH_UM, MODEL, Pair, check_levels, sizes,
+                                    stage_devices)
 
 RING_GAP_UM    = 0.60
 RING_SPACE_UM  = 0.50
 STUB_OFFSET_UM = 1.60
 ROW_GAP_UM     = 0.40
 OUTPUT_PITCH_UM = 1.40
-
-
-@dataclass(frozen=True)
-class Pair:
-    """Two devices by translation: the first takes bases[0] and drives collectors[0]."""
-    devices:    tuple
-    bases:      tuple
-    collectors: tuple
-    emitter:    str
 
 
 @dataclass(frozen=True)
@@ -40,6 +32,8 @@ class Topology:
 # schematic
 # ------------------------------------------------------------------------------
 def schematic(spec, topology: Topology) -> Circuit:
+    stack = [("upper pair", pair, 1) for pair in topology.upper] + [("lower pair", topology.lower, 2)]
+    check_levels(spec.name, topology.ports, topology.levels, stack)
     size = sizes(spec)
     circuit = Circuit(spec.name, list(topology.ports), levels=dict(topology.levels))
     true_out, complement_out = topology.outputs

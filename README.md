@@ -11,7 +11,7 @@ Two commands are needed, run from the project's root.
 | `make` | builds every cell: views in `build/`, extraction, Liberty at tt and ss, Verilog |
 | `make test` | runs the unit tests and the device study, then `signoff run` on the library and on the device cells, then writes the datasheets |
 
-`make` creates its own Python 3.12 virtual environment in `.venv` with uv. After a change to a generator, `make accept` copies the rebuilt views over the committed ones in `cdl/`, `lef/`, `gdsfactory/`, `lib/`, `verilog/` and `doc/datasheets/`.
+`make` creates its own Python 3.12 virtual environment in `.venv` with uv. It takes the interpreter from `/root/.pyenv/versions/3.12.1` where that exists and otherwise `python3.12` from PATH, and stops with one line when neither is found (`make PYTHON312=/path/to/python3.12` names another). After a change to a generator, `make accept` copies the rebuilt views over the committed ones in `cdl/`, `lef/`, `gdsfactory/`, `lib/`, `verilog/` and `doc/datasheets/`.
 
 ## 2. Verification
 
