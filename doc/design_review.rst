@@ -204,9 +204,79 @@ The first three cells were run again from a fresh clone, their published figures
      - The lock now holds 0.25 ps and was copied into the project.
      - The arcs check passed all 396 items at 0.25 ps.
 
-Two causes were found while measuring V2, each shown by a diagnostic run on the extracted buffer at tt with the kit's self-heating switched off (``selft=0`` on every npn13G2). The distortion on ideal ramps grows with the ramp (1.07 ps at 40 ps and 8.4 ps at 300 ps) and falls to 0.00 ps without self-heating. After the DC start the pair device that was on is warmer, and its thermal time constant (about 5 ns) is much longer than the pulse, so one edge is late and the other early. A DC sweep of the same netlist shows no static offset. The skew stays at 1.27 ps without self-heating. It comes from the common-emitter node, which dips as the inputs cross, and whose capacitance moves the output common mode by up to 17 mV while the single-ended outputs cross. Both causes are left for the issue that brings the MUX2 select arc within its limits.
+Two causes were found while measuring V2, each shown by a diagnostic run on the extracted buffer at tt with the kit's self-heating switched off (``selft=0`` on every npn13G2). The distortion on ideal ramps grows with the ramp (1.07 ps at 40 ps and 8.4 ps at 300 ps) and falls to 0.00 ps without self-heating. After the DC start the pair device that was on is warmer, and its thermal time constant (about 5 ns) is much longer than the pulse, so one edge is late and the other early. A DC sweep of the same netlist shows no static offset. The skew stays at 1.27 ps without self-heating. It comes from the common-emitter node, which dips as the inputs cross, and whose capacitance moves the output common mode by up to 17 mV while the single-ended outputs cross. Section 6 takes up the skew. The distortion from self-heating stands pending: the same 40 ps edges from a thermally balanced start, as in a running clock, give 0.01 ps in the buffer.
 
-6. Not reached
+6. Emitter resistors in every pair
+==================================
+
+The skew of section 5 comes from the pair's common emitter node, which dips by about 130 mV as the inputs cross. Its capacitance moves the output common mode, and the single-ended crossings of the true and complement outputs move apart. Every switching pair now has an rppd emitter resistor of 0.1 V over the tail current (100 ohm at 1 mA, 2 um by 0.5 um) on each device, mirrored between the two devices inside the pair's ring. A storage pair keeps its emitters joined. The stack budget changes as shown in the table below, with Vbe = 0.877 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Vce at 3.3 V and 27 C before (V)
+     - Vce at 3.3 V and 27 C now (V)
+   * - Upper pair, conducting
+     - 0.58
+     - 0.58
+   * - Upper pair, off
+     - 0.88
+     - 0.98
+   * - Lower pair of the MUX2, conducting
+     - 0.88
+     - 0.78
+   * - Tail
+     - 1.05
+     - 0.95
+
+In ``signoff run signoff/drecl.toml`` on the work tree of this change, the buffer's skew fell from 1.33 ps to 0.59 ps at tt and from 1.42 ps to 0.55 ps at ss, and the MUX2's data arcs from 1.38 ps and 1.54 ps to at most 0.67 ps. The MUX2's select arc fell from 1.66 ps and 2.22 ps to 1.18 ps and 1.68 ps. Delay rose from 3.22 ps to 3.79 ps in the buffer and from 7.32 ps to 9.28 ps on the MUX2's select arc at tt. The largest Vce at the four extremes is 1.25 V and the largest forward Vbc 0.39 V.
+
+The change was reviewed once by a reviewer who saw only the brief, the plan and the change, and who ran schematic simulations of it. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The hardening deck finds a pair as two devices whose emitters share a net. With a resistor on every emitter no two emitters share a net, so the deck would find no pair and leave the ring, spacing and orientation rules unchecked.
+     - high
+     - A pair is two npn13G2 whose emitters reach one net directly or through one resistor each.
+     - The hardening deck must find 1 pair in drecl_buf_x1 and 3 in drecl_mux2_x1. Not built: the deck is a later part.
+   * - D2
+     - An emitter resistor on a latch's storage pair lowers the charge that flips a held node from 41 fC to 23 fC at tt and from 33 fC to 18 fC at ss, and lowers the top clock of a divide-by-2 from 65 GHz to 45 GHz at tt (schematic runs of the reviewer).
+     - high
+     - A storage pair, whose collectors hold both stored nets, keeps its emitters joined and takes no resistor.
+     - tests/test_degeneration.py (a storage pair keeps its emitters joined). The upset bench of the latch covers the charge.
+   * - D3
+     - The tail's forward Vbc at 3.135 V and -40 C is 0.47 V by hand with the plan's Vbe values, over the 0.45 V limit, and 0.43 V in the reviewer's schematic with an ideal bias mirror.
+     - medium
+     - None yet. With the library's own bias cell on the extracted cells the largest forward Vbc is 0.39 V (drecl_buf_x1, ss, -40 C, 3.135 V), so the margin is 0.06 V. Lowering the tail's degeneration drop to 0.4 V would restore the margin but raise the tail's sensitivity to Vbe, whose error at ss is already -14 %.
+     - The vbc rows of every headroom bench at the four extremes.
+   * - D4
+     - The small-signal gain at the crossing falls from 3.55 to 1.62 at tt and from 2.91 to 1.50 at ss, and the reviewer's buffer chain keeps 80 % of its swing only to 22 GHz at tt and 17 GHz at ss.
+     - medium
+     - Kept at 100 ohm. A diagnostic run of the extracted buffer with 50 ohm resistors added to its netlist and self-heating off gave 0.82 ps of skew, too near the limit once the layout adds its own parasitics. On the extracted cells the toggle figure did not fall (drecl_buf_x1 42.5 GHz at tt and 32.4 GHz at ss, drecl_mux2_x1 28.3 GHz and 22.8 GHz).
+     - The toggle rows of each cell.
+   * - D5
+     - The MUX2's swing at ss settles at 267 mV in a chain, 12 mV above the 255 mV floor.
+     - low
+     - None. The swing row takes the least swing over every arc, state and edge, the two like drivers included, and gave 271.8 mV at ss.
+     - mux2_x1_swing and mux2_x1_swing_extreme.
+   * - D6
+     - The specification has no key for the resistor, and the upset search gains two nets a pair.
+     - low
+     - The drop is a generator constant beside the tail's own degeneration, as for the tail. The upset bench counts the added nets.
+     - The upset bench, a later part.
+
+The reviewer found these claims to hold: every Vce under 1.5 V (1.30 V at most, on the off lower device), full switching of the lower pair at a 300 mV swing (at most 0.79 % of the tail in the off device at ss), regeneration of a latch with the resistor (loop gain 1.50 at ss), and a resistor mismatch of 2.0 ohm (sigma), 1.0 mV of offset against 3.6 mV from the HBTs.
+
+7. Not reached
 ==============
 
 Neither review reached the Liberty thresholds for 300 mV pins, start states of the latch and DFF, coupling into the VB rail, IR drop along a long row, follower rise and fall skew, or memory. The first of these is settled for drecl_buf_x1: its Liberty delays are taken at 50 % of the drive levels and of the output's own swing, and the arcs check of ``signoff run`` passes on them at tt and ss.

@@ -19,13 +19,15 @@ ROOT = Path(__file__).resolve().parent.parent
 STACK_BUDGET = {
     "buffer": [
         ("Upper pair, conducting", 0.58),
+        ("Upper pair, off", 0.98),
         ("One-level diode", 0.88),
-        ("Tail", 1.05),
+        ("Tail", 0.95),
     ],
     "mux2": [
         ("Upper pair, conducting", 0.58),
-        ("Lower pair, conducting", 0.88),
-        ("Tail", 1.05),
+        ("Upper pair, off", 0.98),
+        ("Lower pair, conducting", 0.78),
+        ("Tail", 0.94),
     ],
     "bias": [
         ("Lower multiplier, (1 + RA/RB) Vbe", 1.22),
@@ -36,9 +38,12 @@ STACK_BUDGET = {
 
 DESCRIPTIONS = {
     "buffer": "a one-level CML buffer: Y follows A and Y_N follows A_N. A diode-connected npn13G2 sits "
-              "between the pair emitters and the tail, so the tail is under two Vbe of stack.",
+              "between the pair emitters and the tail, so the tail is under two Vbe of stack. Each pair "
+              "device has a 100 ohm emitter resistor, which keeps the true and complement crossings together "
+              "on slow input edges.",
     "mux2":   "a two-input CML multiplexer: Y = S ? A1 : A0. The data pairs share the loads in the upper level "
-              "and the select pair, driven at level 2, steers the tail current between them.",
+              "and the select pair, driven at level 2, steers the tail current between them. Every pair "
+              "device has a 100 ohm emitter resistor.",
     "bias":   "the tail bias of a row. Two Vbe multipliers fed from VCC set VB to about 1.57 Vbe through "
               "an emitter follower, so every tail with 500 ohm of degeneration carries about 0.57 Vbe / 500 ohm. "
               "A resistor from VCC into the upper multiplier cancels most of the supply dependence.",

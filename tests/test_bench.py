@@ -231,8 +231,10 @@ def test_toggle_against_a_first_order_rc_stage(typical, nominal):
 def test_headroom_at_nominal_against_the_stack_budget(typical, tmp_path):
     setting = bench.Setting(typical.header, NETLIST, typical.vdd, tmp_path)
     figures = bench.headroom_bench("drecl_buf_x1", setting)
-    # stack budget at 3.3 V and 27 C: the tail has the largest Vce, the swing is the largest forward Vbc
-    assert figures["vce_max_v"] == pytest.approx(1.05, rel=0.10)
+    # Stack budget at 3.3 V and 27 C with Vbe = 0.877 V and 0.1 V across each emitter resistor: the pair
+    # device that is off sees VCC - (VCC - Vbe - 0.1 V) = 0.98 V, just above the tail's 0.95 V, and the
+    # swing is the largest forward Vbc.
+    assert figures["vce_max_v"] == pytest.approx(0.98, rel=0.05)
     assert figures["vbc_max_v"] == pytest.approx(0.30, rel=0.15)
 
 

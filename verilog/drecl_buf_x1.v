@@ -13,9 +13,9 @@ module drecl_buf_x1 (A, A_N, Y, Y_N, VB, VCC, VEE);
   assign Y_N = ~A;
 
   specify
-    (A => Y) = (3.7, 3.9);
-    (A_N => Y) = (3.7, 3.9);
-    (A => Y_N) = (3.7, 3.9);
-    (A_N => Y_N) = (3.7, 3.9);
+    (A => Y) = (4.1, 4.3);
+    (A_N => Y) = (4.1, 4.3);
+    (A => Y_N) = (4.1, 4.3);
+    (A_N => Y_N) = (4.1, 4.3);
   endspecify
 endmodule

@@ -6,7 +6,8 @@ from drecl.arcs import Arc
 from drecl.canvas import Box, Canvas
 from drecl.netlist import Circuit, npn, resistor
 from drecl.slice import via, wire
-from drecl.topologies.stage import DEGEN_WIDTH_UM, LOAD_WIDTH_UM, Pair, check_levels, sizes, stage_devices
+from drecl.topologies.stage import (DEGEN_WIDTH_UM, LOAD_WIDTH_UM, Pair, check_levels, degenerated_pitch,
+                                    pair_resistors, pair_schematic, sizes, stage_devices)
 
 PORTS  = ["A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE"]
 LEVELS = {"A": 1, "A_N": 1, "Y": 1, "Y_N": 1}
@@ -26,8 +27,7 @@ def schematic(spec) -> Circuit:
 
     resistor(circuit, "XRL1", "rppd", "VCC", "Y_N", LOAD_WIDTH_UM, size["load_l_um"])
     resistor(circuit, "XRL2", "rppd", "VCC", "Y", LOAD_WIDTH_UM, size["load_l_um"])
-    for device, base, collector in zip(PAIR.devices, PAIR.bases, PAIR.collectors):
-        npn(circuit, device, collector, base, PAIR.emitter, nx.pair)
+    pair_schematic(circuit, PAIR, nx.pair, size)
     npn(circuit, "QD", "E", "E", "T", nx.tail)
     npn(circuit, "QT", "T", "VB", "S", nx.tail)
     resistor(circuit, "XRE", "rppd", "S", "VEE", DEGEN_WIDTH_UM, size["degen_l_um"])
@@ -48,9 +48,9 @@ def layout(spec) -> Canvas:
     load_params, degen_params = found["load_params"], found["degen_params"]
     pair, tail, load, degen = found["pair"], found["tail"], found["load"], found["degen"]
 
-    # pair pitch from the hardening rule on TRANS
+    # pair pitch from the hardening rule on TRANS, or wider for the emitter resistors
     trans = pair["trans"]
-    pitch = trans.width + spec.hardening.pair_spacing_um + PAIR_PITCH_EXTRA_UM
+    pitch = max(trans.width + spec.hardening.pair_spacing_um + PAIR_PITCH_EXTRA_UM, degenerated_pitch(found))
     outline = pair["outline"]
     device_activ = outline.grown(-0.20)
 
@@ -120,12 +120,11 @@ def layout(spec) -> Canvas:
     for x0 in (ring.x0 + 0.14, ring.x1 - template.TAP_UM + 0.14):
         canvas.rect("Metal1", x0, 0.5, x0 + template.TAP_UM - 0.28, ring.y0 + 0.5)
 
-    # common emitter bar and its drop to the diode
-    left_e = pin_at(pair, "E", x_left, pair_y)
-    right_e = pin_at(pair, "E", x_right, pair_y)
-    canvas.rect("Metal2", left_e.x1 - 0.1, pair_y - 0.3, right_e.x0 + 0.1, pair_y + 0.3)
+    # emitter resistors, and the common emitter's drop to the diode
+    _, common_y = pair_resistors(canvas, found, PAIR, (x_left, x_right), pair_y)
+    via(canvas, 1, center, common_y)
     landing_d = diode_y + tail["outline"].y1 - 0.45
-    wire(canvas, "Metal2", center, pair_y, center, landing_d, WIRE_UM)
+    wire(canvas, "Metal2", center, common_y, center, landing_d, WIRE_UM)
     via(canvas, 1, center, landing_d, pad_x=0.05)
     canvas.rect("Metal1", center - 0.3, diode_c.y0, center + 0.3, landing_d)
 

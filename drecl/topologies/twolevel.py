@@ -8,8 +8,8 @@ from drecl.canvas import Box, Canvas
 from drecl.netlist import Circuit, npn, resistor
 from drecl.route import Channel
 from drecl.slice import via, wire
-from drecl.topologies.stage import (DEGEN_WIDTH_UM, LOAD_WIDTH_UM, MODEL, Pair, check_levels, sizes,
-                                    stage_devices)
+from drecl.topologies.stage import (DEGEN_WIDTH_UM, LOAD_WIDTH_UM, MODEL, Pair, check_levels, degenerated_pitch,
+                                    pair_resistors, pair_schematic, sizes, stage_devices)
 
 RING_GAP_UM    = 0.60
 RING_SPACE_UM  = 0.50
@@ -40,9 +40,10 @@ def schematic(spec, topology: Topology) -> Circuit:
     resistor(circuit, f"XRL_{true_out}", MODEL, "VCC", true_out, LOAD_WIDTH_UM, size["load_l_um"])
     resistor(circuit, f"XRL_{complement_out}", MODEL, "VCC", complement_out, LOAD_WIDTH_UM,
              size["load_l_um"])
+    # A storage pair keeps its emitters joined, because an emitter resistor there about halves the
+    # charge that flips a held latch.
     for pair in (*topology.upper, topology.lower):
-        for device, base, collector in zip(pair.devices, pair.bases, pair.collectors):
-            npn(circuit, device, collector, base, pair.emitter, spec.npn_nx.pair)
+        pair_schematic(circuit, pair, spec.npn_nx.pair, size, degenerated=not storing(pair, topology.stored))
     npn(circuit, "QT", topology.lower.emitter, "VB", "ET", spec.npn_nx.tail)
     resistor(circuit, "XRE", MODEL, "ET", "VEE", DEGEN_WIDTH_UM, size["degen_l_um"])
     return circuit
@@ -51,12 +52,17 @@ def schematic(spec, topology: Topology) -> Circuit:
 # ------------------------------------------------------------------------------
 # layout
 # ------------------------------------------------------------------------------
-def pair_pitch(spec, pair: Pair, trans_width: float, stored: tuple) -> float:
-    """Device pitch from the pair rule, or the storage rule where the collectors hold both stored nets."""
+def storing(pair: Pair, stored: tuple) -> bool:
+    return bool(stored) and set(pair.collectors) == set(stored)
+
+
+def pair_pitch(spec, pair: Pair, found: dict, stored: tuple) -> float:
+    """Device pitch from the pair rule, or the storage rule where the collectors hold both stored nets, and
+    never under the room that the emitter resistors take."""
     spacing = spec.hardening.pair_spacing_um
-    if stored and set(pair.collectors) == set(stored):
-        spacing = max(spacing, spec.hardening.storage_spacing_um)
-    return trans_width + spacing + 0.2
+    if storing(pair, stored):
+        return found["pair"]["trans"].width + max(spacing, spec.hardening.storage_spacing_um) + 0.2
+    return max(found["pair"]["trans"].width + spacing + 0.2, degenerated_pitch(found))
 
 
 def layout(spec, topology: Topology) -> Canvas:
@@ -67,8 +73,8 @@ def layout(spec, topology: Topology) -> Canvas:
 
     activ = device["outline"].grown(-0.20)
     margin = activ.x1 + RING_GAP_UM + template.TAP_UM
-    pitches = [pair_pitch(spec, pair, device["trans"].width, topology.stored) for pair in topology.upper]
-    lower_pitch = pair_pitch(spec, topology.lower, device["trans"].width, topology.stored)
+    pitches = [pair_pitch(spec, pair, found, topology.stored) for pair in topology.upper]
+    lower_pitch = pair_pitch(spec, topology.lower, found, topology.stored)
     spans = [pitch + 2 * margin for pitch in pitches]
     lower_span = lower_pitch + 2 * margin
     upper_width = sum(spans) + RING_SPACE_UM
@@ -102,7 +108,7 @@ def layout(spec, topology: Topology) -> Canvas:
         raise ValueError(f"{spec.name}: the stack does not fit the slice height")
 
     def place_pair(pair: Pair, left: float, pitch: float, y: float, label: str):
-        """A ringed pair: emitters joined by a bar, stubs mirrored about the pair's centre."""
+        """A ringed pair with its emitter resistors, stubs mirrored about the pair's centre."""
         ring = Box(left, y + activ.y0 - RING_GAP_UM - template.TAP_UM, left + pitch + 2 * margin,
                    y + activ.y1 + RING_GAP_UM + template.TAP_UM)
         template.ptap_ring(canvas, ring, f"ring_{label}")
@@ -110,9 +116,12 @@ def layout(spec, topology: Topology) -> Canvas:
         xs = (centre - pitch / 2, centre + pitch / 2)
         for name, x in zip(pair.devices, xs):
             canvas.place("npn13G2", params, x, y, name.lower())
-        emitters = [device["pins"]["E"].moved(x, y) for x in xs]
-        canvas.rect("Metal2", emitters[0].x1 - 0.1, y - 0.3, emitters[1].x0 + 0.1, y + 0.3)
-        return ring, centre, xs
+        if storing(pair, topology.stored):
+            emitters = [device["pins"]["E"].moved(x, y) for x in xs]
+            canvas.rect("Metal2", emitters[0].x1 - 0.1, y - 0.3, emitters[1].x0 + 0.1, y + 0.3)
+            return ring, centre, xs, y, "Metal2"
+        _, common_y = pair_resistors(canvas, found, pair, xs, y)
+        return ring, centre, xs, common_y, "Metal1"
 
     def extend_terminals(x: float, y: float, collector_side: int) -> tuple:
         """Collector strip out to one side and base strip out to the other, for stubs clear of the emitter."""
@@ -127,9 +136,9 @@ def layout(spec, topology: Topology) -> Canvas:
     left = (width - upper_width) / 2
     upper_rings = []
     for index, (pair, pitch) in enumerate(zip(topology.upper, pitches)):
-        ring, centre, xs = place_pair(pair, left, pitch, upper_y, f"u{index}")
+        ring, centre, xs, common_y, common_layer = place_pair(pair, left, pitch, upper_y, f"u{index}")
         upper_rings.append(ring)
-        middle.stub(pair.emitter, centre, upper_y, "Metal2")
+        middle.stub(pair.emitter, centre, common_y, common_layer)
         for side, (x, base, collector) in enumerate(zip(xs, pair.bases, pair.collectors)):
             c_x, c_y, b_x, b_y = extend_terminals(x, upper_y, -1 if side == 0 else 1)
             outputs.stub(collector, c_x, c_y)
@@ -138,7 +147,7 @@ def layout(spec, topology: Topology) -> Canvas:
 
     # ------------------------------------------------ lower pair and tail
     lower_left = (width - lower_width) / 2
-    ring, centre, xs = place_pair(topology.lower, lower_left, lower_pitch, lower_y, "l")
+    ring, centre, xs, common_y, _ = place_pair(topology.lower, lower_left, lower_pitch, lower_y, "l")
     tail_x = ring.x1 + RING_SPACE_UM + tail["outline"].x1 + 0.3
     canvas.place("npn13G2", tail_params, tail_x, tail_y, "qt")
     canvas.place("rppd", degen_params, tail_x - DEGEN_WIDTH_UM / 2, degen_y, "re")
@@ -153,7 +162,8 @@ def layout(spec, topology: Topology) -> Canvas:
     tail_c = tail["pins"]["C"].moved(tail_x, tail_y)
     run_y = lower_y + activ.y0 + 0.25
     land_x = tail_x - STUB_OFFSET_UM
-    canvas.rect("Metal2", centre - 0.15, run_y - 0.15, centre + 0.15, lower_y)
+    via(canvas, 1, centre, common_y)
+    canvas.rect("Metal2", centre - 0.15, run_y - 0.15, centre + 0.15, common_y)
     canvas.rect("Metal2", centre - 0.15, run_y - 0.15, land_x + 0.15, run_y + 0.15)
     canvas.rect("Metal2", land_x - 0.15, run_y - 0.15, land_x + 0.15, tail_c.cy)
     canvas.rect("Metal1", land_x - 0.2, tail_c.y0, tail_c.x1, tail_c.y1)

@@ -39,8 +39,8 @@ library (drecl_ss) {
     index_2 ("0.002, 0.006, 0.015");
   }
   cell (drecl_buf_x1) {
-    area : 745.9200;
-    cell_leakage_power : 2693047.6;
+    area : 987.8400;
+    cell_leakage_power : 2689658.9;
     pg_pin (VCC) {
       pg_type : primary_power;
       voltage_name : VCC;
@@ -53,13 +53,13 @@ library (drecl_ss) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00912;
+      capacitance : 0.00808;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00912;
+      capacitance : 0.00808;
     }
     pin (Y) {
       direction : output;
@@ -71,27 +71,27 @@ library (drecl_ss) {
         timing_sense : positive_unate;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00232, 0.00325, 0.00521", \
-            "0.00328, 0.00421, 0.00614", \
-            "0.00405, 0.00523, 0.00765" );
+            "0.00301, 0.00403, 0.00592", \
+            "0.00358, 0.00471, 0.00703", \
+            "0.00410, 0.00538, 0.00814" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00554, 0.00654, 0.00971", \
-            "0.00935, 0.01004, 0.01248", \
-            "0.01687, 0.01749, 0.01936" );
+            "0.00562, 0.00667, 0.00985", \
+            "0.01283, 0.01328, 0.01487", \
+            "0.02841, 0.02875, 0.02987" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00311, 0.00377, 0.00501", \
-            "0.00360, 0.00456, 0.00642", \
-            "0.00410, 0.00530, 0.00775" );
+            "0.00358, 0.00437, 0.00588", \
+            "0.00385, 0.00502, 0.00730", \
+            "0.00412, 0.00541, 0.00821" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00227, 0.00284, 0.00620", \
-            "0.00571, 0.00633, 0.00810", \
-            "0.01464, 0.01511, 0.01657" );
+            "0.00323, 0.00407, 0.00733", \
+            "0.00938, 0.00987, 0.01126", \
+            "0.02588, 0.02610, 0.02695" );
         }
       }
       timing () {
@@ -99,27 +99,27 @@ library (drecl_ss) {
         timing_sense : negative_unate;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00232, 0.00325, 0.00521", \
-            "0.00328, 0.00421, 0.00614", \
-            "0.00405, 0.00523, 0.00765" );
+            "0.00301, 0.00403, 0.00592", \
+            "0.00358, 0.00471, 0.00703", \
+            "0.00410, 0.00538, 0.00814" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00554, 0.00654, 0.00971", \
-            "0.00935, 0.01004, 0.01248", \
-            "0.01687, 0.01749, 0.01936" );
+            "0.00562, 0.00667, 0.00985", \
+            "0.01283, 0.01328, 0.01487", \
+            "0.02841, 0.02875, 0.02987" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00311, 0.00377, 0.00501", \
-            "0.00360, 0.00456, 0.00642", \
-            "0.00410, 0.00530, 0.00775" );
+            "0.00358, 0.00437, 0.00588", \
+            "0.00385, 0.00502, 0.00730", \
+            "0.00412, 0.00541, 0.00821" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00227, 0.00284, 0.00620", \
-            "0.00571, 0.00633, 0.00810", \
-            "0.01464, 0.01511, 0.01657" );
+            "0.00323, 0.00407, 0.00733", \
+            "0.00938, 0.00987, 0.01126", \
+            "0.02588, 0.02610, 0.02695" );
         }
       }
     }
@@ -133,27 +133,27 @@ library (drecl_ss) {
         timing_sense : negative_unate;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00232, 0.00325, 0.00521", \
-            "0.00328, 0.00421, 0.00614", \
-            "0.00405, 0.00523, 0.00765" );
+            "0.00301, 0.00403, 0.00592", \
+            "0.00358, 0.00471, 0.00703", \
+            "0.00410, 0.00538, 0.00814" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00554, 0.00654, 0.00971", \
-            "0.00935, 0.01004, 0.01248", \
-            "0.01687, 0.01749, 0.01936" );
+            "0.00562, 0.00667, 0.00985", \
+            "0.01283, 0.01328, 0.01487", \
+            "0.02841, 0.02875, 0.02987" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00311, 0.00377, 0.00501", \
-            "0.00360, 0.00456, 0.00642", \
-            "0.00410, 0.00530, 0.00775" );
+            "0.00358, 0.00437, 0.00588", \
+            "0.00385, 0.00502, 0.00730", \
+            "0.00412, 0.00541, 0.00821" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00227, 0.00284, 0.00620", \
-            "0.00571, 0.00633, 0.00810", \
-            "0.01464, 0.01511, 0.01657" );
+            "0.00323, 0.00407, 0.00733", \
+            "0.00938, 0.00987, 0.01126", \
+            "0.02588, 0.02610, 0.02695" );
         }
       }
       timing () {
@@ -161,34 +161,34 @@ library (drecl_ss) {
         timing_sense : positive_unate;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00232, 0.00325, 0.00521", \
-            "0.00328, 0.00421, 0.00614", \
-            "0.00405, 0.00523, 0.00765" );
+            "0.00301, 0.00403, 0.00592", \
+            "0.00358, 0.00471, 0.00703", \
+            "0.00410, 0.00538, 0.00814" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00554, 0.00654, 0.00971", \
-            "0.00935, 0.01004, 0.01248", \
-            "0.01687, 0.01749, 0.01936" );
+            "0.00562, 0.00667, 0.00985", \
+            "0.01283, 0.01328, 0.01487", \
+            "0.02841, 0.02875, 0.02987" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00311, 0.00377, 0.00501", \
-            "0.00360, 0.00456, 0.00642", \
-            "0.00410, 0.00530, 0.00775" );
+            "0.00358, 0.00437, 0.00588", \
+            "0.00385, 0.00502, 0.00730", \
+            "0.00412, 0.00541, 0.00821" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00227, 0.00284, 0.00620", \
-            "0.00571, 0.00633, 0.00810", \
-            "0.01464, 0.01511, 0.01657" );
+            "0.00323, 0.00407, 0.00733", \
+            "0.00938, 0.00987, 0.01126", \
+            "0.02588, 0.02610, 0.02695" );
         }
       }
     }
   }
   cell (drecl_mux2_x1) {
-    area : 1471.6800;
-    cell_leakage_power : 2681119.3;
+    area : 1935.3600;
+    cell_leakage_power : 2677799.7;
     pg_pin (VCC) {
       pg_type : primary_power;
       voltage_name : VCC;
@@ -201,37 +201,37 @@ library (drecl_ss) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00927;
+      capacitance : 0.00821;
     }
     pin (A0_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00927;
+      capacitance : 0.00821;
     }
     pin (A1) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00915;
+      capacitance : 0.00809;
     }
     pin (A1_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00915;
+      capacitance : 0.00809;
     }
     pin (S) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00908;
+      capacitance : 0.00833;
     }
     pin (S_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00908;
+      capacitance : 0.00833;
     }
     pin (Y) {
       direction : output;
@@ -245,27 +245,27 @@ library (drecl_ss) {
         sdf_cond : "S == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00382, 0.00469, 0.00658", \
-            "0.00483, 0.00568, 0.00754", \
-            "0.00591, 0.00699, 0.00925" );
+            "0.00462, 0.00544, 0.00736", \
+            "0.00552, 0.00653, 0.00865", \
+            "0.00628, 0.00751, 0.01013" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00752, 0.00885, 0.01235", \
-            "0.01039, 0.01157, 0.01438", \
-            "0.01773, 0.01856, 0.02078" );
+            "0.00776, 0.00914, 0.01264", \
+            "0.01379, 0.01446, 0.01664", \
+            "0.02881, 0.02933, 0.03075" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00395, 0.00449, 0.00578", \
-            "0.00495, 0.00579, 0.00751", \
-            "0.00590, 0.00699, 0.00927" );
+            "0.00473, 0.00539, 0.00701", \
+            "0.00565, 0.00666, 0.00870", \
+            "0.00622, 0.00746, 0.01012" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00316, 0.00469, 0.00985", \
-            "0.00676, 0.00755, 0.00968", \
-            "0.01552, 0.01616, 0.01792" );
+            "0.00469, 0.00619, 0.01038", \
+            "0.01024, 0.01086, 0.01257", \
+            "0.02628, 0.02666, 0.02778" );
         }
       }
       timing () {
@@ -275,27 +275,27 @@ library (drecl_ss) {
         sdf_cond : "S == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00382, 0.00469, 0.00658", \
-            "0.00483, 0.00568, 0.00754", \
-            "0.00591, 0.00699, 0.00925" );
+            "0.00462, 0.00544, 0.00736", \
+            "0.00552, 0.00653, 0.00865", \
+            "0.00628, 0.00751, 0.01013" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00752, 0.00885, 0.01235", \
-            "0.01039, 0.01157, 0.01438", \
-            "0.01773, 0.01856, 0.02078" );
+            "0.00776, 0.00914, 0.01264", \
+            "0.01379, 0.01446, 0.01664", \
+            "0.02881, 0.02933, 0.03075" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00395, 0.00449, 0.00578", \
-            "0.00495, 0.00579, 0.00751", \
-            "0.00590, 0.00699, 0.00927" );
+            "0.00473, 0.00539, 0.00701", \
+            "0.00565, 0.00666, 0.00870", \
+            "0.00622, 0.00746, 0.01012" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00316, 0.00469, 0.00985", \
-            "0.00676, 0.00755, 0.00968", \
-            "0.01552, 0.01616, 0.01792" );
+            "0.00469, 0.00619, 0.01038", \
+            "0.01024, 0.01086, 0.01257", \
+            "0.02628, 0.02666, 0.02778" );
         }
       }
       timing () {
@@ -305,27 +305,27 @@ library (drecl_ss) {
         sdf_cond : "S == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00378, 0.00465, 0.00654", \
-            "0.00480, 0.00565, 0.00751", \
-            "0.00590, 0.00699, 0.00924" );
+            "0.00460, 0.00542, 0.00734", \
+            "0.00550, 0.00651, 0.00863", \
+            "0.00627, 0.00750, 0.01012" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00757, 0.00889, 0.01238", \
-            "0.01055, 0.01169, 0.01445", \
-            "0.01779, 0.01863, 0.02085" );
+            "0.00778, 0.00916, 0.01265", \
+            "0.01389, 0.01454, 0.01670", \
+            "0.02888, 0.02940, 0.03082" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00395, 0.00449, 0.00575", \
-            "0.00495, 0.00578, 0.00749", \
-            "0.00590, 0.00699, 0.00927" );
+            "0.00474, 0.00540, 0.00700", \
+            "0.00565, 0.00666, 0.00869", \
+            "0.00621, 0.00746, 0.01012" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00310, 0.00453, 0.00973", \
-            "0.00671, 0.00749, 0.00959", \
-            "0.01548, 0.01612, 0.01787" );
+            "0.00465, 0.00613, 0.01030", \
+            "0.01020, 0.01082, 0.01250", \
+            "0.02624, 0.02662, 0.02774" );
         }
       }
       timing () {
@@ -335,27 +335,27 @@ library (drecl_ss) {
         sdf_cond : "S == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00378, 0.00465, 0.00654", \
-            "0.00480, 0.00565, 0.00751", \
-            "0.00590, 0.00699, 0.00924" );
+            "0.00460, 0.00542, 0.00734", \
+            "0.00550, 0.00651, 0.00863", \
+            "0.00627, 0.00750, 0.01012" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00757, 0.00889, 0.01238", \
-            "0.01055, 0.01169, 0.01445", \
-            "0.01779, 0.01863, 0.02085" );
+            "0.00778, 0.00916, 0.01265", \
+            "0.01389, 0.01454, 0.01670", \
+            "0.02888, 0.02940, 0.03082" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00395, 0.00449, 0.00575", \
-            "0.00495, 0.00578, 0.00749", \
-            "0.00590, 0.00699, 0.00927" );
+            "0.00474, 0.00540, 0.00700", \
+            "0.00565, 0.00666, 0.00869", \
+            "0.00621, 0.00746, 0.01012" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00310, 0.00453, 0.00973", \
-            "0.00671, 0.00749, 0.00959", \
-            "0.01548, 0.01612, 0.01787" );
+            "0.00465, 0.00613, 0.01030", \
+            "0.01020, 0.01082, 0.01250", \
+            "0.02624, 0.02662, 0.02774" );
         }
       }
       timing () {
@@ -365,27 +365,27 @@ library (drecl_ss) {
         sdf_cond : "A0 == 1'b0 && A1 == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00615, 0.00719, 0.00943", \
-            "0.00721, 0.00821, 0.01035", \
-            "0.00867, 0.00974, 0.01204" );
+            "0.00856, 0.00965, 0.01198", \
+            "0.00963, 0.01071, 0.01303", \
+            "0.01056, 0.01179, 0.01445" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01000, 0.01142, 0.01496", \
-            "0.01295, 0.01406, 0.01700", \
-            "0.01939, 0.02032, 0.02277" );
+            "0.01151, 0.01293, 0.01643", \
+            "0.01656, 0.01748, 0.02004", \
+            "0.03057, 0.03117, 0.03285" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00876, 0.00959, 0.01155", \
-            "0.00977, 0.01050, 0.01213", \
-            "0.01037, 0.01148, 0.01376" );
+            "0.01053, 0.01146, 0.01349", \
+            "0.01139, 0.01233, 0.01424", \
+            "0.01127, 0.01260, 0.01539" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00550, 0.00734, 0.01153", \
-            "0.00477, 0.00588, 0.00949", \
-            "0.00994, 0.01112, 0.01388" );
+            "0.00721, 0.00877, 0.01254", \
+            "0.00807, 0.00913, 0.01224", \
+            "0.02124, 0.02187, 0.02358" );
         }
       }
       timing () {
@@ -395,27 +395,27 @@ library (drecl_ss) {
         sdf_cond : "A0 == 1'b0 && A1 == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00615, 0.00719, 0.00943", \
-            "0.00721, 0.00821, 0.01035", \
-            "0.00867, 0.00974, 0.01204" );
+            "0.00856, 0.00965, 0.01198", \
+            "0.00963, 0.01071, 0.01303", \
+            "0.01056, 0.01179, 0.01445" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01000, 0.01142, 0.01496", \
-            "0.01295, 0.01406, 0.01700", \
-            "0.01939, 0.02032, 0.02277" );
+            "0.01151, 0.01293, 0.01643", \
+            "0.01656, 0.01748, 0.02004", \
+            "0.03057, 0.03117, 0.03285" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00876, 0.00959, 0.01155", \
-            "0.00977, 0.01050, 0.01213", \
-            "0.01037, 0.01148, 0.01376" );
+            "0.01053, 0.01146, 0.01349", \
+            "0.01139, 0.01233, 0.01424", \
+            "0.01127, 0.01260, 0.01539" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00550, 0.00734, 0.01153", \
-            "0.00477, 0.00588, 0.00949", \
-            "0.00994, 0.01112, 0.01388" );
+            "0.00721, 0.00877, 0.01254", \
+            "0.00807, 0.00913, 0.01224", \
+            "0.02124, 0.02187, 0.02358" );
         }
       }
       timing () {
@@ -425,27 +425,27 @@ library (drecl_ss) {
         sdf_cond : "A0 == 1'b1 && A1 == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00620, 0.00725, 0.00949", \
-            "0.00728, 0.00827, 0.01041", \
-            "0.00871, 0.00978, 0.01208" );
+            "0.00865, 0.00974, 0.01207", \
+            "0.00971, 0.01079, 0.01312", \
+            "0.01063, 0.01186, 0.01452" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01005, 0.01147, 0.01502", \
-            "0.01300, 0.01411, 0.01706", \
-            "0.01941, 0.02035, 0.02281" );
+            "0.01161, 0.01303, 0.01653", \
+            "0.01664, 0.01756, 0.02013", \
+            "0.03063, 0.03124, 0.03293" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00894, 0.00977, 0.01173", \
-            "0.00993, 0.01066, 0.01229", \
-            "0.01057, 0.01166, 0.01393" );
+            "0.01069, 0.01163, 0.01367", \
+            "0.01155, 0.01248, 0.01439", \
+            "0.01144, 0.01277, 0.01555" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00557, 0.00738, 0.01155", \
-            "0.00476, 0.00587, 0.00952", \
-            "0.00979, 0.01098, 0.01376" );
+            "0.00732, 0.00887, 0.01261", \
+            "0.00807, 0.00914, 0.01226", \
+            "0.02107, 0.02172, 0.02344" );
         }
       }
       timing () {
@@ -455,27 +455,27 @@ library (drecl_ss) {
         sdf_cond : "A0 == 1'b1 && A1 == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00620, 0.00725, 0.00949", \
-            "0.00728, 0.00827, 0.01041", \
-            "0.00871, 0.00978, 0.01208" );
+            "0.00865, 0.00974, 0.01207", \
+            "0.00971, 0.01079, 0.01312", \
+            "0.01063, 0.01186, 0.01452" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01005, 0.01147, 0.01502", \
-            "0.01300, 0.01411, 0.01706", \
-            "0.01941, 0.02035, 0.02281" );
+            "0.01161, 0.01303, 0.01653", \
+            "0.01664, 0.01756, 0.02013", \
+            "0.03063, 0.03124, 0.03293" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00894, 0.00977, 0.01173", \
-            "0.00993, 0.01066, 0.01229", \
-            "0.01057, 0.01166, 0.01393" );
+            "0.01069, 0.01163, 0.01367", \
+            "0.01155, 0.01248, 0.01439", \
+            "0.01144, 0.01277, 0.01555" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00557, 0.00738, 0.01155", \
-            "0.00476, 0.00587, 0.00952", \
-            "0.00979, 0.01098, 0.01376" );
+            "0.00732, 0.00887, 0.01261", \
+            "0.00807, 0.00914, 0.01226", \
+            "0.02107, 0.02172, 0.02344" );
         }
       }
     }
@@ -491,27 +491,27 @@ library (drecl_ss) {
         sdf_cond : "S == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00384, 0.00470, 0.00660", \
-            "0.00484, 0.00569, 0.00755", \
-            "0.00593, 0.00701, 0.00926" );
+            "0.00463, 0.00545, 0.00736", \
+            "0.00552, 0.00653, 0.00866", \
+            "0.00629, 0.00751, 0.01014" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00754, 0.00886, 0.01237", \
-            "0.01040, 0.01158, 0.01439", \
-            "0.01774, 0.01857, 0.02079" );
+            "0.00777, 0.00915, 0.01265", \
+            "0.01380, 0.01447, 0.01665", \
+            "0.02881, 0.02933, 0.03076" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00396, 0.00450, 0.00579", \
-            "0.00497, 0.00580, 0.00751", \
-            "0.00591, 0.00701, 0.00929" );
+            "0.00474, 0.00540, 0.00701", \
+            "0.00565, 0.00667, 0.00870", \
+            "0.00622, 0.00747, 0.01013" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00317, 0.00471, 0.00988", \
-            "0.00677, 0.00756, 0.00969", \
-            "0.01552, 0.01617, 0.01793" );
+            "0.00470, 0.00620, 0.01039", \
+            "0.01025, 0.01086, 0.01257", \
+            "0.02628, 0.02666, 0.02779" );
         }
       }
       timing () {
@@ -521,27 +521,27 @@ library (drecl_ss) {
         sdf_cond : "S == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00384, 0.00470, 0.00660", \
-            "0.00484, 0.00569, 0.00755", \
-            "0.00593, 0.00701, 0.00926" );
+            "0.00463, 0.00545, 0.00736", \
+            "0.00552, 0.00653, 0.00866", \
+            "0.00629, 0.00751, 0.01014" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00754, 0.00886, 0.01237", \
-            "0.01040, 0.01158, 0.01439", \
-            "0.01774, 0.01857, 0.02079" );
+            "0.00777, 0.00915, 0.01265", \
+            "0.01380, 0.01447, 0.01665", \
+            "0.02881, 0.02933, 0.03076" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00396, 0.00450, 0.00579", \
-            "0.00497, 0.00580, 0.00751", \
-            "0.00591, 0.00701, 0.00929" );
+            "0.00474, 0.00540, 0.00701", \
+            "0.00565, 0.00667, 0.00870", \
+            "0.00622, 0.00747, 0.01013" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00317, 0.00471, 0.00988", \
-            "0.00677, 0.00756, 0.00969", \
-            "0.01552, 0.01617, 0.01793" );
+            "0.00470, 0.00620, 0.01039", \
+            "0.01025, 0.01086, 0.01257", \
+            "0.02628, 0.02666, 0.02779" );
         }
       }
       timing () {
@@ -551,27 +551,27 @@ library (drecl_ss) {
         sdf_cond : "S == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00380, 0.00467, 0.00656", \
-            "0.00482, 0.00567, 0.00753", \
-            "0.00592, 0.00700, 0.00926" );
+            "0.00461, 0.00544, 0.00735", \
+            "0.00551, 0.00653, 0.00865", \
+            "0.00629, 0.00752, 0.01014" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00758, 0.00890, 0.01240", \
-            "0.01055, 0.01169, 0.01446", \
-            "0.01780, 0.01864, 0.02086" );
+            "0.00779, 0.00917, 0.01267", \
+            "0.01389, 0.01455, 0.01670", \
+            "0.02888, 0.02940, 0.03083" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00397, 0.00450, 0.00577", \
-            "0.00497, 0.00580, 0.00751", \
-            "0.00591, 0.00701, 0.00928" );
+            "0.00475, 0.00541, 0.00702", \
+            "0.00566, 0.00668, 0.00871", \
+            "0.00623, 0.00747, 0.01014" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00311, 0.00458, 0.00978", \
-            "0.00673, 0.00751, 0.00961", \
-            "0.01549, 0.01613, 0.01788" );
+            "0.00467, 0.00615, 0.01033", \
+            "0.01021, 0.01083, 0.01251", \
+            "0.02625, 0.02663, 0.02775" );
         }
       }
       timing () {
@@ -581,27 +581,27 @@ library (drecl_ss) {
         sdf_cond : "S == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00380, 0.00467, 0.00656", \
-            "0.00482, 0.00567, 0.00753", \
-            "0.00592, 0.00700, 0.00926" );
+            "0.00461, 0.00544, 0.00735", \
+            "0.00551, 0.00653, 0.00865", \
+            "0.00629, 0.00752, 0.01014" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00758, 0.00890, 0.01240", \
-            "0.01055, 0.01169, 0.01446", \
-            "0.01780, 0.01864, 0.02086" );
+            "0.00779, 0.00917, 0.01267", \
+            "0.01389, 0.01455, 0.01670", \
+            "0.02888, 0.02940, 0.03083" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00397, 0.00450, 0.00577", \
-            "0.00497, 0.00580, 0.00751", \
-            "0.00591, 0.00701, 0.00928" );
+            "0.00475, 0.00541, 0.00702", \
+            "0.00566, 0.00668, 0.00871", \
+            "0.00623, 0.00747, 0.01014" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00311, 0.00458, 0.00978", \
-            "0.00673, 0.00751, 0.00961", \
-            "0.01549, 0.01613, 0.01788" );
+            "0.00467, 0.00615, 0.01033", \
+            "0.01021, 0.01083, 0.01251", \
+            "0.02625, 0.02663, 0.02775" );
         }
       }
       timing () {
@@ -611,27 +611,27 @@ library (drecl_ss) {
         sdf_cond : "A0 == 1'b0 && A1 == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00622, 0.00726, 0.00951", \
-            "0.00729, 0.00829, 0.01043", \
-            "0.00873, 0.00980, 0.01210" );
+            "0.00867, 0.00976, 0.01209", \
+            "0.00973, 0.01081, 0.01314", \
+            "0.01065, 0.01188, 0.01454" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01007, 0.01149, 0.01505", \
-            "0.01302, 0.01413, 0.01708", \
-            "0.01942, 0.02037, 0.02283" );
+            "0.01163, 0.01305, 0.01655", \
+            "0.01665, 0.01758, 0.02015", \
+            "0.03064, 0.03125, 0.03294" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00896, 0.00979, 0.01175", \
-            "0.00995, 0.01068, 0.01230", \
-            "0.01059, 0.01168, 0.01395" );
+            "0.01070, 0.01164, 0.01369", \
+            "0.01156, 0.01250, 0.01440", \
+            "0.01146, 0.01279, 0.01557" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00560, 0.00741, 0.01158", \
-            "0.00478, 0.00589, 0.00955", \
-            "0.00981, 0.01100, 0.01378" );
+            "0.00734, 0.00889, 0.01264", \
+            "0.00809, 0.00916, 0.01228", \
+            "0.02108, 0.02172, 0.02345" );
         }
       }
       timing () {
@@ -641,27 +641,27 @@ library (drecl_ss) {
         sdf_cond : "A0 == 1'b0 && A1 == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00622, 0.00726, 0.00951", \
-            "0.00729, 0.00829, 0.01043", \
-            "0.00873, 0.00980, 0.01210" );
+            "0.00867, 0.00976, 0.01209", \
+            "0.00973, 0.01081, 0.01314", \
+            "0.01065, 0.01188, 0.01454" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01007, 0.01149, 0.01505", \
-            "0.01302, 0.01413, 0.01708", \
-            "0.01942, 0.02037, 0.02283" );
+            "0.01163, 0.01305, 0.01655", \
+            "0.01665, 0.01758, 0.02015", \
+            "0.03064, 0.03125, 0.03294" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00896, 0.00979, 0.01175", \
-            "0.00995, 0.01068, 0.01230", \
-            "0.01059, 0.01168, 0.01395" );
+            "0.01070, 0.01164, 0.01369", \
+            "0.01156, 0.01250, 0.01440", \
+            "0.01146, 0.01279, 0.01557" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00560, 0.00741, 0.01158", \
-            "0.00478, 0.00589, 0.00955", \
-            "0.00981, 0.01100, 0.01378" );
+            "0.00734, 0.00889, 0.01264", \
+            "0.00809, 0.00916, 0.01228", \
+            "0.02108, 0.02172, 0.02345" );
         }
       }
       timing () {
@@ -671,27 +671,27 @@ library (drecl_ss) {
         sdf_cond : "A0 == 1'b1 && A1 == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00615, 0.00720, 0.00944", \
-            "0.00722, 0.00822, 0.01036", \
-            "0.00868, 0.00975, 0.01205" );
+            "0.00856, 0.00965, 0.01198", \
+            "0.00963, 0.01071, 0.01304", \
+            "0.01056, 0.01180, 0.01445" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01002, 0.01143, 0.01498", \
-            "0.01296, 0.01407, 0.01702", \
-            "0.01940, 0.02033, 0.02279" );
+            "0.01152, 0.01294, 0.01644", \
+            "0.01657, 0.01749, 0.02006", \
+            "0.03058, 0.03118, 0.03286" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00877, 0.00959, 0.01155", \
-            "0.00977, 0.01051, 0.01214", \
-            "0.01039, 0.01149, 0.01377" );
+            "0.01053, 0.01147, 0.01350", \
+            "0.01139, 0.01233, 0.01424", \
+            "0.01127, 0.01261, 0.01539" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00552, 0.00736, 0.01155", \
-            "0.00478, 0.00590, 0.00951", \
-            "0.00995, 0.01113, 0.01389" );
+            "0.00722, 0.00878, 0.01255", \
+            "0.00808, 0.00914, 0.01224", \
+            "0.02124, 0.02187, 0.02358" );
         }
       }
       timing () {
@@ -701,27 +701,27 @@ library (drecl_ss) {
         sdf_cond : "A0 == 1'b1 && A1 == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00615, 0.00720, 0.00944", \
-            "0.00722, 0.00822, 0.01036", \
-            "0.00868, 0.00975, 0.01205" );
+            "0.00856, 0.00965, 0.01198", \
+            "0.00963, 0.01071, 0.01304", \
+            "0.01056, 0.01180, 0.01445" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01002, 0.01143, 0.01498", \
-            "0.01296, 0.01407, 0.01702", \
-            "0.01940, 0.02033, 0.02279" );
+            "0.01152, 0.01294, 0.01644", \
+            "0.01657, 0.01749, 0.02006", \
+            "0.03058, 0.03118, 0.03286" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00877, 0.00959, 0.01155", \
-            "0.00977, 0.01051, 0.01214", \
-            "0.01039, 0.01149, 0.01377" );
+            "0.01053, 0.01147, 0.01350", \
+            "0.01139, 0.01233, 0.01424", \
+            "0.01127, 0.01261, 0.01539" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00552, 0.00736, 0.01155", \
-            "0.00478, 0.00590, 0.00951", \
-            "0.00995, 0.01113, 0.01389" );
+            "0.00722, 0.00878, 0.01255", \
+            "0.00808, 0.00914, 0.01224", \
+            "0.02124, 0.02187, 0.02358" );
         }
       }
     }

@@ -39,8 +39,8 @@ library (drecl_tt) {
     index_2 ("0.002, 0.006, 0.015");
   }
   cell (drecl_buf_x1) {
-    area : 745.9200;
-    cell_leakage_power : 3265472.7;
+    area : 987.8400;
+    cell_leakage_power : 3260383.7;
     pg_pin (VCC) {
       pg_type : primary_power;
       voltage_name : VCC;
@@ -53,13 +53,13 @@ library (drecl_tt) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00824;
+      capacitance : 0.00726;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00824;
+      capacitance : 0.00726;
     }
     pin (Y) {
       direction : output;
@@ -71,27 +71,27 @@ library (drecl_tt) {
         timing_sense : positive_unate;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00195, 0.00273, 0.00452", \
-            "0.00286, 0.00371, 0.00544", \
-            "0.00354, 0.00463, 0.00686" );
+            "0.00251, 0.00342, 0.00518", \
+            "0.00306, 0.00412, 0.00626", \
+            "0.00353, 0.00472, 0.00729" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00526, 0.00601, 0.00875", \
-            "0.00728, 0.00816, 0.01072", \
-            "0.01441, 0.01496, 0.01668" );
+            "0.00535, 0.00617, 0.00896", \
+            "0.01175, 0.01222, 0.01380", \
+            "0.02718, 0.02745, 0.02840" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00253, 0.00314, 0.00435", \
-            "0.00301, 0.00390, 0.00561", \
-            "0.00356, 0.00466, 0.00692" );
+            "0.00294, 0.00373, 0.00514", \
+            "0.00318, 0.00428, 0.00645", \
+            "0.00354, 0.00473, 0.00733" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00206, 0.00263, 0.00564", \
-            "0.00511, 0.00571, 0.00747", \
-            "0.01297, 0.01341, 0.01479" );
+            "0.00318, 0.00382, 0.00669", \
+            "0.00932, 0.00974, 0.01101", \
+            "0.02555, 0.02572, 0.02642" );
         }
       }
       timing () {
@@ -99,27 +99,27 @@ library (drecl_tt) {
         timing_sense : negative_unate;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00195, 0.00273, 0.00452", \
-            "0.00286, 0.00371, 0.00544", \
-            "0.00354, 0.00463, 0.00686" );
+            "0.00251, 0.00342, 0.00518", \
+            "0.00306, 0.00412, 0.00626", \
+            "0.00353, 0.00472, 0.00729" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00526, 0.00601, 0.00875", \
-            "0.00728, 0.00816, 0.01072", \
-            "0.01441, 0.01496, 0.01668" );
+            "0.00535, 0.00617, 0.00896", \
+            "0.01175, 0.01222, 0.01380", \
+            "0.02718, 0.02745, 0.02840" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00253, 0.00314, 0.00435", \
-            "0.00301, 0.00390, 0.00561", \
-            "0.00356, 0.00466, 0.00692" );
+            "0.00294, 0.00373, 0.00514", \
+            "0.00318, 0.00428, 0.00645", \
+            "0.00354, 0.00473, 0.00733" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00206, 0.00263, 0.00564", \
-            "0.00511, 0.00571, 0.00747", \
-            "0.01297, 0.01341, 0.01479" );
+            "0.00318, 0.00382, 0.00669", \
+            "0.00932, 0.00974, 0.01101", \
+            "0.02555, 0.02572, 0.02642" );
         }
       }
     }
@@ -133,27 +133,27 @@ library (drecl_tt) {
         timing_sense : negative_unate;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00195, 0.00273, 0.00452", \
-            "0.00286, 0.00371, 0.00544", \
-            "0.00354, 0.00463, 0.00686" );
+            "0.00251, 0.00342, 0.00518", \
+            "0.00306, 0.00412, 0.00626", \
+            "0.00353, 0.00472, 0.00729" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00526, 0.00601, 0.00875", \
-            "0.00728, 0.00816, 0.01072", \
-            "0.01441, 0.01496, 0.01668" );
+            "0.00535, 0.00617, 0.00896", \
+            "0.01175, 0.01222, 0.01380", \
+            "0.02718, 0.02745, 0.02840" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00253, 0.00314, 0.00435", \
-            "0.00301, 0.00390, 0.00561", \
-            "0.00356, 0.00466, 0.00692" );
+            "0.00294, 0.00373, 0.00514", \
+            "0.00318, 0.00428, 0.00645", \
+            "0.00354, 0.00473, 0.00733" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00206, 0.00263, 0.00564", \
-            "0.00511, 0.00571, 0.00747", \
-            "0.01297, 0.01341, 0.01479" );
+            "0.00318, 0.00382, 0.00669", \
+            "0.00932, 0.00974, 0.01101", \
+            "0.02555, 0.02572, 0.02642" );
         }
       }
       timing () {
@@ -161,34 +161,34 @@ library (drecl_tt) {
         timing_sense : positive_unate;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00195, 0.00273, 0.00452", \
-            "0.00286, 0.00371, 0.00544", \
-            "0.00354, 0.00463, 0.00686" );
+            "0.00251, 0.00342, 0.00518", \
+            "0.00306, 0.00412, 0.00626", \
+            "0.00353, 0.00472, 0.00729" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00526, 0.00601, 0.00875", \
-            "0.00728, 0.00816, 0.01072", \
-            "0.01441, 0.01496, 0.01668" );
+            "0.00535, 0.00617, 0.00896", \
+            "0.01175, 0.01222, 0.01380", \
+            "0.02718, 0.02745, 0.02840" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00253, 0.00314, 0.00435", \
-            "0.00301, 0.00390, 0.00561", \
-            "0.00356, 0.00466, 0.00692" );
+            "0.00294, 0.00373, 0.00514", \
+            "0.00318, 0.00428, 0.00645", \
+            "0.00354, 0.00473, 0.00733" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00206, 0.00263, 0.00564", \
-            "0.00511, 0.00571, 0.00747", \
-            "0.01297, 0.01341, 0.01479" );
+            "0.00318, 0.00382, 0.00669", \
+            "0.00932, 0.00974, 0.01101", \
+            "0.02555, 0.02572, 0.02642" );
         }
       }
     }
   }
   cell (drecl_mux2_x1) {
-    area : 1471.6800;
-    cell_leakage_power : 3260264.2;
+    area : 1935.3600;
+    cell_leakage_power : 3255180.1;
     pg_pin (VCC) {
       pg_type : primary_power;
       voltage_name : VCC;
@@ -201,37 +201,37 @@ library (drecl_tt) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00840;
+      capacitance : 0.00741;
     }
     pin (A0_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00840;
+      capacitance : 0.00741;
     }
     pin (A1) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00828;
+      capacitance : 0.00728;
     }
     pin (A1_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00828;
+      capacitance : 0.00728;
     }
     pin (S) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00818;
+      capacitance : 0.00749;
     }
     pin (S_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00818;
+      capacitance : 0.00749;
     }
     pin (Y) {
       direction : output;
@@ -245,27 +245,27 @@ library (drecl_tt) {
         sdf_cond : "S == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00317, 0.00398, 0.00571", \
-            "0.00416, 0.00493, 0.00661", \
-            "0.00515, 0.00615, 0.00822" );
+            "0.00394, 0.00470, 0.00641", \
+            "0.00475, 0.00569, 0.00766", \
+            "0.00543, 0.00657, 0.00903" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00673, 0.00783, 0.01100", \
-            "0.00853, 0.00970, 0.01259", \
-            "0.01519, 0.01595, 0.01798" );
+            "0.00700, 0.00819, 0.01133", \
+            "0.01257, 0.01332, 0.01526", \
+            "0.02756, 0.02798, 0.02920" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00329, 0.00383, 0.00501", \
-            "0.00423, 0.00500, 0.00660", \
-            "0.00514, 0.00615, 0.00824" );
+            "0.00407, 0.00468, 0.00610", \
+            "0.00482, 0.00579, 0.00773", \
+            "0.00539, 0.00654, 0.00903" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00286, 0.00411, 0.00884", \
-            "0.00608, 0.00686, 0.00898", \
-            "0.01372, 0.01433, 0.01599" );
+            "0.00427, 0.00557, 0.00936", \
+            "0.01006, 0.01060, 0.01203", \
+            "0.02586, 0.02617, 0.02712" );
         }
       }
       timing () {
@@ -275,27 +275,27 @@ library (drecl_tt) {
         sdf_cond : "S == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00317, 0.00398, 0.00571", \
-            "0.00416, 0.00493, 0.00661", \
-            "0.00515, 0.00615, 0.00822" );
+            "0.00394, 0.00470, 0.00641", \
+            "0.00475, 0.00569, 0.00766", \
+            "0.00543, 0.00657, 0.00903" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00673, 0.00783, 0.01100", \
-            "0.00853, 0.00970, 0.01259", \
-            "0.01519, 0.01595, 0.01798" );
+            "0.00700, 0.00819, 0.01133", \
+            "0.01257, 0.01332, 0.01526", \
+            "0.02756, 0.02798, 0.02920" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00329, 0.00383, 0.00501", \
-            "0.00423, 0.00500, 0.00660", \
-            "0.00514, 0.00615, 0.00824" );
+            "0.00407, 0.00468, 0.00610", \
+            "0.00482, 0.00579, 0.00773", \
+            "0.00539, 0.00654, 0.00903" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00286, 0.00411, 0.00884", \
-            "0.00608, 0.00686, 0.00898", \
-            "0.01372, 0.01433, 0.01599" );
+            "0.00427, 0.00557, 0.00936", \
+            "0.01006, 0.01060, 0.01203", \
+            "0.02586, 0.02617, 0.02712" );
         }
       }
       timing () {
@@ -305,27 +305,27 @@ library (drecl_tt) {
         sdf_cond : "S == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00313, 0.00394, 0.00567", \
-            "0.00414, 0.00491, 0.00659", \
-            "0.00515, 0.00615, 0.00821" );
+            "0.00391, 0.00468, 0.00639", \
+            "0.00473, 0.00568, 0.00764", \
+            "0.00542, 0.00657, 0.00903" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00681, 0.00790, 0.01102", \
-            "0.00862, 0.00977, 0.01264", \
-            "0.01524, 0.01599, 0.01803" );
+            "0.00703, 0.00822, 0.01135", \
+            "0.01266, 0.01339, 0.01531", \
+            "0.02760, 0.02803, 0.02925" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00329, 0.00382, 0.00498", \
-            "0.00422, 0.00499, 0.00658", \
-            "0.00514, 0.00614, 0.00823" );
+            "0.00407, 0.00468, 0.00610", \
+            "0.00482, 0.00579, 0.00773", \
+            "0.00538, 0.00654, 0.00903" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00280, 0.00396, 0.00872", \
-            "0.00604, 0.00680, 0.00889", \
-            "0.01369, 0.01429, 0.01594" );
+            "0.00423, 0.00551, 0.00927", \
+            "0.01002, 0.01057, 0.01198", \
+            "0.02583, 0.02614, 0.02709" );
         }
       }
       timing () {
@@ -335,27 +335,27 @@ library (drecl_tt) {
         sdf_cond : "S == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00313, 0.00394, 0.00567", \
-            "0.00414, 0.00491, 0.00659", \
-            "0.00515, 0.00615, 0.00821" );
+            "0.00391, 0.00468, 0.00639", \
+            "0.00473, 0.00568, 0.00764", \
+            "0.00542, 0.00657, 0.00903" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00681, 0.00790, 0.01102", \
-            "0.00862, 0.00977, 0.01264", \
-            "0.01524, 0.01599, 0.01803" );
+            "0.00703, 0.00822, 0.01135", \
+            "0.01266, 0.01339, 0.01531", \
+            "0.02760, 0.02803, 0.02925" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00329, 0.00382, 0.00498", \
-            "0.00422, 0.00499, 0.00658", \
-            "0.00514, 0.00614, 0.00823" );
+            "0.00407, 0.00468, 0.00610", \
+            "0.00482, 0.00579, 0.00773", \
+            "0.00538, 0.00654, 0.00903" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00280, 0.00396, 0.00872", \
-            "0.00604, 0.00680, 0.00889", \
-            "0.01369, 0.01429, 0.01594" );
+            "0.00423, 0.00551, 0.00927", \
+            "0.01002, 0.01057, 0.01198", \
+            "0.02583, 0.02614, 0.02709" );
         }
       }
       timing () {
@@ -365,27 +365,27 @@ library (drecl_tt) {
         sdf_cond : "A0 == 1'b0 && A1 == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00496, 0.00590, 0.00789", \
-            "0.00601, 0.00690, 0.00879", \
-            "0.00731, 0.00829, 0.01038" );
+            "0.00710, 0.00806, 0.01013", \
+            "0.00811, 0.00909, 0.01117", \
+            "0.00882, 0.00998, 0.01247" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00854, 0.00974, 0.01292", \
-            "0.01036, 0.01152, 0.01439", \
-            "0.01624, 0.01707, 0.01929" );
+            "0.00980, 0.01105, 0.01417", \
+            "0.01460, 0.01541, 0.01767", \
+            "0.02851, 0.02900, 0.03042" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00698, 0.00771, 0.00955", \
-            "0.00804, 0.00874, 0.01031", \
-            "0.00858, 0.00963, 0.01178" );
+            "0.00858, 0.00942, 0.01125", \
+            "0.00940, 0.01031, 0.01216", \
+            "0.00916, 0.01043, 0.01309" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00447, 0.00625, 0.01020", \
-            "0.00421, 0.00536, 0.00834", \
-            "0.00891, 0.01002, 0.01261" );
+            "0.00594, 0.00742, 0.01096", \
+            "0.00774, 0.00859, 0.01116", \
+            "0.02167, 0.02216, 0.02357" );
         }
       }
       timing () {
@@ -395,27 +395,27 @@ library (drecl_tt) {
         sdf_cond : "A0 == 1'b0 && A1 == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00496, 0.00590, 0.00789", \
-            "0.00601, 0.00690, 0.00879", \
-            "0.00731, 0.00829, 0.01038" );
+            "0.00710, 0.00806, 0.01013", \
+            "0.00811, 0.00909, 0.01117", \
+            "0.00882, 0.00998, 0.01247" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00854, 0.00974, 0.01292", \
-            "0.01036, 0.01152, 0.01439", \
-            "0.01624, 0.01707, 0.01929" );
+            "0.00980, 0.01105, 0.01417", \
+            "0.01460, 0.01541, 0.01767", \
+            "0.02851, 0.02900, 0.03042" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00698, 0.00771, 0.00955", \
-            "0.00804, 0.00874, 0.01031", \
-            "0.00858, 0.00963, 0.01178" );
+            "0.00858, 0.00942, 0.01125", \
+            "0.00940, 0.01031, 0.01216", \
+            "0.00916, 0.01043, 0.01309" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00447, 0.00625, 0.01020", \
-            "0.00421, 0.00536, 0.00834", \
-            "0.00891, 0.01002, 0.01261" );
+            "0.00594, 0.00742, 0.01096", \
+            "0.00774, 0.00859, 0.01116", \
+            "0.02167, 0.02216, 0.02357" );
         }
       }
       timing () {
@@ -425,27 +425,27 @@ library (drecl_tt) {
         sdf_cond : "A0 == 1'b1 && A1 == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00501, 0.00594, 0.00793", \
-            "0.00607, 0.00695, 0.00884", \
-            "0.00733, 0.00831, 0.01041" );
+            "0.00718, 0.00814, 0.01021", \
+            "0.00818, 0.00916, 0.01124", \
+            "0.00888, 0.01004, 0.01253" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00857, 0.00978, 0.01297", \
-            "0.01039, 0.01156, 0.01443", \
-            "0.01624, 0.01708, 0.01932" );
+            "0.00988, 0.01113, 0.01425", \
+            "0.01466, 0.01547, 0.01773", \
+            "0.02855, 0.02905, 0.03048" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00714, 0.00788, 0.00971", \
-            "0.00819, 0.00889, 0.01045", \
-            "0.00874, 0.00979, 0.01192" );
+            "0.00872, 0.00956, 0.01141", \
+            "0.00954, 0.01045, 0.01230", \
+            "0.00929, 0.01056, 0.01322" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00453, 0.00629, 0.01022", \
-            "0.00419, 0.00533, 0.00834", \
-            "0.00876, 0.00988, 0.01249" );
+            "0.00603, 0.00749, 0.01102", \
+            "0.00771, 0.00856, 0.01116", \
+            "0.02150, 0.02200, 0.02342" );
         }
       }
       timing () {
@@ -455,27 +455,27 @@ library (drecl_tt) {
         sdf_cond : "A0 == 1'b1 && A1 == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00501, 0.00594, 0.00793", \
-            "0.00607, 0.00695, 0.00884", \
-            "0.00733, 0.00831, 0.01041" );
+            "0.00718, 0.00814, 0.01021", \
+            "0.00818, 0.00916, 0.01124", \
+            "0.00888, 0.01004, 0.01253" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00857, 0.00978, 0.01297", \
-            "0.01039, 0.01156, 0.01443", \
-            "0.01624, 0.01708, 0.01932" );
+            "0.00988, 0.01113, 0.01425", \
+            "0.01466, 0.01547, 0.01773", \
+            "0.02855, 0.02905, 0.03048" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00714, 0.00788, 0.00971", \
-            "0.00819, 0.00889, 0.01045", \
-            "0.00874, 0.00979, 0.01192" );
+            "0.00872, 0.00956, 0.01141", \
+            "0.00954, 0.01045, 0.01230", \
+            "0.00929, 0.01056, 0.01322" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00453, 0.00629, 0.01022", \
-            "0.00419, 0.00533, 0.00834", \
-            "0.00876, 0.00988, 0.01249" );
+            "0.00603, 0.00749, 0.01102", \
+            "0.00771, 0.00856, 0.01116", \
+            "0.02150, 0.02200, 0.02342" );
         }
       }
     }
@@ -491,27 +491,27 @@ library (drecl_tt) {
         sdf_cond : "S == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00318, 0.00399, 0.00572", \
-            "0.00417, 0.00494, 0.00662", \
-            "0.00517, 0.00616, 0.00823" );
+            "0.00394, 0.00471, 0.00641", \
+            "0.00475, 0.00570, 0.00766", \
+            "0.00543, 0.00658, 0.00904" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00674, 0.00784, 0.01101", \
-            "0.00854, 0.00971, 0.01260", \
-            "0.01520, 0.01596, 0.01799" );
+            "0.00701, 0.00820, 0.01134", \
+            "0.01258, 0.01333, 0.01527", \
+            "0.02756, 0.02799, 0.02920" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00330, 0.00383, 0.00502", \
-            "0.00424, 0.00501, 0.00661", \
-            "0.00515, 0.00616, 0.00825" );
+            "0.00407, 0.00468, 0.00610", \
+            "0.00483, 0.00580, 0.00774", \
+            "0.00539, 0.00655, 0.00904" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00287, 0.00414, 0.00886", \
-            "0.00609, 0.00687, 0.00899", \
-            "0.01373, 0.01433, 0.01600" );
+            "0.00427, 0.00558, 0.00937", \
+            "0.01006, 0.01061, 0.01204", \
+            "0.02586, 0.02617, 0.02712" );
         }
       }
       timing () {
@@ -521,27 +521,27 @@ library (drecl_tt) {
         sdf_cond : "S == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00318, 0.00399, 0.00572", \
-            "0.00417, 0.00494, 0.00662", \
-            "0.00517, 0.00616, 0.00823" );
+            "0.00394, 0.00471, 0.00641", \
+            "0.00475, 0.00570, 0.00766", \
+            "0.00543, 0.00658, 0.00904" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00674, 0.00784, 0.01101", \
-            "0.00854, 0.00971, 0.01260", \
-            "0.01520, 0.01596, 0.01799" );
+            "0.00701, 0.00820, 0.01134", \
+            "0.01258, 0.01333, 0.01527", \
+            "0.02756, 0.02799, 0.02920" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00330, 0.00383, 0.00502", \
-            "0.00424, 0.00501, 0.00661", \
-            "0.00515, 0.00616, 0.00825" );
+            "0.00407, 0.00468, 0.00610", \
+            "0.00483, 0.00580, 0.00774", \
+            "0.00539, 0.00655, 0.00904" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00287, 0.00414, 0.00886", \
-            "0.00609, 0.00687, 0.00899", \
-            "0.01373, 0.01433, 0.01600" );
+            "0.00427, 0.00558, 0.00937", \
+            "0.01006, 0.01061, 0.01204", \
+            "0.02586, 0.02617, 0.02712" );
         }
       }
       timing () {
@@ -551,27 +551,27 @@ library (drecl_tt) {
         sdf_cond : "S == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00315, 0.00395, 0.00569", \
-            "0.00416, 0.00493, 0.00660", \
-            "0.00517, 0.00616, 0.00823" );
+            "0.00393, 0.00469, 0.00640", \
+            "0.00475, 0.00569, 0.00766", \
+            "0.00544, 0.00658, 0.00904" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00682, 0.00791, 0.01104", \
-            "0.00863, 0.00978, 0.01266", \
-            "0.01524, 0.01600, 0.01804" );
+            "0.00704, 0.00823, 0.01136", \
+            "0.01266, 0.01339, 0.01532", \
+            "0.02760, 0.02803, 0.02925" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00330, 0.00383, 0.00499", \
-            "0.00424, 0.00501, 0.00660", \
-            "0.00515, 0.00616, 0.00825" );
+            "0.00408, 0.00469, 0.00611", \
+            "0.00484, 0.00580, 0.00774", \
+            "0.00540, 0.00655, 0.00904" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00282, 0.00401, 0.00876", \
-            "0.00605, 0.00682, 0.00891", \
-            "0.01370, 0.01431, 0.01596" );
+            "0.00424, 0.00553, 0.00930", \
+            "0.01003, 0.01058, 0.01199", \
+            "0.02584, 0.02615, 0.02709" );
         }
       }
       timing () {
@@ -581,27 +581,27 @@ library (drecl_tt) {
         sdf_cond : "S == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00315, 0.00395, 0.00569", \
-            "0.00416, 0.00493, 0.00660", \
-            "0.00517, 0.00616, 0.00823" );
+            "0.00393, 0.00469, 0.00640", \
+            "0.00475, 0.00569, 0.00766", \
+            "0.00544, 0.00658, 0.00904" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00682, 0.00791, 0.01104", \
-            "0.00863, 0.00978, 0.01266", \
-            "0.01524, 0.01600, 0.01804" );
+            "0.00704, 0.00823, 0.01136", \
+            "0.01266, 0.01339, 0.01532", \
+            "0.02760, 0.02803, 0.02925" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00330, 0.00383, 0.00499", \
-            "0.00424, 0.00501, 0.00660", \
-            "0.00515, 0.00616, 0.00825" );
+            "0.00408, 0.00469, 0.00611", \
+            "0.00484, 0.00580, 0.00774", \
+            "0.00540, 0.00655, 0.00904" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00282, 0.00401, 0.00876", \
-            "0.00605, 0.00682, 0.00891", \
-            "0.01370, 0.01431, 0.01596" );
+            "0.00424, 0.00553, 0.00930", \
+            "0.01003, 0.01058, 0.01199", \
+            "0.02584, 0.02615, 0.02709" );
         }
       }
       timing () {
@@ -611,27 +611,27 @@ library (drecl_tt) {
         sdf_cond : "A0 == 1'b0 && A1 == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00503, 0.00596, 0.00795", \
-            "0.00608, 0.00696, 0.00885", \
-            "0.00735, 0.00833, 0.01042" );
+            "0.00719, 0.00815, 0.01022", \
+            "0.00820, 0.00917, 0.01126", \
+            "0.00890, 0.01006, 0.01255" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00859, 0.00980, 0.01299", \
-            "0.01041, 0.01158, 0.01445", \
-            "0.01626, 0.01710, 0.01933" );
+            "0.00990, 0.01115, 0.01427", \
+            "0.01467, 0.01548, 0.01775", \
+            "0.02856, 0.02905, 0.03049" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00715, 0.00789, 0.00973", \
-            "0.00820, 0.00890, 0.01046", \
-            "0.00876, 0.00980, 0.01194" );
+            "0.00873, 0.00958, 0.01142", \
+            "0.00955, 0.01047, 0.01231", \
+            "0.00931, 0.01058, 0.01324" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00456, 0.00631, 0.01025", \
-            "0.00421, 0.00535, 0.00837", \
-            "0.00877, 0.00990, 0.01251" );
+            "0.00605, 0.00752, 0.01104", \
+            "0.00772, 0.00858, 0.01118", \
+            "0.02151, 0.02201, 0.02343" );
         }
       }
       timing () {
@@ -641,27 +641,27 @@ library (drecl_tt) {
         sdf_cond : "A0 == 1'b0 && A1 == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00503, 0.00596, 0.00795", \
-            "0.00608, 0.00696, 0.00885", \
-            "0.00735, 0.00833, 0.01042" );
+            "0.00719, 0.00815, 0.01022", \
+            "0.00820, 0.00917, 0.01126", \
+            "0.00890, 0.01006, 0.01255" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00859, 0.00980, 0.01299", \
-            "0.01041, 0.01158, 0.01445", \
-            "0.01626, 0.01710, 0.01933" );
+            "0.00990, 0.01115, 0.01427", \
+            "0.01467, 0.01548, 0.01775", \
+            "0.02856, 0.02905, 0.03049" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00715, 0.00789, 0.00973", \
-            "0.00820, 0.00890, 0.01046", \
-            "0.00876, 0.00980, 0.01194" );
+            "0.00873, 0.00958, 0.01142", \
+            "0.00955, 0.01047, 0.01231", \
+            "0.00931, 0.01058, 0.01324" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00456, 0.00631, 0.01025", \
-            "0.00421, 0.00535, 0.00837", \
-            "0.00877, 0.00990, 0.01251" );
+            "0.00605, 0.00752, 0.01104", \
+            "0.00772, 0.00858, 0.01118", \
+            "0.02151, 0.02201, 0.02343" );
         }
       }
       timing () {
@@ -671,27 +671,27 @@ library (drecl_tt) {
         sdf_cond : "A0 == 1'b1 && A1 == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00497, 0.00590, 0.00789", \
-            "0.00602, 0.00690, 0.00880", \
-            "0.00732, 0.00829, 0.01038" );
+            "0.00710, 0.00807, 0.01013", \
+            "0.00812, 0.00909, 0.01117", \
+            "0.00883, 0.00998, 0.01247" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00855, 0.00975, 0.01294", \
-            "0.01037, 0.01154, 0.01440", \
-            "0.01625, 0.01708, 0.01931" );
+            "0.00981, 0.01106, 0.01419", \
+            "0.01461, 0.01542, 0.01768", \
+            "0.02851, 0.02901, 0.03043" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00699, 0.00772, 0.00956", \
-            "0.00805, 0.00875, 0.01031", \
-            "0.00859, 0.00964, 0.01179" );
+            "0.00859, 0.00942, 0.01126", \
+            "0.00940, 0.01031, 0.01217", \
+            "0.00917, 0.01043, 0.01310" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00449, 0.00626, 0.01021", \
-            "0.00423, 0.00537, 0.00835", \
-            "0.00892, 0.01003, 0.01262" );
+            "0.00595, 0.00742, 0.01097", \
+            "0.00775, 0.00859, 0.01117", \
+            "0.02167, 0.02216, 0.02357" );
         }
       }
       timing () {
@@ -701,27 +701,27 @@ library (drecl_tt) {
         sdf_cond : "A0 == 1'b1 && A1 == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00497, 0.00590, 0.00789", \
-            "0.00602, 0.00690, 0.00880", \
-            "0.00732, 0.00829, 0.01038" );
+            "0.00710, 0.00807, 0.01013", \
+            "0.00812, 0.00909, 0.01117", \
+            "0.00883, 0.00998, 0.01247" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00855, 0.00975, 0.01294", \
-            "0.01037, 0.01154, 0.01440", \
-            "0.01625, 0.01708, 0.01931" );
+            "0.00981, 0.01106, 0.01419", \
+            "0.01461, 0.01542, 0.01768", \
+            "0.02851, 0.02901, 0.03043" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00699, 0.00772, 0.00956", \
-            "0.00805, 0.00875, 0.01031", \
-            "0.00859, 0.00964, 0.01179" );
+            "0.00859, 0.00942, 0.01126", \
+            "0.00940, 0.01031, 0.01217", \
+            "0.00917, 0.01043, 0.01310" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00449, 0.00626, 0.01021", \
-            "0.00423, 0.00537, 0.00835", \
-            "0.00892, 0.01003, 0.01262" );
+            "0.00595, 0.00742, 0.01097", \
+            "0.00775, 0.00859, 0.01117", \
+            "0.02167, 0.02216, 0.02357" );
         }
       }
     }

@@ -1,0 +1,77 @@
+# ------------------------------------------------------------------------------
+# test_degeneration.py : emitter resistors of the switching pairs
+# ------------------------------------------------------------------------------
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from drecl import devices
+from drecl.spec import load_spec
+from drecl.topologies import buffer, mux2, stage, twolevel
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def spec_of(cell: str):
+    return load_spec(ROOT / "cells" / f"{cell}.yaml")
+
+
+def emitter_resistors(circuit) -> dict:
+    """Each npn13G2 that reaches its pair's common emitter through an rppd, with that rppd's drawn ohms."""
+    found = {}
+    for device in circuit.devices:
+        if device.name.startswith("XRD_"):
+            width = float(dict(device.params)["w"].rstrip("u"))
+            length = float(dict(device.params)["l"].rstrip("u"))
+            found[device.name.removeprefix("XRD_")] = devices.rppd_resistance(width, length)
+    return found
+
+
+# ------------------------------------------------------------------------------
+# schematics
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("cell, generator, pairs", [
+    ("drecl_buf_x1", buffer, 1),
+    ("drecl_mux2_x1", mux2, 3),
+])
+def test_every_pair_device_has_a_hundred_ohm_emitter_resistor(cell, generator, pairs):
+    circuit = generator.schematic(spec_of(cell))
+    found = emitter_resistors(circuit)
+    hbts = [device for device in circuit.devices if device.model == "npn13G2" and device.name in found]
+    assert len(found) == 2 * pairs
+    assert len(hbts) == 2 * pairs
+    # 0.1 V across each resistor at the specified 1 mA
+    assert all(value == pytest.approx(100.0, rel=0.05) for value in found.values()), found
+
+
+def test_both_resistors_of_a_pair_meet_at_the_common_emitter():
+    circuit = mux2.schematic(spec_of("drecl_mux2_x1"))
+    ends = {device.name: device.nets[:2] for device in circuit.devices if device.name.startswith("XRD_")}
+    assert ends["XRD_QA0"][1] == ends["XRD_QA0N"][1] == "E0"
+    assert ends["XRD_QS"][1] == ends["XRD_QSN"][1] == "T"
+    assert ends["XRD_QA0"][0] != ends["XRD_QA0N"][0]
+
+
+def test_a_storage_pair_keeps_its_emitters_joined():
+    spec = spec_of("drecl_mux2_x1")
+    stored = replace(mux2.TOPOLOGY, stored=("Y_N", "Y"))
+    found = emitter_resistors(twolevel.schematic(spec, stored))
+    assert set(found) == {"QS", "QSN"}
+
+
+# ------------------------------------------------------------------------------
+# sizes
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("tail_ma", [1.5, 3.0])
+def test_a_resistor_that_cannot_be_drawn_to_value_is_refused(tail_ma):
+    spec = spec_of("drecl_buf_x1").model_copy(update={"tail_ma": tail_ma})
+    with pytest.raises(ValueError):
+        stage.sizes(spec)
+
+
+def test_the_pitch_leaves_room_for_both_resistors():
+    found = stage.stage_devices(spec_of("drecl_buf_x1"))
+    device = found["pair"]["outline"]
+    resistor = found["pair_degen"]["outline"]
+    assert stage.degenerated_pitch(found) >= 2 * (device.x1 + resistor.width) + stage.RESISTOR_SPACE_UM
