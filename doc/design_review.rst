@@ -35,7 +35,7 @@ The first review reported the findings in the table below.
      - A level-1 output on a level-2 input saturates the lower device with 0.88 V of forward Vbc and puts 1.9 V across its tail. drecl_div8 first joined the level-1 buffer to the divide-by-2 clock.
      - high
      - Every port has a stated level. Whatever joins cells refuses a mismatch, and drecl_div8 uses the level shifter.
-     - drecl_buf_x1 states level 1 on all four signal ports in its topology and in the sign-off levels. The refusal case (buffer output on the divide-by-2 clock) needs the divide-by-2 and the row builder. headroom_div8 comes with the demonstrator.
+     - Every topology states the level of each signal port, and the sign-off configuration states the same levels. drecl/join.py refuses an output joined to an input of the other level, and tests/test_levels.py refuses a level-1 output of each drawn cell on a level-2 input (buffer Y on the MUX2's S, MUX2 Y_N on the latch's CLK, latch Q on the MUX2's S_N). Inside a cell, a pair whose base takes a port of the wrong level is refused (section 5, V1). The case of the buffer on the divide-by-2 clock comes with the divide-by-2, and headroom_div8 with the demonstrator.
    * - R4
      - A reference current taken from VCC across a resistor moves about three times the relative supply change and drops about 25 % from 27 C to -40 C. At 3.135 V and -40 C the swing falls to about 225 mV, under the 255 mV floor.
      - high
@@ -65,7 +65,7 @@ The first review reported the findings in the table below.
      - A lone latch cannot divide, so its toggle figure had no verdict.
      - medium
      - The latch's toggle figure is the D rate while transparent that keeps 80 % of the swing.
-     - latch_x1_toggle, with the latch.
+     - latch_x1_toggle, with the latch's bench. drecl_latch_x1 is drawn and passes logic, but its bench is not written yet, so the row stands pending.
    * - R10
      - CI did not close: the planned steps summed to 58 of 60 minutes on 8 cores and benches ran twice.
      - high

@@ -121,7 +121,7 @@ def characterise_corner(spec_paths: list, corner_name: str, out: Path = None, wo
 
     out = Path(out or build_dir())
     corner = spice.corners()[corner_name]
-    tables, functions = [], {}
+    tables, functions, latches = [], {}, {}
     for spec_path in spec_paths:
         spec = load_spec(spec_path)
         generator = topology(spec.topology)
@@ -134,9 +134,11 @@ def characterise_corner(spec_paths: list, corner_name: str, out: Path = None, wo
         cell.area_um2 = outline_area(out / "gds" / f"{spec.name}.gds")
         tables.append(cell)
         functions[spec.name] = generator.FUNCTION
+        if hasattr(generator, "LATCH"):
+            latches[spec.name] = generator.LATCH
     name = f"drecl_{corner_name}"
     path = out / "lib" / corner_name / f"{name}.lib"
-    write_atomic(path, liberty.library(name, corner_name, corner.vdd, corner.temp, tables, functions))
+    write_atomic(path, liberty.library(name, corner_name, corner.vdd, corner.temp, tables, functions, latches))
 
     # simulator warnings of every run
     for line in spice.warning_lines():

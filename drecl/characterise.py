@@ -162,6 +162,25 @@ def measure_edge(cell, netlist, corner, ports, pair, outputs, drive, slew_ns, lo
     return result
 
 
+def measure_charge(cell, netlist, corner, ports, pair, outputs, drive, slew_ns, load_pf, folder: Path,
+                   held: dict, falling: bool) -> float:
+    """Input capacitance of a pair from one edge, for a pin with no timing arc of its own (a latch's clock)."""
+    text, edge_at, stop, _ = deck(cell, netlist, corner, ports, pair, outputs, drive, slew_ns, load_pf, held,
+                                  falling)
+    spice.run(text, folder)
+    wave = measure.read_wrdata(Path(folder) / "wave.txt", [pair[0], pair[1], *outputs, "i_drive", "i_vcc"])
+    time = wave["time"] * 1e12
+    low, high = drive
+    input_cross = measure.crossing(time, wave[pair[0]], (low + high) / 2, not falling, edge_at - 1)
+    current = -wave["i_drive"] * (-1 if falling else 1)
+    start, end = edge_at - 5, stop - 10
+    settled_before = measure.level(time, current, edge_at - 60, edge_at - 5)
+    settled_after = measure.level(time, current, end - 50, end)
+    baseline = np.where(time < input_cross, settled_before, settled_after)
+    window = (time >= start) & (time <= end)
+    return np.trapezoid((current - baseline)[window], time[window] * 1e-12) / (high - low) * 1e12
+
+
 def measure_point(cell, netlist, corner, ports, pair, outputs, drive, slew_ns, load_pf, folder: Path,
                   held: dict = None) -> dict:
     """Both input edges, each from its own DC state, in the form the tables are built from."""
@@ -231,6 +250,17 @@ def characterise(cell: str, generator, netlist: Path, corner: spice.Corner, work
         for pin in arc.pair:
             found = [point["input_pf"] for (index, _, _), point in points.items() if index == arc_index]
             capacitance.setdefault(pin, []).extend(found)
+    # pins that time no output of their own, from both edges at the middle of the grid
+    for pair, state in getattr(generator, "CHARGE_ONLY", ()):
+        drive = tuple(evaluate(value, corner.vdd) for value in levels[pair[0]])
+        held = held_levels(state, levels, evaluate, corner.vdd)
+        slew, load = grid[len(grid) // 2]
+        for falling in (False, True):
+            folder = Path(work) / corner.name / cell / f"charge_{pair[0]}_{'fall' if falling else 'rise'}"
+            charge = measure_charge(cell, netlist, corner, ports, pair, outputs, drive, slew, load, folder, held,
+                                    falling)
+            for pin in pair:
+                capacitance.setdefault(pin, []).append(charge)
     capacitance = {pin: sum(values) / len(values) for pin, values in capacitance.items()}
     supplies = [point["supply_ma"] for point in points.values()]
     leakage_nw = corner.vdd * sum(supplies) / len(supplies) * 1e6

@@ -44,6 +44,10 @@ DESCRIPTIONS = {
     "mux2":   "a two-input CML multiplexer: Y = S ? A1 : A0. The data pairs share the loads in the upper level "
               "and the select pair, driven at level 2, steers the tail current between them. Every pair "
               "device has a 100 ohm emitter resistor.",
+    "latch":  "a CML D-latch: Q follows D while CLK is high and holds while CLK is low. The data pair and the "
+              "cross-coupled storage pair share the loads in the upper level, and the clock pair, driven at level 2, "
+              "steers the tail current between them. The data and clock pairs have 100 ohm emitter resistors; the "
+              "storage pair has none, which keeps its critical charge.",
     "bias":   "the tail bias of a row. Two Vbe multipliers fed from VCC set VB to about 1.57 Vbe through "
               "an emitter follower, so every tail with 500 ohm of degeneration carries about 0.57 Vbe / 500 ohm. "
               "A resistor from VCC into the upper multiplier cancels most of the supply dependence.",

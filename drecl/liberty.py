@@ -21,7 +21,8 @@ def _table(kind: str, numbers: list) -> list:
     return [f"        {kind} ({TEMPLATE}) {{", f"          {_values(numbers)}", "        }"]
 
 
-def library(name: str, corner: str, vdd: float, temp: float, cells: list, functions: dict) -> str:
+def library(name: str, corner: str, vdd: float, temp: float, cells: list, functions: dict,
+            latches: dict = None) -> str:
     lines = [
         f"/* {name} : drecl cells at {corner}, written by the drecl characteriser */",
         f"library ({name}) {{",
@@ -65,12 +66,12 @@ def library(name: str, corner: str, vdd: float, temp: float, cells: list, functi
         "  }",
     ]
     for tables in cells:
-        lines += cell(tables, functions[tables.name])
+        lines += cell(tables, functions[tables.name], (latches or {}).get(tables.name))
     lines += ["}", ""]
     return "\n".join(lines)
 
 
-def cell(tables: CellTables, functions: dict) -> list:
+def cell(tables: CellTables, functions: dict, latch: dict = None) -> list:
     lines = [
         f"  cell ({tables.name}) {{",
         f"    area : {tables.area_um2:.4f};",
@@ -84,6 +85,13 @@ def cell(tables: CellTables, functions: dict) -> list:
         "      voltage_name : VEE;",
         "    }",
     ]
+    if latch:
+        lines += [
+            '    latch ("IQ", "IQN") {',
+            f'      enable : "{latch["enable"]}";',
+            f'      data_in : "{latch["data_in"]}";',
+            "    }",
+        ]
     for pin, capacitance in tables.capacitance.items():
         lines += [
             f"    pin ({pin}) {{",

@@ -63,6 +63,15 @@ class Channel:
             via(self.canvas, 2, x, rail_y)
         self.stubs.append(Stub(net, x, min(rail_y, track), max(rail_y, track)))
 
+    def shared(self, net: str, x: float, y: float):
+        """The x of a stub of the same net that a new stub at x would crowd, so the two can share it."""
+        track = self.track_y(net)
+        candidate = Stub(net, x, min(y, track), max(y, track))
+        for stub in self.stubs:
+            if stub.net == net and _meet(candidate, stub):
+                return stub.x
+        return None
+
     def free(self, net: str, x: float, y: float) -> bool:
         """Whether a stub of net from y to its track at x would clear every stub already drawn."""
         track = self.track_y(net)

@@ -21,6 +21,11 @@ def model(name: str, generator, liberty_path: Path) -> str:
     lines += [f"  output {port};" for port in outputs + drives]
     lines += [f"  inout  {port};" for port in supplies]
     lines.append("")
+    latch = getattr(generator, "LATCH", None)
+    if latch:
+        # level-sensitive storage, as the Liberty latch group states it
+        lines += ["  reg IQ;", f"  always @* if ({latch['enable']}) IQ = {latch['data_in']};",
+                  "  wire IQN = ~IQ;", ""]
     for port, expression in generator.FUNCTION.items():
         lines.append(f"  assign {port} = {expression.replace('!', '~')};")
 

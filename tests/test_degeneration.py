@@ -8,7 +8,7 @@ import pytest
 
 from drecl import devices
 from drecl.spec import load_spec
-from drecl.topologies import buffer, mux2, stage, twolevel
+from drecl.topologies import buffer, latch, mux2, stage, twolevel
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -34,6 +34,7 @@ def emitter_resistors(circuit) -> dict:
 @pytest.mark.parametrize("cell, generator, pairs", [
     ("drecl_buf_x1", buffer, 1),
     ("drecl_mux2_x1", mux2, 3),
+    ("drecl_latch_x1", latch, 2),
 ])
 def test_every_pair_device_has_a_hundred_ohm_emitter_resistor(cell, generator, pairs):
     circuit = generator.schematic(spec_of(cell))
@@ -53,11 +54,15 @@ def test_both_resistors_of_a_pair_meet_at_the_common_emitter():
     assert ends["XRD_QA0"][0] != ends["XRD_QA0N"][0]
 
 
-def test_a_storage_pair_keeps_its_emitters_joined():
-    spec = spec_of("drecl_mux2_x1")
+def test_the_cross_coupled_pair_of_the_latch_keeps_its_emitters_joined():
+    found = emitter_resistors(latch.schematic(spec_of("drecl_latch_x1")))
+    assert set(found) == {"QD", "QDN", "QC", "QCN"}
+
+
+def test_a_pair_whose_collectors_hold_the_stored_nets_is_still_degenerated():
     stored = replace(mux2.TOPOLOGY, stored=("Y_N", "Y"))
-    found = emitter_resistors(twolevel.schematic(spec, stored))
-    assert set(found) == {"QS", "QSN"}
+    found = emitter_resistors(twolevel.schematic(spec_of("drecl_mux2_x1"), stored))
+    assert set(found) == {"QA0", "QA0N", "QA1", "QA1N", "QS", "QSN"}
 
 
 # ------------------------------------------------------------------------------

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from drecl import cli
+from drecl import cli, join
 from drecl.spec import load_spec
 from drecl.topologies import buffer, mux2, topology, twolevel
 from drecl.topologies.stage import LevelError, Pair
@@ -95,3 +95,36 @@ def test_the_command_line_refuses_in_one_line_with_status_2(monkeypatch, capsys,
 def test_the_command_line_checks_the_drawn_cells(capsys):
     assert cli.main(["check", *(str(ROOT / "cells" / f"{cell}.yaml") for cell in CELLS)]) == 0
     assert capsys.readouterr().err == ""
+
+
+# ------------------------------------------------------------------------------
+# joins between cells
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("driver, output, receiver, pin", [
+    ("drecl_buf_x1", "Y", "drecl_mux2_x1", "S"),
+    ("drecl_mux2_x1", "Y_N", "drecl_latch_x1", "CLK"),
+    ("drecl_latch_x1", "Q", "drecl_mux2_x1", "S_N"),
+])
+def test_a_level_1_output_on_a_level_2_input_is_refused(driver, output, receiver, pin):
+    with pytest.raises(LevelError, match="drives level 1 .* takes level 2"):
+        join.check_join(driver, output, receiver, pin)
+
+
+@pytest.mark.parametrize("driver, output, receiver, pin", [
+    ("drecl_buf_x1", "Y", "drecl_latch_x1", "D"),
+    ("drecl_latch_x1", "Q_N", "drecl_buf_x1", "A_N"),
+    ("drecl_mux2_x1", "Y", "drecl_mux2_x1", "A1"),
+])
+def test_a_join_of_like_levels_is_accepted(driver, output, receiver, pin):
+    join.check_join(driver, output, receiver, pin)
+
+
+@pytest.mark.parametrize("driver, output, receiver, pin, says", [
+    ("drecl_buf_x1", "A", "drecl_latch_x1", "D", "not an output"),
+    ("drecl_buf_x1", "Y", "drecl_latch_x1", "Q", "not an input"),
+    ("drecl_buf_x1", "Y", "drecl_latch_x1", "VB", "no stated level"),
+    ("drecl_buf_x1", "Z", "drecl_latch_x1", "D", "no port Z"),
+])
+def test_a_join_that_is_not_output_to_input_is_refused(driver, output, receiver, pin, says):
+    with pytest.raises(LevelError, match=says):
+        join.check_join(driver, output, receiver, pin)

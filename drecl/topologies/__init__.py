@@ -1,11 +1,12 @@
 # ------------------------------------------------------------------------------
 # __init__.py : cell topologies by name
 # ------------------------------------------------------------------------------
-from drecl.topologies import bias, buffer, mux2
+from drecl.topologies import bias, buffer, latch, mux2
 
 TOPOLOGIES = {
     "bias":   bias,
     "buffer": buffer,
+    "latch":  latch,
     "mux2":   mux2,
 }
 

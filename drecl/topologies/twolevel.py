@@ -40,10 +40,10 @@ def schematic(spec, topology: Topology) -> Circuit:
     resistor(circuit, f"XRL_{true_out}", MODEL, "VCC", true_out, LOAD_WIDTH_UM, size["load_l_um"])
     resistor(circuit, f"XRL_{complement_out}", MODEL, "VCC", complement_out, LOAD_WIDTH_UM,
              size["load_l_um"])
-    # A storage pair keeps its emitters joined, because an emitter resistor there about halves the
-    # charge that flips a held latch.
+    # A cross-coupled pair keeps its emitters joined, because an emitter resistor there about halves
+    # the charge that flips a held latch.
     for pair in (*topology.upper, topology.lower):
-        pair_schematic(circuit, pair, spec.npn_nx.pair, size, degenerated=not storing(pair, topology.stored))
+        pair_schematic(circuit, pair, spec.npn_nx.pair, size, degenerated=not cross_coupled(pair, topology.stored))
     npn(circuit, "QT", topology.lower.emitter, "VB", "ET", spec.npn_nx.tail)
     resistor(circuit, "XRE", MODEL, "ET", "VEE", DEGEN_WIDTH_UM, size["degen_l_um"])
     return circuit
@@ -53,7 +53,13 @@ def schematic(spec, topology: Topology) -> Circuit:
 # layout
 # ------------------------------------------------------------------------------
 def storing(pair: Pair, stored: tuple) -> bool:
+    """Whether the pair's collectors hold both stored nets, so the storage spacing applies."""
     return bool(stored) and set(pair.collectors) == set(stored)
+
+
+def cross_coupled(pair: Pair, stored: tuple) -> bool:
+    """Whether the pair holds the stored nets by itself, each base on the other device's collector."""
+    return storing(pair, stored) and set(pair.bases) == set(stored)
 
 
 def pair_pitch(spec, pair: Pair, found: dict, stored: tuple) -> float:
@@ -61,8 +67,9 @@ def pair_pitch(spec, pair: Pair, found: dict, stored: tuple) -> float:
     never under the room that the emitter resistors take."""
     spacing = spec.hardening.pair_spacing_um
     if storing(pair, stored):
-        return found["pair"]["trans"].width + max(spacing, spec.hardening.storage_spacing_um) + 0.2
-    return max(found["pair"]["trans"].width + spacing + 0.2, degenerated_pitch(found))
+        spacing = max(spacing, spec.hardening.storage_spacing_um)
+    pitch = found["pair"]["trans"].width + spacing + 0.2
+    return pitch if cross_coupled(pair, stored) else max(pitch, degenerated_pitch(found))
 
 
 def layout(spec, topology: Topology) -> Canvas:
@@ -92,9 +99,10 @@ def layout(spec, topology: Topology) -> Canvas:
     lower_ring = Box(0.5, lower_y + activ.y0 - RING_GAP_UM - template.TAP_UM, 0.5 + lower_span,
                      lower_y + activ.y1 + RING_GAP_UM + template.TAP_UM)
 
+    # a storage pair takes its bases from the outputs, so those reach the output channel instead
     middle_nets = [*topology.lower.collectors, *topology.lower.bases]
     for pair in topology.upper:
-        middle_nets += [net for net in pair.bases if net not in middle_nets]
+        middle_nets += [net for net in pair.bases if net not in middle_nets and net not in topology.outputs]
     middle = Channel(canvas, lower_ring.y1 + 0.3, middle_nets, pins=[net for net in middle_nets
                                                                      if net in topology.levels])
     upper_ring_y0 = middle.top + 0.3
@@ -116,7 +124,7 @@ def layout(spec, topology: Topology) -> Canvas:
         xs = (centre - pitch / 2, centre + pitch / 2)
         for name, x in zip(pair.devices, xs):
             canvas.place("npn13G2", params, x, y, name.lower())
-        if storing(pair, topology.stored):
+        if cross_coupled(pair, topology.stored):
             emitters = [device["pins"]["E"].moved(x, y) for x in xs]
             canvas.rect("Metal2", emitters[0].x1 - 0.1, y - 0.3, emitters[1].x0 + 0.1, y + 0.3)
             return ring, centre, xs, y, "Metal2"
@@ -139,10 +147,13 @@ def layout(spec, topology: Topology) -> Canvas:
         ring, centre, xs, common_y, common_layer = place_pair(pair, left, pitch, upper_y, f"u{index}")
         upper_rings.append(ring)
         middle.stub(pair.emitter, centre, common_y, common_layer)
+        # A storage pair turns its collectors inward, so its base stubs rise outside the emitter bar.
+        inward = cross_coupled(pair, topology.stored)
         for side, (x, base, collector) in enumerate(zip(xs, pair.bases, pair.collectors)):
-            c_x, c_y, b_x, b_y = extend_terminals(x, upper_y, -1 if side == 0 else 1)
+            outward = -1 if side == 0 else 1
+            c_x, c_y, b_x, b_y = extend_terminals(x, upper_y, -outward if inward else outward)
             outputs.stub(collector, c_x, c_y)
-            middle.stub(base, b_x, b_y)
+            (outputs if base in topology.outputs else middle).stub(base, b_x, b_y)
         left += pitch + 2 * margin + RING_SPACE_UM
 
     # ------------------------------------------------ lower pair and tail
@@ -155,6 +166,13 @@ def layout(spec, topology: Topology) -> Canvas:
     # lower pair: collectors inward and up, bases outward and up, emitters to the tail
     for side, (x, base, collector) in enumerate(zip(xs, topology.lower.bases, topology.lower.collectors)):
         c_x, c_y, b_x, b_y = extend_terminals(x, lower_y, 1 if side == 0 else -1)
+
+        # a collector stub that would crowd the same net's stub from the upper row joins it instead
+        shared = middle.shared(collector, c_x, c_y)
+        if shared is not None:
+            strip = device["pins"]["C"].moved(x, lower_y)
+            canvas.rect("Metal1", min(c_x, shared) - 0.2, strip.y0, max(c_x, shared) + 0.2, strip.y1)
+            c_x = shared
         middle.stub(collector, c_x, c_y)
         middle.stub(base, b_x, b_y)
 

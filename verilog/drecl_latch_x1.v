@@ -1,0 +1,27 @@
+// drecl_latch_x1.v : behavioural model, written by drecl; delays from lib/tt/drecl_tt.lib
+`timescale 1ps/1fs
+module drecl_latch_x1 (D, D_N, CLK, CLK_N, Q, Q_N, VB, VCC, VEE);
+  input  D;
+  input  D_N;
+  input  CLK;
+  input  CLK_N;
+  output Q;
+  output Q_N;
+  inout  VB;
+  inout  VCC;
+  inout  VEE;
+
+  reg IQ;
+  always @* if (CLK) IQ = D;
+  wire IQN = ~IQ;
+
+  assign Q = IQ;
+  assign Q_N = IQN;
+
+  specify
+    if (CLK) (D => Q) = (7.9, 7.6);
+    if (CLK) (D_N => Q) = (7.9, 7.6);
+    if (CLK) (D => Q_N) = (8.3, 8.0);
+    if (CLK) (D_N => Q_N) = (8.3, 8.0);
+  endspecify
+endmodule
