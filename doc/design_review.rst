@@ -65,7 +65,7 @@ The first review reported the findings in the table below.
      - A lone latch cannot divide, so its toggle figure had no verdict.
      - medium
      - The latch's toggle figure is the D rate while transparent that keeps 80 % of the swing.
-     - latch_x1_toggle, with the latch's bench. drecl_latch_x1 is drawn and passes logic, but its bench is not written yet, so the row stands pending.
+     - latch_x1_toggle: the D rate while CLK is held high, judged on the settled eye. drecl_latch_x1 gives 17.4 GHz at tt and 14.0 GHz at ss against the 20 GHz floor, so the row stands pending with these values.
    * - R10
      - CI did not close: the planned steps summed to 58 of 60 minutes on 8 cores and benches ran twice.
      - high

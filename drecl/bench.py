@@ -277,6 +277,115 @@ def run_edges(cell: Cell, setting: Setting, folder: Path, vdd: float, arc: Arc =
 
 
 # ------------------------------------------------------------------------------
+# clocked cells: the clock edge that loads new data
+# ------------------------------------------------------------------------------
+DATA_SLEW_PS = 10.0
+DATA_LEAD_PS = 150.0
+
+
+def clock_times(ramp_ps: float) -> dict:
+    """The clock falls to hold the first value, data changes, the clock rises to load it; then again with the
+    data back. Every time is in ps, each at the start of its ramp."""
+    data_ramp = DATA_SLEW_PS / SLEW_SPAN
+    times = {"hold_first": SETTLE_PS}
+    times["data_up"] = times["hold_first"] + ramp_ps + 100
+    times["load_up"] = times["data_up"] + data_ramp + DATA_LEAD_PS
+    times["hold_second"] = times["load_up"] + ramp_ps + SETTLE_PS
+    times["data_down"] = times["hold_second"] + ramp_ps + 100
+    times["load_down"] = times["data_down"] + data_ramp + DATA_LEAD_PS
+    times["stop"] = times["load_down"] + ramp_ps + SETTLE_PS
+    return times
+
+
+def clock_deck(cell: Cell, setting: Setting, edge: Edge, vdd: float, probes: list = ()) -> str:
+    """A clocked cell loading a one and then a zero on its clock's rising edges, a like cell as load. The clock
+    starts high, so the first value is loaded while the cell is transparent."""
+    clock, data = cell.generator.CLOCKED["clock"], cell.generator.CLOCKED["data"]
+    times = clock_times(edge.ramp_ps)
+    data_ramp = DATA_SLEW_PS / SLEW_SPAN
+
+    def pwl(pin: str, points: list, inverted: bool) -> str:
+        low, high = cell.drive(setting.vdd, pin)
+        text = " ".join(f"{time:.4f}p {(high - share * (high - low)) if inverted else (low + share * (high - low)):.6f}"
+                        for time, share in points)
+        return f"pwl({text})"
+
+    clock_points = [(0, 1), (times["hold_first"], 1), (times["hold_first"] + edge.ramp_ps, 0),
+                    (times["load_up"], 0), (times["load_up"] + edge.ramp_ps, 1),
+                    (times["hold_second"], 1), (times["hold_second"] + edge.ramp_ps, 0),
+                    (times["load_down"], 0), (times["load_down"] + edge.ramp_ps, 1)]
+    data_points = [(0, 0), (times["data_up"], 0), (times["data_up"] + data_ramp, 1),
+                   (times["data_down"], 1), (times["data_down"] + data_ramp, 0)]
+    nets = {clock[0]: "c_t", clock[1]: "c_c", data[0]: "d_t", data[1]: "d_c", cell.outputs[0]: "q_t",
+            cell.outputs[1]: "q_c", "VCC": "vcc_dut"}
+    load_arc = cell.arcs[0]
+    load = {load_arc.pair[0]: "q_t", load_arc.pair[1]: "q_c", cell.outputs[0]: "l_t", cell.outputs[1]: "l_c"}
+    load.update({pin: f"lh_{pin.lower()}" for pin in held_levels(load_arc.states()[0], cell.levels,
+                                                                characterise.evaluate, 0)})
+    lines = [
+        f"* {cell.name} clock bench",
+        setting.header,
+        f".include {setting.netlist}",
+        *spice.fixture_includes([setting.netlist]),
+        f"VCC VCC 0 {vdd}",
+        "VDUT vcc_dut VCC 0",
+        "VEE VEE 0 0",
+        *spice.fixture_lines(),
+        f"VCLK_T c_t 0 {pwl(clock[0], clock_points, False)}",
+        f"VCLK_C c_c 0 {pwl(clock[0], clock_points, True)}",
+        f"VDATA_T d_t 0 {pwl(data[0], data_points, False)}",
+        f"VDATA_C d_c 0 {pwl(data[0], data_points, True)}",
+        *held_sources("lh", cell, load_arc.states()[0], setting.vdd),
+        cell.instance("DUT", nets),
+        cell.instance("LOAD", load),
+        f".tran {STEP_PS}p {times['stop']:.1f}p",
+        ".control",
+        "run",
+        "wrdata wave.txt v(c_t) v(c_c) v(q_t) v(q_c) i(VDUT)",
+        *(["wrdata nodes.txt " + " ".join(f"v({node})" for node in probes)] if probes else []),
+        "echo drecl_done = 1",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def clock_timing(wave: dict, times: dict) -> dict:
+    """Delays from the clock's rising crossing to the output's, for the loaded one (rise) and zero (fall), with
+    signed single-ended skews and the settled levels, as edge_timing gives them."""
+    time = wave["time"] * 1e12
+    differential_clock = wave["in_t"] - wave["in_c"]
+    differential_out = wave["out_t"] - wave["out_c"]
+    before_up = (times["load_up"] - 80, times["load_up"] - 5)
+    before_down = (times["load_down"] - 80, times["load_down"] - 5)
+    if measure.level(time, differential_out, *before_up) >= 0 or measure.level(time, differential_out,
+                                                                                  *before_down) <= 0:
+        raise measure.MeasureError("the cell did not hold the value loaded before the clock edge")
+
+    result = {}
+    for edge, start, rising in (("rise", times["load_up"], True), ("fall", times["load_down"], False)):
+        clock_cross = measure.crossing(time, differential_clock, 0.0, True, start - 1)
+        output_cross = measure.crossing(time, differential_out, 0.0, rising, clock_cross - 5)
+        result[f"{edge}_delay"] = output_cross - clock_cross
+        crossings = []
+        for name, sense in (("out_t", rising), ("out_c", not rising)):
+            middle = (measure.level(time, wave[name], *before_up) + measure.level(time, wave[name], *before_down)) / 2
+            crossings.append(measure.crossing(time, wave[name], middle, sense, clock_cross - 5))
+        result[f"{edge}_skew"] = crossings[0] - crossings[1]
+    result["swing"] = min(abs(measure.level(time, wave[name], *before_down) - measure.level(time, wave[name], *before_up))
+                          for name in ("out_t", "out_c"))
+    result["supply"] = -measure.level(time, wave["i_vcc"], *before_up)
+    return result
+
+
+def run_clock(cell: Cell, setting: Setting, folder: Path, vdd: float, edge: Edge) -> dict:
+    spice.run(clock_deck(cell, setting, edge, vdd), folder)
+    wave = measure.read_wrdata(Path(folder) / "wave.txt", WAVE_NAMES)
+    return clock_timing(wave, clock_times(edge.ramp_ps))
+
+
+# ------------------------------------------------------------------------------
 # figures
 # ------------------------------------------------------------------------------
 def delay_figures(rise_delay: float, fall_delay: float) -> dict:
@@ -390,13 +499,20 @@ def combine_arcs(runs: dict, nominal: set = None) -> tuple:
     return figures, slowest
 
 
+CLOCK_ARC = -1
+
+
 def case_table(cell: Cell, runs: dict) -> list:
     """One line per measured case, for the bench's log; no line has the form of a figure."""
     lines = ["# arc, held state, edge, delay ps, skew rise and fall ps, distortion ps"]
     for (arc_index, state_index, edge_name), run in runs.items():
-        arc = cell.arcs[arc_index]
-        held = " ".join(f"{pin}:{value}" for pin, value in sorted(arc.states()[state_index].items())) or "none"
-        lines.append(f"# {arc.pair[0]}  {held}  {edge_name}  {mean_delay(run):.3f}  {run['rise_skew']:+.3f} "
+        if arc_index == CLOCK_ARC:
+            pin, held = cell.generator.CLOCKED["clock"][0], "rising edge"
+        else:
+            arc = cell.arcs[arc_index]
+            pin = arc.pair[0]
+            held = " ".join(f"{key}:{value}" for key, value in sorted(arc.states()[state_index].items())) or "none"
+        lines.append(f"# {pin}  {held}  {edge_name}  {mean_delay(run):.3f}  {run['rise_skew']:+.3f} "
                      f"{run['fall_skew']:+.3f}  {signed_distortion(run):+.3f}")
     return lines
 
@@ -411,9 +527,23 @@ def cell_bench(name: str, setting: Setting) -> dict:
             for edge in timing_edges(cell, arc):
                 cases[arc_index, state_index, edge.name] = (arc, state, edge)
             nominal.add((arc_index, state_index, nominal_edge(cell, arc).name))
+    def run_case(key, where: Path, vdd: float) -> dict:
+        if key[0] == CLOCK_ARC:
+            return run_clock(cell, setting, where, vdd, cases[key])
+        return run_edges(cell, setting, where, vdd, *cases[key])
+
+    # a clocked cell's clock edge is its own arc, judged over the same edges
+    if hasattr(cell.generator, "CLOCKED"):
+        clock = cell.generator.CLOCKED["clock"]
+        for edge in [STRAIGHT_EDGE, *RAMP_EDGES]:
+            cases[CLOCK_ARC, 0, edge.name] = edge
+        nominal.add((CLOCK_ARC, 0, STRAIGHT_EDGE.name))
+        if cell.generator.LEVELS[clock[0]] != 2:
+            raise ValueError(f"{name}: a clock at level 1 would be driven through drivers, which no clock bench has")
+
     with ThreadPoolExecutor(max_workers=4) as pool:
-        jobs = {key: pool.submit(run_edges, cell, setting, folder / f"arc{key[0]}_state{key[1]}_{key[2]}",
-                                 setting.vdd, *cases[key]) for key in cases}
+        jobs = {key: pool.submit(run_case, key, folder / f"arc{key[0]}_state{key[1]}_{key[2]}", setting.vdd)
+                for key in cases}
         runs = {key: job.result() for key, job in jobs.items()}
     print("\n".join(case_table(cell, runs)))
 
@@ -423,7 +553,7 @@ def cell_bench(name: str, setting: Setting) -> dict:
 
     # supply steps on the slowest arc
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(run_edges, cell, setting, folder / label, setting.vdd + offset, *cases[slowest])
+        jobs = [pool.submit(run_case, slowest, folder / label, setting.vdd + offset)
                 for label, offset in (("raised", RIPPLE_STEP_V), ("lowered", -RIPPLE_STEP_V))]
         raised, lowered = [job.result() for job in jobs]
     figures["ripple_fs_per_mv"] = ripple_figure(mean_delay(runs[slowest]), mean_delay(raised), mean_delay(lowered),
@@ -440,6 +570,8 @@ def cell_bench(name: str, setting: Setting) -> dict:
 # ------------------------------------------------------------------------------
 def headroom_bench(name: str, setting: Setting) -> dict:
     cell = Cell(name)
+    if hasattr(cell.generator, "CLOCKED"):
+        return clocked_headroom(cell, setting)
     edge = nominal_edge(cell, cell.arcs[0])
     rise_at = SETTLE_PS
     fall_at = rise_at + edge.ramp_ps + SETTLE_PS
@@ -452,6 +584,22 @@ def headroom_bench(name: str, setting: Setting) -> dict:
     wave = measure.read_wrdata(setting.folder / "wave.txt", WAVE_NAMES)
     voltages = measure.read_wrdata(setting.folder / "nodes.txt", nodes)
     timing = edge_timing(wave, rise_at, fall_at)
+    vce, vbc = stress(terminals, voltages)
+    return {"vce_max_v": vce, "vbc_max_v": vbc, "swing_mv": timing["swing"] * 1000,
+            "tail_error_pct": tail_error(timing["supply"] * 1000, 1, cell.spec.tail_ma)}
+
+
+def clocked_headroom(cell: Cell, setting: Setting) -> dict:
+    """Stress over the clock sequence, which passes through the transparent and the holding state."""
+    clock, data = cell.generator.CLOCKED["clock"], cell.generator.CLOCKED["data"]
+    outside = {clock[0]: "c_t", clock[1]: "c_c", data[0]: "d_t", data[1]: "d_c", cell.outputs[0]: "q_t",
+               cell.outputs[1]: "q_c", "VCC": "vcc_dut"}
+    terminals = cell.npn_terminals(outside)
+    nodes = sorted({node for _, *nets in terminals for node in nets})
+    spice.run(clock_deck(cell, setting, STRAIGHT_EDGE, setting.vdd, nodes), setting.folder)
+    wave = measure.read_wrdata(setting.folder / "wave.txt", WAVE_NAMES)
+    voltages = measure.read_wrdata(setting.folder / "nodes.txt", nodes)
+    timing = clock_timing(wave, clock_times(STRAIGHT_EDGE.ramp_ps))
     vce, vbc = stress(terminals, voltages)
     return {"vce_max_v": vce, "vbc_max_v": vbc, "swing_mv": timing["swing"] * 1000,
             "tail_error_pct": tail_error(timing["supply"] * 1000, 1, cell.spec.tail_ma)}

@@ -471,3 +471,58 @@ def test_an_offset_is_refused_on_an_edge_through_drivers(typical):
     cell = bench.Cell("drecl_buf_x1")
     with pytest.raises(ValueError):
         bench.chain_deck(cell, typical, bench.edge_points(10, 100, 200), 300, typical.vdd, drivers=2, offset_v=0.009)
+
+
+# ------------------------------------------------------------------------------
+# clock edge of a clocked cell
+# ------------------------------------------------------------------------------
+def clock_wave(true_late: float = 0.0, complement_late: float = 0.0, holds: bool = True) -> tuple:
+    """A clock sequence at 10 ps slew with outputs 6 ps after each loading clock edge, plus the given offsets."""
+    times = bench.clock_times(bench.STRAIGHT_EDGE.ramp_ps)
+    time = np.arange(0, times["stop"], 0.1)
+    ramp = bench.STRAIGHT_EDGE.ramp_ps
+
+    def level(points, low, high):
+        return low + (high - low) * np.interp(time, [point[0] for point in points], [point[1] for point in points])
+
+    clock = [(0, 1), (times["hold_first"], 1), (times["hold_first"] + ramp, 0), (times["load_up"], 0),
+             (times["load_up"] + ramp, 1), (times["hold_second"], 1), (times["hold_second"] + ramp, 0),
+             (times["load_down"], 0), (times["load_down"] + ramp, 1)]
+
+    def output(late):
+        up, down = times["load_up"] + 6 + late, times["load_down"] + 6 + late
+        if not holds:
+            up = times["data_up"] + 6 + late
+        return [(0, 0), (up, 0), (up + ramp, 1), (down, 1), (down + ramp, 0)]
+
+    wave = {"time": time * 1e-12, "in_t": level(clock, 2.12, 2.42), "in_c": level(clock, 2.42, 2.12),
+            "out_t": level(output(true_late), 3.0, 3.3), "out_c": level(output(complement_late), 3.3, 3.0),
+            "i_vcc": -np.full_like(time, 1e-3)}
+    return wave, times
+
+
+@pytest.mark.parametrize("true_late, complement_late, sign", [(1.0, 0.0, 1), (0.0, 1.0, -1)])
+def test_clock_edge_delay_and_skew_in_either_order(true_late, complement_late, sign):
+    wave, times = clock_wave(true_late, complement_late)
+    timing = bench.clock_timing(wave, times)
+    # clock and outputs share one ramp, so the differential output crosses 6 ps plus the mean offset later
+    expected = 6 + (true_late + complement_late) / 2
+    assert timing["rise_delay"] == pytest.approx(expected, abs=0.05)
+    assert timing["fall_delay"] == pytest.approx(expected, abs=0.05)
+    assert timing["rise_skew"] == pytest.approx(sign * 1.0, abs=0.02)
+    assert timing["fall_skew"] == pytest.approx(sign * 1.0, abs=0.02)
+    assert timing["swing"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_a_cell_that_loads_while_it_should_hold_fails():
+    wave, times = clock_wave(holds=False)
+    with pytest.raises(measure.MeasureError, match="did not hold"):
+        bench.clock_timing(wave, times)
+
+
+def test_a_clock_edge_that_moves_no_output_fails():
+    wave, times = clock_wave()
+    wave["out_t"] = np.where(wave["time"] * 1e12 > times["load_down"], wave["out_t"][0] + 0.3, wave["out_t"])
+    wave["out_c"] = np.where(wave["time"] * 1e12 > times["load_down"], wave["out_c"][0] - 0.3, wave["out_c"])
+    with pytest.raises(measure.MeasureError):
+        bench.clock_timing(wave, times)

@@ -9,6 +9,7 @@ PORTS    = ["D", "D_N", "CLK", "CLK_N", "Q", "Q_N", "VB", "VCC", "VEE"]
 LEVELS   = {"D": 1, "D_N": 1, "CLK": 2, "CLK_N": 2, "Q": 1, "Q_N": 1}
 FUNCTION = {"Q": "IQ", "Q_N": "IQN"}
 LATCH    = {"enable": "CLK", "data_in": "D"}
+CLOCKED  = {"clock": ("CLK", "CLK_N"), "data": ("D", "D_N")}
 ARCS     = [Arc(("D", "D_N"), {"CLK": 1})]
 
 # The clock's own arc to Q is not characterised yet; its pins get their capacitance from a clock edge
