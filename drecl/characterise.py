@@ -149,17 +149,22 @@ def measure_edge(cell, netlist, corner, ports, pair, outputs, drive, slew_ns, lo
         result["outputs"][output] = {"rising": rising, "delay": middle - input_cross, "slew": slew,
                                      "swing": abs(after - before)}
 
-    # input charge over the edge, less the base current that flows before and after it
+    result["input_pf"] = input_capacitance(time, wave, input_cross, edge_at, stop, drive, falling)
+    result["supply_ma"] = -measure.level(time, wave["i_vcc"], edge_at - 60, edge_at - 5) * 1e3
+    return result
+
+
+def input_capacitance(time, wave: dict, input_cross: float, edge_at: float, stop: float, drive: tuple,
+                      falling: bool) -> float:
+    """Input charge over the edge, less the base current that flows before and after it, over the swing."""
+    low, high = drive
     current = -wave["i_drive"] * (-1 if falling else 1)
     start, end = edge_at - 5, stop - 10
     settled_before = measure.level(time, current, edge_at - 60, edge_at - 5)
     settled_after = measure.level(time, current, end - 50, end)
     baseline = np.where(time < input_cross, settled_before, settled_after)
     window = (time >= start) & (time <= end)
-    charge = np.trapezoid((current - baseline)[window], time[window] * 1e-12)
-    result["input_pf"] = charge / (high - low) * 1e12
-    result["supply_ma"] = -measure.level(time, wave["i_vcc"], edge_at - 60, edge_at - 5) * 1e3
-    return result
+    return np.trapezoid((current - baseline)[window], time[window] * 1e-12) / (high - low) * 1e12
 
 
 def measure_charge(cell, netlist, corner, ports, pair, outputs, drive, slew_ns, load_pf, folder: Path,
@@ -172,13 +177,7 @@ def measure_charge(cell, netlist, corner, ports, pair, outputs, drive, slew_ns, 
     time = wave["time"] * 1e12
     low, high = drive
     input_cross = measure.crossing(time, wave[pair[0]], (low + high) / 2, not falling, edge_at - 1)
-    current = -wave["i_drive"] * (-1 if falling else 1)
-    start, end = edge_at - 5, stop - 10
-    settled_before = measure.level(time, current, edge_at - 60, edge_at - 5)
-    settled_after = measure.level(time, current, end - 50, end)
-    baseline = np.where(time < input_cross, settled_before, settled_after)
-    window = (time >= start) & (time <= end)
-    return np.trapezoid((current - baseline)[window], time[window] * 1e-12) / (high - low) * 1e12
+    return input_capacitance(time, wave, input_cross, edge_at, stop, drive, falling)
 
 
 def measure_point(cell, netlist, corner, ports, pair, outputs, drive, slew_ns, load_pf, folder: Path,

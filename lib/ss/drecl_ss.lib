@@ -186,6 +186,178 @@ library (drecl_ss) {
       }
     }
   }
+  cell (drecl_latch_x1) {
+    area : 1774.0800;
+    cell_leakage_power : 2677833.8;
+    pg_pin (VCC) {
+      pg_type : primary_power;
+      voltage_name : VCC;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground;
+      voltage_name : VEE;
+    }
+    latch ("IQ", "IQN") {
+      enable : "CLK";
+      data_in : "D";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 0.00810;
+    }
+    pin (D_N) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 0.00810;
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 0.00842;
+    }
+    pin (CLK_N) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 0.00842;
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      function : "IQ";
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        when : "CLK";
+        sdf_cond : "CLK == 1'b1";
+        cell_rise (drecl_delay_3x3) {
+          values ( \
+            "0.00715, 0.00793, 0.00981", \
+            "0.00828, 0.00916, 0.01112", \
+            "0.00944, 0.01057, 0.01301" );
+        }
+        rise_transition (drecl_delay_3x3) {
+          values ( \
+            "0.01217, 0.01366, 0.01730", \
+            "0.01630, 0.01737, 0.02021", \
+            "0.03029, 0.03103, 0.03290" );
+        }
+        cell_fall (drecl_delay_3x3) {
+          values ( \
+            "0.00612, 0.00697, 0.00898", \
+            "0.00786, 0.00876, 0.01062", \
+            "0.00930, 0.01045, 0.01291" );
+        }
+        fall_transition (drecl_delay_3x3) {
+          values ( \
+            "0.00939, 0.01141, 0.01585", \
+            "0.01186, 0.01293, 0.01664", \
+            "0.02770, 0.02822, 0.02960" );
+        }
+      }
+      timing () {
+        related_pin : "D_N";
+        timing_sense : negative_unate;
+        when : "CLK";
+        sdf_cond : "CLK == 1'b1";
+        cell_rise (drecl_delay_3x3) {
+          values ( \
+            "0.00715, 0.00793, 0.00981", \
+            "0.00828, 0.00916, 0.01112", \
+            "0.00944, 0.01057, 0.01301" );
+        }
+        rise_transition (drecl_delay_3x3) {
+          values ( \
+            "0.01217, 0.01366, 0.01730", \
+            "0.01630, 0.01737, 0.02021", \
+            "0.03029, 0.03103, 0.03290" );
+        }
+        cell_fall (drecl_delay_3x3) {
+          values ( \
+            "0.00612, 0.00697, 0.00898", \
+            "0.00786, 0.00876, 0.01062", \
+            "0.00930, 0.01045, 0.01291" );
+        }
+        fall_transition (drecl_delay_3x3) {
+          values ( \
+            "0.00939, 0.01141, 0.01585", \
+            "0.01186, 0.01293, 0.01664", \
+            "0.02770, 0.02822, 0.02960" );
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      function : "IQN";
+      timing () {
+        related_pin : "D";
+        timing_sense : negative_unate;
+        when : "CLK";
+        sdf_cond : "CLK == 1'b1";
+        cell_rise (drecl_delay_3x3) {
+          values ( \
+            "0.00763, 0.00839, 0.01023", \
+            "0.00874, 0.00961, 0.01154", \
+            "0.00992, 0.01105, 0.01346" );
+        }
+        rise_transition (drecl_delay_3x3) {
+          values ( \
+            "0.01259, 0.01417, 0.01791", \
+            "0.01652, 0.01770, 0.02068", \
+            "0.03046, 0.03123, 0.03318" );
+        }
+        cell_fall (drecl_delay_3x3) {
+          values ( \
+            "0.00653, 0.00738, 0.00941", \
+            "0.00828, 0.00915, 0.01097", \
+            "0.00978, 0.01092, 0.01336" );
+        }
+        fall_transition (drecl_delay_3x3) {
+          values ( \
+            "0.01018, 0.01218, 0.01661", \
+            "0.01219, 0.01348, 0.01734", \
+            "0.02782, 0.02838, 0.02982" );
+        }
+      }
+      timing () {
+        related_pin : "D_N";
+        timing_sense : positive_unate;
+        when : "CLK";
+        sdf_cond : "CLK == 1'b1";
+        cell_rise (drecl_delay_3x3) {
+          values ( \
+            "0.00763, 0.00839, 0.01023", \
+            "0.00874, 0.00961, 0.01154", \
+            "0.00992, 0.01105, 0.01346" );
+        }
+        rise_transition (drecl_delay_3x3) {
+          values ( \
+            "0.01259, 0.01417, 0.01791", \
+            "0.01652, 0.01770, 0.02068", \
+            "0.03046, 0.03123, 0.03318" );
+        }
+        cell_fall (drecl_delay_3x3) {
+          values ( \
+            "0.00653, 0.00738, 0.00941", \
+            "0.00828, 0.00915, 0.01097", \
+            "0.00978, 0.01092, 0.01336" );
+        }
+        fall_transition (drecl_delay_3x3) {
+          values ( \
+            "0.01018, 0.01218, 0.01661", \
+            "0.01219, 0.01348, 0.01734", \
+            "0.02782, 0.02838, 0.02982" );
+        }
+      }
+    }
+  }
   cell (drecl_mux2_x1) {
     area : 1935.3600;
     cell_leakage_power : 2677799.7;
@@ -722,178 +894,6 @@ library (drecl_ss) {
             "0.00722, 0.00878, 0.01255", \
             "0.00808, 0.00914, 0.01224", \
             "0.02124, 0.02187, 0.02358" );
-        }
-      }
-    }
-  }
-  cell (drecl_latch_x1) {
-    area : 1774.0800;
-    cell_leakage_power : 2677833.8;
-    pg_pin (VCC) {
-      pg_type : primary_power;
-      voltage_name : VCC;
-    }
-    pg_pin (VEE) {
-      pg_type : primary_ground;
-      voltage_name : VEE;
-    }
-    latch ("IQ", "IQN") {
-      enable : "CLK";
-      data_in : "D";
-    }
-    pin (D) {
-      direction : input;
-      related_power_pin : VCC;
-      related_ground_pin : VEE;
-      capacitance : 0.00810;
-    }
-    pin (D_N) {
-      direction : input;
-      related_power_pin : VCC;
-      related_ground_pin : VEE;
-      capacitance : 0.00810;
-    }
-    pin (CLK) {
-      direction : input;
-      related_power_pin : VCC;
-      related_ground_pin : VEE;
-      capacitance : 0.00842;
-    }
-    pin (CLK_N) {
-      direction : input;
-      related_power_pin : VCC;
-      related_ground_pin : VEE;
-      capacitance : 0.00842;
-    }
-    pin (Q) {
-      direction : output;
-      related_power_pin : VCC;
-      related_ground_pin : VEE;
-      function : "IQ";
-      timing () {
-        related_pin : "D";
-        timing_sense : positive_unate;
-        when : "CLK";
-        sdf_cond : "CLK == 1'b1";
-        cell_rise (drecl_delay_3x3) {
-          values ( \
-            "0.00715, 0.00793, 0.00981", \
-            "0.00828, 0.00916, 0.01112", \
-            "0.00944, 0.01057, 0.01301" );
-        }
-        rise_transition (drecl_delay_3x3) {
-          values ( \
-            "0.01217, 0.01366, 0.01730", \
-            "0.01630, 0.01737, 0.02021", \
-            "0.03029, 0.03103, 0.03290" );
-        }
-        cell_fall (drecl_delay_3x3) {
-          values ( \
-            "0.00612, 0.00697, 0.00898", \
-            "0.00786, 0.00876, 0.01062", \
-            "0.00930, 0.01045, 0.01291" );
-        }
-        fall_transition (drecl_delay_3x3) {
-          values ( \
-            "0.00939, 0.01141, 0.01585", \
-            "0.01186, 0.01293, 0.01664", \
-            "0.02770, 0.02822, 0.02960" );
-        }
-      }
-      timing () {
-        related_pin : "D_N";
-        timing_sense : negative_unate;
-        when : "CLK";
-        sdf_cond : "CLK == 1'b1";
-        cell_rise (drecl_delay_3x3) {
-          values ( \
-            "0.00715, 0.00793, 0.00981", \
-            "0.00828, 0.00916, 0.01112", \
-            "0.00944, 0.01057, 0.01301" );
-        }
-        rise_transition (drecl_delay_3x3) {
-          values ( \
-            "0.01217, 0.01366, 0.01730", \
-            "0.01630, 0.01737, 0.02021", \
-            "0.03029, 0.03103, 0.03290" );
-        }
-        cell_fall (drecl_delay_3x3) {
-          values ( \
-            "0.00612, 0.00697, 0.00898", \
-            "0.00786, 0.00876, 0.01062", \
-            "0.00930, 0.01045, 0.01291" );
-        }
-        fall_transition (drecl_delay_3x3) {
-          values ( \
-            "0.00939, 0.01141, 0.01585", \
-            "0.01186, 0.01293, 0.01664", \
-            "0.02770, 0.02822, 0.02960" );
-        }
-      }
-    }
-    pin (Q_N) {
-      direction : output;
-      related_power_pin : VCC;
-      related_ground_pin : VEE;
-      function : "IQN";
-      timing () {
-        related_pin : "D";
-        timing_sense : negative_unate;
-        when : "CLK";
-        sdf_cond : "CLK == 1'b1";
-        cell_rise (drecl_delay_3x3) {
-          values ( \
-            "0.00763, 0.00839, 0.01023", \
-            "0.00874, 0.00961, 0.01154", \
-            "0.00992, 0.01105, 0.01346" );
-        }
-        rise_transition (drecl_delay_3x3) {
-          values ( \
-            "0.01259, 0.01417, 0.01791", \
-            "0.01652, 0.01770, 0.02068", \
-            "0.03046, 0.03123, 0.03318" );
-        }
-        cell_fall (drecl_delay_3x3) {
-          values ( \
-            "0.00653, 0.00738, 0.00941", \
-            "0.00828, 0.00915, 0.01097", \
-            "0.00978, 0.01092, 0.01336" );
-        }
-        fall_transition (drecl_delay_3x3) {
-          values ( \
-            "0.01018, 0.01218, 0.01661", \
-            "0.01219, 0.01348, 0.01734", \
-            "0.02782, 0.02838, 0.02982" );
-        }
-      }
-      timing () {
-        related_pin : "D_N";
-        timing_sense : positive_unate;
-        when : "CLK";
-        sdf_cond : "CLK == 1'b1";
-        cell_rise (drecl_delay_3x3) {
-          values ( \
-            "0.00763, 0.00839, 0.01023", \
-            "0.00874, 0.00961, 0.01154", \
-            "0.00992, 0.01105, 0.01346" );
-        }
-        rise_transition (drecl_delay_3x3) {
-          values ( \
-            "0.01259, 0.01417, 0.01791", \
-            "0.01652, 0.01770, 0.02068", \
-            "0.03046, 0.03123, 0.03318" );
-        }
-        cell_fall (drecl_delay_3x3) {
-          values ( \
-            "0.00653, 0.00738, 0.00941", \
-            "0.00828, 0.00915, 0.01097", \
-            "0.00978, 0.01092, 0.01336" );
-        }
-        fall_transition (drecl_delay_3x3) {
-          values ( \
-            "0.01018, 0.01218, 0.01661", \
-            "0.01219, 0.01348, 0.01734", \
-            "0.02782, 0.02838, 0.02982" );
         }
       }
     }

@@ -186,6 +186,178 @@ library (drecl_tt) {
       }
     }
   }
+  cell (drecl_latch_x1) {
+    area : 1774.0800;
+    cell_leakage_power : 3255187.4;
+    pg_pin (VCC) {
+      pg_type : primary_power;
+      voltage_name : VCC;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground;
+      voltage_name : VEE;
+    }
+    latch ("IQ", "IQN") {
+      enable : "CLK";
+      data_in : "D";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 0.00729;
+    }
+    pin (D_N) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 0.00729;
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 0.00758;
+    }
+    pin (CLK_N) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 0.00758;
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      function : "IQ";
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        when : "CLK";
+        sdf_cond : "CLK == 1'b1";
+        cell_rise (drecl_delay_3x3) {
+          values ( \
+            "0.00600, 0.00671, 0.00841", \
+            "0.00703, 0.00786, 0.00966", \
+            "0.00809, 0.00916, 0.01146" );
+        }
+        rise_transition (drecl_delay_3x3) {
+          values ( \
+            "0.01042, 0.01177, 0.01510", \
+            "0.01466, 0.01558, 0.01806", \
+            "0.02861, 0.02921, 0.03076" );
+        }
+        cell_fall (drecl_delay_3x3) {
+          values ( \
+            "0.00519, 0.00591, 0.00770", \
+            "0.00677, 0.00763, 0.00940", \
+            "0.00799, 0.00907, 0.01139" );
+        }
+        fall_transition (drecl_delay_3x3) {
+          values ( \
+            "0.00792, 0.00975, 0.01373", \
+            "0.01143, 0.01207, 0.01495", \
+            "0.02691, 0.02735, 0.02853" );
+        }
+      }
+      timing () {
+        related_pin : "D_N";
+        timing_sense : negative_unate;
+        when : "CLK";
+        sdf_cond : "CLK == 1'b1";
+        cell_rise (drecl_delay_3x3) {
+          values ( \
+            "0.00600, 0.00671, 0.00841", \
+            "0.00703, 0.00786, 0.00966", \
+            "0.00809, 0.00916, 0.01146" );
+        }
+        rise_transition (drecl_delay_3x3) {
+          values ( \
+            "0.01042, 0.01177, 0.01510", \
+            "0.01466, 0.01558, 0.01806", \
+            "0.02861, 0.02921, 0.03076" );
+        }
+        cell_fall (drecl_delay_3x3) {
+          values ( \
+            "0.00519, 0.00591, 0.00770", \
+            "0.00677, 0.00763, 0.00940", \
+            "0.00799, 0.00907, 0.01139" );
+        }
+        fall_transition (drecl_delay_3x3) {
+          values ( \
+            "0.00792, 0.00975, 0.01373", \
+            "0.01143, 0.01207, 0.01495", \
+            "0.02691, 0.02735, 0.02853" );
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      function : "IQN";
+      timing () {
+        related_pin : "D";
+        timing_sense : negative_unate;
+        when : "CLK";
+        sdf_cond : "CLK == 1'b1";
+        cell_rise (drecl_delay_3x3) {
+          values ( \
+            "0.00643, 0.00712, 0.00879", \
+            "0.00745, 0.00826, 0.01004", \
+            "0.00853, 0.00960, 0.01187" );
+        }
+        rise_transition (drecl_delay_3x3) {
+          values ( \
+            "0.01079, 0.01224, 0.01566", \
+            "0.01487, 0.01587, 0.01849", \
+            "0.02874, 0.02938, 0.03100" );
+        }
+        cell_fall (drecl_delay_3x3) {
+          values ( \
+            "0.00553, 0.00628, 0.00809", \
+            "0.00717, 0.00800, 0.00973", \
+            "0.00844, 0.00951, 0.01181" );
+        }
+        fall_transition (drecl_delay_3x3) {
+          values ( \
+            "0.00864, 0.01044, 0.01440", \
+            "0.01161, 0.01242, 0.01556", \
+            "0.02700, 0.02747, 0.02872" );
+        }
+      }
+      timing () {
+        related_pin : "D_N";
+        timing_sense : positive_unate;
+        when : "CLK";
+        sdf_cond : "CLK == 1'b1";
+        cell_rise (drecl_delay_3x3) {
+          values ( \
+            "0.00643, 0.00712, 0.00879", \
+            "0.00745, 0.00826, 0.01004", \
+            "0.00853, 0.00960, 0.01187" );
+        }
+        rise_transition (drecl_delay_3x3) {
+          values ( \
+            "0.01079, 0.01224, 0.01566", \
+            "0.01487, 0.01587, 0.01849", \
+            "0.02874, 0.02938, 0.03100" );
+        }
+        cell_fall (drecl_delay_3x3) {
+          values ( \
+            "0.00553, 0.00628, 0.00809", \
+            "0.00717, 0.00800, 0.00973", \
+            "0.00844, 0.00951, 0.01181" );
+        }
+        fall_transition (drecl_delay_3x3) {
+          values ( \
+            "0.00864, 0.01044, 0.01440", \
+            "0.01161, 0.01242, 0.01556", \
+            "0.02700, 0.02747, 0.02872" );
+        }
+      }
+    }
+  }
   cell (drecl_mux2_x1) {
     area : 1935.3600;
     cell_leakage_power : 3255180.1;
@@ -722,178 +894,6 @@ library (drecl_tt) {
             "0.00595, 0.00742, 0.01097", \
             "0.00775, 0.00859, 0.01117", \
             "0.02167, 0.02216, 0.02357" );
-        }
-      }
-    }
-  }
-  cell (drecl_latch_x1) {
-    area : 1774.0800;
-    cell_leakage_power : 3255187.4;
-    pg_pin (VCC) {
-      pg_type : primary_power;
-      voltage_name : VCC;
-    }
-    pg_pin (VEE) {
-      pg_type : primary_ground;
-      voltage_name : VEE;
-    }
-    latch ("IQ", "IQN") {
-      enable : "CLK";
-      data_in : "D";
-    }
-    pin (D) {
-      direction : input;
-      related_power_pin : VCC;
-      related_ground_pin : VEE;
-      capacitance : 0.00729;
-    }
-    pin (D_N) {
-      direction : input;
-      related_power_pin : VCC;
-      related_ground_pin : VEE;
-      capacitance : 0.00729;
-    }
-    pin (CLK) {
-      direction : input;
-      related_power_pin : VCC;
-      related_ground_pin : VEE;
-      capacitance : 0.00758;
-    }
-    pin (CLK_N) {
-      direction : input;
-      related_power_pin : VCC;
-      related_ground_pin : VEE;
-      capacitance : 0.00758;
-    }
-    pin (Q) {
-      direction : output;
-      related_power_pin : VCC;
-      related_ground_pin : VEE;
-      function : "IQ";
-      timing () {
-        related_pin : "D";
-        timing_sense : positive_unate;
-        when : "CLK";
-        sdf_cond : "CLK == 1'b1";
-        cell_rise (drecl_delay_3x3) {
-          values ( \
-            "0.00600, 0.00671, 0.00841", \
-            "0.00703, 0.00786, 0.00966", \
-            "0.00809, 0.00916, 0.01146" );
-        }
-        rise_transition (drecl_delay_3x3) {
-          values ( \
-            "0.01042, 0.01177, 0.01510", \
-            "0.01466, 0.01558, 0.01806", \
-            "0.02861, 0.02921, 0.03076" );
-        }
-        cell_fall (drecl_delay_3x3) {
-          values ( \
-            "0.00519, 0.00591, 0.00770", \
-            "0.00677, 0.00763, 0.00940", \
-            "0.00799, 0.00907, 0.01139" );
-        }
-        fall_transition (drecl_delay_3x3) {
-          values ( \
-            "0.00792, 0.00975, 0.01373", \
-            "0.01143, 0.01207, 0.01495", \
-            "0.02691, 0.02735, 0.02853" );
-        }
-      }
-      timing () {
-        related_pin : "D_N";
-        timing_sense : negative_unate;
-        when : "CLK";
-        sdf_cond : "CLK == 1'b1";
-        cell_rise (drecl_delay_3x3) {
-          values ( \
-            "0.00600, 0.00671, 0.00841", \
-            "0.00703, 0.00786, 0.00966", \
-            "0.00809, 0.00916, 0.01146" );
-        }
-        rise_transition (drecl_delay_3x3) {
-          values ( \
-            "0.01042, 0.01177, 0.01510", \
-            "0.01466, 0.01558, 0.01806", \
-            "0.02861, 0.02921, 0.03076" );
-        }
-        cell_fall (drecl_delay_3x3) {
-          values ( \
-            "0.00519, 0.00591, 0.00770", \
-            "0.00677, 0.00763, 0.00940", \
-            "0.00799, 0.00907, 0.01139" );
-        }
-        fall_transition (drecl_delay_3x3) {
-          values ( \
-            "0.00792, 0.00975, 0.01373", \
-            "0.01143, 0.01207, 0.01495", \
-            "0.02691, 0.02735, 0.02853" );
-        }
-      }
-    }
-    pin (Q_N) {
-      direction : output;
-      related_power_pin : VCC;
-      related_ground_pin : VEE;
-      function : "IQN";
-      timing () {
-        related_pin : "D";
-        timing_sense : negative_unate;
-        when : "CLK";
-        sdf_cond : "CLK == 1'b1";
-        cell_rise (drecl_delay_3x3) {
-          values ( \
-            "0.00643, 0.00712, 0.00879", \
-            "0.00745, 0.00826, 0.01004", \
-            "0.00853, 0.00960, 0.01187" );
-        }
-        rise_transition (drecl_delay_3x3) {
-          values ( \
-            "0.01079, 0.01224, 0.01566", \
-            "0.01487, 0.01587, 0.01849", \
-            "0.02874, 0.02938, 0.03100" );
-        }
-        cell_fall (drecl_delay_3x3) {
-          values ( \
-            "0.00553, 0.00628, 0.00809", \
-            "0.00717, 0.00800, 0.00973", \
-            "0.00844, 0.00951, 0.01181" );
-        }
-        fall_transition (drecl_delay_3x3) {
-          values ( \
-            "0.00864, 0.01044, 0.01440", \
-            "0.01161, 0.01242, 0.01556", \
-            "0.02700, 0.02747, 0.02872" );
-        }
-      }
-      timing () {
-        related_pin : "D_N";
-        timing_sense : positive_unate;
-        when : "CLK";
-        sdf_cond : "CLK == 1'b1";
-        cell_rise (drecl_delay_3x3) {
-          values ( \
-            "0.00643, 0.00712, 0.00879", \
-            "0.00745, 0.00826, 0.01004", \
-            "0.00853, 0.00960, 0.01187" );
-        }
-        rise_transition (drecl_delay_3x3) {
-          values ( \
-            "0.01079, 0.01224, 0.01566", \
-            "0.01487, 0.01587, 0.01849", \
-            "0.02874, 0.02938, 0.03100" );
-        }
-        cell_fall (drecl_delay_3x3) {
-          values ( \
-            "0.00553, 0.00628, 0.00809", \
-            "0.00717, 0.00800, 0.00973", \
-            "0.00844, 0.00951, 0.01181" );
-        }
-        fall_transition (drecl_delay_3x3) {
-          values ( \
-            "0.00864, 0.01044, 0.01440", \
-            "0.01161, 0.01242, 0.01556", \
-            "0.02700, 0.02747, 0.02872" );
         }
       }
     }
