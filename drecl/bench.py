@@ -107,6 +107,46 @@ def held_sources(prefix: str, cell: Cell, state: dict, vdd: float) -> list:
     return [f"VHOLD_{prefix}_{pin} {prefix}_{pin.lower()} 0 {voltage:.6f}" for pin, voltage in sorted(voltages.items())]
 
 
+def load_nets(cell: Cell) -> dict:
+    """A like cell on the outputs, its first arc's pair taking them and its other inputs held."""
+    arc = cell.arcs[0]
+    load = {arc.pair[0]: "q_t", arc.pair[1]: "q_c", cell.outputs[0]: "l_t", cell.outputs[1]: "l_c"}
+    load.update({pin: f"lh_{pin.lower()}" for pin in held_levels(arc.states()[0], cell.levels,
+                                                                characterise.evaluate, 0)})
+    return load
+
+
+def bench_deck(cell: Cell, setting: Setting, title: str, netlists: list, vdd: float, stimulus: list,
+               device: dict, stop_ps: float, recorded: tuple, probes: list, drivers: list = ()) -> str:
+    """The frame every timing deck shares: supplies and bias, the device between stimulus and a like load,
+    and the waveforms of the recorded input pair, the outputs and the device's supply current."""
+    lines = [
+        f"* {cell.name} {title}",
+        setting.header,
+        *[f".include {path}" for path in netlists],
+        *spice.fixture_includes(netlists),
+        f"VCC VCC 0 {vdd}",
+        "VDUT vcc_dut VCC 0",
+        "VEE VEE 0 0",
+        *spice.fixture_lines(),
+        *stimulus,
+        *held_sources("lh", cell, cell.arcs[0].states()[0], setting.vdd),
+        *drivers,
+        cell.instance("DUT", device),
+        cell.instance("LOAD", load_nets(cell)),
+        f".tran {STEP_PS}p {stop_ps:.1f}p",
+        ".control",
+        "run",
+        f"wrdata wave.txt v({recorded[0]}) v({recorded[1]}) v(q_t) v(q_c) i(VDUT)",
+        *(["wrdata nodes.txt " + " ".join(f"v({node})" for node in probes)] if probes else []),
+        "echo drecl_done = 1",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
 def chain_deck(cell: Cell, setting: Setting, drive_points: list, stop_ps: float, vdd: float,
                probes: list = (), arc: Arc = None, state: dict = None, drivers: int = CHAIN_DRIVERS,
                offset_v: float = 0.0) -> str:
@@ -147,40 +187,12 @@ def chain_deck(cell: Cell, setting: Setting, drive_points: list, stop_ps: float,
     wave_complement = " ".join(f"{time:.4f}p {high - share * (high - low):.6f}" for time, share in drive_points)
     sources = [f"VIN_T e_t 0 pwl({wave_true})", f"VIN_C e_c 0 pwl({wave_complement})"]
 
-    device = cell.device_nets(arc, state)
-    load_arc = cell.arcs[0]
-    load = {load_arc.pair[0]: "q_t", load_arc.pair[1]: "q_c", cell.outputs[0]: "l_t", cell.outputs[1]: "l_c"}
-    load.update({pin: f"lh_{pin.lower()}" for pin in held_levels(load_arc.states()[0], cell.levels,
-                                                                characterise.evaluate, 0)})
     for path in netlists[1:]:
         if not Path(path).exists():
             raise spice.SimulationError(f"{path} is missing: run signoff extract first")
-    lines = [
-        f"* {cell.name} bench",
-        setting.header,
-        *[f".include {path}" for path in netlists],
-        *spice.fixture_includes(netlists),
-        f"VCC VCC 0 {vdd}",
-        "VDUT vcc_dut VCC 0",
-        "VEE VEE 0 0",
-        *spice.fixture_lines(),
-        *sources,
-        *held_sources("h", cell, state, setting.vdd),
-        *held_sources("lh", cell, load_arc.states()[0], setting.vdd),
-        *driver_lines,
-        cell.instance("DUT", device),
-        cell.instance("LOAD", load),
-        f".tran {STEP_PS}p {stop_ps:.1f}p",
-        ".control",
-        "run",
-        f"wrdata wave.txt v({recorded[0]}) v({recorded[1]}) v(q_t) v(q_c) i(VDUT)",
-        *(["wrdata nodes.txt " + " ".join(f"v({node})" for node in probes)] if probes else []),
-        "echo drecl_done = 1",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    stimulus = [*sources, *held_sources("h", cell, state, setting.vdd)]
+    return bench_deck(cell, setting, "bench", netlists, vdd, stimulus, cell.device_nets(arc, state), stop_ps,
+                      recorded, probes, driver_lines)
 
 
 WAVE_NAMES = ["in_t", "in_c", "out_t", "out_c", "i_vcc"]
@@ -306,8 +318,8 @@ def clock_deck(cell: Cell, setting: Setting, edge: Edge, vdd: float, probes: lis
 
     def pwl(pin: str, points: list, inverted: bool) -> str:
         low, high = cell.drive(setting.vdd, pin)
-        text = " ".join(f"{time:.4f}p {(high - share * (high - low)) if inverted else (low + share * (high - low)):.6f}"
-                        for time, share in points)
+        shares = [(time, 1 - share if inverted else share) for time, share in points]
+        text = " ".join(f"{time:.4f}p {low + share * (high - low):.6f}" for time, share in shares)
         return f"pwl({text})"
 
     clock_points = [(0, 1), (times["hold_first"], 1), (times["hold_first"] + edge.ramp_ps, 0),
@@ -316,39 +328,20 @@ def clock_deck(cell: Cell, setting: Setting, edge: Edge, vdd: float, probes: lis
                     (times["load_down"], 0), (times["load_down"] + edge.ramp_ps, 1)]
     data_points = [(0, 0), (times["data_up"], 0), (times["data_up"] + data_ramp, 1),
                    (times["data_down"], 1), (times["data_down"] + data_ramp, 0)]
-    nets = {clock[0]: "c_t", clock[1]: "c_c", data[0]: "d_t", data[1]: "d_c", cell.outputs[0]: "q_t",
-            cell.outputs[1]: "q_c", "VCC": "vcc_dut"}
-    load_arc = cell.arcs[0]
-    load = {load_arc.pair[0]: "q_t", load_arc.pair[1]: "q_c", cell.outputs[0]: "l_t", cell.outputs[1]: "l_c"}
-    load.update({pin: f"lh_{pin.lower()}" for pin in held_levels(load_arc.states()[0], cell.levels,
-                                                                characterise.evaluate, 0)})
-    lines = [
-        f"* {cell.name} clock bench",
-        setting.header,
-        f".include {setting.netlist}",
-        *spice.fixture_includes([setting.netlist]),
-        f"VCC VCC 0 {vdd}",
-        "VDUT vcc_dut VCC 0",
-        "VEE VEE 0 0",
-        *spice.fixture_lines(),
+    stimulus = [
         f"VCLK_T c_t 0 {pwl(clock[0], clock_points, False)}",
         f"VCLK_C c_c 0 {pwl(clock[0], clock_points, True)}",
         f"VDATA_T d_t 0 {pwl(data[0], data_points, False)}",
         f"VDATA_C d_c 0 {pwl(data[0], data_points, True)}",
-        *held_sources("lh", cell, load_arc.states()[0], setting.vdd),
-        cell.instance("DUT", nets),
-        cell.instance("LOAD", load),
-        f".tran {STEP_PS}p {times['stop']:.1f}p",
-        ".control",
-        "run",
-        "wrdata wave.txt v(c_t) v(c_c) v(q_t) v(q_c) i(VDUT)",
-        *(["wrdata nodes.txt " + " ".join(f"v({node})" for node in probes)] if probes else []),
-        "echo drecl_done = 1",
-        ".endc",
-        ".end",
-        "",
     ]
-    return "\n".join(lines)
+    return bench_deck(cell, setting, "clock bench", [setting.netlist], vdd, stimulus, clock_nets(cell),
+                      times["stop"], ("c_t", "c_c"), probes)
+
+
+def clock_nets(cell: Cell) -> dict:
+    clock, data = cell.generator.CLOCKED["clock"], cell.generator.CLOCKED["data"]
+    return {clock[0]: "c_t", clock[1]: "c_c", data[0]: "d_t", data[1]: "d_c", cell.outputs[0]: "q_t",
+            cell.outputs[1]: "q_c", "VCC": "vcc_dut"}
 
 
 def clock_timing(wave: dict, times: dict) -> dict:
@@ -373,8 +366,8 @@ def clock_timing(wave: dict, times: dict) -> dict:
             middle = (measure.level(time, wave[name], *before_up) + measure.level(time, wave[name], *before_down)) / 2
             crossings.append(measure.crossing(time, wave[name], middle, sense, clock_cross - 5))
         result[f"{edge}_skew"] = crossings[0] - crossings[1]
-    result["swing"] = min(abs(measure.level(time, wave[name], *before_down) - measure.level(time, wave[name], *before_up))
-                          for name in ("out_t", "out_c"))
+    result["swing"] = min(abs(measure.level(time, wave[name], *before_down) -
+                              measure.level(time, wave[name], *before_up)) for name in ("out_t", "out_c"))
     result["supply"] = -measure.level(time, wave["i_vcc"], *before_up)
     return result
 
@@ -591,10 +584,7 @@ def headroom_bench(name: str, setting: Setting) -> dict:
 
 def clocked_headroom(cell: Cell, setting: Setting) -> dict:
     """Stress over the clock sequence, which passes through the transparent and the holding state."""
-    clock, data = cell.generator.CLOCKED["clock"], cell.generator.CLOCKED["data"]
-    outside = {clock[0]: "c_t", clock[1]: "c_c", data[0]: "d_t", data[1]: "d_c", cell.outputs[0]: "q_t",
-               cell.outputs[1]: "q_c", "VCC": "vcc_dut"}
-    terminals = cell.npn_terminals(outside)
+    terminals = cell.npn_terminals(clock_nets(cell))
     nodes = sorted({node for _, *nets in terminals for node in nets})
     spice.run(clock_deck(cell, setting, STRAIGHT_EDGE, setting.vdd, nodes), setting.folder)
     wave = measure.read_wrdata(setting.folder / "wave.txt", WAVE_NAMES)

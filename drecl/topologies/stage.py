@@ -110,7 +110,8 @@ def pair_resistors(canvas: Canvas, found: dict, pair: Pair, xs: tuple, y: float)
         raise ValueError(f"{canvas.name}: pair {'/'.join(pair.devices)} is too close for its emitter resistors")
     head, foot = shape["pins"]["2"], shape["pins"]["1"]
     resistor_y = y - head.cy
-    placed = (centre - RESISTOR_SPACE_UM / 2 - shape["outline"].x1, centre + RESISTOR_SPACE_UM / 2 - shape["outline"].x0)
+    placed = (centre - RESISTOR_SPACE_UM / 2 - shape["outline"].x1,
+              centre + RESISTOR_SPACE_UM / 2 - shape["outline"].x0)
 
     half = STRIP_UM / 2
     for name, x, resistor_x in zip(pair.devices, xs, placed):
