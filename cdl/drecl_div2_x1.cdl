@@ -28,8 +28,17 @@ QSCN SE1 CLK_N ST_QSCN VEE npn13G2 le=0.9u we=0.07u Nx=1
 XRD_QSCN ST_QSCN ST VEE rppd w=2u l=0.5u b=0
 QST ST VB SET VEE npn13G2 le=0.9u we=0.07u Nx=1
 XRSE SET VEE VEE rppd w=2u l=3.6u b=0
-QFQ VCC QI Q VEE npn13G2 le=0.9u we=0.07u Nx=1
+XRL_BQ VCC BQ VEE rppd w=2u l=2.05u b=0
+XRL_BQ_N VCC BQ_N VEE rppd w=2u l=2.05u b=0
+QB BQ_N QI BE_QB VEE npn13G2 le=0.9u we=0.07u Nx=1
+XRD_QB BE_QB BE VEE rppd w=2u l=0.5u b=0
+QBN BQ QI_N BE_QBN VEE npn13G2 le=0.9u we=0.07u Nx=1
+XRD_QBN BE_QBN BE VEE rppd w=2u l=0.5u b=0
+QBD BE BE BT VEE npn13G2 le=0.9u we=0.07u Nx=1
+QBT BT VB BS VEE npn13G2 le=0.9u we=0.07u Nx=1
+XRBE BS VEE VEE rppd w=2u l=3.6u b=0
+QFQ VCC BQ Q VEE npn13G2 le=0.9u we=0.07u Nx=1
 XRFQ Q VEE VEE rppd w=1u l=8.56u b=0
-QFQN VCC QI_N Q_N VEE npn13G2 le=0.9u we=0.07u Nx=1
+QFQN VCC BQ_N Q_N VEE npn13G2 le=0.9u we=0.07u Nx=1
 XRFQN Q_N VEE VEE rppd w=1u l=8.56u b=0
 .ENDS drecl_div2_x1

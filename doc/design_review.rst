@@ -476,7 +476,82 @@ Three choices of the benches depart from an ideal current source into every net,
 
 In the divide-by-2, Q, Q_N, se0_qsd and se0_qsdn upset at 50 fC by holding back the output change just after the loading edge by 6 ps to 8.5 ps, which the 5 ps rule counts, while the storage nets of the master and the slave flip the stored value outright.
 
-11. Not reached
+11. Output buffer of the divide-by-2
+====================================
+
+The divide-by-2 missed its skew limit by the mechanism of the MUX2's select arc. A simulation of the extracted latch at tt, with zero-volt probes in every collector of the data, storage and clock pairs and a clock of 10 ps slew, shows it on a loading edge. While the latch holds, the data pair's common emitter sits at 2.603 V, 0.29 V above its level while tracking (2.318 V). When the clock pair hands the tail to the data pair, the tail current first discharges that node, and the tail node dips as the clock crosses, so the current drawn from the loads falls from 0.99 mA to 0.66 mA for about 10 ps. Both outputs rise by up to 16 mV, the released output crosses early and the output that the data pair pulls down crosses late. The slave of the divide-by-2 does the same on every rising clock edge, and its followers passed the common-mode step on to Q and Q_N.
+
+The candidates below were simulated on copies of the extracted divide-by-2 with the divider bench, skew taken as the worst over the edge from two like dividers and the 5, 15 and 40 ps ramps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Candidate
+     - Skew tt / ss (ps)
+     - Delay tt / ss (ps)
+     - Toggle tt / ss (GHz)
+   * - cell without a buffer (sign-off run of 534bb39)
+     - 3.65 / 5.18
+     - 13.98 / 17.19
+     - 29.06 / 25.38
+   * - 4 fF from CLK_N to QI and QI_N, and from CLK to M and M_N
+     - 2.42 / 3.75
+     - 15.35 / 18.74
+     - not run
+   * - the same with 6 fF
+     - 1.67 / 2.91
+     - 16.02 / 19.51
+     - not run
+   * - the same with 8 fF
+     - 1.26 / 1.98
+     - 16.69 / 20.27
+     - not run
+   * - the extracted drecl_buf_x1 between the slave and the followers, with no wiring added
+     - 0.51 / 0.58
+     - 17.61 / 22.06
+     - 44.8 / 32.4
+   * - the buffer as drawn (sign-off run of this change)
+     - 0.54 / 0.61
+     - 19.80 / 24.46
+     - 38.10 / 29.06
+
+The capacitors put the charge that the data pair's emitter takes back onto the outputs from the clock, but the charge needed depends on the clock edge, and with 8 fF the 15 ps ramp was over-compensated (rise and fall skew +0.60 ps and -1.26 ps) while the 5 ps ramp was not (-0.83 ps and -0.01 ps). Coupled from CLK_N alone, they put 16 fF more on the next divider's CLK_N than on its CLK, and with 8 fF the driving divider's Q crossed 1.6 ps before Q_N on both edges. On the latch, 6 fF from CLK_N to Q and Q_N gave 0.96 ps at tt and 1.24 ps at ss, while 2 fF to 8 fF from CLK_N to the data pair's emitter made its skew worse (3.30 ps to 3.59 ps at tt against 3.19 ps).
+
+The divide-by-2 now has a one-level buffer stage between the slave and the followers, drawn as drecl_buf_x1 with its own ring, diode, tail and loads at 1 mA. Its pair sees only the difference of the slave's outputs, so the common-mode step of the loading edge does not reach Q and Q_N. The loop from the slave back to the master is unchanged. The cell grows from 84.00 um to 107.52 um and its supply current from 4 mA to 5 mA.
+
+Extraction of the drawn cell found two layout effects on the way, each from a load on BQ that BQ_N lacked. With the followers where they stood, between the latches, BQ and BQ_N ran about 50 um from the buffer to them, and 4 fF more on BQ skewed Q against Q_N by about 1 ps on every edge (1.43 ps at tt). The followers now stand at the junction of the slave and the buffer. BQ's track then still ran 10.9 um further than BQ_N's, to the farther follower, which gave 0.86 ps at tt and 0.92 ps at ss. The output channel now holds six tracks at 0.72 um in mirror order (BQ, QI, M_N, M, QI_N, BQ_N), each true net has the same kind of neighbour as its complement, the two BQ tracks span the same length, and of each pair of stubs to the two tracks the shorter runs on, unconnected, to the farther track. The skew of the drawn cell is 0.54 ps at tt and 0.61 ps at ss.
+
+The change was reviewed once by a reviewer who saw only the brief, the plan and the change, with the extracted netlists, and who ran schematic and extracted simulations of it. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - B1
+     - The buffer's outputs BQ and BQ_N fail 50 fC when struck just after the loading edge. In the review's bench a strike on BQ 10 ps after the rising clock crossing turns Q for 9.4 ps, at 33 fC, and BQ_N fails at 37.5 fC. Held, BQ holds (58.9 fC at tt, 51.6 fC at ss).
+     - medium
+     - Not fixed. The upset bench of the drawn cell gives 29.7 fC (BQ_N) and 31.6 fC (BQ) just after the edge. The share at tt rises from 50 % (11 of 22 nets) to 62 % (18 of 29), and the least charge falls from 38 fC to 29.7 fC, because qi and qi_n now also miss at 29.7 fC and 31.6 fC just after the edge. The review's remedy, a stage of drive x2 (2 mA, Nx = 2, half the load), held 50 fC in its schematic estimate but costs 1 mA more and needs a specification key for a stage of its own drive.
+     - upset_div2_x1 in the sign-off run of this change; the pending row of the divide-by-2's critical charge.
+   * - B2
+     - The plan finds a pair as two devices whose emitters share a net, and with emitter resistors no two devices of the buffer's pair share one, so the ring, spacing and orientation rules would not reach it.
+     - medium
+     - Already fixed by D1 of section 6: a pair is two npn13G2 whose emitters reach one net directly or through one resistor each.
+     - hardening_div2_x1 finds 7 pairs, 2 of them storage pairs, and tests/test_hardening.py counts 7 pairs from the schematic.
+   * - B3
+     - The divide-by-2's share of nets that hold 50 fC is far under the 90 % target with or without the change.
+     - high
+     - Not caused by the change and not fixed; it stands on the pending list with its misses.
+     - upset_div2_x1.
+
+The reviewer found these claims to hold: the largest Vce of the added stage at the four extremes (1.264 V, its tail at 3.465 V and 85 C) and its largest forward Vbc (0.358 V, 0.377 V with the wcs models), the levels of QI, BQ and the follower bases (level 1) and of Q (level 2), the unchanged loop, the skew (at most 0.64 ps at tt and 0.72 ps at ss in the review's benches), the ss swing of 261.5 mV to 264.8 mV, the buffer's tail current at the four extremes (-6.9 % to +5.2 %), the ripple figure and the supply current of about 5 mA. It warned that the ss delay of the inserted buffer was within 5.4 fF a net of the 25 ps limit, and the drawn cell gives 24.46 ps, so the margin is 0.54 ps. The tail error at ss is -14.67 % against the -15 % limit, from the shared bias design, as before the change (-14.3 %).
+
+12. Not reached
 ===============
 
 Neither review reached the Liberty thresholds for 300 mV pins, start states of the latch and DFF, coupling into the VB rail, IR drop along a long row, follower rise and fall skew, or memory. The first of these is settled for drecl_buf_x1: its Liberty delays are taken at 50 % of the drive levels and of the output's own swing, and the arcs check of ``signoff run`` passes on them at tt and ss.

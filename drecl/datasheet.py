@@ -42,6 +42,9 @@ STACK_BUDGET = {
         ("Upper pair, off", 0.98),
         ("Lower pair, conducting", 0.78),
         ("Tail", 0.94),
+        ("Buffer pair, conducting", 0.58),
+        ("Buffer diode", 0.88),
+        ("Buffer tail", 0.95),
         ("Emitter follower, low input", 1.18),
     ],
     "bias": [
@@ -64,9 +67,10 @@ DESCRIPTIONS = {
               "steers the tail current between them. The data and clock pairs have 100 ohm emitter resistors; the "
               "storage pair has none, which keeps its critical charge.",
     "div2":   "a master-slave CML divide-by-2: Q toggles on each rising CLK. The master latch is transparent while "
-              "CLK is low and takes the slave's complement; the slave is transparent while CLK is high. Emitter "
-              "followers shift the slave's outputs to level 2, so Q and Q_N can clock a next divide-by-2. The cell "
-              "starts with Q low.",
+              "CLK is low and takes the slave's complement; the slave is transparent while CLK is high. A "
+              "one-level buffer, drawn as drecl_buf_x1, takes the slave's outputs, so the common-mode step of "
+              "each loading edge does not reach Q and Q_N. Emitter followers shift the buffer's outputs to "
+              "level 2, so Q and Q_N can clock a next divide-by-2. The cell starts with Q low.",
     "bias":   "the tail bias of a row. Two Vbe multipliers fed from VCC set VB to about 1.57 Vbe through "
               "an emitter follower, so every tail with 500 ohm of degeneration carries about 0.57 Vbe / 500 ohm. "
               "A resistor from VCC into the upper multiplier cancels most of the supply dependence.",
@@ -256,8 +260,8 @@ def markdown(cell: str, values: dict, rows: dict, identity: str, area: float, wi
             lines.append(f"| {net} | {charge} | {sense} | {case} | {'yes' if holds(charge) else 'no'} |")
 
     lines += ["", f"## {6 if charges else 5}. Area", "",
-              f"The cell is {width:.2f} um wide and {height:.2f} um high ({area:.1f} um2), a block on the slice "
-              "grid of 0.48 um by 0.42 um.", ""]
+              f"The cell is {width:.2f} um wide and {height:.2f} um high ({area:.1f} um2), a row cell on "
+              "drecl_site (0.48 um by 42.00 um).", ""]
     return "\n".join(lines)
 
 

@@ -41,7 +41,7 @@ STAGES = {
     "buffer":  (1,     0),
     "mux2":    (1,     0),
     "latch":   (1,     0),
-    "div2":    (2,     2),
+    "div2":    (3,     2),
 }
 
 # Every Vbe of the bias stack is taken at 0.86 V, as the stack runs near 0.3 mA. The result,

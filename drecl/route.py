@@ -35,6 +35,7 @@ class Channel:
     pins:   list = field(default_factory=list)
     pitch:  float = TRACK_PITCH_UM
     stubs:  list = field(default_factory=list)
+    matched: list = field(default_factory=list)
 
     def __post_init__(self):
         # a channel with pins keeps its tracks on the router's Metal3 grid, so that the pins are reached in
@@ -80,6 +81,19 @@ class Channel:
             via(self.canvas, 2, x, rail_y)
         self.stubs.append(Stub(net, x, min(rail_y, track), max(rail_y, track)))
 
+    def stub_pair(self, first: tuple, second: tuple):
+        """Stubs of a true net and its complement, each (net, x, y) from the same side of the channel. The
+        stub to the nearer track runs on, unconnected, to the farther one, so both carry the same length of
+        Metal2 across the same tracks."""
+        self.stub(*first)
+        self.stub(*second)
+        (near_net, near_x, near_y), (far_net, _, _) = sorted(
+            (first, second), key=lambda end: abs(self.track_y(end[0]) - end[2]))
+        start, end = self.track_y(near_net), self.track_y(far_net)
+        half = STUB_UM / 2
+        self.canvas.rect("Metal2", near_x - half, min(start, end) - half, near_x + half, max(start, end) + half)
+        self.stubs.append(Stub(near_net, near_x, min(start, end), max(start, end)))
+
     def cross(self, net: str, x: float, y0: float, y1: float):
         """Record a Metal2 wire that the caller draws across the channel, so finish keeps every stub clear of it."""
         self.stubs.append(Stub(net, x, min(y0, y1), max(y0, y1)))
@@ -106,10 +120,13 @@ class Channel:
                 if _meet(first, second):
                     raise ValueError(f"{self.canvas.name}: stubs of {first.net} and {second.net} meet near x = {first.x}")
         half = TRACK_UM / 2
+        partner = {first: second for pair in self.matched for first, second in (pair, pair[::-1])}
         for net in self.nets:
             xs = [stub.x for stub in self.stubs if stub.net == net]
             if len(xs) < (1 if net in self.pins else 2):
                 raise ValueError(f"{self.canvas.name}: net {net} has {len(xs)} stub(s) on its track")
+            # a matched true and complement track span the same length
+            xs += [stub.x for stub in self.stubs if stub.net == partner.get(net)]
             y = self.track_y(net)
             reach = PIN_REACH_UM if net in self.pins else 0.25
             track = Box(min(xs) - reach, y - half, max(xs) + reach, y + half)

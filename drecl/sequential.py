@@ -17,7 +17,7 @@ PUSHOUT          = 0.10
 GLITCH           = 0.20
 BISECTION_STEPS  = 10
 SEARCH_PS        = (-40.0, 60.0)
-PULSE_PS         = (2.0, 80.0)
+PULSE_LONGEST_PS = 80.0
 SETTLE_PS        = 200.0
 QUIET_PS         = 150.0
 DIVIDER_PHASE_PS = 2000.0
@@ -180,18 +180,17 @@ def clock_point(cell, netlist, corner, ports, outputs, pins: dict, kind: str, dr
 CLOSE_PS = 400.0
 
 
-def constraint_run(cell, netlist, corner, ports, output, pins, drive, middle, clock_slew_ns, data_slew_ns,
-                   load_pf, rising_data: bool, offset_ps: float, hold: bool, folder: Path) -> dict:
+def constraint_run(cell, netlist, corner, ports, output, pins, drive, clock_slew_ns, data_slew_ns, load_pf,
+                   rising_data: bool, offset_ps: float, hold: bool, folder: Path) -> dict:
     """Data moves offset_ps before (setup) or after (hold) the clock closes the latch at CLOSE_PS."""
     data_low, data_high = drive["data"]
     clock_low, clock_high = drive["clock"]
+    start = 0 if rising_data else 1
     if hold:
         # the new value arrives well ahead, and the edge after the clock is the one that must not pass
         edges = [(CLOSE_PS - 200.0, data_slew_ns), (CLOSE_PS + offset_ps, data_slew_ns)]
-        start = 0 if rising_data else 1
     else:
         edges = [(CLOSE_PS - offset_ps, data_slew_ns)]
-        start = 0 if rising_data else 1
     waves = {pins["data"]: Wave(data_low, data_high, start, edges),
              pins["clock"]: Wave(clock_low, clock_high, 1, [(CLOSE_PS, clock_slew_ns)])}
     return simulate(cell, netlist, corner, ports, [output, complement(output)], waves, load_pf,
@@ -242,8 +241,8 @@ def setup_point(cell, netlist, corner, ports, output, pins, drive, middle, clock
     runs = iter(range(100))
 
     def delay(offset):
-        wave = constraint_run(cell, netlist, corner, ports, output, pins, drive, middle, clock_slew_ns,
-                              data_slew_ns, load_pf, rising_data, offset, False, Path(folder) / f"run{next(runs)}")
+        wave = constraint_run(cell, netlist, corner, ports, output, pins, drive, clock_slew_ns, data_slew_ns,
+                              load_pf, rising_data, offset, False, Path(folder) / f"run{next(runs)}")
         return setup_delay(wave, output, pins["data"], drive, middle, rising_data, offset)
 
     reference = delay(SEARCH_PS[1])
@@ -263,8 +262,8 @@ def hold_point(cell, netlist, corner, ports, output, pins, drive, middle, swing,
     runs = iter(range(100))
 
     def works(offset):
-        wave = constraint_run(cell, netlist, corner, ports, output, pins, drive, middle, clock_slew_ns,
-                              data_slew_ns, load_pf, rising_data, offset, True, Path(folder) / f"run{next(runs)}")
+        wave = constraint_run(cell, netlist, corner, ports, output, pins, drive, clock_slew_ns, data_slew_ns,
+                              load_pf, rising_data, offset, True, Path(folder) / f"run{next(runs)}")
         return hold_glitch(wave, output, middle, swing, rising_data) <= GLITCH
 
     return bisect(works, SEARCH_PS[0], SEARCH_PS[1])
@@ -331,4 +330,4 @@ def pulse_point(cell, netlist, corner, ports, outputs, pins, kind, drive, middle
         found = delay(width)
         return found is not None and found <= reference * (1 + PUSHOUT)
 
-    return bisect(works, ramp_ps(slew_ns) + 0.5, PULSE_PS[1])
+    return bisect(works, ramp_ps(slew_ns) + 0.5, PULSE_LONGEST_PS)

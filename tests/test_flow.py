@@ -49,7 +49,8 @@ def assert_stopped(result: subprocess.CompletedProcess, inputs: Path, *messages:
 # failed steps
 # ------------------------------------------------------------------------------
 def test_placement_over_full_core_stops(inputs):
-    result = flow(inputs, BLOCK_CORE_WIDTH=100)
+    # two rows of 130 um hold 260 um of the block's 342.24 um of cells, the divider (107.52 um) included
+    result = flow(inputs, BLOCK_CORE_WIDTH=130)
     assert_stopped(result, inputs, r"\[ERROR GPL-0301\] Utilization [0-9.]+ % exceeds 100%")
 
 

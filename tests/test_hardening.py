@@ -363,7 +363,7 @@ def test_the_buffer_pair_spacing_matches_the_generator_coordinates(tmp_path):
 # pairs counted from netlists
 # ------------------------------------------------------------------------------
 @pytest.mark.parametrize("name, pairs, storage", [("drecl_buf_x1", 1, 0), ("drecl_mux2_x1", 3, 0),
-                                                  ("drecl_latch_x1", 3, 1), ("drecl_div2_x1", 6, 2),
+                                                  ("drecl_latch_x1", 3, 1), ("drecl_div2_x1", 7, 2),
                                                   ("drecl_bias", 0, 0)])
 def test_pairs_are_counted_from_each_schematic(name, pairs, storage):
     spec = load_spec(ROOT / "cells" / f"{name}.yaml")

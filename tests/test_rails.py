@@ -81,7 +81,7 @@ def test_supply_current_of_each_topology():
     currents = {name: rails.supply_ma(load_spec(ROOT / "cells" / f"{name}.yaml"))
                 for name in ("drecl_buf_x1", "drecl_mux2_x1", "drecl_latch_x1", "drecl_div2_x1")}
     assert currents == pytest.approx({"drecl_buf_x1": 1.0, "drecl_mux2_x1": 1.0, "drecl_latch_x1": 1.0,
-                                      "drecl_div2_x1": 4.0})
+                                      "drecl_div2_x1": 5.0})
 
 
 # ------------------------------------------------------------------------------
@@ -179,11 +179,11 @@ def test_exit_status_of_the_command(capsys):
 # strap pitch
 # ------------------------------------------------------------------------------
 def test_block_pitch_is_set_by_the_divider_current():
-    # drecl_div2_x1 draws 4 mA over 84 um; half a pitch may carry 2.7728 mA, so the pitch is at most
-    # 2 * 2.7728 / (4 / 84) = 116.46 um, 116.16 um on the site grid
+    # drecl_div2_x1 draws 5 mA over 107.52 um; half a pitch may carry 2.7728 mA, so the pitch is at most
+    # 2 * 2.7728 / (5 / 107.52) = 119.25 um, 119.04 um on the site grid
     pitch = rails.strap_pitch(BLOCK)
     assert pitch.cell == "drecl_div2_x1"
-    assert pitch.pitch_um == pytest.approx(116.16)
+    assert pitch.pitch_um == pytest.approx(119.04)
     assert pitch.layer == "Metal1"
 
 
@@ -194,7 +194,7 @@ def test_a_light_row_pitch_is_set_by_the_drop():
     assert pitch.drop_mv < 5.0
 
 
-@pytest.mark.parametrize("density", [4 / 84, 1 / 42.24])
+@pytest.mark.parametrize("density", [5 / 107.52, 1 / 42.24])
 def test_one_site_more_than_the_pitch_fails(density):
     layers = rails.read_technology()
     pitch = rails.pitch_for(density, layers)

@@ -88,7 +88,7 @@ def test_setup_just_past_its_pushout_fails(monkeypatch):
     delays = {60.0: reference, 10.0: reference * (1 + sequential.PUSHOUT) + 0.01}
 
     def fake_run(*arguments):
-        offset = arguments[12]
+        offset = arguments[11]
         return setup_run(offset, delays.get(offset, reference))
 
     monkeypatch.setattr(sequential, "constraint_run", fake_run)
@@ -102,7 +102,7 @@ def test_setup_at_its_pushout_passes(monkeypatch):
     delays = {60.0: reference, 10.0: reference * (1 + sequential.PUSHOUT) - 0.01}
 
     def fake_run(*arguments):
-        offset = arguments[12]
+        offset = arguments[11]
         return setup_run(offset, delays.get(offset, reference))
 
     monkeypatch.setattr(sequential, "constraint_run", fake_run)

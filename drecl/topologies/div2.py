@@ -8,7 +8,7 @@ from drecl.netlist import Circuit
 from drecl.slice import via
 from drecl.topologies import twolevel
 from drecl.topologies.stage import FOLLOWER_WIDTH_UM, Pair, follower_length, follower_schematic, stage_devices
-from drecl.topologies.twolevel import Topology
+from drecl.topologies.twolevel import Buffer, Topology
 
 PORTS    = ["CLK", "CLK_N", "Q", "Q_N", "VB", "VCC", "VEE"]
 LEVELS   = {"CLK": 2, "CLK_N": 2, "Q": 2, "Q_N": 2}
@@ -22,7 +22,8 @@ ARCS     = []
 CHARGE_ONLY = [(("CLK", "CLK_N"), {})]
 
 # The master is transparent while CLK is low and takes the slave's complement; the slave is transparent
-# while CLK is high, so QI toggles on each rising CLK. Followers shift QI and QI_N to level 2.
+# while CLK is high, so QI toggles on each rising CLK. A buffer stage takes QI and QI_N, and followers shift
+# its outputs to level 2.
 MASTER = Topology(
     ports=tuple(PORTS),
     levels=LEVELS,
@@ -45,13 +46,26 @@ SLAVE = Topology(
     lower=Pair(("QSC", "QSCN"), ("CLK", "CLK_N"), ("SE0", "SE1"), "ST"),
     stored=("QI", "QI_N"),
 )
-FOLLOWERS = (("QFQ", "QI", "Q"), ("QFQN", "QI_N", "Q_N"))
+# The slave's loading edge first spends the tail current on its data pair's common emitter, so the
+# slave's outputs rise together for about 10 ps and their single-ended crossings part by 3 to 5 ps. The
+# buffer's pair sees only their difference.
+BUFFER = Buffer(
+    pair=Pair(("QB", "QBN"), ("QI", "QI_N"), ("BQ_N", "BQ"), "BE"),
+    outputs=("BQ", "BQ_N"),
+    diode="QBD",
+    tail="QBT",
+    degeneration="XRBE",
+    tail_collector="BT",
+    tail_emitter="BS",
+)
+FOLLOWERS = (("QFQ", "BQ", "Q"), ("QFQN", "BQ_N", "Q_N"))
 
 
 def schematic(spec) -> Circuit:
     circuit = Circuit(spec.name, list(PORTS), levels=dict(LEVELS))
     twolevel.add_stack(circuit, spec, MASTER, tail="QMT", degeneration="XRME", tail_emitter="MET")
     twolevel.add_stack(circuit, spec, SLAVE, tail="QST", degeneration="XRSE", tail_emitter="SET")
+    twolevel.add_buffer(circuit, spec, BUFFER)
     for device, base, emitter in FOLLOWERS:
         follower_schematic(circuit, spec, device, base, emitter)
     return circuit
@@ -60,13 +74,17 @@ def schematic(spec) -> Circuit:
 # ------------------------------------------------------------------------------
 # layout
 # ------------------------------------------------------------------------------
-# Both latches share the output channel, because each one's data pair takes the other's outputs. Every true
-# net lies two tracks (2.4 um) from its complement, since four tracks at the latch's 1.4 um would not fit.
-OUTPUT_NETS        = ["M", "QI", "M_N", "QI_N"]
-OUTPUT_PITCH_UM    = 1.20
+# Both latches and the buffer share the output channel, because each one's data pair takes the other's
+# outputs. The tracks are a mirror image, so each true net has the same kind of neighbour as its
+# complement, and every neighbour but the master's own complement moves in phase with it (M with QI_N).
+# BQ and BQ_N take the outer tracks, beside nothing but the buffer's own inputs, because a load of 4 fF
+# more on one of them skews Q against Q_N by about 1 ps. The pitch keeps the top track's stubs clear of
+# the followers' emitter metal above it.
+OUTPUT_NETS        = ["BQ", "QI", "M_N", "M", "QI_N", "BQ_N"]
+OUTPUT_PITCH_UM    = 0.72
 
-# Q and Q_N each run down a lane beside the boundary of the two stacks, inside the rings but clear of their
-# devices, from a follower above the rings to a pull-down in the free room of the lower row.
+# Q and Q_N each run down a lane beside the junction of the slave and the buffer, inside the rings but
+# clear of their devices, from a follower above the rings to a pull-down in the free room of the lower row.
 LANE_UM            = 1.92
 FOLLOWER_OFFSET_UM = 1.92
 STUB_OFFSET_UM     = 1.60
@@ -87,31 +105,35 @@ def layout(spec) -> Canvas:
 
     master_width = twolevel.stack_width(spec, MASTER, found)
     slave_width = twolevel.stack_width(spec, SLAVE, found)
-    width = template.slice_width(master_width + slave_width)
+    buffer_width = twolevel.buffer_width(spec, BUFFER, found)
+    width = template.slice_width(master_width + slave_width + buffer_width)
     canvas = Canvas(spec.name, width, template.HEIGHT_UM)
     template.rails(canvas)
 
-    # ------------------------------------------------ latches, the master on the left
-    boundary = width / 2
+    # ------------------------------------------------ latches, the master on the left, then the buffer
+    boundary = (width - buffer_width) / 2
     middle = twolevel.middle_nets(MASTER, OUTPUT_NETS)
     middle += [net for net in twolevel.middle_nets(SLAVE, OUTPUT_NETS) if net not in middle]
     frame = twolevel.shared_rows(canvas, found, middle, OUTPUT_NETS, pins=list(LEVELS), output_pitch=OUTPUT_PITCH_UM)
-    master_tail = twolevel.draw_stack(frame, spec, MASTER, boundary - master_width, master_width, "m", "QMT", "XRME")
-    twolevel.draw_stack(frame, spec, SLAVE, boundary, slave_width, "s", "QST", "XRSE")
+    frame.outputs.matched.append(BUFFER.outputs)
+    twolevel.draw_stack(frame, spec, MASTER, boundary - master_width, master_width, "m", "QMT", "XRME")
+    slave_tail = twolevel.draw_stack(frame, spec, SLAVE, boundary, slave_width, "s", "QST", "XRSE")
+    junction = boundary + slave_width
+    buffer_lower = twolevel.draw_buffer(frame, spec, BUFFER, junction, width - junction, "b")
 
     # ------------------------------------------------ emitter followers
-    # free room of the lower row, from the master's tail to the slave's lower ring
-    _, _, _, slave_lower = twolevel.row_widths(spec, SLAVE, found)
-    room = (master_tail.x1 + PULLDOWN_GAP_UM, boundary + (slave_width - slave_lower) / 2 - PULLDOWN_GAP_UM)
+    # free room of the lower row, from the slave's tail to the buffer's diode
+    room = (slave_tail.x1 + PULLDOWN_GAP_UM, buffer_lower - PULLDOWN_GAP_UM)
     npn_y = canvas.height - template.RAIL_UM - VCC_GAP_UM - npn["outline"].y1
     pulldown_y = template.VB_TRACK.y1 + 0.20 - pulldown["outline"].y0
+    bases = []
     for side, (name, base, emitter) in enumerate(FOLLOWERS):
         outward = -1 if side == 0 else 1
-        lane = boundary + outward * LANE_UM
+        lane = junction + outward * LANE_UM
         x = lane + outward * FOLLOWER_OFFSET_UM
         pulldown_x = lane - FOLLOWER_WIDTH_UM / 2
         if pulldown_x + pulldown["outline"].x0 < room[0] or pulldown_x + pulldown["outline"].x1 > room[1]:
-            raise ValueError(f"{spec.name}: the pull-down of {name} does not fit between the two stacks")
+            raise ValueError(f"{spec.name}: the pull-down of {name} does not fit between the slave and the buffer")
         canvas.place("npn13G2", npn_params, x, npn_y, name.lower())
         canvas.place("rppd", pulldown_params, pulldown_x, pulldown_y, f"r{name[1:].lower()}")
 
@@ -124,7 +146,7 @@ def layout(spec) -> Canvas:
         base_x = x + outward * STUB_OFFSET_UM
         canvas.rect("Metal1", min(base_x, base_pin.x0) - 0.2, base_pin.y0, max(base_x, base_pin.x1) + 0.2,
                     base_pin.y1)
-        frame.outputs.stub(base, base_x, base_pin.cy)
+        bases.append((base, base_x, base_pin.cy))
 
         # emitter across to its lane and down to the pull-down head, foot to VEE
         head = pulldown["pins"]["2"].moved(pulldown_x, pulldown_y)
@@ -143,6 +165,7 @@ def layout(spec) -> Canvas:
         template.grid_pin(canvas, emitter, lane, low, high, wire_width=LANE_WIRE_UM,
                           layer="Metal3")
 
+    frame.outputs.stub_pair(*bases)
     frame.middle.finish()
     frame.outputs.finish()
     return canvas

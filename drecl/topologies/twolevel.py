@@ -21,6 +21,18 @@ OUTPUT_PITCH_UM = 3 * template.ROW_UNIT_UM
 
 
 @dataclass(frozen=True)
+class Buffer:
+    """A one-level stage inside a two-level cell: its pair, a diode down to the tail, and the tail."""
+    pair:           Pair
+    outputs:        tuple
+    diode:          str
+    tail:           str
+    degeneration:   str
+    tail_collector: str
+    tail_emitter:   str
+
+
+@dataclass(frozen=True)
 class Topology:
     ports:   tuple
     levels:  dict
@@ -55,6 +67,18 @@ def add_stack(circuit: Circuit, spec, topology: Topology, tail: str = "QT", dege
         pair_schematic(circuit, pair, spec.npn_nx.pair, size, degenerated=not cross_coupled(pair, topology.stored))
     npn(circuit, tail, topology.lower.emitter, "VB", tail_emitter, spec.npn_nx.tail)
     resistor(circuit, degeneration, MODEL, tail_emitter, "VEE", DEGEN_WIDTH_UM, size["degen_l_um"])
+
+
+def add_buffer(circuit: Circuit, spec, buffer: Buffer):
+    """Loads, degenerated pair, diode and tail of a one-level stage, as in the library's buffer."""
+    size = sizes(spec)
+    true_out, complement_out = buffer.outputs
+    resistor(circuit, f"XRL_{true_out}", MODEL, "VCC", true_out, LOAD_WIDTH_UM, size["load_l_um"])
+    resistor(circuit, f"XRL_{complement_out}", MODEL, "VCC", complement_out, LOAD_WIDTH_UM, size["load_l_um"])
+    pair_schematic(circuit, buffer.pair, spec.npn_nx.pair, size)
+    npn(circuit, buffer.diode, buffer.pair.emitter, buffer.pair.emitter, buffer.tail_collector, spec.npn_nx.tail)
+    npn(circuit, buffer.tail, buffer.tail_collector, "VB", buffer.tail_emitter, spec.npn_nx.tail)
+    resistor(circuit, buffer.degeneration, MODEL, buffer.tail_emitter, "VEE", DEGEN_WIDTH_UM, size["degen_l_um"])
 
 
 # ------------------------------------------------------------------------------
@@ -165,6 +189,40 @@ def layout(spec, topology: Topology) -> Canvas:
     return canvas
 
 
+def place_pair(frame: Frame, spec, pair: Pair, ring_left: float, pitch: float, y: float, ring_name: str,
+               stored: tuple = ()) -> tuple:
+    """A ringed pair with its emitter resistors, or with joined emitters where it holds the stored nets.
+    Returns the ring, the pair's centre, both device xs, the common emitter's y and its layer."""
+    canvas, found = frame.canvas, frame.found
+    device = found["pair"]
+    activ = device["outline"].grown(-0.20)
+    margin = ring_margin(found)
+    ring = Box(ring_left, y + activ.y0 - RING_GAP_UM - template.TAP_UM, ring_left + pitch + 2 * margin,
+               y + activ.y1 + RING_GAP_UM + template.TAP_UM)
+    template.ptap_ring(canvas, ring, f"ring_{ring_name}")
+    centre = ring_left + margin + pitch / 2
+    xs = (centre - pitch / 2, centre + pitch / 2)
+    for name, x in zip(pair.devices, xs):
+        canvas.place("npn13G2", found["pair_params"], x, y, name.lower())
+    if cross_coupled(pair, stored):
+        emitters = [device["pins"]["E"].moved(x, y) for x in xs]
+        canvas.rect("Metal2", emitters[0].x1 - 0.1, y - 0.3, emitters[1].x0 + 0.1, y + 0.3)
+        return ring, centre, xs, y, "Metal2"
+    _, common_y = pair_resistors(canvas, found, pair, xs, y)
+    return ring, centre, xs, common_y, "Metal1"
+
+
+def extend_terminals(frame: Frame, x: float, y: float, collector_side: int) -> tuple:
+    """Collector strip out to one side and base strip out to the other, for stubs clear of the emitter."""
+    canvas, device = frame.canvas, frame.found["pair"]
+    c_pin = device["pins"]["C"].moved(x, y)
+    b_pin = device["pins"]["B"].moved(x, y)
+    c_x, b_x = x + collector_side * STUB_OFFSET_UM, x - collector_side * STUB_OFFSET_UM
+    canvas.rect("Metal1", min(c_x, c_pin.x0) - 0.2, c_pin.y0, max(c_x, c_pin.x1) + 0.2, c_pin.y1)
+    canvas.rect("Metal1", min(b_x, b_pin.x0) - 0.2, b_pin.y0, max(b_x, b_pin.x1) + 0.2, b_pin.y1)
+    return c_x, c_pin.cy, b_x, b_pin.cy
+
+
 def draw_stack(frame: Frame, spec, topology: Topology, left: float, width: float, label: str = "",
                tail_name: str = "QT", degeneration: str = "XRE") -> Box:
     """Ringed pairs, tail, degeneration and loads of one stack, centred in the strip of the given width
@@ -181,36 +239,12 @@ def draw_stack(frame: Frame, spec, topology: Topology, left: float, width: float
     degen_y, tail_y, upper_y, load_y = frame.degen_y, frame.tail_y, frame.upper_y, frame.load_y
     lower_y = tail_y
 
-    def place_pair(pair: Pair, ring_left: float, pitch: float, y: float, ring_name: str):
-        """A ringed pair with its emitter resistors, stubs mirrored about the pair's centre."""
-        ring = Box(ring_left, y + activ.y0 - RING_GAP_UM - template.TAP_UM, ring_left + pitch + 2 * margin,
-                   y + activ.y1 + RING_GAP_UM + template.TAP_UM)
-        template.ptap_ring(canvas, ring, f"ring_{ring_name}")
-        centre = ring_left + margin + pitch / 2
-        xs = (centre - pitch / 2, centre + pitch / 2)
-        for name, x in zip(pair.devices, xs):
-            canvas.place("npn13G2", params, x, y, name.lower())
-        if cross_coupled(pair, topology.stored):
-            emitters = [device["pins"]["E"].moved(x, y) for x in xs]
-            canvas.rect("Metal2", emitters[0].x1 - 0.1, y - 0.3, emitters[1].x0 + 0.1, y + 0.3)
-            return ring, centre, xs, y, "Metal2"
-        _, common_y = pair_resistors(canvas, found, pair, xs, y)
-        return ring, centre, xs, common_y, "Metal1"
-
-    def extend_terminals(x: float, y: float, collector_side: int) -> tuple:
-        """Collector strip out to one side and base strip out to the other, for stubs clear of the emitter."""
-        c_pin = device["pins"]["C"].moved(x, y)
-        b_pin = device["pins"]["B"].moved(x, y)
-        c_x, b_x = x + collector_side * STUB_OFFSET_UM, x - collector_side * STUB_OFFSET_UM
-        canvas.rect("Metal1", min(c_x, c_pin.x0) - 0.2, c_pin.y0, max(c_x, c_pin.x1) + 0.2, c_pin.y1)
-        canvas.rect("Metal1", min(b_x, b_pin.x0) - 0.2, b_pin.y0, max(b_x, b_pin.x1) + 0.2, b_pin.y1)
-        return c_x, c_pin.cy, b_x, b_pin.cy
-
     # ------------------------------------------------ upper pairs
     upper_left = left + (width - upper_width) / 2
     upper_rings = []
     for index, (pair, pitch) in enumerate(zip(topology.upper, pitches)):
-        ring, centre, xs, common_y, common_layer = place_pair(pair, upper_left, pitch, upper_y, f"{label}u{index}")
+        ring, centre, xs, common_y, common_layer = place_pair(frame, spec, pair, upper_left, pitch, upper_y,
+                                                              f"{label}u{index}", topology.stored)
         upper_rings.append(ring)
         middle.stub(pair.emitter, centre, common_y, common_layer)
         # A pair whose bases rise to the output channel, as a storage pair's do, turns its collectors
@@ -218,21 +252,22 @@ def draw_stack(frame: Frame, spec, topology: Topology, left: float, width: float
         inward = all(base in outputs.nets for base in pair.bases)
         for side, (x, base, collector) in enumerate(zip(xs, pair.bases, pair.collectors)):
             outward = -1 if side == 0 else 1
-            c_x, c_y, b_x, b_y = extend_terminals(x, upper_y, -outward if inward else outward)
+            c_x, c_y, b_x, b_y = extend_terminals(frame, x, upper_y, -outward if inward else outward)
             outputs.stub(collector, c_x, c_y)
             (outputs if base in outputs.nets else middle).stub(base, b_x, b_y)
         upper_left += pitch + 2 * margin + RING_SPACE_UM
 
     # ------------------------------------------------ lower pair and tail
     lower_left = left + (width - lower_width) / 2
-    ring, centre, xs, common_y, _ = place_pair(topology.lower, lower_left, lower_pitch, lower_y, f"{label}l")
+    ring, centre, xs, common_y, _ = place_pair(frame, spec, topology.lower, lower_left, lower_pitch, lower_y,
+                                               f"{label}l", topology.stored)
     tail_x = ring.x1 + RING_SPACE_UM + tail["outline"].x1 + 0.3
     canvas.place("npn13G2", tail_params, tail_x, tail_y, tail_name.lower())
     canvas.place("rppd", degen_params, tail_x - DEGEN_WIDTH_UM / 2, degen_y, degeneration[1:].lower())
 
     # lower pair: collectors inward and up, bases outward and up, emitters to the tail
     for side, (x, base, collector) in enumerate(zip(xs, topology.lower.bases, topology.lower.collectors)):
-        c_x, c_y, b_x, b_y = extend_terminals(x, lower_y, 1 if side == 0 else -1)
+        c_x, c_y, b_x, b_y = extend_terminals(frame, x, lower_y, 1 if side == 0 else -1)
 
         # a collector stub that would crowd the same net's stub from the upper row joins it instead
         shared = middle.shared(collector, c_x, c_y)
@@ -285,3 +320,111 @@ def draw_stack(frame: Frame, spec, topology: Topology, left: float, width: float
         canvas.rect("Metal1", x0, 0.5, x0 + template.TAP_UM - 0.28, upper_rings[0].y0 + 0.5)
     canvas.rect("Metal1", ring.x0 + 0.14, 0.5, ring.x0 + template.TAP_UM - 0.14, ring.y0 + 0.5)
     return tail["outline"].moved(tail_x, tail_y)
+
+
+# ------------------------------------------------------------------------------
+# one-level stage inside the shared rows
+# ------------------------------------------------------------------------------
+# diode and tail side by side in the lower row, the degeneration under the tail
+DIODE_GAP_UM = 1.00
+DIODE_LOOP_UM = 1.45
+
+
+def buffer_rows(spec, buffer: Buffer, found: dict) -> tuple:
+    """Device pitch of the buffer's pair, and the widths of its upper and lower rows."""
+    pitch = pair_pitch(spec, buffer.pair, found, ())
+    upper_width = pitch + 2 * ring_margin(found) + RING_SPACE_UM
+    tail = found["tail"]["outline"]
+    lower_width = 2 * tail.width + DIODE_GAP_UM + 2 * 2.1 + RING_SPACE_UM
+    return pitch, upper_width, lower_width
+
+
+def buffer_width(spec, buffer: Buffer, found: dict) -> float:
+    _, upper_width, lower_width = buffer_rows(spec, buffer, found)
+    return max(upper_width, lower_width) + 1.0
+
+
+def draw_buffer(frame: Frame, spec, buffer: Buffer, left: float, width: float, label: str = "") -> float:
+    """The buffer's ringed pair in the upper row with its inputs and outputs on the output channel, the diode
+    and tail in the lower row, and its loads, centred in the strip of the given width from left. Returns the
+    left end of the lower row's metal."""
+    canvas, found, middle, outputs = frame.canvas, frame.found, frame.middle, frame.outputs
+    tail, load, degen = found["tail"], found["load"], found["degen"]
+    pitch, upper_width, _ = buffer_rows(spec, buffer, found)
+    pair = buffer.pair
+
+    # ------------------------------------------------ pair, collectors inward as both terminals rise
+    ring_left = left + (width - upper_width + RING_SPACE_UM) / 2
+    ring, centre, xs, common_y, common_layer = place_pair(frame, spec, pair, ring_left, pitch, frame.upper_y,
+                                                          f"{label}u0")
+    collectors, bases = [], []
+    for side, (x, base, collector) in enumerate(zip(xs, pair.bases, pair.collectors)):
+        outward = -1 if side == 0 else 1
+        c_x, c_y, b_x, b_y = extend_terminals(frame, x, frame.upper_y, -outward)
+        collectors.append((collector, c_x, c_y))
+        bases.append((base, b_x, b_y))
+    outputs.stub_pair(*collectors)
+    outputs.stub_pair(*bases)
+
+    # ------------------------------------------------ diode and tail
+    diode_x = centre - (tail["outline"].width + DIODE_GAP_UM) / 2
+    tail_x = centre + (tail["outline"].width + DIODE_GAP_UM) / 2
+    y = frame.tail_y
+    canvas.place("npn13G2", found["tail_params"], diode_x, y, buffer.diode.lower())
+    canvas.place("npn13G2", found["tail_params"], tail_x, y, buffer.tail.lower())
+    canvas.place("rppd", found["degen_params"], tail_x - DEGEN_WIDTH_UM / 2, frame.degen_y,
+                 buffer.degeneration[1:].lower())
+
+    # diode collector tied to its base on the left, and straight up to the pair's common emitter on
+    # Metal2 between the diode and the tail, across the middle channel
+    diode_c = tail["pins"]["C"].moved(diode_x, y)
+    diode_b = tail["pins"]["B"].moved(diode_x, y)
+    loop_x = diode_x - DIODE_LOOP_UM
+    canvas.rect("Metal1", loop_x - 0.15, diode_c.y0, centre + 0.2, diode_c.y1)
+    canvas.rect("Metal1", loop_x - 0.15, diode_b.y0, diode_b.x0 + 0.1, diode_b.y1)
+    canvas.rect("Metal1", loop_x - 0.15, diode_b.y0, loop_x + 0.15, diode_c.y1)
+    if common_layer == "Metal1":
+        via(canvas, 1, centre, common_y)
+    canvas.rect("Metal2", centre - 0.15, diode_c.cy, centre + 0.15, common_y)
+    via(canvas, 1, centre, diode_c.cy)
+    middle.cross(pair.emitter, centre, diode_c.cy, common_y)
+
+    # diode emitter across to the tail collector on Metal2
+    diode_e = tail["pins"]["E"].moved(diode_x, y)
+    tail_c = tail["pins"]["C"].moved(tail_x, y)
+    land_x = tail_x - STUB_OFFSET_UM
+    canvas.rect("Metal2", diode_e.x1 - 0.1, y - 0.15, land_x + 0.15, y + 0.15)
+    canvas.rect("Metal2", land_x - 0.15, y - 0.15, land_x + 0.15, tail_c.cy)
+    canvas.rect("Metal1", land_x - 0.2, tail_c.y0, tail_c.x1, tail_c.y1)
+    via(canvas, 1, land_x, tail_c.cy)
+
+    # tail emitter to the degeneration, base to VB
+    tail_e = tail["pins"]["E"].moved(tail_x, y)
+    degen_top = degen["pins"]["2"].moved(tail_x - DEGEN_WIDTH_UM / 2, frame.degen_y)
+    degen_low = degen["pins"]["1"].moved(tail_x - DEGEN_WIDTH_UM / 2, frame.degen_y)
+    wire(canvas, "Metal2", tail_x, tail_e.cy, tail_x, degen_top.cy, 0.30)
+    via(canvas, 1, tail_x, degen_top.cy, pad_x=0.3)
+    canvas.rect("Metal1", degen_low.cx - 0.4, template.RAIL_UM - 0.1, degen_low.cx + 0.4, degen_low.y1)
+    tail_b = tail["pins"]["B"].moved(tail_x, y)
+    base_x = tail_x + 1.9
+    canvas.rect("Metal1", tail_b.x1 - 0.1, tail_b.y0, base_x + 0.2, tail_b.y1)
+    via(canvas, 1, base_x, tail_b.cy)
+    wire(canvas, "Metal2", base_x, tail_b.cy, base_x, template.VB_TRACK.cy, 0.30)
+    via(canvas, 2, base_x, template.VB_TRACK.cy)
+
+    # ------------------------------------------------ loads on the outputs
+    ends = []
+    for index, net in enumerate(buffer.outputs):
+        x = centre + (index - 0.5) * (LOAD_WIDTH_UM + 3.0)
+        canvas.place("rppd", found["load_params"], x - LOAD_WIDTH_UM / 2, frame.load_y, f"rl_{net.lower()}")
+        low = load["pins"]["1"].moved(x - LOAD_WIDTH_UM / 2, frame.load_y)
+        high = load["pins"]["2"].moved(x - LOAD_WIDTH_UM / 2, frame.load_y)
+        ends.append((net, x, low.cy))
+        canvas.rect("Metal1", x - 0.5, high.y0, x + 0.5, canvas.height - template.RAIL_UM + 0.1)
+    outputs.stub_pair(*ends)
+
+    # ------------------------------------------------ ring to VEE down the right side
+    # The left side stays open for the output lanes of a cell that puts its followers beside the buffer.
+    x0 = ring.x1 - template.TAP_UM + 0.14
+    canvas.rect("Metal1", x0, 0.5, x0 + template.TAP_UM - 0.28, ring.y0 + 0.5)
+    return loop_x - 0.15

@@ -210,8 +210,8 @@ library (drecl_ss) {
     }
   }
   cell (drecl_div2_x1) {
-    area : 3528.0000;
-    cell_leakage_power : 10751536.5;
+    area : 4515.8400;
+    cell_leakage_power : 13439563.5;
     pg_pin (VCC) {
       pg_type : primary_power;
       voltage_name : VCC;
@@ -228,16 +228,16 @@ library (drecl_ss) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.02243;
+      capacitance : 0.02229;
       clock : true;
-      min_pulse_width_high : 0.00995;
-      min_pulse_width_low : 0.02357;
+      min_pulse_width_high : 0.01189;
+      min_pulse_width_low : 0.01870;
     }
     pin (CLK_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.02243;
+      capacitance : 0.02229;
     }
     pin (Q) {
       direction : output;
@@ -249,27 +249,27 @@ library (drecl_ss) {
         timing_type : rising_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01104, 0.01134, 0.01207", \
-            "0.01231, 0.01262, 0.01333", \
-            "0.01277, 0.01310, 0.01382" );
+            "0.02216, 0.02249, 0.02323", \
+            "0.02261, 0.02294, 0.02368", \
+            "0.02331, 0.02364, 0.02436" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01882, 0.01879, 0.01879", \
-            "0.02183, 0.02183, 0.02188", \
-            "0.02924, 0.02924, 0.02927" );
+            "0.01757, 0.01746, 0.01729", \
+            "0.01744, 0.01734, 0.01722", \
+            "0.02176, 0.02169, 0.02162" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01641, 0.01682, 0.01786", \
-            "0.01626, 0.01667, 0.01767", \
-            "0.01629, 0.01665, 0.01747" );
+            "0.02207, 0.02245, 0.02339", \
+            "0.02234, 0.02273, 0.02366", \
+            "0.02255, 0.02290, 0.02373" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.01476, 0.01467, 0.01457", \
-            "0.01374, 0.01370, 0.01374", \
-            "0.02063, 0.02062, 0.02067" );
+            "0.01494, 0.01485, 0.01476", \
+            "0.01482, 0.01475, 0.01472", \
+            "0.01883, 0.01879, 0.01880" );
         }
       }
       timing () {
@@ -277,27 +277,27 @@ library (drecl_ss) {
         timing_type : falling_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01104, 0.01134, 0.01207", \
-            "0.01231, 0.01262, 0.01333", \
-            "0.01277, 0.01310, 0.01382" );
+            "0.02216, 0.02249, 0.02323", \
+            "0.02261, 0.02294, 0.02368", \
+            "0.02331, 0.02364, 0.02436" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01882, 0.01879, 0.01879", \
-            "0.02183, 0.02183, 0.02188", \
-            "0.02924, 0.02924, 0.02927" );
+            "0.01757, 0.01746, 0.01729", \
+            "0.01744, 0.01734, 0.01722", \
+            "0.02176, 0.02169, 0.02162" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01641, 0.01682, 0.01786", \
-            "0.01626, 0.01667, 0.01767", \
-            "0.01629, 0.01665, 0.01747" );
+            "0.02207, 0.02245, 0.02339", \
+            "0.02234, 0.02273, 0.02366", \
+            "0.02255, 0.02290, 0.02373" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.01476, 0.01467, 0.01457", \
-            "0.01374, 0.01370, 0.01374", \
-            "0.02063, 0.02062, 0.02067" );
+            "0.01494, 0.01485, 0.01476", \
+            "0.01482, 0.01475, 0.01472", \
+            "0.01883, 0.01879, 0.01880" );
         }
       }
     }
@@ -311,27 +311,27 @@ library (drecl_ss) {
         timing_type : rising_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01135, 0.01166, 0.01237", \
-            "0.01246, 0.01278, 0.01349", \
-            "0.01280, 0.01313, 0.01386" );
+            "0.02153, 0.02185, 0.02259", \
+            "0.02185, 0.02218, 0.02292", \
+            "0.02223, 0.02255, 0.02327" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01901, 0.01898, 0.01898", \
-            "0.02170, 0.02169, 0.02174", \
-            "0.02911, 0.02910, 0.02914" );
+            "0.01762, 0.01752, 0.01739", \
+            "0.01744, 0.01736, 0.01726", \
+            "0.02172, 0.02167, 0.02160" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01675, 0.01716, 0.01821", \
-            "0.01663, 0.01704, 0.01805", \
-            "0.01702, 0.01737, 0.01819" );
+            "0.02236, 0.02273, 0.02365", \
+            "0.02272, 0.02310, 0.02401", \
+            "0.02321, 0.02356, 0.02439" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.01473, 0.01463, 0.01453", \
-            "0.01382, 0.01376, 0.01380", \
-            "0.02123, 0.02121, 0.02124" );
+            "0.01572, 0.01564, 0.01557", \
+            "0.01562, 0.01555, 0.01554", \
+            "0.01938, 0.01934, 0.01935" );
         }
       }
       timing () {
@@ -339,27 +339,27 @@ library (drecl_ss) {
         timing_type : falling_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01135, 0.01166, 0.01237", \
-            "0.01246, 0.01278, 0.01349", \
-            "0.01280, 0.01313, 0.01386" );
+            "0.02153, 0.02185, 0.02259", \
+            "0.02185, 0.02218, 0.02292", \
+            "0.02223, 0.02255, 0.02327" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01901, 0.01898, 0.01898", \
-            "0.02170, 0.02169, 0.02174", \
-            "0.02911, 0.02910, 0.02914" );
+            "0.01762, 0.01752, 0.01739", \
+            "0.01744, 0.01736, 0.01726", \
+            "0.02172, 0.02167, 0.02160" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01675, 0.01716, 0.01821", \
-            "0.01663, 0.01704, 0.01805", \
-            "0.01702, 0.01737, 0.01819" );
+            "0.02236, 0.02273, 0.02365", \
+            "0.02272, 0.02310, 0.02401", \
+            "0.02321, 0.02356, 0.02439" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.01473, 0.01463, 0.01453", \
-            "0.01382, 0.01376, 0.01380", \
-            "0.02123, 0.02121, 0.02124" );
+            "0.01572, 0.01564, 0.01557", \
+            "0.01562, 0.01555, 0.01554", \
+            "0.01938, 0.01934, 0.01935" );
         }
       }
     }

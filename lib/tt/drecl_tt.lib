@@ -210,8 +210,8 @@ library (drecl_tt) {
     }
   }
   cell (drecl_div2_x1) {
-    area : 3528.0000;
-    cell_leakage_power : 13152235.0;
+    area : 4515.8400;
+    cell_leakage_power : 16393387.5;
     pg_pin (VCC) {
       pg_type : primary_power;
       voltage_name : VCC;
@@ -228,16 +228,16 @@ library (drecl_tt) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.02046;
+      capacitance : 0.02063;
       clock : true;
-      min_pulse_width_high : 0.00981;
-      min_pulse_width_low : 0.00883;
+      min_pulse_width_high : 0.01154;
+      min_pulse_width_low : 0.01495;
     }
     pin (CLK_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.02046;
+      capacitance : 0.02063;
     }
     pin (Q) {
       direction : output;
@@ -249,27 +249,27 @@ library (drecl_tt) {
         timing_type : rising_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00923, 0.00947, 0.01001", \
-            "0.01014, 0.01039, 0.01095", \
-            "0.01057, 0.01082, 0.01138" );
+            "0.01810, 0.01836, 0.01893", \
+            "0.01864, 0.01890, 0.01948", \
+            "0.01936, 0.01961, 0.02017" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01582, 0.01579, 0.01578", \
-            "0.01871, 0.01870, 0.01873", \
-            "0.02532, 0.02533, 0.02535" );
+            "0.01373, 0.01365, 0.01351", \
+            "0.01364, 0.01357, 0.01348", \
+            "0.01776, 0.01771, 0.01766" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01313, 0.01344, 0.01427", \
-            "0.01333, 0.01363, 0.01438", \
-            "0.01310, 0.01337, 0.01399" );
+            "0.01797, 0.01826, 0.01902", \
+            "0.01833, 0.01863, 0.01937", \
+            "0.01846, 0.01873, 0.01937" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.01248, 0.01239, 0.01228", \
-            "0.01151, 0.01148, 0.01152", \
-            "0.01942, 0.01940, 0.01941" );
+            "0.01145, 0.01136, 0.01129", \
+            "0.01147, 0.01141, 0.01139", \
+            "0.01542, 0.01540, 0.01541" );
         }
       }
       timing () {
@@ -277,27 +277,27 @@ library (drecl_tt) {
         timing_type : falling_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00923, 0.00947, 0.01001", \
-            "0.01014, 0.01039, 0.01095", \
-            "0.01057, 0.01082, 0.01138" );
+            "0.01810, 0.01836, 0.01893", \
+            "0.01864, 0.01890, 0.01948", \
+            "0.01936, 0.01961, 0.02017" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01582, 0.01579, 0.01578", \
-            "0.01871, 0.01870, 0.01873", \
-            "0.02532, 0.02533, 0.02535" );
+            "0.01373, 0.01365, 0.01351", \
+            "0.01364, 0.01357, 0.01348", \
+            "0.01776, 0.01771, 0.01766" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01313, 0.01344, 0.01427", \
-            "0.01333, 0.01363, 0.01438", \
-            "0.01310, 0.01337, 0.01399" );
+            "0.01797, 0.01826, 0.01902", \
+            "0.01833, 0.01863, 0.01937", \
+            "0.01846, 0.01873, 0.01937" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.01248, 0.01239, 0.01228", \
-            "0.01151, 0.01148, 0.01152", \
-            "0.01942, 0.01940, 0.01941" );
+            "0.01145, 0.01136, 0.01129", \
+            "0.01147, 0.01141, 0.01139", \
+            "0.01542, 0.01540, 0.01541" );
         }
       }
     }
@@ -311,27 +311,27 @@ library (drecl_tt) {
         timing_type : rising_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00948, 0.00972, 0.01027", \
-            "0.01028, 0.01053, 0.01109", \
-            "0.01057, 0.01082, 0.01138" );
+            "0.01750, 0.01776, 0.01833", \
+            "0.01793, 0.01819, 0.01877", \
+            "0.01822, 0.01847, 0.01903" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01603, 0.01600, 0.01599", \
-            "0.01856, 0.01856, 0.01858", \
-            "0.02523, 0.02524, 0.02527" );
+            "0.01383, 0.01375, 0.01364", \
+            "0.01368, 0.01362, 0.01354", \
+            "0.01770, 0.01766, 0.01761" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01343, 0.01375, 0.01457", \
-            "0.01365, 0.01396, 0.01471", \
-            "0.01394, 0.01420, 0.01481" );
+            "0.01828, 0.01857, 0.01931", \
+            "0.01873, 0.01903, 0.01975", \
+            "0.01925, 0.01953, 0.02017" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.01248, 0.01239, 0.01227", \
-            "0.01165, 0.01161, 0.01163", \
-            "0.02030, 0.02028, 0.02027" );
+            "0.01212, 0.01205, 0.01200", \
+            "0.01214, 0.01209, 0.01207", \
+            "0.01590, 0.01588, 0.01588" );
         }
       }
       timing () {
@@ -339,27 +339,27 @@ library (drecl_tt) {
         timing_type : falling_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00948, 0.00972, 0.01027", \
-            "0.01028, 0.01053, 0.01109", \
-            "0.01057, 0.01082, 0.01138" );
+            "0.01750, 0.01776, 0.01833", \
+            "0.01793, 0.01819, 0.01877", \
+            "0.01822, 0.01847, 0.01903" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01603, 0.01600, 0.01599", \
-            "0.01856, 0.01856, 0.01858", \
-            "0.02523, 0.02524, 0.02527" );
+            "0.01383, 0.01375, 0.01364", \
+            "0.01368, 0.01362, 0.01354", \
+            "0.01770, 0.01766, 0.01761" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01343, 0.01375, 0.01457", \
-            "0.01365, 0.01396, 0.01471", \
-            "0.01394, 0.01420, 0.01481" );
+            "0.01828, 0.01857, 0.01931", \
+            "0.01873, 0.01903, 0.01975", \
+            "0.01925, 0.01953, 0.02017" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.01248, 0.01239, 0.01227", \
-            "0.01165, 0.01161, 0.01163", \
-            "0.02030, 0.02028, 0.02027" );
+            "0.01212, 0.01205, 0.01200", \
+            "0.01214, 0.01209, 0.01207", \
+            "0.01590, 0.01588, 0.01588" );
         }
       }
     }
