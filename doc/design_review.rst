@@ -390,6 +390,11 @@ The MUX2 misses skew and duty-cycle distortion on its select arc. A simulation o
      - 1.72 / 1.57
      - 1.20 / 1.11
      - 294 / 275
+   * - output buffer stage, the extracted drecl_buf_x1 on the outputs with no wiring added (section 11)
+     - 0.44 / 0.40
+     - 2.43 / 2.22
+     - 2.02 / 1.87
+     - 294 / 274
 
 Every candidate that keeps the deselected node down does so with a current through the deselected data pair, which flows into the load that the deselected data selects and moves the output by about 300 ohm times that current. That offset follows data which the MUX2 does not pass on, so the data arcs' distortion grows. No candidate brings the select distortion under 1.0 ps, and the drawn cell's data arcs already miss it at 40 ps ramps.
 
@@ -511,7 +516,7 @@ The candidates below were simulated on copies of the extracted divide-by-2 with 
      - 0.51 / 0.58
      - 17.61 / 22.06
      - 44.8 / 32.4
-   * - the buffer as drawn (sign-off run of this change)
+   * - the buffer as drawn (sign-off run of cf0f88c)
      - 0.54 / 0.61
      - 19.80 / 24.46
      - 38.10 / 29.06
@@ -521,6 +526,8 @@ The capacitors put the charge that the data pair's emitter takes back onto the o
 The divide-by-2 now has a one-level buffer stage between the slave and the followers, drawn as drecl_buf_x1 with its own ring, diode, tail and loads at 1 mA. Its pair sees only the difference of the slave's outputs, so the common-mode step of the loading edge does not reach Q and Q_N. The loop from the slave back to the master is unchanged. The cell grows from 84.00 um to 107.52 um and its supply current from 4 mA to 5 mA.
 
 Extraction of the drawn cell found two layout effects on the way, each from a load on BQ that BQ_N lacked. With the followers where they stood, between the latches, BQ and BQ_N ran about 50 um from the buffer to them, and 4 fF more on BQ skewed Q against Q_N by about 1 ps on every edge (1.43 ps at tt). The followers now stand at the junction of the slave and the buffer. BQ's track then still ran 10.9 um further than BQ_N's, to the farther follower, which gave 0.86 ps at tt and 0.92 ps at ss. The output channel now holds six tracks at 0.72 um in mirror order (BQ, QI, M_N, M, QI_N, BQ_N), each true net has the same kind of neighbour as its complement, the two BQ tracks span the same length, and of each pair of stubs to the two tracks the shorter runs on, unconnected, to the farther track. The skew of the drawn cell is 0.54 ps at tt and 0.61 ps at ss.
+
+The same buffer, inserted on the outputs of copies of the extracted latch and MUX2, removes their skew as well, but not their duty-cycle distortion, which comes from self-heating after the DC start and which a second stage adds to. The latch gives 0.34 ps and 0.35 ps of skew on the clock arc and 0.43 ps and 0.44 ps on the D arc (tt and ss), with the D arc's distortion rising from 1.16 ps and 0.97 ps to 1.97 ps and 1.73 ps. The MUX2's figures are in the table of section 9. In the buffer, pair devices of Nx = 2 at the same 1 mA halve the distortion (0.60 ps at tt and 0.50 ps at ss) but raise the skew to 1.32 ps and 1.41 ps and the delay at tt from 3.80 ps to 5.83 ps. Neither change is made to those cells.
 
 The change was reviewed once by a reviewer who saw only the brief, the plan and the change, with the extracted netlists, and who ran schematic and extracted simulations of it. The findings are listed in the table below.
 
@@ -537,7 +544,7 @@ The change was reviewed once by a reviewer who saw only the brief, the plan and 
      - The buffer's outputs BQ and BQ_N fail 50 fC when struck just after the loading edge. In the review's bench a strike on BQ 10 ps after the rising clock crossing turns Q for 9.4 ps, at 33 fC, and BQ_N fails at 37.5 fC. Held, BQ holds (58.9 fC at tt, 51.6 fC at ss).
      - medium
      - Not fixed. The upset bench of the drawn cell gives 29.7 fC (BQ_N) and 31.6 fC (BQ) just after the edge. The share at tt rises from 50 % (11 of 22 nets) to 62 % (18 of 29), and the least charge falls from 38 fC to 29.7 fC, because qi and qi_n now also miss at 29.7 fC and 31.6 fC just after the edge. The review's remedy, a stage of drive x2 (2 mA, Nx = 2, half the load), held 50 fC in its schematic estimate but costs 1 mA more and needs a specification key for a stage of its own drive.
-     - upset_div2_x1 in the sign-off run of this change; the pending row of the divide-by-2's critical charge.
+     - upset_div2_x1 in the sign-off run of cf0f88c; the pending row of the divide-by-2's critical charge.
    * - B2
      - The plan finds a pair as two devices whose emitters share a net, and with emitter resistors no two devices of the buffer's pair share one, so the ring, spacing and orientation rules would not reach it.
      - medium
