@@ -87,7 +87,7 @@ class Channel:
         Metal2 across the same tracks."""
         self.stub(*first)
         self.stub(*second)
-        (near_net, near_x, near_y), (far_net, _, _) = sorted(
+        (near_net, near_x, _), (far_net, _, _) = sorted(
             (first, second), key=lambda end: abs(self.track_y(end[0]) - end[2]))
         start, end = self.track_y(near_net), self.track_y(far_net)
         half = STUB_UM / 2

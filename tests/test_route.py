@@ -68,10 +68,10 @@ def track_span(canvas: Canvas, y: float) -> tuple:
     return boxes[0].x0, boxes[0].x1
 
 
-@pytest.mark.parametrize("pair", [("A", "A_N"), ("A_N", "A")])
-def test_matched_tracks_span_the_same_length(pair):
+def finished(matched: list) -> Channel:
+    """A's stubs span 5 um to 25 um and A_N's 15 um to 40 um; B and C lie clear to the right."""
     route = channel()
-    route.matched.append(pair)
+    route.matched.extend(matched)
     route.stub("A", 5.0, 8.0)
     route.stub("A", 25.0, 8.0)
     route.stub("A_N", 15.0, 8.0)
@@ -80,18 +80,16 @@ def test_matched_tracks_span_the_same_length(pair):
         route.stub(net, 50.0 + NETS.index(net) * 2, 20.0)
         route.stub(net, 56.0 + NETS.index(net) * 2, 20.0)
     route.finish()
+    return route
+
+
+@pytest.mark.parametrize("pair", [("A", "A_N"), ("A_N", "A")])
+def test_matched_tracks_span_the_same_length(pair):
+    route = finished([pair])
     assert track_span(route.canvas, route.track_y("A")) == track_span(route.canvas, route.track_y("A_N"))
     assert track_span(route.canvas, route.track_y("A")) == pytest.approx((4.75, 40.25))
 
 
 def test_an_unmatched_track_keeps_its_own_length():
-    route = channel()
-    route.stub("A", 5.0, 8.0)
-    route.stub("A", 25.0, 8.0)
-    route.stub("A_N", 15.0, 8.0)
-    route.stub("A_N", 40.0, 8.0)
-    for net in ("B", "C"):
-        route.stub(net, 50.0 + NETS.index(net) * 2, 20.0)
-        route.stub(net, 56.0 + NETS.index(net) * 2, 20.0)
-    route.finish()
+    route = finished([])
     assert track_span(route.canvas, route.track_y("A")) == pytest.approx((4.75, 25.25))

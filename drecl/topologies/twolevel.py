@@ -11,10 +11,11 @@ from drecl.slice import via, wire
 from drecl.topologies.stage import (DEGEN_WIDTH_UM, LOAD_WIDTH_UM, MODEL, Pair, check_levels, degenerated_pitch,
                                     pair_resistors, pair_schematic, sizes, stage_devices)
 
-RING_GAP_UM     = 0.60
-RING_SPACE_UM   = 0.50
-STUB_OFFSET_UM  = 1.60
-ROW_GAP_UM      = 0.40
+RING_GAP_UM         = 0.60
+RING_SPACE_UM       = 0.50
+STUB_OFFSET_UM      = 1.60
+TAIL_BASE_OFFSET_UM = 1.90
+ROW_GAP_UM          = 0.40
 
 # true and complement outputs on tracks far apart, so that their coupling stays small
 OUTPUT_PITCH_UM = 3 * template.ROW_UNIT_UM
@@ -223,6 +224,23 @@ def extend_terminals(frame: Frame, x: float, y: float, collector_side: int) -> t
     return c_x, c_pin.cy, b_x, b_pin.cy
 
 
+def wire_tail(frame: Frame, tail_x: float, tail_y: float):
+    """The tail's emitter down to its degeneration, whose foot joins VEE, and its base down to VB."""
+    canvas, tail, degen = frame.canvas, frame.found["tail"], frame.found["degen"]
+    tail_e = tail["pins"]["E"].moved(tail_x, tail_y)
+    degen_top = degen["pins"]["2"].moved(tail_x - DEGEN_WIDTH_UM / 2, frame.degen_y)
+    degen_low = degen["pins"]["1"].moved(tail_x - DEGEN_WIDTH_UM / 2, frame.degen_y)
+    wire(canvas, "Metal2", tail_x, tail_e.cy, tail_x, degen_top.cy, 0.30)
+    via(canvas, 1, tail_x, degen_top.cy, pad_x=0.3)
+    canvas.rect("Metal1", degen_low.cx - 0.4, template.RAIL_UM - 0.1, degen_low.cx + 0.4, degen_low.y1)
+    tail_b = tail["pins"]["B"].moved(tail_x, tail_y)
+    base_x = tail_x + TAIL_BASE_OFFSET_UM
+    canvas.rect("Metal1", tail_b.x1 - 0.1, tail_b.y0, base_x + 0.2, tail_b.y1)
+    via(canvas, 1, base_x, tail_b.cy)
+    wire(canvas, "Metal2", base_x, tail_b.cy, base_x, template.VB_TRACK.cy, 0.30)
+    via(canvas, 2, base_x, template.VB_TRACK.cy)
+
+
 def draw_stack(frame: Frame, spec, topology: Topology, left: float, width: float, label: str = "",
                tail_name: str = "QT", degeneration: str = "XRE") -> Box:
     """Ringed pairs, tail, degeneration and loads of one stack, centred in the strip of the given width
@@ -231,7 +249,7 @@ def draw_stack(frame: Frame, spec, topology: Topology, left: float, width: float
     canvas, found, middle, outputs = frame.canvas, frame.found, frame.middle, frame.outputs
     params, tail_params = found["pair_params"], found["tail_params"]
     load_params, degen_params = found["load_params"], found["degen_params"]
-    device, tail, load, degen = found["pair"], found["tail"], found["load"], found["degen"]
+    device, tail, load = found["pair"], found["tail"], found["load"]
 
     activ = device["outline"].grown(-0.20)
     margin = ring_margin(found)
@@ -289,19 +307,7 @@ def draw_stack(frame: Frame, spec, topology: Topology, left: float, width: float
     canvas.rect("Metal1", land_x - 0.2, tail_c.y0, tail_c.x1, tail_c.y1)
     via(canvas, 1, land_x, tail_c.cy)
 
-    # tail emitter to the degeneration, base to VB
-    tail_e = tail["pins"]["E"].moved(tail_x, tail_y)
-    degen_top = degen["pins"]["2"].moved(tail_x - DEGEN_WIDTH_UM / 2, degen_y)
-    degen_low = degen["pins"]["1"].moved(tail_x - DEGEN_WIDTH_UM / 2, degen_y)
-    wire(canvas, "Metal2", tail_x, tail_e.cy, tail_x, degen_top.cy, 0.30)
-    via(canvas, 1, tail_x, degen_top.cy, pad_x=0.3)
-    canvas.rect("Metal1", degen_low.cx - 0.4, template.RAIL_UM - 0.1, degen_low.cx + 0.4, degen_low.y1)
-    tail_b = tail["pins"]["B"].moved(tail_x, tail_y)
-    base_x = tail_x + 1.9
-    canvas.rect("Metal1", tail_b.x1 - 0.1, tail_b.y0, base_x + 0.2, tail_b.y1)
-    via(canvas, 1, base_x, tail_b.cy)
-    wire(canvas, "Metal2", base_x, tail_b.cy, base_x, template.VB_TRACK.cy, 0.30)
-    via(canvas, 2, base_x, template.VB_TRACK.cy)
+    wire_tail(frame, tail_x, tail_y)
 
     # ------------------------------------------------ loads on the outputs
     for index, net in enumerate(topology.outputs):
@@ -325,9 +331,11 @@ def draw_stack(frame: Frame, spec, topology: Topology, left: float, width: float
 # ------------------------------------------------------------------------------
 # one-level stage inside the shared rows
 # ------------------------------------------------------------------------------
-# diode and tail side by side in the lower row, the degeneration under the tail
-DIODE_GAP_UM = 1.00
-DIODE_LOOP_UM = 1.45
+# diode and tail side by side in the lower row, the degeneration under the tail, and room on either side
+# for a follower's pull-down and lane
+DIODE_GAP_UM     = 1.00
+DIODE_LOOP_UM    = 1.45
+LOWER_MARGIN_UM  = 2.10
 
 
 def buffer_rows(spec, buffer: Buffer, found: dict) -> tuple:
@@ -335,7 +343,7 @@ def buffer_rows(spec, buffer: Buffer, found: dict) -> tuple:
     pitch = pair_pitch(spec, buffer.pair, found, ())
     upper_width = pitch + 2 * ring_margin(found) + RING_SPACE_UM
     tail = found["tail"]["outline"]
-    lower_width = 2 * tail.width + DIODE_GAP_UM + 2 * 2.1 + RING_SPACE_UM
+    lower_width = 2 * tail.width + DIODE_GAP_UM + 2 * LOWER_MARGIN_UM + RING_SPACE_UM
     return pitch, upper_width, lower_width
 
 
@@ -349,7 +357,7 @@ def draw_buffer(frame: Frame, spec, buffer: Buffer, left: float, width: float, l
     and tail in the lower row, and its loads, centred in the strip of the given width from left. Returns the
     left end of the lower row's metal."""
     canvas, found, middle, outputs = frame.canvas, frame.found, frame.middle, frame.outputs
-    tail, load, degen = found["tail"], found["load"], found["degen"]
+    tail, load = found["tail"], found["load"]
     pitch, upper_width, _ = buffer_rows(spec, buffer, found)
     pair = buffer.pair
 
@@ -398,19 +406,7 @@ def draw_buffer(frame: Frame, spec, buffer: Buffer, left: float, width: float, l
     canvas.rect("Metal1", land_x - 0.2, tail_c.y0, tail_c.x1, tail_c.y1)
     via(canvas, 1, land_x, tail_c.cy)
 
-    # tail emitter to the degeneration, base to VB
-    tail_e = tail["pins"]["E"].moved(tail_x, y)
-    degen_top = degen["pins"]["2"].moved(tail_x - DEGEN_WIDTH_UM / 2, frame.degen_y)
-    degen_low = degen["pins"]["1"].moved(tail_x - DEGEN_WIDTH_UM / 2, frame.degen_y)
-    wire(canvas, "Metal2", tail_x, tail_e.cy, tail_x, degen_top.cy, 0.30)
-    via(canvas, 1, tail_x, degen_top.cy, pad_x=0.3)
-    canvas.rect("Metal1", degen_low.cx - 0.4, template.RAIL_UM - 0.1, degen_low.cx + 0.4, degen_low.y1)
-    tail_b = tail["pins"]["B"].moved(tail_x, y)
-    base_x = tail_x + 1.9
-    canvas.rect("Metal1", tail_b.x1 - 0.1, tail_b.y0, base_x + 0.2, tail_b.y1)
-    via(canvas, 1, base_x, tail_b.cy)
-    wire(canvas, "Metal2", base_x, tail_b.cy, base_x, template.VB_TRACK.cy, 0.30)
-    via(canvas, 2, base_x, template.VB_TRACK.cy)
+    wire_tail(frame, tail_x, y)
 
     # ------------------------------------------------ loads on the outputs
     ends = []
