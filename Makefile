@@ -110,7 +110,24 @@ signoff: all block
 	signoff run signoff/drecl.toml
 	signoff run signoff/devices.toml
 
-test: pytest device-study signoff datasheets
+# Each step of the test runs in a make of its own, so its wall and CPU time can
+# be logged. Steps already made are passed with -o, so nothing is built twice.
+STEP_LOG  := build/ci/steps.tsv
+STEP      := python3 -m drecl.steptime run --log $(STEP_LOG) --name
+SUBMAKE   := $(MAKE) --no-print-directory
+
+test:
+	rm -f $(STEP_LOG)
+	$(STEP) "environment"          -- $(SUBMAKE) venv
+	$(STEP) "views and extraction" -- $(SUBMAKE) views device-cells extract
+	$(STEP) "Liberty and Verilog"  -- $(SUBMAKE) -o views -o extract liberty verilog
+	$(STEP) "pytest"               -- $(SUBMAKE) -o all pytest
+	$(STEP) "device study"         -- $(SUBMAKE) -o device-cells device-study
+	$(STEP) "block"                -- $(SUBMAKE) -o views block
+	$(STEP) "signoff run drecl"    -- signoff run signoff/drecl.toml
+	$(STEP) "signoff run devices"  -- signoff run signoff/devices.toml
+	$(STEP) "datasheets"           -- $(SUBMAKE) datasheets
+	python3 -m drecl.steptime table --log $(STEP_LOG)
 
 clean:
 	rm -rf build

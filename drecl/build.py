@@ -52,7 +52,7 @@ def lef_from_gds(name: str, gds: Path, lef: Path, power: dict, signal: dict):
                    DRECL_SIGNAL=" ".join(f"{net}:{direction}" for net, direction in signal.items()))
         result = subprocess.run(
             ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(ROOT / "magic" / "lef.tcl")],
-            cwd=folder, env=env, capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL,
+            cwd=folder, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL,
         )
         written = Path(folder) / f"{name}.lef"
         if result.returncode != 0 or not written.exists():

@@ -2,10 +2,10 @@
 # cli.py : drecl command line
 # ------------------------------------------------------------------------------
 import argparse
-import os
 import sys
 from pathlib import Path
 
+from drecl import cores
 from drecl.spec import SpecError, load_spec
 from drecl.topologies import topology
 
@@ -23,7 +23,7 @@ def main(argv=None) -> int:
     characterise.add_argument("specs", nargs="+")
     characterise.add_argument("--corner", required=True)
     characterise.add_argument("--out", default=None)
-    characterise.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    characterise.add_argument("--workers", type=int, default=cores.available())
     model = commands.add_parser("verilog", help="Verilog models with delays from a Liberty file")
     model.add_argument("specs", nargs="+")
     model.add_argument("--liberty", required=True)

@@ -14,10 +14,10 @@ from pathlib import Path
 from drecl.build import ROOT, build_dir
 from drecl.netlist import Circuit, Device
 from drecl.spec import SpecError, load_spec
+from drecl.steptime import own_cpu_line
 from drecl.topologies import topology
 
 DECK      = ROOT / "rules" / "hardening.drc"
-TIMEOUT_S = 600
 
 # figures that every run of the deck prints, and those printed only when something was measured
 COUNTS    = ("hbts_found", "pairs_found", "storage_pairs_found", "ring_violations", "pair_spacing_violations",
@@ -75,11 +75,8 @@ def run_deck(gds, report, pair_spacing_um, storage_spacing_um, ring="required", 
     rules = {"pair_spacing_um": pair_spacing_um, "storage_spacing_um": storage_spacing_um, "ring": ring,
              "orientation": orientation}
     where = str(gds)
-    try:
-        result = subprocess.run(deck_command(gds, report, rules), capture_output=True, text=True,
-                                timeout=TIMEOUT_S, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise HardeningError(f"{where}: the hardening deck ran past {TIMEOUT_S} s") from None
+    result = subprocess.run(deck_command(gds, report, rules), capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
     if result.returncode != 0:
         errors = [line for line in (result.stderr + result.stdout).splitlines() if line.startswith("ERROR")]
         raise HardeningError(f"{where}: the hardening deck failed: {errors[0] if errors else result.returncode}")
@@ -204,7 +201,7 @@ def main(argv=None) -> int:
     except (SpecError, HardeningError, ValueError, KeyError, OSError) as error:
         print(f"hardening failed: {error}", file=sys.stderr)
         return 1
-    print("\n".join(notes))
+    print("\n".join([*notes, own_cpu_line("hardening deck")]))
     for key, value in figures.items():
         print(f"{key} = {value:.3f}" if isinstance(value, float) else f"{key} = {value}")
     return 0

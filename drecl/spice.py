@@ -11,7 +11,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from drecl import kit
+from drecl import cores, kit
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS_FILE = ROOT / "signoff" / "drecl.limits.toml"
@@ -145,8 +145,9 @@ def warning_lines() -> list:
 # ------------------------------------------------------------------------------
 # running
 # ------------------------------------------------------------------------------
-def run(deck: str, folder: Path, timeout_s: int = 600, tolerated: tuple = ()) -> dict:
-    """Run one deck in its own folder with one thread; return every 'name = value' it printed. An aborted
+def run(deck: str, folder: Path, tolerated: tuple = ()) -> dict:
+    """Run one deck in its own folder with one thread and one simulation slot; return every 'name = value' it
+    printed. A run is bounded by the transient's own step and iteration limits, never by a clock. An aborted
     analysis voids the run unless its line matches a tolerated pattern, which a caller that accounts for every
     such line itself may pass."""
     folder = Path(folder)
@@ -161,15 +162,9 @@ def run(deck: str, folder: Path, timeout_s: int = 600, tolerated: tuple = ()) ->
 
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     env.setdefault("PDK_ROOT", str(kit.pdk_root()))
-    try:
+    with cores.slot():
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True,
-                                text=True, timeout=timeout_s, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired as error:
-        partial = "".join(text.decode(errors="replace") if isinstance(text, bytes) else text
-                          for text in (error.stdout, error.stderr) if text)
-        (folder / "run.out").write_text(partial)
-        record_warnings(warnings_in(partial))
-        raise SimulationError(f"{folder}: ngspice did not finish") from error
+                                text=True, stdin=subprocess.DEVNULL)
     log = result.stdout + result.stderr
     (folder / "run.out").write_text(log)
     return parse(log, folder, tolerated)

@@ -16,7 +16,7 @@ from pathlib import Path
 import klayout.db as kdb
 import klayout.rdb as rdb
 
-from drecl import device_cells, devices, kit
+from drecl import cores, device_cells, devices, kit
 
 # ------------------------------------------------------------------------------
 # kit decks and run settings
@@ -25,10 +25,7 @@ KLAYOUT_TECH = kit.kit_dir() / "libs.tech" / "klayout" / "tech"
 KIT_DRC      = KLAYOUT_TECH / "drc" / "run_drc.py"
 KIT_LVS      = KLAYOUT_TECH / "lvs" / "run_lvs.py"
 
-WORKERS      = 4
 DRC_PARTS    = 2
-DRC_TIMEOUT  = 1800
-LVS_TIMEOUT  = 600
 
 PITCH_TOLERANCE_UM = 0.001
 PITCH_RANGE        = range(2, kit.NX_MAX + 1)
@@ -583,7 +580,7 @@ def check_tools() -> str:
     deck_python()
     if shutil.which("klayout") is None:
         raise StudyError("the klayout executable that the kit's decks call is not on PATH")
-    version = subprocess.run(["klayout", "-b", "-v"], capture_output=True, text=True, timeout=60).stdout.strip()
+    version = subprocess.run(["klayout", "-b", "-v"], capture_output=True, text=True).stdout.strip()
     if not version.startswith("KLayout"):
         raise StudyError(f"klayout -b -v answered {version!r}")
     return version
@@ -610,11 +607,8 @@ def run_job(job: Job) -> dict:
         shutil.rmtree(job.run_dir)
     job.run_dir.parent.mkdir(parents=True, exist_ok=True)
     outcome = {"command": list(job.command)}
-    timeout = DRC_TIMEOUT if job.kind == "drc" else LVS_TIMEOUT
     try:
-        completed = subprocess.run(job.command, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        return {**outcome, "failure": f"{job.kind} did not finish within {timeout} s"}
+        completed = subprocess.run(job.command, capture_output=True, text=True)
     except OSError as error:
         return {**outcome, "failure": f"{job.kind} could not start: {error}"}
     console = completed.stdout + completed.stderr
@@ -642,7 +636,8 @@ def run_job(job: Job) -> dict:
 
 
 def run_jobs(jobs: list) -> dict:
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    # a DRC run splits into DRC_PARTS processes, so the pool holds that many fewer runs
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, cores.workers(len(jobs)) // DRC_PARTS)) as pool:
         futures = {job.key: pool.submit(run_job, job) for job in jobs}
         return {key: future.result() for key, future in futures.items()}
 

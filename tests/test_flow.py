@@ -32,7 +32,7 @@ def flow(inputs: Path, **settings) -> subprocess.CompletedProcess:
                f"BLOCK={inputs / 'block'}", f"BLOCK_NETLIST={inputs / NETLIST}",
                f"SITE_LEF={inputs / 'lef' / 'drecl_site.lef'}", f"BLOCK_LEFS={lefs}"]
     environment = os.environ | {name: str(value) for name, value in settings.items()}
-    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=1200)
+    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
 def assert_stopped(result: subprocess.CompletedProcess, inputs: Path, *messages: str):

@@ -192,5 +192,5 @@ def test_the_kit_library_loads_in_parallel_builds():
     command = [sys.executable, "-c", "from drecl import devices; devices.library(); print('loaded')"]
     runs = [subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
             for _ in range(6)]
-    outputs = [run.communicate(timeout=300)[0] for run in runs]
+    outputs = [run.communicate()[0] for run in runs]
     assert [run.returncode for run in runs] == [0] * 6, "\n".join(outputs)

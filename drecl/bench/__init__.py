@@ -5,6 +5,7 @@ import argparse
 import sys
 
 from drecl import measure, spice
+from drecl.steptime import own_cpu_line
 from drecl.bench import bias, edges, headroom, upset
 from drecl.bench.frame import from_environment
 
@@ -31,10 +32,10 @@ def main(argv=None) -> int:
         setting = from_environment()
         figures = KINDS[arguments.kind](arguments.cell, setting)
     except (spice.SimulationError, measure.MeasureError, ValueError) as error:
-        print("\n".join(spice.warning_lines()))
+        print("\n".join([*spice.warning_lines(), own_cpu_line("bench")]))
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
-    print("\n".join(spice.warning_lines()))
+    print("\n".join([*spice.warning_lines(), own_cpu_line("bench")]))
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     return 0

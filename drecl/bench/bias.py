@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from drecl import measure, spice
+from drecl import cores, measure, spice
 from drecl.bench.frame import RIPPLE_STEP_V, ROOT, Cell, Setting, tail_error
 from drecl.bench.headroom import stress
 
@@ -84,7 +84,7 @@ def bias_point(setting: Setting, folder: Path, vdd: float) -> float:
 def bias_bench(name: str, setting: Setting) -> dict:
     cell = Cell(name)
     step = 0.05
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=cores.workers(3)) as pool:
         jobs = [pool.submit(bias_point, setting, setting.folder / label, setting.vdd * factor)
                 for label, factor in (("low", 1 - step), ("nominal", 1.0), ("high", 1 + step))]
         low, nominal, high = [job.result() for job in jobs]

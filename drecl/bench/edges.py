@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from drecl import characterise, measure, spice
+from drecl import characterise, cores, measure, spice
 from drecl.arcs import Arc
 from drecl.bench.frame import (CHAIN_DRIVERS, DRIVER_CELL, INPUT_SLEW_PS, RAMP_EDGES, RIPPLE_STEP_V, ROOT,
                                SETTLE_PS, SLEW_SPAN, STEP_PS, STRAIGHT_EDGE, WAVE_NAMES, Cell, Edge, Setting,
@@ -332,7 +332,7 @@ def cell_bench(name: str, setting: Setting) -> dict:
         if cell.generator.LEVELS[clock[0]] != 2:
             raise ValueError(f"{name}: a clock at level 1 would be driven through drivers, which no clock bench has")
 
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=cores.workers()) as pool:
         jobs = {key: pool.submit(run_case, key, folder / f"arc{key[0]}_state{key[1]}_{key[2]}", setting.vdd)
                 for key in cases}
         runs = {key: job.result() for key, job in jobs.items()}
@@ -343,7 +343,7 @@ def cell_bench(name: str, setting: Setting) -> dict:
     figures["tail_error_pct"] = tail_error(first["supply"] * 1000, 1, cell.spec.tail_ma)
 
     # supply steps on the slowest arc
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=cores.workers(2)) as pool:
         jobs = [pool.submit(run_case, slowest, folder / label, setting.vdd + offset)
                 for label, offset in (("raised", RIPPLE_STEP_V), ("lowered", -RIPPLE_STEP_V))]
         raised, lowered = [job.result() for job in jobs]
@@ -518,7 +518,7 @@ def divider_bench(name: str, setting: Setting) -> dict:
     cell = Cell(name)
     folder = setting.folder
     edges = [Edge("chain", INPUT_SLEW_PS, CHAIN_DRIVERS), *RAMP_EDGES]
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=cores.workers()) as pool:
         jobs = {edge.name: pool.submit(run_divider, cell, setting, folder / edge.name, setting.vdd, edge)
                 for edge in edges}
         runs = {key: job.result() for key, job in jobs.items()}
@@ -532,7 +532,7 @@ def divider_bench(name: str, setting: Setting) -> dict:
     figures["tail_error_pct"] = worst_tail_error([current * 1000 for current in nominal["tails"]], cell.spec.tail_ma)
 
     # supply steps on the nominal edge
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=cores.workers(2)) as pool:
         jobs = [pool.submit(run_divider, cell, setting, folder / label, setting.vdd + offset, edges[0])
                 for label, offset in (("raised", RIPPLE_STEP_V), ("lowered", -RIPPLE_STEP_V))]
         raised, lowered = [job.result() for job in jobs]

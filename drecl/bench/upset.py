@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from drecl import characterise, measure, spice
+from drecl import characterise, cores, measure, spice
 from drecl.arcs import held_levels
 from drecl.bench.frame import ROOT, SLEW_SPAN, Cell, Setting, held_sources, load_nets
 
@@ -816,7 +816,7 @@ def strike_search(setup: Setup, setting: Setting, chosen: list = None, steps: in
     nets = {}
     for strike in targets:
         nets.setdefault(strike.net, []).append(strike.sense)
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=cores.workers()) as pool:
         references = list(pool.map(lambda index: run_reference(setup, setting, index), range(len(setup.cases))))
         jobs = [pool.submit(run_net, setup, setting, net, senses, lines, references, steps, fixed)
                 for net, senses in nets.items()]
