@@ -49,8 +49,8 @@ The first review reported the findings in the table below.
    * - R6
      - The upset search printed its ends as numbers (998 fC for a net that never upsets) and never tried 50 fC, so a non-monotonic window went unseen.
      - medium
-     - The share is judged by one run at exactly 50 fC. The bisection has 7 steps and its ends print as >1000 fC or <1 fC.
-     - tests/test_upset.py: a net that always upsets ends as <1 fC after two runs and one that never does as >1000 fC, and a response that upsets only between 40 fC and 60 fC is a miss at the judged run although 1000 fC and 31.6 fC hold.
+     - The share is judged by one run at exactly 50 fC, which is the first step of a bisection in log space between 2.5 fC and 1000 fC. Six more steps follow, no run is spent on an end, and a search that upset or held at every step prints <2.5 fC or >1000 fC.
+     - tests/test_upset.py: a net that always upsets prints <2.5 fC after seven runs and one that never does prints >1000 fC, a response that upsets only between 40 fC and 60 fC is a miss at the judged run, and a printed run at an end or off the bisection fails the replay.
    * - R7
      - The hardening deck found no storage pair in the divide-by-2, ran outside sign-off, and could not tell an unreadable input from a violation. Removing a ptap segment also changed the LVS device count.
      - high
@@ -435,7 +435,9 @@ The reviewer found these claims to hold: the resistor values (151.4 ohm at l = 0
 10. Upset benches
 =================
 
-The upset benches strike every net of the extracted cell but the supplies, VB and the inputs that the bench drives, with the double-exponential pulse of 2 ps rise and 50 ps fall. The current leaves the net towards VEE and, on a net that holds a base or an emitter, also enters it. Each strike runs in every state of the cell, each state as its own circuit, and one ngspice process runs a net's whole search over both senses and every state. A state upsets when a differential output's sign differs from the unstruck run for more than 5 ps (11 points of a 0.5 ps grid). The share at tt comes from one run of each state at exactly 50 fC. The charge search then tries the end of the range on the side of that run (1 fC or 1000 fC) and six midpoints in log space, so a net that upsets at 50 fC is always searched below it. At ss each state runs at 50 fC alone.
+The upset benches strike every net of the extracted cell but the supplies, VB and the inputs that the bench drives, with the double-exponential pulse of 2 ps rise and 50 ps fall. The current leaves the net towards VEE and, on a net that holds a base or an emitter, also enters it. Each strike runs in every state of the cell, each state as its own circuit, and one ngspice process runs a net's whole search over both senses and every state. A state upsets when a differential output's sign differs from the unstruck run for more than 5 ps (11 points of a 0.5 ps grid). The share at tt comes from one run of each state at exactly 50 fC. That run is the first step of a bisection in log space between 2.5 fC and 1000 fC, whose log midpoint is 50 fC, and six more steps give a resolution of 4.8 %, so a net that upsets at 50 fC is always searched below it. At ss each state runs at 50 fC alone.
+
+The search first tried the end of the range on the side of the judged run (1 fC or 1000 fC) and six midpoints, so a state that held at 50 fC and at 1000 fC ended after two runs. The full bisection, run on the extracted latch at tt, found upsets between 51 fC and 507 fC in eight such states (e0_qd and e0_qdn at 51.2 fC, e1, t_qc and t_qcn struck inwards from 81.7 fC to 507 fC), so the response is not monotonic up to 1000 fC. None of them lies below its net's least charge, and the share is unchanged. The bisection costs more runs than the end run did (1,016 transients against 668 on the latch), because a state that holds everywhere now takes seven runs instead of two. The table below is from the search with end runs.
 
 The results at tt are given in the table below, from ``signoff sim`` of each bench on the extracted netlists.
 

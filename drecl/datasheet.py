@@ -105,7 +105,7 @@ def read_values(path: Path) -> dict:
 
 def read_charges(path: Path) -> dict:
     """The least critical charge of every struck net, with the sense and case that give it, from the upset
-    bench's table. A charge is a number of fC, or an end of the search as '<1' or '>1000'."""
+    bench's table. A charge is a number of fC, or an end of the search as '<2.5' or '>1000'."""
     path = Path(path)
     if not path.exists():
         raise DatasheetError(f"{path} is missing: run the upset bench first")
@@ -254,7 +254,7 @@ def markdown(cell: str, values: dict, rows: dict, identity: str, area: float, wi
                   "and, on a base or emitter, also entering it (in). Each strike runs in every stored value and "
                   "input state, and the table gives the least charge over them with the sense and state that give "
                   f"it. A net holds when no strike of {JUDGED_FC:g} fC turns an output's sign for more than 5 ps. "
-                  "The charge is found to about 5 % between 1 fC and 1000 fC.", "",
+                  "The charge is found to about 5 % between 2.5 fC and 1000 fC.", "",
                   "| Net | Least charge (fC) | Sense | State | Holds at 50 fC |", "|---|---|---|---|---|"]
         for net, (charge, sense, case) in sorted(charges.items(), key=lambda item: item[0].lower()):
             lines.append(f"| {net} | {charge} | {sense} | {case} | {'yes' if holds(charge) else 'no'} |")

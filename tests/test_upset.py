@@ -19,36 +19,51 @@ TAIL_MA = 1.0
 # ------------------------------------------------------------------------------
 # the search against synthetic responses
 # ------------------------------------------------------------------------------
-def test_a_net_that_always_upsets_ends_below_the_range():
+def test_the_judged_charge_is_the_log_midpoint_of_the_range():
+    assert upset.JUDGED_FC == math.sqrt(upset.LOW_END_FC * upset.HIGH_END_FC) == 50.0
+    assert upset.Search().next_charge() == upset.JUDGED_FC
+
+
+def test_a_net_that_always_upsets_prints_below_the_low_end():
     found = upset.search(lambda charge: True)
-    assert [charge for charge, _ in found.trials] == [50.0, 1.0]
-    assert found.outcome() == upset.Outcome(1.0, "<")
-    assert found.outcome().text == "<1"
+    assert len(found.trials) == 1 + upset.SEARCH_STEPS == 7
+    assert found.trials[0][0] == 50.0
+    assert min(charge for charge, _ in found.trials) > upset.LOW_END_FC
+    assert found.outcome() == upset.Outcome(2.5, "<")
+    assert found.outcome().text == "<2.5"
 
 
-def test_a_net_that_never_upsets_ends_above_the_range():
+def test_a_net_that_never_upsets_prints_above_the_high_end():
     found = upset.search(lambda charge: False)
-    assert [charge for charge, _ in found.trials] == [50.0, 1000.0]
+    assert len(found.trials) == 7
+    assert max(charge for charge, _ in found.trials) < upset.HIGH_END_FC
     assert found.outcome() == upset.Outcome(1000.0, ">")
     assert found.outcome().text == ">1000"
 
 
-@pytest.mark.parametrize("threshold", [3.0, 49.5, 50.5, 57.2, 640.0])
+@pytest.mark.parametrize("threshold", [2.7, 3.0, 49.5, 50.5, 57.2, 640.0, 950.0])
 def test_the_search_lands_within_its_resolution(threshold):
     found = upset.search(lambda charge: charge >= threshold)
-    value = found.outcome().value
-    assert abs(math.log(value / threshold)) < 0.035
-    assert len(found.trials) <= 1 + upset.SEARCH_STEPS
+    assert len(found.trials) == 7
+    assert not found.outcome().bound
+    assert found.low < threshold <= found.high
+    assert found.high / found.low == pytest.approx(400.0 ** (1 / 128))
+    assert found.high / found.low < 1.048
+    assert abs(found.outcome().value / threshold - 1) < 0.048
     assert found.judged_upset == (threshold <= 50.0)
 
 
-def test_a_threshold_just_under_the_judged_charge_is_a_miss_and_just_over_holds():
-    assert upset.search(lambda charge: charge >= 49.9).judged_upset
-    assert not upset.search(lambda charge: charge >= 50.1).judged_upset
+# Either side of the judged charge, the search stays on the side of the judged run.
+@pytest.mark.parametrize("threshold, judged_upset", [(50.1, False), (49.9, True)])
+def test_a_threshold_just_either_side_of_the_judged_charge_is_searched_on_its_own_side(threshold, judged_upset):
+    found = upset.search(lambda charge: charge >= threshold)
+    assert found.judged_upset == judged_upset
+    assert found.outcome().value == pytest.approx(threshold, rel=0.024)
+    assert {charge > 50.0 for charge, _ in found.trials[1:]} == {not judged_upset}
 
 
-# A log bisection over 1 fC to 1000 fC steps from 31.6 fC to 178 fC and never tries a window
-# between them; the judged run at exactly 50 fC sees it.
+# A net that upsets only in a window around the judged charge misses at the judged run, and the
+# search then stays below it, where the larger charges that hold are never tried.
 def test_a_non_monotonic_window_is_found_by_the_judged_run():
     def response(charge):
         return 40.0 <= charge <= 60.0
@@ -56,7 +71,7 @@ def test_a_non_monotonic_window_is_found_by_the_judged_run():
     found = upset.search(response)
     assert found.judged_upset
     assert found.outcome().value < 50.0
-    assert not response(upset.HIGH_END_FC) and not response(math.sqrt(1000.0))
+    assert not response(upset.HIGH_END_FC) and not response(upset.LOW_END_FC)
 
 
 def test_an_unsettled_search_gives_no_charge():
@@ -115,6 +130,20 @@ def test_the_least_charge_of_a_net_is_taken_over_both_senses_in_either_order(ord
     assert judged[0].least.value == pytest.approx(120.0, rel=0.04)
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_net_just_under_the_judged_charge_in_one_case_and_just_over_in_another_does_not_hold(order):
+    names = ["Q=0 hold", "Q=1 hold"]
+    thresholds = [49.5, 50.5]
+    if order:
+        names.reverse()
+        thresholds.reverse()
+    results = {upset.Strike("Q", "out"): {index: searched_as(value) for index, value in enumerate(thresholds)}}
+    judged = upset.judge(results, cases(*names))
+    assert not judged[0].holds
+    assert judged[0].case == "Q=0 hold"
+    assert judged[0].least.value == pytest.approx(49.5, rel=0.024)
+
+
 def test_a_bound_sorts_below_or_above_its_value():
     assert upset.Outcome(1.0, "<").key < upset.Outcome(1.0).key < upset.Outcome(1.0, ">").key
     assert min([upset.Outcome(1000.0, ">"), upset.Outcome(999.0)], key=lambda outcome: outcome.key).value == 999.0
@@ -156,10 +185,25 @@ def run_line(slot=0, case=0, step=0, charge="50", upset_flag="0", wrong="0", sho
             f"short_ps {short} marker {marker}")
 
 
-def test_printed_runs_replay_as_the_search():
-    log = "\n".join([run_line(), run_line(step=1, charge="1000")])
-    runs = upset.read_runs(log, SLOTS)
-    assert upset.replay(runs[0]).outcome().text == ">1000"
+def printed(upsets, count=7, charges=None):
+    """The run lines of a search against a response, with its charges replaced where given."""
+    found = upset.search(upsets)
+    lines = []
+    for step, (charge, flag) in enumerate(found.trials[:count]):
+        charge = charges.get(step, charge) if charges else charge
+        lines.append(run_line(step=step, charge=f"{charge:.6g}", upset_flag=str(int(flag))))
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("threshold, text", [(None, "<2.5"), (57.2, "56.2"), (2000.0, ">1000")])
+def test_printed_runs_replay_as_the_search(threshold, text):
+    def upsets(charge):
+        return threshold is None or charge >= threshold
+
+    runs = upset.read_runs(printed(upsets), SLOTS)
+    assert len(runs[0]) == 7
+    assert upset.replay(runs[0]).outcome() == upset.search(upsets).outcome()
+    assert upset.replay(runs[0]).outcome().text == text
 
 
 @pytest.mark.parametrize("log", [
@@ -179,12 +223,21 @@ def test_a_garbled_or_inconsistent_run_fails(log):
         upset.read_runs(log, SLOTS)
 
 
+def holds_above(charge):
+    return charge >= 120.0
+
+
 @pytest.mark.parametrize("log", [
     run_line(),
-    "\n".join([run_line(), run_line(step=1, charge="1")]),
-    "\n".join([run_line(), run_line(step=1, charge="1000", upset_flag="1"), run_line(step=2, charge="200")]),
+    printed(holds_above, count=6),
+    printed(holds_above, charges={0: 49.0}),
+    printed(holds_above, charges={1: 1000.0}),
+    printed(lambda charge: True, charges={1: 2.5}),
+    printed(holds_above, charges={4: 130.0}),
+    printed(holds_above, charges={6: 118.0}),
+    printed(holds_above) + "\n" + run_line(step=7, charge="120"),
 ])
-def test_a_search_that_strays_or_stops_early_fails(log):
+def test_a_search_that_strays_stops_early_or_runs_on_fails(log):
     runs = upset.read_runs(log, SLOTS)
     with pytest.raises(spice.SimulationError):
         upset.replay(runs[0])
@@ -363,3 +416,26 @@ def test_both_senses_of_a_net_run_in_one_process_with_opposite_currents(tmp_path
     assert results[upset.Strike("Y", "out")][1][0][0].upset
     assert not results[upset.Strike("Y", "in")][1][0][0].upset
     assert (tmp_path / "Y" / "run.out").read_text().count("upset_run") == 2
+
+
+# The same toy net under the search, and under the judged run alone as at ss: ngspice's loop must
+# print the charges that Search wants.
+@pytest.mark.parametrize("steps", [upset.SEARCH_STEPS, 0])
+def test_the_control_loop_follows_the_search_charge_by_charge(tmp_path, steps):
+    netlist = tmp_path / "toy.spice"
+    netlist.write_text(".subckt toy Y Y_N VCC VEE\nRY VCC Y 300\nCY Y VEE 5f\n.ends toy\n")
+    case = upset.Case("toy", ["VQC q_c 0 3.15"], {"Y": "q_t", "Y_N": "q_c"}, 50.0, 250.0, [("q_t", "q_c")],
+                      [True])
+    setup = upset.Setup("toy", ["Y", "Y_N", "VCC", "VEE"], [netlist], ["VCC VCC 0 {vdd}", "VEE VEE 0 0"], [case],
+                        {"VCC", "VEE"})
+    lines = upset.subcircuit(netlist, "toy")
+    results = upset.run_net(setup, typical_setting(tmp_path, netlist), "Y", ["out"], lines,
+                            [[upset.Reference(1.0)]], steps)
+    searches, runs = results[upset.Strike("Y", "out")]
+    assert len(runs[0]) == 1 + steps
+    assert runs[0][0].charge == upset.JUDGED_FC
+    outcome = searches[0].outcome()
+    if steps:
+        assert not outcome.bound and outcome.value < upset.JUDGED_FC
+    else:
+        assert outcome.text == "<50"

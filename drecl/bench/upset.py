@@ -22,9 +22,9 @@ from drecl.bench.frame import ROOT, SLEW_SPAN, Cell, Setting, held_sources, load
 RISE_PS      = 2.0
 FALL_PS      = 50.0
 JUDGED_FC    = 50.0
-LOW_END_FC   = 1.0
+LOW_END_FC   = 2.5
 HIGH_END_FC  = 1000.0
-SEARCH_STEPS = 7
+SEARCH_STEPS = 6
 WRONG_PS     = 5.0
 SETTLED_V    = 0.1
 
@@ -41,6 +41,10 @@ SHORT_PS = 1e-4
 
 CLAMP_SATURATION_A = 1e-16
 CLAMP_SERIES_OHM   = 0.0
+
+# The judged run must be the first step of the bisection, so it has to sit at the log midpoint of the range.
+if not math.isclose(JUDGED_FC, math.sqrt(LOW_END_FC * HIGH_END_FC), rel_tol=1e-12):
+    raise ValueError(f"the judged {JUDGED_FC:g} fC is not the log midpoint of {LOW_END_FC:g} fC to {HIGH_END_FC:g} fC")
 
 # ------------------------------------------------------------------------------
 # timeline, in ps
@@ -85,9 +89,9 @@ class Outcome:
 
 @dataclass
 class Search:
-    """The judged run at exactly JUDGED_FC, then the end of the range on its side, then midpoints in log space.
-    A net that upsets at JUDGED_FC is therefore searched below it and never reads as holding, whatever larger
-    charges do."""
+    """A bisection in log space between the ends of the range, whose first step is the judged run. A net that
+    upsets at JUDGED_FC is therefore searched below it and never reads as holding, whatever larger charges do.
+    No run is spent on an end, so a search that upset or held at every step prints that end as a bound."""
     steps:  int = SEARCH_STEPS
     low:    float = LOW_END_FC
     high:   float = HIGH_END_FC
@@ -98,13 +102,10 @@ class Search:
             return JUDGED_FC
         if self.settled():
             return None
-        if len(self.trials) == 1:
-            return LOW_END_FC if self.trials[0][1] else HIGH_END_FC
         return math.sqrt(self.low * self.high)
 
     def settled(self) -> bool:
-        return bool(self.trials) and (self.high <= LOW_END_FC or self.low >= HIGH_END_FC or
-                                      len(self.trials) > self.steps)
+        return len(self.trials) > self.steps
 
     def record(self, charge: float, upset: bool):
         self.trials.append((charge, upset))
@@ -122,12 +123,12 @@ class Search:
     def outcome(self) -> Outcome:
         if not self.settled():
             raise measure.MeasureError(f"the search stopped after {len(self.trials)} runs, before it settled")
-        if self.high <= LOW_END_FC:
-            return Outcome(LOW_END_FC, "<")
-        if self.low >= HIGH_END_FC:
-            return Outcome(HIGH_END_FC, ">")
         if len(self.trials) == 1:
             return Outcome(JUDGED_FC, "<" if self.judged_upset else ">")
+        if all(upset for _, upset in self.trials):
+            return Outcome(LOW_END_FC, "<")
+        if not any(upset for _, upset in self.trials):
+            return Outcome(HIGH_END_FC, ">")
         return Outcome(math.sqrt(self.low * self.high))
 
 
@@ -555,11 +556,10 @@ def search_control(slots: list, cases: list, references: list, steps: int = SEAR
 
     for number in range(len(slots)):
         lines += [f"let charge{number} = {JUDGED_FC}", f"let low{number} = {LOW_END_FC}",
-                  f"let high{number} = {HIGH_END_FC}", f"let open{number} = 1"]
+                  f"let high{number} = {HIGH_END_FC}"]
     lines += ["let step = 0", f"while step lt {steps + 1}"]
     for number in range(len(slots)):
         lines += [
-            f"if open{number} gt 0",
             *verdict(number, f"charge{number}"),
             "let verdict = upset",
             "destroy all",
@@ -568,22 +568,7 @@ def search_control(slots: list, cases: list, references: list, steps: int = SEAR
             "else",
             f"let low{number} = charge{number}",
             "end",
-            "if step eq 0",
-            "if verdict gt 0",
-            f"let charge{number} = {LOW_END_FC}",
-            "else",
-            f"let charge{number} = {HIGH_END_FC}",
-            "end",
-            "else",
             f"let charge{number} = sqrt(low{number} * high{number})",
-            "end",
-            f"if high{number} le {LOW_END_FC}",
-            f"let open{number} = 0",
-            "end",
-            f"if low{number} ge {HIGH_END_FC}",
-            f"let open{number} = 0",
-            "end",
-            "end",
         ]
     lines += ["let step = step + 1", "end", "echo drecl_done = 1", "quit", ".endc"]
     return lines

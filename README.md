@@ -9,7 +9,7 @@ Two commands are needed, run from the project's root.
 | Command | Result |
 |---|---|
 | `make` | builds every cell: views in `build/`, extraction, Liberty at tt and ss, Verilog |
-| `make test` | runs the unit tests and the device study, then `signoff run` on the library and on the device cells, then writes the datasheets |
+| `make test` | builds every cell, runs the unit tests and the device study, places and routes drecl_block, runs `signoff run` on the library and on the device cells and writes the datasheets, timing each step |
 | `make block` | places and routes drecl_block from `build/block/drecl_block.v` with OpenROAD and writes its ODB, DEF, SPEF, abstract LEF and GDS to `build/block/` |
 | `make sta` | times the routed block with OpenSTA at tt |
 
@@ -19,7 +19,13 @@ Two commands are needed, run from the project's root.
 
 Every figure of the specification is measured by the project's own benches (`drecl/bench/`, one module per kind of bench), which `signoff run` calls once per corner on the netlist that `signoff extract` writes. The upset benches strike every net of each extracted cell and of a bias row, and write the critical charge of each net, sense and state to `build/upset/CELL.csv`, which the datasheets read. Every cell is biased by the library's own bias cell, drecl_bias. The datasheets in `doc/datasheets/` are written from the figures of the last sign-off run and name that run. The device study (`make device-study`) runs every device that the wrapper places, from the kit's PCells and from ihp-gdsfactory, through the kit's own DRC and LVS decks, and `doc/device_study.rst` gives its findings.
 
-## 3. Tools
+## 3. Run time
+
+No run of the project is limited by seconds, so a slower machine makes CI slower and never makes it fail. A simulation ends by the transient's own step and iteration limits and a search by its step count, and every other tool runs to its own completion. Only `signoff` keeps a clock of its own for the benches that it starts. Worker pools are sized from the cores in the process's affinity mask, and every ngspice run holds one simulation slot (a lock file in `build/cores/`) while it runs. A process has as many slots as cores in its mask, so the benches that `signoff` starts side by side share the cores between them.
+
+`make test` logs the wall time and the CPU time (user plus system of the step's whole process tree) of each step in `build/ci/steps.tsv`, and `.ci/run` prints them as a table with the total. Each bench also prints its own CPU time in its log, and `.ci/run` sums these over the sign-off run. The table is a benchmark and gates nothing. A run held to two cores is started with `taskset -c 0,1 .ci/run`.
+
+## 4. Tools
 
 The tools below must be on the machine. They are not installed by the project.
 
@@ -35,7 +41,7 @@ Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOF
 
 The Python packages are gdsfactory 9.51 and ihp-gdsfactory 2.0.1, the latter installed with `--no-deps`. ihp-gdsfactory imports sax and pdk-schema at start-up, so these two are installed beside it. Every package that the brief names is served by the registry, so no stand-in is used.
 
-## 4. Layout of the repository
+## 5. Layout of the repository
 
 The tree is laid out as shown below.
 
