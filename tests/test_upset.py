@@ -2,6 +2,7 @@
 # test_upset.py : charge search, upset rule and struck latch
 # ------------------------------------------------------------------------------
 import math
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -279,6 +280,71 @@ def test_a_steady_case_whose_unstruck_output_moves_fails_and_an_edge_case_keeps_
     assert reference.sign == -1.0
     assert reference.crossings == pytest.approx((60.5,))
     assert reference.expression(20.0) == "-1 * (time ge 2.000000e-11) * (1 - 2 * (time ge 6.050000e-11))"
+
+
+# ------------------------------------------------------------------------------
+# the unstruck state as the struck runs' first guess
+# ------------------------------------------------------------------------------
+STATE = ("time c_t xdut.q xdut.xq1.t n.xdut.x0.nr1#i1 vcc#branch\n"
+         "0.000000e+00 2.42 3.1 8.75 3.28 -1.2e-03\n"
+         "5.000000e-13 2.42 3.1 8.75 3.28 -1.2e-03\n")
+
+
+def test_the_state_keeps_nodes_and_drops_currents_and_inner_device_nodes(tmp_path):
+    path = tmp_path / "state.txt"
+    path.write_text(STATE)
+    assert upset.read_state(path) == {"c_t": 2.42, "xdut.q": 3.1, "xdut.xq1.t": 8.75}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no point"),
+    ("time c_t xdut.q\n0.0 2.42\n", "garbled state"),
+    ("time c_t\n0.0 many\n", "garbled state value"),
+    ("c_t time\n2.42 0.0\n", "garbled state"),
+    ("time c_t\n1e-12 2.42\n", "time zero"),
+    ("time vcc#branch\n0.0 1e-3\n", "names no node"),
+])
+def test_a_garbled_state_fails(tmp_path, text, message):
+    path = tmp_path / "state.txt"
+    path.write_text(text)
+    with pytest.raises(spice.SimulationError, match=message):
+        upset.read_state(path)
+
+
+def test_a_missing_state_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="missing"):
+        upset.read_state(tmp_path / "state.txt")
+
+
+def test_nodesets_follow_the_brought_out_net_and_leave_the_initial_conditions_alone():
+    state = {"xdut.qi": 3.0, "xdut.m": 3.3, "q_t": 2.4}
+    lines = upset.nodeset_lines(state, [".ic v(xdut.m)=3.3", "VCLK c_t 0 2.42"], "qi")
+    assert lines == [".nodeset v(q_t)=2.4", ".nodeset v(strike)=3"]
+    assert upset.nodeset_lines(state, [".ic v(xdut.qi)=3.0"], "qi") == [".nodeset v(q_t)=2.4", ".nodeset v(xdut.m)=3.3"]
+
+
+# A second simulation of one latch case: the struck deck at zero charge starts from the same point with
+# the unstruck state as its guess as without it, within ngspice's own tolerance (10 uV here), in far fewer
+# Newton iterations.
+def test_the_struck_run_starts_from_the_same_point_with_the_state_as_its_guess(latch):
+    setup, setting = held(latch, "Q=1 D=0 hold")
+    case = setup.cases[0]
+    lines = upset.subcircuit(LATCH, setup.cell)
+    _, state = upset.run_reference(setup, setting, 0)
+    points = {}
+    for label, guess in (("plain", None), ("guessed", state)):
+        deck = upset.case_deck(setup, setting, case, 0, "Q", lines, True, guess).removesuffix(".end\n")
+        deck += "\n".join([".control", upset.tran_line(case), "rusage all", "set wr_vecnames", "set wr_singlescale",
+                           f"wrdata {upset.STATE_FILE} all", "echo drecl_done = 1", ".endc", ".end", ""])
+        spice.run(deck, setting.folder / "guess" / label)
+        log = (setting.folder / "guess" / label / "run.out").read_text()
+        total = int(re.search(r"Total iterations = (\d+)", log).group(1))
+        transient = int(re.search(r"Transient iterations = (\d+)", log).group(1))
+        points[label] = (upset.read_state(setting.folder / "guess" / label / upset.STATE_FILE), total - transient)
+    (plain, plain_iterations), (guessed, guessed_iterations) = points["plain"], points["guessed"]
+    assert plain.keys() == guessed.keys()
+    assert max(abs(plain[node] - guessed[node]) for node in plain) < 1e-5
+    assert guessed_iterations < plain_iterations / 10, (guessed_iterations, plain_iterations)
 
 
 # ------------------------------------------------------------------------------

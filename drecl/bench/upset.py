@@ -424,9 +424,10 @@ def row_setup(name: str, setting: Setting) -> Setup:
 # decks
 # ------------------------------------------------------------------------------
 def case_deck(setup: Setup, setting: Setting, case: Case, index: int, net: str = None, lines: list = None,
-              clamp: bool = False) -> str:
+              clamp: bool = False, state: dict = None) -> str:
     """One case as a circuit of its own. A strike source of zero charge from the struck net to VEE stands in
-    the deck, and the control loop sets its charge, negative for a current into the net."""
+    the deck, and the control loop sets its charge, negative for a current into the net. The unstruck run's
+    starting state, where given, is the operating point's first guess."""
     name, body, extra = struck_subcircuit(lines, net) if net else (setup.cell, [], None)
     ports = [case.nets.get(port, port) for port in setup.ports]
     if extra:
@@ -452,8 +453,24 @@ def case_deck(setup: Setup, setting: Setting, case: Case, index: int, net: str =
     if clamp:
         deck += [f".model upset_clamp d(is={CLAMP_SATURATION_A:g} n=1 rs={CLAMP_SERIES_OHM:g})",
                  f"DCLAMP {struck_at} VCC upset_clamp"]
+    deck += nodeset_lines(state or {}, case.lines, extra)
     deck += [".end", ""]
     return "\n".join(deck)
+
+
+def nodeset_lines(state: dict, case_lines: list, extra: str) -> list:
+    """A .nodeset for every node of the unstruck run's starting state but those that the case's own .ic sets.
+    The kit's HBT needs over a thousand Newton iterations to find a cell's operating point from zero (gmin
+    stepping fails, source stepping then succeeds), about four fifths of a struck run; from the unstruck
+    state it takes a handful, and ngspice releases every nodeset before it solves the final point."""
+    fixed = {name.lower() for line in case_lines if line.lower().startswith(".ic")
+             for name in re.findall(r"v\(([^)]+)\)", brought_out(line, extra), re.IGNORECASE)}
+    lines = []
+    for node, voltage in sorted(state.items()):
+        line = brought_out(f".nodeset v({node})={voltage:.10g}", extra)
+        if re.search(r"v\(([^)]+)\)", line).group(1).lower() not in fixed:
+            lines.append(line)
+    return lines
 
 
 def brought_out(line: str, net: str) -> str:
@@ -575,10 +592,40 @@ def search_control(slots: list, cases: list, references: list, steps: int = SEAR
 
 
 def reference_deck(setup: Setup, setting: Setting, case: Case, index: int) -> str:
+    """The unstruck run, which also writes every vector at every point, so its first point gives the state."""
     probes = " ".join(f"v({true}) v({complement})" for true, complement in case.outputs)
     deck = case_deck(setup, setting, case, index).removesuffix(".end\n")
     return deck + "\n".join([".control", tran_line(case), f"wrdata reference.txt {probes}",
+                             "set wr_vecnames", "set wr_singlescale", f"wrdata {STATE_FILE} all",
                              "echo drecl_done = 1", ".endc", ".end", ""])
+
+
+STATE_FILE = "state.txt"
+NODE_NAME  = re.compile(r"^[a-z_][a-z0-9_.]*$")
+
+
+def read_state(path: Path) -> dict:
+    """Node voltages at the first point of a run written with names, branch currents and the inner nodes of
+    devices (named with '#') left out."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"{path}: the unstruck state is missing")
+    rows = path.read_text().splitlines()
+    if len(rows) < 2:
+        raise spice.SimulationError(f"{path}: the unstruck state has no point")
+    names, first = rows[0].split(), rows[1].split()
+    if not names or names[0] != "time" or len(first) != len(names):
+        raise spice.SimulationError(f"{path}: a garbled state, {len(names)} names against {len(first)} values")
+    try:
+        values = [float(value) for value in first]
+    except ValueError:
+        raise spice.SimulationError(f"{path}: a garbled state value in {rows[1][:80]!r}") from None
+    if values[0] != 0.0 or not all(map(math.isfinite, values)):
+        raise spice.SimulationError(f"{path}: the state's first point is not a finite point at time zero")
+    state = {name.lower(): value for name, value in zip(names[1:], values[1:]) if NODE_NAME.match(name.lower())}
+    if not state:
+        raise spice.SimulationError(f"{path}: the state names no node")
+    return state
 
 
 # ------------------------------------------------------------------------------
@@ -660,23 +707,27 @@ def reference_signs(case: Case, wave: dict) -> list:
     return references
 
 
-def run_reference(setup: Setup, setting: Setting, index: int) -> list:
+def run_reference(setup: Setup, setting: Setting, index: int) -> tuple:
+    """The judged outputs' signs of the unstruck run, and its starting state."""
     case = setup.cases[index]
     folder = setting.folder / "reference" / f"case{index}"
     spice.run(reference_deck(setup, setting, case, index), folder)
     names = [name for number in range(len(case.outputs)) for name in (f"t{number}", f"c{number}")]
-    return reference_signs(case, measure.read_wrdata(folder / "reference.txt", names))
+    return (reference_signs(case, measure.read_wrdata(folder / "reference.txt", names)),
+            read_state(folder / STATE_FILE))
 
 
 def run_net(setup: Setup, setting: Setting, net: str, senses: list, lines: list, references: list,
-            steps: int = SEARCH_STEPS, fixed: dict = None) -> dict:
+            steps: int = SEARCH_STEPS, fixed: dict = None, states: list = None) -> dict:
     """One ngspice process for one net, over every sense and case. Returns, by strike, the search of each
     case (none with fixed charges, which are given by case) and its printed runs."""
     folder = setting.folder / net
     folder.mkdir(parents=True, exist_ok=True)
     clamp = "in" in senses
+    states = states or [None] * len(setup.cases)
     for index, case in enumerate(setup.cases):
-        (folder / f"case{index}.sp").write_text(case_deck(setup, setting, case, index, net, lines, clamp))
+        (folder / f"case{index}.sp").write_text(case_deck(setup, setting, case, index, net, lines, clamp,
+                                                          states[index]))
     slots = [Slot(sense, index) for sense in senses for index in range(len(setup.cases))]
     by_slot = None
     if fixed is not None:
@@ -802,8 +853,10 @@ def strike_search(setup: Setup, setting: Setting, chosen: list = None, steps: in
     for strike in targets:
         nets.setdefault(strike.net, []).append(strike.sense)
     with ThreadPoolExecutor(max_workers=cores.workers()) as pool:
-        references = list(pool.map(lambda index: run_reference(setup, setting, index), range(len(setup.cases))))
-        jobs = [pool.submit(run_net, setup, setting, net, senses, lines, references, steps, fixed)
+        unstruck = list(pool.map(lambda index: run_reference(setup, setting, index), range(len(setup.cases))))
+        references = [signs for signs, _ in unstruck]
+        states = [state for _, state in unstruck]
+        jobs = [pool.submit(run_net, setup, setting, net, senses, lines, references, steps, fixed, states)
                 for net, senses in nets.items()]
         done = {strike: result for job in jobs for strike, result in job.result().items()}
     runs = {strike: found for strike, (_, found) in done.items()}
