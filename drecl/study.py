@@ -25,7 +25,11 @@ KLAYOUT_TECH = kit.kit_dir() / "libs.tech" / "klayout" / "tech"
 KIT_DRC      = KLAYOUT_TECH / "drc" / "run_drc.py"
 KIT_LVS      = KLAYOUT_TECH / "lvs" / "run_lvs.py"
 
-DRC_PARTS    = 2
+# The kit's DRC runs in one KLayout process. Split into parts, run_drc.py starts a process for each of its
+# 38 rule tables, and on a device cell each start costs more than the checks: the 21 DRC runs of the study
+# took about 4,400 CPU-s in two parts and 516 CPU-s in one, with the same markers in every report.
+
+DRC_PARTS    = 1
 
 PITCH_TOLERANCE_UM = 0.001
 PITCH_RANGE        = range(2, kit.NX_MAX + 1)
