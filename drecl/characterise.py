@@ -20,6 +20,8 @@ SLEW_LOW_PCT  = 20.0
 SLEW_HIGH_PCT = 80.0
 SETTLE_PS     = 250.0
 START_PS      = 150.0
+# Largest step tried whose delays and transitions stay within 0.05 ps of 0.1 ps runs at tt and ss.
+STEP_PS       = 0.5
 
 
 @dataclass
@@ -137,7 +139,7 @@ def deck(cell: str, netlist: Path, corner: spice.Corner, ports: list, pair: tupl
         *[f"VHOLD_{pin} {pin} 0 {voltage:.6f}" for pin, voltage in sorted((held or {}).items())],
         f"XDUT {' '.join(ports)} {cell}",
         *[f"CLOAD_{output} {output} 0 {load_pf}p" for output in outputs],
-        f".tran 0.1p {stop:.1f}p",
+        f".tran {STEP_PS}p {stop:.1f}p",
         ".control",
         "run",
         "wrdata wave.txt " + " ".join(f"v({pin})" for pin in (true_pin, complement_pin, *outputs))

@@ -21,6 +21,9 @@ PULSE_LONGEST_PS = 80.0
 SETTLE_PS        = 200.0
 QUIET_PS         = 150.0
 DIVIDER_PHASE_PS = 2000.0
+# Step ceiling: 1 ps keeps the clock arcs within 0.05 ps of 0.1 ps runs but moves setup by up to 0.78 ps
+# against 0.5 ps at tt and ss (drecl transient step, section 3.4).
+STEP_PS          = 0.5
 
 
 class ConstraintError(measure.MeasureError):
@@ -85,8 +88,8 @@ def deck(cell: str, netlist: Path, corner: spice.Corner, ports: list, outputs: l
         *[f"CLOAD_{output} {output} 0 {load_pf}p" for output in outputs],
         *[f".ic v(xdut.{net})={voltage:.6f}" for net, voltage in sorted((initial or {}).items())],
         # Data and clock edges close together can drive the HBT model's time step to nothing at a corner
-        # of the drive; a 0.5 ps ceiling on the step keeps it clear of that.
-        f".tran 0.1p {stop_ps:.1f}p 0 0.5p",
+        # of the drive; a 0.5 ps ceiling on the step keeps it clear of that, where 0.1 ps does not.
+        f".tran 0.1p {stop_ps:.1f}p 0 {STEP_PS}p",
         ".control",
         "run",
         "wrdata wave.txt " + " ".join(f"v({name})" for name in (*waves, *outputs)),

@@ -5,9 +5,9 @@ import argparse
 import sys
 
 from drecl import measure, spice
-from drecl.steptime import own_cpu_line
 from drecl.bench import bias, edges, headroom, upset
 from drecl.bench.frame import from_environment
+from drecl.steptime import own_cpu_line
 
 # ------------------------------------------------------------------------------
 # bench kinds

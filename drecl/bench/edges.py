@@ -9,7 +9,7 @@ import numpy as np
 from drecl import characterise, cores, measure, spice
 from drecl.arcs import Arc
 from drecl.bench.frame import (CHAIN_DRIVERS, DRIVER_CELL, INPUT_SLEW_PS, RAMP_EDGES, RIPPLE_STEP_V, ROOT,
-                               SETTLE_PS, SLEW_SPAN, STEP_PS, STRAIGHT_EDGE, WAVE_NAMES, Cell, Edge, Setting,
+                               SETTLE_PS, SLEW_SPAN, STRAIGHT_EDGE, WAVE_NAMES, Cell, Edge, Setting,
                                bench_deck, bisect_rate, edge_points, held_sources, mean_delay, nominal_edge,
                                ripple_figure, signed_distortion, tail_error, timing_edges, worst_skew,
                                worst_tail_error)
@@ -361,6 +361,9 @@ def cell_bench(name: str, setting: Setting) -> dict:
 # ------------------------------------------------------------------------------
 DIVIDER_PERIOD_PS = 400.0
 DIVIDER_CYCLES    = 8
+# Largest step tried whose figures stay within 0.05 ps and 1 % of 0.1 ps runs at tt and ss (drecl transient
+# step, section 3.2).
+DIVIDER_STEP_PS   = 0.5
 
 
 def divider_deck(cell: Cell, setting: Setting, period_ps: float, cycles: int, edge: Edge, vdd: float,
@@ -415,7 +418,7 @@ def divider_deck(cell: Cell, setting: Setting, period_ps: float, cycles: int, ed
         cell.instance("DUT", device),
         cell.instance("LOAD", load),
         *initial,
-        f".tran {STEP_PS}p {stop:.1f}p",
+        f".tran {DIVIDER_STEP_PS}p {stop:.1f}p",
         ".control",
         "run",
         "wrdata wave.txt v(d_t) v(d_c) v(q_t) v(q_c) i(VDUT) "

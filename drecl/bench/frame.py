@@ -19,6 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 INPUT_SLEW_PS   = 10.0
 CHAIN_DRIVERS   = 2
 SETTLE_PS       = 300.0
+# A 0.2 ps step already moves the ripple figure by more than 1 % of 0.1 ps runs (drecl transient step,
+# section 3.1).
 STEP_PS         = 0.1
 RIPPLE_STEP_V   = 0.010
 

@@ -63,7 +63,7 @@ library (drecl_ss) {
   }
   cell (drecl_buf_x1) {
     area : 987.8400;
-    cell_leakage_power : 2689658.9;
+    cell_leakage_power : 2689659.4;
     pg_pin (VCC) {
       pg_type : primary_power;
       voltage_name : VCC;
@@ -94,27 +94,27 @@ library (drecl_ss) {
         timing_sense : positive_unate;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00302, 0.00404, 0.00592", \
-            "0.00359, 0.00472, 0.00703", \
-            "0.00411, 0.00539, 0.00815" );
+            "0.00301, 0.00403, 0.00592", \
+            "0.00358, 0.00471, 0.00703", \
+            "0.00411, 0.00540, 0.00816" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00563, 0.00668, 0.00987", \
-            "0.01283, 0.01328, 0.01488", \
-            "0.02841, 0.02876, 0.02988" );
+            "0.00564, 0.00669, 0.00987", \
+            "0.01285, 0.01329, 0.01489", \
+            "0.02840, 0.02875, 0.02987" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00358, 0.00437, 0.00589", \
-            "0.00386, 0.00503, 0.00731", \
-            "0.00412, 0.00542, 0.00822" );
+            "0.00360, 0.00439, 0.00590", \
+            "0.00387, 0.00504, 0.00731", \
+            "0.00412, 0.00541, 0.00822" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00323, 0.00407, 0.00734", \
-            "0.00938, 0.00988, 0.01126", \
-            "0.02588, 0.02610, 0.02696" );
+            "0.00325, 0.00408, 0.00736", \
+            "0.00938, 0.00988, 0.01127", \
+            "0.02588, 0.02610, 0.02695" );
         }
       }
       timing () {
@@ -122,27 +122,27 @@ library (drecl_ss) {
         timing_sense : negative_unate;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00302, 0.00404, 0.00592", \
-            "0.00359, 0.00472, 0.00703", \
-            "0.00411, 0.00539, 0.00815" );
+            "0.00301, 0.00403, 0.00592", \
+            "0.00358, 0.00471, 0.00703", \
+            "0.00411, 0.00540, 0.00816" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00563, 0.00668, 0.00987", \
-            "0.01283, 0.01328, 0.01488", \
-            "0.02841, 0.02876, 0.02988" );
+            "0.00564, 0.00669, 0.00987", \
+            "0.01285, 0.01329, 0.01489", \
+            "0.02840, 0.02875, 0.02987" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00358, 0.00437, 0.00589", \
-            "0.00386, 0.00503, 0.00731", \
-            "0.00412, 0.00542, 0.00822" );
+            "0.00360, 0.00439, 0.00590", \
+            "0.00387, 0.00504, 0.00731", \
+            "0.00412, 0.00541, 0.00822" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00323, 0.00407, 0.00734", \
-            "0.00938, 0.00988, 0.01126", \
-            "0.02588, 0.02610, 0.02696" );
+            "0.00325, 0.00408, 0.00736", \
+            "0.00938, 0.00988, 0.01127", \
+            "0.02588, 0.02610, 0.02695" );
         }
       }
     }
@@ -156,27 +156,27 @@ library (drecl_ss) {
         timing_sense : negative_unate;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00302, 0.00404, 0.00592", \
-            "0.00359, 0.00472, 0.00703", \
-            "0.00411, 0.00539, 0.00815" );
+            "0.00301, 0.00403, 0.00592", \
+            "0.00358, 0.00471, 0.00703", \
+            "0.00411, 0.00540, 0.00816" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00563, 0.00668, 0.00987", \
-            "0.01283, 0.01328, 0.01488", \
-            "0.02841, 0.02876, 0.02988" );
+            "0.00564, 0.00669, 0.00987", \
+            "0.01285, 0.01329, 0.01489", \
+            "0.02840, 0.02875, 0.02987" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00358, 0.00437, 0.00589", \
-            "0.00386, 0.00503, 0.00731", \
-            "0.00412, 0.00542, 0.00822" );
+            "0.00360, 0.00439, 0.00590", \
+            "0.00387, 0.00504, 0.00731", \
+            "0.00412, 0.00541, 0.00822" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00323, 0.00407, 0.00734", \
-            "0.00938, 0.00988, 0.01126", \
-            "0.02588, 0.02610, 0.02696" );
+            "0.00325, 0.00408, 0.00736", \
+            "0.00938, 0.00988, 0.01127", \
+            "0.02588, 0.02610, 0.02695" );
         }
       }
       timing () {
@@ -184,27 +184,27 @@ library (drecl_ss) {
         timing_sense : positive_unate;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00302, 0.00404, 0.00592", \
-            "0.00359, 0.00472, 0.00703", \
-            "0.00411, 0.00539, 0.00815" );
+            "0.00301, 0.00403, 0.00592", \
+            "0.00358, 0.00471, 0.00703", \
+            "0.00411, 0.00540, 0.00816" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00563, 0.00668, 0.00987", \
-            "0.01283, 0.01328, 0.01488", \
-            "0.02841, 0.02876, 0.02988" );
+            "0.00564, 0.00669, 0.00987", \
+            "0.01285, 0.01329, 0.01489", \
+            "0.02840, 0.02875, 0.02987" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00358, 0.00437, 0.00589", \
-            "0.00386, 0.00503, 0.00731", \
-            "0.00412, 0.00542, 0.00822" );
+            "0.00360, 0.00439, 0.00590", \
+            "0.00387, 0.00504, 0.00731", \
+            "0.00412, 0.00541, 0.00822" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00323, 0.00407, 0.00734", \
-            "0.00938, 0.00988, 0.01126", \
-            "0.02588, 0.02610, 0.02696" );
+            "0.00325, 0.00408, 0.00736", \
+            "0.00938, 0.00988, 0.01127", \
+            "0.02588, 0.02610, 0.02695" );
         }
       }
     }
@@ -366,7 +366,7 @@ library (drecl_ss) {
   }
   cell (drecl_latch_x1) {
     area : 1774.0800;
-    cell_leakage_power : 2677833.8;
+    cell_leakage_power : 2677834.3;
     pg_pin (VCC) {
       pg_type : primary_power;
       voltage_name : VCC;
@@ -383,7 +383,7 @@ library (drecl_ss) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00812;
+      capacitance : 0.00813;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
@@ -421,7 +421,7 @@ library (drecl_ss) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00812;
+      capacitance : 0.00813;
     }
     pin (CLK) {
       direction : input;
@@ -450,25 +450,25 @@ library (drecl_ss) {
         cell_rise (drecl_delay_3x3) {
           values ( \
             "0.00720, 0.00798, 0.00985", \
-            "0.00833, 0.00921, 0.01117", \
+            "0.00833, 0.00921, 0.01116", \
             "0.00949, 0.01063, 0.01306" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01225, 0.01374, 0.01739", \
-            "0.01634, 0.01743, 0.02028", \
-            "0.03033, 0.03107, 0.03294" );
+            "0.01227, 0.01376, 0.01740", \
+            "0.01636, 0.01744, 0.02029", \
+            "0.03033, 0.03107, 0.03295" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00615, 0.00700, 0.00902", \
-            "0.00790, 0.00879, 0.01065", \
+            "0.00617, 0.00701, 0.00903", \
+            "0.00790, 0.00880, 0.01066", \
             "0.00935, 0.01050, 0.01296" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00949, 0.01151, 0.01594", \
-            "0.01189, 0.01298, 0.01672", \
+            "0.00950, 0.01151, 0.01594", \
+            "0.01190, 0.01299, 0.01672", \
             "0.02772, 0.02825, 0.02963" );
         }
       }
@@ -480,25 +480,25 @@ library (drecl_ss) {
         cell_rise (drecl_delay_3x3) {
           values ( \
             "0.00720, 0.00798, 0.00985", \
-            "0.00833, 0.00921, 0.01117", \
+            "0.00833, 0.00921, 0.01116", \
             "0.00949, 0.01063, 0.01306" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01225, 0.01374, 0.01739", \
-            "0.01634, 0.01743, 0.02028", \
-            "0.03033, 0.03107, 0.03294" );
+            "0.01227, 0.01376, 0.01740", \
+            "0.01636, 0.01744, 0.02029", \
+            "0.03033, 0.03107, 0.03295" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00615, 0.00700, 0.00902", \
-            "0.00790, 0.00879, 0.01065", \
+            "0.00617, 0.00701, 0.00903", \
+            "0.00790, 0.00880, 0.01066", \
             "0.00935, 0.01050, 0.01296" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00949, 0.01151, 0.01594", \
-            "0.01189, 0.01298, 0.01672", \
+            "0.00950, 0.01151, 0.01594", \
+            "0.01190, 0.01299, 0.01672", \
             "0.02772, 0.02825, 0.02963" );
         }
       }
@@ -571,26 +571,26 @@ library (drecl_ss) {
         sdf_cond : "CLK == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00767, 0.00843, 0.01027", \
-            "0.00878, 0.00965, 0.01158", \
+            "0.00767, 0.00842, 0.01027", \
+            "0.00878, 0.00965, 0.01157", \
             "0.00996, 0.01109, 0.01350" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01265, 0.01424, 0.01798", \
-            "0.01656, 0.01774, 0.02074", \
+            "0.01268, 0.01426, 0.01799", \
+            "0.01657, 0.01776, 0.02075", \
             "0.03049, 0.03127, 0.03323" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00655, 0.00741, 0.00944", \
-            "0.00831, 0.00918, 0.01099", \
-            "0.00982, 0.01096, 0.01340" );
+            "0.00656, 0.00742, 0.00946", \
+            "0.00831, 0.00918, 0.01100", \
+            "0.00983, 0.01096, 0.01340" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
             "0.01026, 0.01225, 0.01668", \
-            "0.01222, 0.01352, 0.01740", \
+            "0.01223, 0.01353, 0.01740", \
             "0.02784, 0.02840, 0.02985" );
         }
       }
@@ -601,26 +601,26 @@ library (drecl_ss) {
         sdf_cond : "CLK == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00767, 0.00843, 0.01027", \
-            "0.00878, 0.00965, 0.01158", \
+            "0.00767, 0.00842, 0.01027", \
+            "0.00878, 0.00965, 0.01157", \
             "0.00996, 0.01109, 0.01350" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01265, 0.01424, 0.01798", \
-            "0.01656, 0.01774, 0.02074", \
+            "0.01268, 0.01426, 0.01799", \
+            "0.01657, 0.01776, 0.02075", \
             "0.03049, 0.03127, 0.03323" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00655, 0.00741, 0.00944", \
-            "0.00831, 0.00918, 0.01099", \
-            "0.00982, 0.01096, 0.01340" );
+            "0.00656, 0.00742, 0.00946", \
+            "0.00831, 0.00918, 0.01100", \
+            "0.00983, 0.01096, 0.01340" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
             "0.01026, 0.01225, 0.01668", \
-            "0.01222, 0.01352, 0.01740", \
+            "0.01223, 0.01353, 0.01740", \
             "0.02784, 0.02840, 0.02985" );
         }
       }
@@ -684,7 +684,7 @@ library (drecl_ss) {
   }
   cell (drecl_mux2_x1) {
     area : 1935.3600;
-    cell_leakage_power : 2677799.7;
+    cell_leakage_power : 2677800.2;
     pg_pin (VCC) {
       pg_type : primary_power;
       voltage_name : VCC;
@@ -743,23 +743,23 @@ library (drecl_ss) {
           values ( \
             "0.00465, 0.00547, 0.00739", \
             "0.00555, 0.00656, 0.00868", \
-            "0.00631, 0.00754, 0.01017" );
+            "0.00631, 0.00754, 0.01016" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
             "0.00781, 0.00919, 0.01269", \
-            "0.01382, 0.01449, 0.01667", \
+            "0.01383, 0.01449, 0.01668", \
             "0.02882, 0.02934, 0.03077" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00475, 0.00541, 0.00703", \
-            "0.00567, 0.00669, 0.00872", \
-            "0.00625, 0.00749, 0.01016" );
+            "0.00476, 0.00541, 0.00703", \
+            "0.00568, 0.00669, 0.00872", \
+            "0.00625, 0.00750, 0.01016" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00472, 0.00623, 0.01044", \
+            "0.00472, 0.00624, 0.01045", \
             "0.01026, 0.01088, 0.01260", \
             "0.02629, 0.02667, 0.02780" );
         }
@@ -773,23 +773,23 @@ library (drecl_ss) {
           values ( \
             "0.00465, 0.00547, 0.00739", \
             "0.00555, 0.00656, 0.00868", \
-            "0.00631, 0.00754, 0.01017" );
+            "0.00631, 0.00754, 0.01016" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
             "0.00781, 0.00919, 0.01269", \
-            "0.01382, 0.01449, 0.01667", \
+            "0.01383, 0.01449, 0.01668", \
             "0.02882, 0.02934, 0.03077" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00475, 0.00541, 0.00703", \
-            "0.00567, 0.00669, 0.00872", \
-            "0.00625, 0.00749, 0.01016" );
+            "0.00476, 0.00541, 0.00703", \
+            "0.00568, 0.00669, 0.00872", \
+            "0.00625, 0.00750, 0.01016" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00472, 0.00623, 0.01044", \
+            "0.00472, 0.00624, 0.01045", \
             "0.01026, 0.01088, 0.01260", \
             "0.02629, 0.02667, 0.02780" );
         }
@@ -803,24 +803,24 @@ library (drecl_ss) {
           values ( \
             "0.00463, 0.00545, 0.00737", \
             "0.00553, 0.00654, 0.00866", \
-            "0.00631, 0.00753, 0.01015" );
+            "0.00630, 0.00753, 0.01015" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
             "0.00783, 0.00921, 0.01270", \
-            "0.01391, 0.01456, 0.01673", \
-            "0.02888, 0.02940, 0.03084" );
+            "0.01392, 0.01457, 0.01673", \
+            "0.02888, 0.02941, 0.03084" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00475, 0.00541, 0.00702", \
-            "0.00567, 0.00669, 0.00871", \
+            "0.00476, 0.00542, 0.00703", \
+            "0.00568, 0.00669, 0.00872", \
             "0.00625, 0.00749, 0.01015" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00468, 0.00617, 0.01036", \
-            "0.01022, 0.01084, 0.01253", \
+            "0.00468, 0.00618, 0.01036", \
+            "0.01022, 0.01084, 0.01254", \
             "0.02626, 0.02664, 0.02776" );
         }
       }
@@ -833,24 +833,24 @@ library (drecl_ss) {
           values ( \
             "0.00463, 0.00545, 0.00737", \
             "0.00553, 0.00654, 0.00866", \
-            "0.00631, 0.00753, 0.01015" );
+            "0.00630, 0.00753, 0.01015" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
             "0.00783, 0.00921, 0.01270", \
-            "0.01391, 0.01456, 0.01673", \
-            "0.02888, 0.02940, 0.03084" );
+            "0.01392, 0.01457, 0.01673", \
+            "0.02888, 0.02941, 0.03084" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00475, 0.00541, 0.00702", \
-            "0.00567, 0.00669, 0.00871", \
+            "0.00476, 0.00542, 0.00703", \
+            "0.00568, 0.00669, 0.00872", \
             "0.00625, 0.00749, 0.01015" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00468, 0.00617, 0.01036", \
-            "0.01022, 0.01084, 0.01253", \
+            "0.00468, 0.00618, 0.01036", \
+            "0.01022, 0.01084, 0.01254", \
             "0.02626, 0.02664, 0.02776" );
         }
       }
@@ -861,27 +861,27 @@ library (drecl_ss) {
         sdf_cond : "A0 == 1'b0 && A1 == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00853, 0.00961, 0.01194", \
-            "0.00959, 0.01068, 0.01300", \
+            "0.00852, 0.00961, 0.01193", \
+            "0.00959, 0.01067, 0.01299", \
             "0.01054, 0.01177, 0.01442" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01152, 0.01295, 0.01645", \
-            "0.01660, 0.01752, 0.02008", \
-            "0.03064, 0.03124, 0.03292" );
+            "0.01153, 0.01295, 0.01645", \
+            "0.01661, 0.01753, 0.02008", \
+            "0.03063, 0.03124, 0.03292" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01050, 0.01143, 0.01346", \
-            "0.01136, 0.01230, 0.01421", \
+            "0.01053, 0.01146, 0.01349", \
+            "0.01138, 0.01231, 0.01422", \
             "0.01125, 0.01258, 0.01537" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00720, 0.00877, 0.01255", \
-            "0.00807, 0.00913, 0.01224", \
-            "0.02126, 0.02189, 0.02360" );
+            "0.00720, 0.00877, 0.01254", \
+            "0.00808, 0.00913, 0.01224", \
+            "0.02125, 0.02189, 0.02360" );
         }
       }
       timing () {
@@ -891,27 +891,27 @@ library (drecl_ss) {
         sdf_cond : "A0 == 1'b0 && A1 == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00853, 0.00961, 0.01194", \
-            "0.00959, 0.01068, 0.01300", \
+            "0.00852, 0.00961, 0.01193", \
+            "0.00959, 0.01067, 0.01299", \
             "0.01054, 0.01177, 0.01442" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01152, 0.01295, 0.01645", \
-            "0.01660, 0.01752, 0.02008", \
-            "0.03064, 0.03124, 0.03292" );
+            "0.01153, 0.01295, 0.01645", \
+            "0.01661, 0.01753, 0.02008", \
+            "0.03063, 0.03124, 0.03292" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01050, 0.01143, 0.01346", \
-            "0.01136, 0.01230, 0.01421", \
+            "0.01053, 0.01146, 0.01349", \
+            "0.01138, 0.01231, 0.01422", \
             "0.01125, 0.01258, 0.01537" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00720, 0.00877, 0.01255", \
-            "0.00807, 0.00913, 0.01224", \
-            "0.02126, 0.02189, 0.02360" );
+            "0.00720, 0.00877, 0.01254", \
+            "0.00808, 0.00913, 0.01224", \
+            "0.02125, 0.02189, 0.02360" );
         }
       }
       timing () {
@@ -921,25 +921,25 @@ library (drecl_ss) {
         sdf_cond : "A0 == 1'b1 && A1 == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00862, 0.00971, 0.01204", \
-            "0.00968, 0.01076, 0.01308", \
+            "0.00861, 0.00970, 0.01203", \
+            "0.00967, 0.01076, 0.01308", \
             "0.01061, 0.01184, 0.01450" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01161, 0.01303, 0.01654", \
-            "0.01666, 0.01759, 0.02016", \
+            "0.01162, 0.01304, 0.01654", \
+            "0.01667, 0.01760, 0.02016", \
             "0.03069, 0.03130, 0.03299" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01066, 0.01160, 0.01363", \
-            "0.01152, 0.01245, 0.01436", \
-            "0.01141, 0.01274, 0.01553" );
+            "0.01069, 0.01163, 0.01366", \
+            "0.01153, 0.01247, 0.01437", \
+            "0.01142, 0.01275, 0.01553" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00730, 0.00886, 0.01261", \
+            "0.00731, 0.00886, 0.01261", \
             "0.00807, 0.00914, 0.01226", \
             "0.02110, 0.02174, 0.02346" );
         }
@@ -951,25 +951,25 @@ library (drecl_ss) {
         sdf_cond : "A0 == 1'b1 && A1 == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00862, 0.00971, 0.01204", \
-            "0.00968, 0.01076, 0.01308", \
+            "0.00861, 0.00970, 0.01203", \
+            "0.00967, 0.01076, 0.01308", \
             "0.01061, 0.01184, 0.01450" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01161, 0.01303, 0.01654", \
-            "0.01666, 0.01759, 0.02016", \
+            "0.01162, 0.01304, 0.01654", \
+            "0.01667, 0.01760, 0.02016", \
             "0.03069, 0.03130, 0.03299" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01066, 0.01160, 0.01363", \
-            "0.01152, 0.01245, 0.01436", \
-            "0.01141, 0.01274, 0.01553" );
+            "0.01069, 0.01163, 0.01366", \
+            "0.01153, 0.01247, 0.01437", \
+            "0.01142, 0.01275, 0.01553" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00730, 0.00886, 0.01261", \
+            "0.00731, 0.00886, 0.01261", \
             "0.00807, 0.00914, 0.01226", \
             "0.02110, 0.02174, 0.02346" );
         }
@@ -989,23 +989,23 @@ library (drecl_ss) {
           values ( \
             "0.00465, 0.00547, 0.00739", \
             "0.00555, 0.00656, 0.00868", \
-            "0.00631, 0.00754, 0.01017" );
+            "0.00631, 0.00754, 0.01016" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00781, 0.00919, 0.01269", \
-            "0.01382, 0.01449, 0.01668", \
-            "0.02882, 0.02934, 0.03078" );
+            "0.00782, 0.00920, 0.01269", \
+            "0.01383, 0.01450, 0.01669", \
+            "0.02882, 0.02935, 0.03078" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00475, 0.00541, 0.00703", \
-            "0.00567, 0.00669, 0.00872", \
+            "0.00476, 0.00541, 0.00703", \
+            "0.00568, 0.00669, 0.00872", \
             "0.00625, 0.00750, 0.01016" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00472, 0.00623, 0.01044", \
+            "0.00472, 0.00624, 0.01045", \
             "0.01026, 0.01088, 0.01260", \
             "0.02629, 0.02667, 0.02780" );
         }
@@ -1019,23 +1019,23 @@ library (drecl_ss) {
           values ( \
             "0.00465, 0.00547, 0.00739", \
             "0.00555, 0.00656, 0.00868", \
-            "0.00631, 0.00754, 0.01017" );
+            "0.00631, 0.00754, 0.01016" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00781, 0.00919, 0.01269", \
-            "0.01382, 0.01449, 0.01668", \
-            "0.02882, 0.02934, 0.03078" );
+            "0.00782, 0.00920, 0.01269", \
+            "0.01383, 0.01450, 0.01669", \
+            "0.02882, 0.02935, 0.03078" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00475, 0.00541, 0.00703", \
-            "0.00567, 0.00669, 0.00872", \
+            "0.00476, 0.00541, 0.00703", \
+            "0.00568, 0.00669, 0.00872", \
             "0.00625, 0.00750, 0.01016" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00472, 0.00623, 0.01044", \
+            "0.00472, 0.00624, 0.01045", \
             "0.01026, 0.01088, 0.01260", \
             "0.02629, 0.02667, 0.02780" );
         }
@@ -1048,25 +1048,25 @@ library (drecl_ss) {
         cell_rise (drecl_delay_3x3) {
           values ( \
             "0.00464, 0.00546, 0.00738", \
-            "0.00555, 0.00655, 0.00867", \
-            "0.00632, 0.00755, 0.01017" );
+            "0.00554, 0.00655, 0.00867", \
+            "0.00632, 0.00754, 0.01017" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00784, 0.00921, 0.01271", \
-            "0.01391, 0.01456, 0.01673", \
-            "0.02888, 0.02940, 0.03084" );
+            "0.00784, 0.00922, 0.01271", \
+            "0.01392, 0.01457, 0.01674", \
+            "0.02888, 0.02941, 0.03084" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00476, 0.00542, 0.00703", \
-            "0.00569, 0.00670, 0.00872", \
-            "0.00626, 0.00750, 0.01016" );
+            "0.00477, 0.00543, 0.00704", \
+            "0.00569, 0.00670, 0.00873", \
+            "0.00626, 0.00750, 0.01017" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00470, 0.00619, 0.01038", \
-            "0.01022, 0.01084, 0.01254", \
+            "0.00470, 0.00620, 0.01039", \
+            "0.01022, 0.01084, 0.01255", \
             "0.02626, 0.02664, 0.02777" );
         }
       }
@@ -1078,25 +1078,25 @@ library (drecl_ss) {
         cell_rise (drecl_delay_3x3) {
           values ( \
             "0.00464, 0.00546, 0.00738", \
-            "0.00555, 0.00655, 0.00867", \
-            "0.00632, 0.00755, 0.01017" );
+            "0.00554, 0.00655, 0.00867", \
+            "0.00632, 0.00754, 0.01017" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00784, 0.00921, 0.01271", \
-            "0.01391, 0.01456, 0.01673", \
-            "0.02888, 0.02940, 0.03084" );
+            "0.00784, 0.00922, 0.01271", \
+            "0.01392, 0.01457, 0.01674", \
+            "0.02888, 0.02941, 0.03084" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00476, 0.00542, 0.00703", \
-            "0.00569, 0.00670, 0.00872", \
-            "0.00626, 0.00750, 0.01016" );
+            "0.00477, 0.00543, 0.00704", \
+            "0.00569, 0.00670, 0.00873", \
+            "0.00626, 0.00750, 0.01017" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00470, 0.00619, 0.01038", \
-            "0.01022, 0.01084, 0.01254", \
+            "0.00470, 0.00620, 0.01039", \
+            "0.01022, 0.01084, 0.01255", \
             "0.02626, 0.02664, 0.02777" );
         }
       }
@@ -1107,27 +1107,27 @@ library (drecl_ss) {
         sdf_cond : "A0 == 1'b0 && A1 == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00863, 0.00972, 0.01205", \
-            "0.00969, 0.01077, 0.01310", \
+            "0.00863, 0.00971, 0.01204", \
+            "0.00969, 0.01077, 0.01309", \
             "0.01063, 0.01186, 0.01451" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
             "0.01163, 0.01305, 0.01655", \
-            "0.01667, 0.01760, 0.02017", \
-            "0.03070, 0.03131, 0.03300" );
+            "0.01668, 0.01761, 0.02017", \
+            "0.03070, 0.03130, 0.03300" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01067, 0.01161, 0.01365", \
-            "0.01153, 0.01247, 0.01437", \
-            "0.01143, 0.01276, 0.01554" );
+            "0.01070, 0.01164, 0.01368", \
+            "0.01155, 0.01248, 0.01439", \
+            "0.01143, 0.01276, 0.01555" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00732, 0.00887, 0.01263", \
+            "0.00732, 0.00888, 0.01263", \
             "0.00808, 0.00915, 0.01228", \
-            "0.02111, 0.02175, 0.02347" );
+            "0.02110, 0.02175, 0.02347" );
         }
       }
       timing () {
@@ -1137,27 +1137,27 @@ library (drecl_ss) {
         sdf_cond : "A0 == 1'b0 && A1 == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00863, 0.00972, 0.01205", \
-            "0.00969, 0.01077, 0.01310", \
+            "0.00863, 0.00971, 0.01204", \
+            "0.00969, 0.01077, 0.01309", \
             "0.01063, 0.01186, 0.01451" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
             "0.01163, 0.01305, 0.01655", \
-            "0.01667, 0.01760, 0.02017", \
-            "0.03070, 0.03131, 0.03300" );
+            "0.01668, 0.01761, 0.02017", \
+            "0.03070, 0.03130, 0.03300" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01067, 0.01161, 0.01365", \
-            "0.01153, 0.01247, 0.01437", \
-            "0.01143, 0.01276, 0.01554" );
+            "0.01070, 0.01164, 0.01368", \
+            "0.01155, 0.01248, 0.01439", \
+            "0.01143, 0.01276, 0.01555" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00732, 0.00887, 0.01263", \
+            "0.00732, 0.00888, 0.01263", \
             "0.00808, 0.00915, 0.01228", \
-            "0.02111, 0.02175, 0.02347" );
+            "0.02110, 0.02175, 0.02347" );
         }
       }
       timing () {
@@ -1167,27 +1167,27 @@ library (drecl_ss) {
         sdf_cond : "A0 == 1'b1 && A1 == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00852, 0.00961, 0.01193", \
-            "0.00959, 0.01067, 0.01299", \
+            "0.00852, 0.00960, 0.01193", \
+            "0.00958, 0.01067, 0.01299", \
             "0.01054, 0.01177, 0.01442" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01153, 0.01295, 0.01645", \
-            "0.01660, 0.01752, 0.02008", \
+            "0.01153, 0.01295, 0.01646", \
+            "0.01661, 0.01753, 0.02009", \
             "0.03064, 0.03124, 0.03292" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01050, 0.01143, 0.01346", \
-            "0.01136, 0.01230, 0.01421", \
-            "0.01124, 0.01258, 0.01537" );
+            "0.01053, 0.01146, 0.01349", \
+            "0.01138, 0.01231, 0.01422", \
+            "0.01125, 0.01258, 0.01537" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00720, 0.00877, 0.01255", \
+            "0.00720, 0.00877, 0.01254", \
             "0.00808, 0.00913, 0.01224", \
-            "0.02126, 0.02189, 0.02360" );
+            "0.02125, 0.02189, 0.02360" );
         }
       }
       timing () {
@@ -1197,27 +1197,27 @@ library (drecl_ss) {
         sdf_cond : "A0 == 1'b1 && A1 == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00852, 0.00961, 0.01193", \
-            "0.00959, 0.01067, 0.01299", \
+            "0.00852, 0.00960, 0.01193", \
+            "0.00958, 0.01067, 0.01299", \
             "0.01054, 0.01177, 0.01442" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01153, 0.01295, 0.01645", \
-            "0.01660, 0.01752, 0.02008", \
+            "0.01153, 0.01295, 0.01646", \
+            "0.01661, 0.01753, 0.02009", \
             "0.03064, 0.03124, 0.03292" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01050, 0.01143, 0.01346", \
-            "0.01136, 0.01230, 0.01421", \
-            "0.01124, 0.01258, 0.01537" );
+            "0.01053, 0.01146, 0.01349", \
+            "0.01138, 0.01231, 0.01422", \
+            "0.01125, 0.01258, 0.01537" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00720, 0.00877, 0.01255", \
+            "0.00720, 0.00877, 0.01254", \
             "0.00808, 0.00913, 0.01224", \
-            "0.02126, 0.02189, 0.02360" );
+            "0.02125, 0.02189, 0.02360" );
         }
       }
     }

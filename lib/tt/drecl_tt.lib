@@ -94,27 +94,27 @@ library (drecl_tt) {
         timing_sense : positive_unate;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00251, 0.00342, 0.00519", \
-            "0.00307, 0.00412, 0.00626", \
-            "0.00354, 0.00472, 0.00730" );
+            "0.00250, 0.00342, 0.00519", \
+            "0.00307, 0.00413, 0.00627", \
+            "0.00354, 0.00473, 0.00730" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00536, 0.00618, 0.00897", \
-            "0.01175, 0.01222, 0.01381", \
+            "0.00538, 0.00620, 0.00898", \
+            "0.01177, 0.01224, 0.01382", \
             "0.02718, 0.02745, 0.02840" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00295, 0.00373, 0.00514", \
-            "0.00318, 0.00429, 0.00645", \
-            "0.00355, 0.00473, 0.00733" );
+            "0.00296, 0.00374, 0.00516", \
+            "0.00319, 0.00428, 0.00645", \
+            "0.00354, 0.00473, 0.00733" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00318, 0.00382, 0.00670", \
-            "0.00933, 0.00975, 0.01101", \
-            "0.02555, 0.02572, 0.02643" );
+            "0.00318, 0.00384, 0.00671", \
+            "0.00933, 0.00974, 0.01102", \
+            "0.02555, 0.02572, 0.02642" );
         }
       }
       timing () {
@@ -122,27 +122,27 @@ library (drecl_tt) {
         timing_sense : negative_unate;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00251, 0.00342, 0.00519", \
-            "0.00307, 0.00412, 0.00626", \
-            "0.00354, 0.00472, 0.00730" );
+            "0.00250, 0.00342, 0.00519", \
+            "0.00307, 0.00413, 0.00627", \
+            "0.00354, 0.00473, 0.00730" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00536, 0.00618, 0.00897", \
-            "0.01175, 0.01222, 0.01381", \
+            "0.00538, 0.00620, 0.00898", \
+            "0.01177, 0.01224, 0.01382", \
             "0.02718, 0.02745, 0.02840" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00295, 0.00373, 0.00514", \
-            "0.00318, 0.00429, 0.00645", \
-            "0.00355, 0.00473, 0.00733" );
+            "0.00296, 0.00374, 0.00516", \
+            "0.00319, 0.00428, 0.00645", \
+            "0.00354, 0.00473, 0.00733" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00318, 0.00382, 0.00670", \
-            "0.00933, 0.00975, 0.01101", \
-            "0.02555, 0.02572, 0.02643" );
+            "0.00318, 0.00384, 0.00671", \
+            "0.00933, 0.00974, 0.01102", \
+            "0.02555, 0.02572, 0.02642" );
         }
       }
     }
@@ -156,27 +156,27 @@ library (drecl_tt) {
         timing_sense : negative_unate;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00251, 0.00342, 0.00519", \
-            "0.00307, 0.00412, 0.00626", \
-            "0.00354, 0.00472, 0.00730" );
+            "0.00250, 0.00342, 0.00519", \
+            "0.00307, 0.00413, 0.00627", \
+            "0.00354, 0.00473, 0.00730" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00536, 0.00618, 0.00897", \
-            "0.01175, 0.01222, 0.01381", \
+            "0.00538, 0.00620, 0.00898", \
+            "0.01177, 0.01224, 0.01382", \
             "0.02718, 0.02745, 0.02840" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00295, 0.00373, 0.00514", \
-            "0.00318, 0.00429, 0.00645", \
-            "0.00355, 0.00473, 0.00733" );
+            "0.00296, 0.00374, 0.00516", \
+            "0.00319, 0.00428, 0.00645", \
+            "0.00354, 0.00473, 0.00733" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00318, 0.00382, 0.00670", \
-            "0.00933, 0.00975, 0.01101", \
-            "0.02555, 0.02572, 0.02643" );
+            "0.00318, 0.00384, 0.00671", \
+            "0.00933, 0.00974, 0.01102", \
+            "0.02555, 0.02572, 0.02642" );
         }
       }
       timing () {
@@ -184,34 +184,34 @@ library (drecl_tt) {
         timing_sense : positive_unate;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00251, 0.00342, 0.00519", \
-            "0.00307, 0.00412, 0.00626", \
-            "0.00354, 0.00472, 0.00730" );
+            "0.00250, 0.00342, 0.00519", \
+            "0.00307, 0.00413, 0.00627", \
+            "0.00354, 0.00473, 0.00730" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00536, 0.00618, 0.00897", \
-            "0.01175, 0.01222, 0.01381", \
+            "0.00538, 0.00620, 0.00898", \
+            "0.01177, 0.01224, 0.01382", \
             "0.02718, 0.02745, 0.02840" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00295, 0.00373, 0.00514", \
-            "0.00318, 0.00429, 0.00645", \
-            "0.00355, 0.00473, 0.00733" );
+            "0.00296, 0.00374, 0.00516", \
+            "0.00319, 0.00428, 0.00645", \
+            "0.00354, 0.00473, 0.00733" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00318, 0.00382, 0.00670", \
-            "0.00933, 0.00975, 0.01101", \
-            "0.02555, 0.02572, 0.02643" );
+            "0.00318, 0.00384, 0.00671", \
+            "0.00933, 0.00974, 0.01102", \
+            "0.02555, 0.02572, 0.02642" );
         }
       }
     }
   }
   cell (drecl_div2_x1) {
     area : 4515.8400;
-    cell_leakage_power : 16393387.5;
+    cell_leakage_power : 16393387.3;
     pg_pin (VCC) {
       pg_type : primary_power;
       voltage_name : VCC;
@@ -383,7 +383,7 @@ library (drecl_tt) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00731;
+      capacitance : 0.00732;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
@@ -421,13 +421,13 @@ library (drecl_tt) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00731;
+      capacitance : 0.00732;
     }
     pin (CLK) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00760;
+      capacitance : 0.00761;
       clock : true;
       min_pulse_width_high : 0.00883;
     }
@@ -435,7 +435,7 @@ library (drecl_tt) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00760;
+      capacitance : 0.00761;
     }
     pin (Q) {
       direction : output;
@@ -455,21 +455,21 @@ library (drecl_tt) {
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01048, 0.01184, 0.01518", \
-            "0.01470, 0.01563, 0.01813", \
+            "0.01050, 0.01185, 0.01518", \
+            "0.01471, 0.01564, 0.01813", \
             "0.02864, 0.02924, 0.03080" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00521, 0.00594, 0.00774", \
+            "0.00523, 0.00595, 0.00774", \
             "0.00681, 0.00767, 0.00943", \
             "0.00804, 0.00912, 0.01144" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00801, 0.00983, 0.01381", \
-            "0.01146, 0.01210, 0.01502", \
-            "0.02693, 0.02737, 0.02855" );
+            "0.00802, 0.00983, 0.01381", \
+            "0.01146, 0.01211, 0.01502", \
+            "0.02693, 0.02737, 0.02856" );
         }
       }
       timing () {
@@ -485,21 +485,21 @@ library (drecl_tt) {
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01048, 0.01184, 0.01518", \
-            "0.01470, 0.01563, 0.01813", \
+            "0.01050, 0.01185, 0.01518", \
+            "0.01471, 0.01564, 0.01813", \
             "0.02864, 0.02924, 0.03080" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00521, 0.00594, 0.00774", \
+            "0.00523, 0.00595, 0.00774", \
             "0.00681, 0.00767, 0.00943", \
             "0.00804, 0.00912, 0.01144" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00801, 0.00983, 0.01381", \
-            "0.01146, 0.01210, 0.01502", \
-            "0.02693, 0.02737, 0.02855" );
+            "0.00802, 0.00983, 0.01381", \
+            "0.01146, 0.01211, 0.01502", \
+            "0.02693, 0.02737, 0.02856" );
         }
       }
       timing () {
@@ -577,21 +577,21 @@ library (drecl_tt) {
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01085, 0.01230, 0.01572", \
-            "0.01490, 0.01591, 0.01854", \
-            "0.02877, 0.02940, 0.03104" );
+            "0.01087, 0.01231, 0.01573", \
+            "0.01492, 0.01592, 0.01855", \
+            "0.02877, 0.02941, 0.03104" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00555, 0.00630, 0.00812", \
-            "0.00720, 0.00803, 0.00975", \
-            "0.00848, 0.00955, 0.01184" );
+            "0.00556, 0.00630, 0.00812", \
+            "0.00720, 0.00803, 0.00976", \
+            "0.00848, 0.00955, 0.01185" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00871, 0.01051, 0.01447", \
-            "0.01163, 0.01245, 0.01561", \
-            "0.02702, 0.02749, 0.02874" );
+            "0.00872, 0.01051, 0.01447", \
+            "0.01164, 0.01245, 0.01562", \
+            "0.02702, 0.02750, 0.02874" );
         }
       }
       timing () {
@@ -607,21 +607,21 @@ library (drecl_tt) {
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01085, 0.01230, 0.01572", \
-            "0.01490, 0.01591, 0.01854", \
-            "0.02877, 0.02940, 0.03104" );
+            "0.01087, 0.01231, 0.01573", \
+            "0.01492, 0.01592, 0.01855", \
+            "0.02877, 0.02941, 0.03104" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00555, 0.00630, 0.00812", \
-            "0.00720, 0.00803, 0.00975", \
-            "0.00848, 0.00955, 0.01184" );
+            "0.00556, 0.00630, 0.00812", \
+            "0.00720, 0.00803, 0.00976", \
+            "0.00848, 0.00955, 0.01185" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00871, 0.01051, 0.01447", \
-            "0.01163, 0.01245, 0.01561", \
-            "0.02702, 0.02749, 0.02874" );
+            "0.00872, 0.01051, 0.01447", \
+            "0.01164, 0.01245, 0.01562", \
+            "0.02702, 0.02750, 0.02874" );
         }
       }
       timing () {
@@ -747,19 +747,19 @@ library (drecl_tt) {
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00704, 0.00824, 0.01137", \
-            "0.01259, 0.01334, 0.01529", \
+            "0.00705, 0.00824, 0.01138", \
+            "0.01260, 0.01335, 0.01530", \
             "0.02756, 0.02799, 0.02921" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00408, 0.00469, 0.00612", \
-            "0.00485, 0.00581, 0.00775", \
+            "0.00409, 0.00470, 0.00613", \
+            "0.00485, 0.00582, 0.00776", \
             "0.00542, 0.00657, 0.00906" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00429, 0.00561, 0.00941", \
+            "0.00429, 0.00562, 0.00941", \
             "0.01007, 0.01062, 0.01206", \
             "0.02587, 0.02618, 0.02714" );
         }
@@ -777,19 +777,19 @@ library (drecl_tt) {
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00704, 0.00824, 0.01137", \
-            "0.01259, 0.01334, 0.01529", \
+            "0.00705, 0.00824, 0.01138", \
+            "0.01260, 0.01335, 0.01530", \
             "0.02756, 0.02799, 0.02921" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00408, 0.00469, 0.00612", \
-            "0.00485, 0.00581, 0.00775", \
+            "0.00409, 0.00470, 0.00613", \
+            "0.00485, 0.00582, 0.00776", \
             "0.00542, 0.00657, 0.00906" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00429, 0.00561, 0.00941", \
+            "0.00429, 0.00562, 0.00941", \
             "0.01007, 0.01062, 0.01206", \
             "0.02587, 0.02618, 0.02714" );
         }
@@ -803,24 +803,24 @@ library (drecl_tt) {
           values ( \
             "0.00394, 0.00471, 0.00642", \
             "0.00476, 0.00571, 0.00767", \
-            "0.00545, 0.00660, 0.00906" );
+            "0.00545, 0.00660, 0.00905" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00707, 0.00826, 0.01139", \
-            "0.01267, 0.01341, 0.01534", \
-            "0.02760, 0.02804, 0.02926" );
+            "0.00708, 0.00827, 0.01139", \
+            "0.01268, 0.01342, 0.01534", \
+            "0.02761, 0.02804, 0.02926" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00409, 0.00469, 0.00611", \
+            "0.00409, 0.00470, 0.00612", \
             "0.00485, 0.00581, 0.00775", \
             "0.00541, 0.00657, 0.00906" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00425, 0.00555, 0.00933", \
-            "0.01004, 0.01058, 0.01200", \
+            "0.00426, 0.00555, 0.00933", \
+            "0.01004, 0.01059, 0.01201", \
             "0.02585, 0.02616, 0.02710" );
         }
       }
@@ -833,24 +833,24 @@ library (drecl_tt) {
           values ( \
             "0.00394, 0.00471, 0.00642", \
             "0.00476, 0.00571, 0.00767", \
-            "0.00545, 0.00660, 0.00906" );
+            "0.00545, 0.00660, 0.00905" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00707, 0.00826, 0.01139", \
-            "0.01267, 0.01341, 0.01534", \
-            "0.02760, 0.02804, 0.02926" );
+            "0.00708, 0.00827, 0.01139", \
+            "0.01268, 0.01342, 0.01534", \
+            "0.02761, 0.02804, 0.02926" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00409, 0.00469, 0.00611", \
+            "0.00409, 0.00470, 0.00612", \
             "0.00485, 0.00581, 0.00775", \
             "0.00541, 0.00657, 0.00906" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00425, 0.00555, 0.00933", \
-            "0.01004, 0.01058, 0.01200", \
+            "0.00426, 0.00555, 0.00933", \
+            "0.01004, 0.01059, 0.01201", \
             "0.02585, 0.02616, 0.02710" );
         }
       }
@@ -862,26 +862,26 @@ library (drecl_tt) {
         cell_rise (drecl_delay_3x3) {
           values ( \
             "0.00707, 0.00803, 0.01009", \
-            "0.00809, 0.00906, 0.01114", \
+            "0.00808, 0.00906, 0.01114", \
             "0.00881, 0.00997, 0.01245" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00982, 0.01107, 0.01420", \
-            "0.01464, 0.01545, 0.01771", \
-            "0.02857, 0.02906, 0.03049" );
+            "0.00983, 0.01108, 0.01420", \
+            "0.01466, 0.01546, 0.01772", \
+            "0.02857, 0.02907, 0.03049" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00856, 0.00939, 0.01122", \
-            "0.00937, 0.01029, 0.01214", \
-            "0.00915, 0.01041, 0.01308" );
+            "0.00858, 0.00941, 0.01125", \
+            "0.00939, 0.01030, 0.01215", \
+            "0.00915, 0.01042, 0.01308" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00594, 0.00741, 0.01097", \
+            "0.00594, 0.00741, 0.01096", \
             "0.00775, 0.00860, 0.01117", \
-            "0.02169, 0.02219, 0.02359" );
+            "0.02168, 0.02218, 0.02358" );
         }
       }
       timing () {
@@ -892,26 +892,26 @@ library (drecl_tt) {
         cell_rise (drecl_delay_3x3) {
           values ( \
             "0.00707, 0.00803, 0.01009", \
-            "0.00809, 0.00906, 0.01114", \
+            "0.00808, 0.00906, 0.01114", \
             "0.00881, 0.00997, 0.01245" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00982, 0.01107, 0.01420", \
-            "0.01464, 0.01545, 0.01771", \
-            "0.02857, 0.02906, 0.03049" );
+            "0.00983, 0.01108, 0.01420", \
+            "0.01466, 0.01546, 0.01772", \
+            "0.02857, 0.02907, 0.03049" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00856, 0.00939, 0.01122", \
-            "0.00937, 0.01029, 0.01214", \
-            "0.00915, 0.01041, 0.01308" );
+            "0.00858, 0.00941, 0.01125", \
+            "0.00939, 0.01030, 0.01215", \
+            "0.00915, 0.01042, 0.01308" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00594, 0.00741, 0.01097", \
+            "0.00594, 0.00741, 0.01096", \
             "0.00775, 0.00860, 0.01117", \
-            "0.02169, 0.02219, 0.02359" );
+            "0.02168, 0.02218, 0.02358" );
         }
       }
       timing () {
@@ -921,27 +921,27 @@ library (drecl_tt) {
         sdf_cond : "A0 == 1'b1 && A1 == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00715, 0.00811, 0.01018", \
-            "0.00816, 0.00913, 0.01121", \
+            "0.00715, 0.00811, 0.01017", \
+            "0.00815, 0.00913, 0.01121", \
             "0.00887, 0.01003, 0.01252" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00989, 0.01114, 0.01426", \
-            "0.01469, 0.01550, 0.01777", \
+            "0.00989, 0.01115, 0.01427", \
+            "0.01470, 0.01551, 0.01777", \
             "0.02861, 0.02911, 0.03054" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00869, 0.00954, 0.01137", \
-            "0.00952, 0.01043, 0.01227", \
-            "0.00927, 0.01054, 0.01320" );
+            "0.00872, 0.00955, 0.01139", \
+            "0.00953, 0.01044, 0.01228", \
+            "0.00928, 0.01054, 0.01321" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00602, 0.00749, 0.01102", \
+            "0.00601, 0.00749, 0.01101", \
             "0.00772, 0.00857, 0.01116", \
-            "0.02153, 0.02203, 0.02345" );
+            "0.02152, 0.02202, 0.02344" );
         }
       }
       timing () {
@@ -951,27 +951,27 @@ library (drecl_tt) {
         sdf_cond : "A0 == 1'b1 && A1 == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00715, 0.00811, 0.01018", \
-            "0.00816, 0.00913, 0.01121", \
+            "0.00715, 0.00811, 0.01017", \
+            "0.00815, 0.00913, 0.01121", \
             "0.00887, 0.01003, 0.01252" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00989, 0.01114, 0.01426", \
-            "0.01469, 0.01550, 0.01777", \
+            "0.00989, 0.01115, 0.01427", \
+            "0.01470, 0.01551, 0.01777", \
             "0.02861, 0.02911, 0.03054" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00869, 0.00954, 0.01137", \
-            "0.00952, 0.01043, 0.01227", \
-            "0.00927, 0.01054, 0.01320" );
+            "0.00872, 0.00955, 0.01139", \
+            "0.00953, 0.01044, 0.01228", \
+            "0.00928, 0.01054, 0.01321" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00602, 0.00749, 0.01102", \
+            "0.00601, 0.00749, 0.01101", \
             "0.00772, 0.00857, 0.01116", \
-            "0.02153, 0.02203, 0.02345" );
+            "0.02152, 0.02202, 0.02344" );
         }
       }
     }
@@ -987,25 +987,25 @@ library (drecl_tt) {
         sdf_cond : "S == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00396, 0.00473, 0.00644", \
-            "0.00478, 0.00572, 0.00769", \
+            "0.00397, 0.00473, 0.00644", \
+            "0.00478, 0.00572, 0.00768", \
             "0.00546, 0.00661, 0.00906" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00705, 0.00824, 0.01138", \
-            "0.01260, 0.01335, 0.01529", \
-            "0.02756, 0.02800, 0.02921" );
+            "0.00706, 0.00825, 0.01139", \
+            "0.01261, 0.01336, 0.01530", \
+            "0.02757, 0.02800, 0.02922" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00408, 0.00469, 0.00612", \
-            "0.00485, 0.00581, 0.00775", \
+            "0.00409, 0.00470, 0.00613", \
+            "0.00485, 0.00582, 0.00776", \
             "0.00542, 0.00657, 0.00906" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00429, 0.00561, 0.00941", \
+            "0.00429, 0.00562, 0.00941", \
             "0.01007, 0.01062, 0.01206", \
             "0.02587, 0.02618, 0.02714" );
         }
@@ -1017,25 +1017,25 @@ library (drecl_tt) {
         sdf_cond : "S == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00396, 0.00473, 0.00644", \
-            "0.00478, 0.00572, 0.00769", \
+            "0.00397, 0.00473, 0.00644", \
+            "0.00478, 0.00572, 0.00768", \
             "0.00546, 0.00661, 0.00906" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00705, 0.00824, 0.01138", \
-            "0.01260, 0.01335, 0.01529", \
-            "0.02756, 0.02800, 0.02921" );
+            "0.00706, 0.00825, 0.01139", \
+            "0.01261, 0.01336, 0.01530", \
+            "0.02757, 0.02800, 0.02922" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00408, 0.00469, 0.00612", \
-            "0.00485, 0.00581, 0.00775", \
+            "0.00409, 0.00470, 0.00613", \
+            "0.00485, 0.00582, 0.00776", \
             "0.00542, 0.00657, 0.00906" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00429, 0.00561, 0.00941", \
+            "0.00429, 0.00562, 0.00941", \
             "0.01007, 0.01062, 0.01206", \
             "0.02587, 0.02618, 0.02714" );
         }
@@ -1047,26 +1047,26 @@ library (drecl_tt) {
         sdf_cond : "S == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00395, 0.00472, 0.00643", \
+            "0.00396, 0.00472, 0.00643", \
             "0.00478, 0.00572, 0.00768", \
             "0.00547, 0.00661, 0.00907" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00707, 0.00826, 0.01139", \
-            "0.01267, 0.01341, 0.01534", \
-            "0.02760, 0.02804, 0.02926" );
+            "0.00709, 0.00827, 0.01140", \
+            "0.01268, 0.01342, 0.01535", \
+            "0.02761, 0.02804, 0.02926" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00410, 0.00470, 0.00612", \
+            "0.00410, 0.00471, 0.00613", \
             "0.00486, 0.00582, 0.00776", \
-            "0.00542, 0.00658, 0.00907" );
+            "0.00543, 0.00658, 0.00907" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00427, 0.00556, 0.00935", \
-            "0.01004, 0.01059, 0.01201", \
+            "0.00427, 0.00557, 0.00935", \
+            "0.01004, 0.01060, 0.01202", \
             "0.02585, 0.02616, 0.02711" );
         }
       }
@@ -1077,26 +1077,26 @@ library (drecl_tt) {
         sdf_cond : "S == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00395, 0.00472, 0.00643", \
+            "0.00396, 0.00472, 0.00643", \
             "0.00478, 0.00572, 0.00768", \
             "0.00547, 0.00661, 0.00907" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00707, 0.00826, 0.01139", \
-            "0.01267, 0.01341, 0.01534", \
-            "0.02760, 0.02804, 0.02926" );
+            "0.00709, 0.00827, 0.01140", \
+            "0.01268, 0.01342, 0.01535", \
+            "0.02761, 0.02804, 0.02926" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00410, 0.00470, 0.00612", \
+            "0.00410, 0.00471, 0.00613", \
             "0.00486, 0.00582, 0.00776", \
-            "0.00542, 0.00658, 0.00907" );
+            "0.00543, 0.00658, 0.00907" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00427, 0.00556, 0.00935", \
-            "0.01004, 0.01059, 0.01201", \
+            "0.00427, 0.00557, 0.00935", \
+            "0.01004, 0.01060, 0.01202", \
             "0.02585, 0.02616, 0.02711" );
         }
       }
@@ -1107,27 +1107,27 @@ library (drecl_tt) {
         sdf_cond : "A0 == 1'b0 && A1 == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00717, 0.00812, 0.01019", \
-            "0.00817, 0.00914, 0.01123", \
-            "0.00889, 0.01005, 0.01253" );
+            "0.00716, 0.00812, 0.01018", \
+            "0.00817, 0.00914, 0.01122", \
+            "0.00889, 0.01004, 0.01253" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00990, 0.01115, 0.01428", \
-            "0.01470, 0.01551, 0.01778", \
-            "0.02861, 0.02911, 0.03055" );
+            "0.00991, 0.01116, 0.01428", \
+            "0.01471, 0.01552, 0.01778", \
+            "0.02862, 0.02911, 0.03055" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00870, 0.00955, 0.01138", \
-            "0.00953, 0.01044, 0.01228", \
+            "0.00873, 0.00956, 0.01140", \
+            "0.00954, 0.01045, 0.01229", \
             "0.00929, 0.01056, 0.01322" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
             "0.00603, 0.00750, 0.01103", \
             "0.00772, 0.00858, 0.01118", \
-            "0.02153, 0.02204, 0.02346" );
+            "0.02153, 0.02203, 0.02345" );
         }
       }
       timing () {
@@ -1137,27 +1137,27 @@ library (drecl_tt) {
         sdf_cond : "A0 == 1'b0 && A1 == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00717, 0.00812, 0.01019", \
-            "0.00817, 0.00914, 0.01123", \
-            "0.00889, 0.01005, 0.01253" );
+            "0.00716, 0.00812, 0.01018", \
+            "0.00817, 0.00914, 0.01122", \
+            "0.00889, 0.01004, 0.01253" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00990, 0.01115, 0.01428", \
-            "0.01470, 0.01551, 0.01778", \
-            "0.02861, 0.02911, 0.03055" );
+            "0.00991, 0.01116, 0.01428", \
+            "0.01471, 0.01552, 0.01778", \
+            "0.02862, 0.02911, 0.03055" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00870, 0.00955, 0.01138", \
-            "0.00953, 0.01044, 0.01228", \
+            "0.00873, 0.00956, 0.01140", \
+            "0.00954, 0.01045, 0.01229", \
             "0.00929, 0.01056, 0.01322" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
             "0.00603, 0.00750, 0.01103", \
             "0.00772, 0.00858, 0.01118", \
-            "0.02153, 0.02204, 0.02346" );
+            "0.02153, 0.02203, 0.02345" );
         }
       }
       timing () {
@@ -1168,26 +1168,26 @@ library (drecl_tt) {
         cell_rise (drecl_delay_3x3) {
           values ( \
             "0.00707, 0.00803, 0.01009", \
-            "0.00809, 0.00906, 0.01114", \
+            "0.00808, 0.00905, 0.01114", \
             "0.00881, 0.00997, 0.01245" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00982, 0.01107, 0.01420", \
-            "0.01465, 0.01545, 0.01771", \
-            "0.02857, 0.02907, 0.03049" );
+            "0.00983, 0.01108, 0.01420", \
+            "0.01466, 0.01546, 0.01772", \
+            "0.02858, 0.02907, 0.03050" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00856, 0.00939, 0.01122", \
-            "0.00937, 0.01029, 0.01214", \
+            "0.00858, 0.00941, 0.01124", \
+            "0.00939, 0.01030, 0.01215", \
             "0.00915, 0.01041, 0.01308" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00594, 0.00741, 0.01097", \
+            "0.00594, 0.00741, 0.01096", \
             "0.00775, 0.00860, 0.01117", \
-            "0.02169, 0.02219, 0.02359" );
+            "0.02168, 0.02218, 0.02358" );
         }
       }
       timing () {
@@ -1198,26 +1198,26 @@ library (drecl_tt) {
         cell_rise (drecl_delay_3x3) {
           values ( \
             "0.00707, 0.00803, 0.01009", \
-            "0.00809, 0.00906, 0.01114", \
+            "0.00808, 0.00905, 0.01114", \
             "0.00881, 0.00997, 0.01245" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00982, 0.01107, 0.01420", \
-            "0.01465, 0.01545, 0.01771", \
-            "0.02857, 0.02907, 0.03049" );
+            "0.00983, 0.01108, 0.01420", \
+            "0.01466, 0.01546, 0.01772", \
+            "0.02858, 0.02907, 0.03050" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00856, 0.00939, 0.01122", \
-            "0.00937, 0.01029, 0.01214", \
+            "0.00858, 0.00941, 0.01124", \
+            "0.00939, 0.01030, 0.01215", \
             "0.00915, 0.01041, 0.01308" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00594, 0.00741, 0.01097", \
+            "0.00594, 0.00741, 0.01096", \
             "0.00775, 0.00860, 0.01117", \
-            "0.02169, 0.02219, 0.02359" );
+            "0.02168, 0.02218, 0.02358" );
         }
       }
     }
