@@ -1,0 +1,74 @@
+====================
+drecl run time
+====================
+
+1. Budget
+=========
+
+CI runs ``make test`` through ``.ci/run``, and every step of it is timed by ``python -m drecl.steptime``. The CPU time of a step is the user and system time of its whole process tree, so a step keeps the same figure on a machine with more or fewer cores, while its wall time follows the cores that it may use. No run of the project is limited by seconds, and only ``signoff`` keeps a clock for the benches that it starts.
+
+The table below gives the CPU time of each step in CPU-minutes, from a clean-clone run of ``.ci/run`` at f445112 held to four cores (``taskset -c 4-7``) while other work ran on the other four. That commit removed the project's time-outs and added the step table but changed no bench, so it is the measure against which the changes of section 2 are made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - CPU-minutes
+     - Wall time (s)
+   * - environment
+     - 0.5
+     - 23
+   * - views and extraction
+     - 0.9
+     - 57
+   * - Liberty and Verilog
+     - 32.6
+     - 729
+   * - pytest
+     - 6.5
+     - 303
+   * - device study
+     - 82.6
+     - 1,490
+   * - block
+     - 0.3
+     - 16
+   * - signoff run drecl
+     - 225.2
+     - 4,113
+   * - signoff run devices
+     - 0.7
+     - 18
+   * - datasheets
+     - 0.4
+     - 26
+   * - total
+     - 349.7
+     - 6,776
+
+Of the 225.2 CPU-minutes of ``signoff run drecl`` at f445112, the project's own benches took 205.3 in 72 runs, summed from the CPU time that each bench prints in its log. The largest were the divide-by-2's upset bench (61.4), its edge bench at tt and ss (50.9) and its headroom bench at the eight extremes (44.3).
+
+2. Changes and their comparisons
+================================
+
+Each change below keeps every criterion as it was. Each was compared with the runs that it replaces, as stated.
+
+2.1 Kit DRC of the device study
+-------------------------------
+
+The device study ran the kit's DRC deck with ``--mp=2``, and ``run_drc.py`` then starts a KLayout process for each of its 38 rule tables and one for the extra rules. On a device cell every start costs more than the checks themselves. With ``--mp=1`` one KLayout process runs every table. The 21 DRC runs of the study, run again on the cells of the f445112 run with ``--mp=1``, took 516 CPU-s in all, where one split run of the ptap1 cell took 208 CPU-s, and every report held the same rules with the same marker counts as the split run of the same cell.
+
+2.2 Operating point of the struck runs
+--------------------------------------
+
+A struck run of an upset bench first solves the DC operating point of its case. From zero the kit's HBT needs over a thousand Newton iterations for a latch (1,276 in the held latch struck on Q, where gmin stepping fails and source stepping succeeds), about four fifths of the run. The unstruck reference run of each case now writes its state at time zero, and every struck deck of that case carries it as ``.nodeset`` lines, which ngspice releases before it solves the final point. The same run then takes 7 iterations for its operating point, and its output waveform agrees with the run from zero within 0.1 nV at every one of its 144 time points. ``signoff sim`` of upset_latch_x1 and upset_buf_x1 at tt gave tables identical in every net, sense and case with and without the nodesets, and the latch bench took 207 CPU-s for 1,016 transients. ``tests/test_upset.py`` repeats the comparison on one latch case.
+
+2.3 Charge search
+-----------------
+
+The charge search is a bisection in log space between 2.5 fC and 1000 fC, whose first step is the judged run at 50 fC, with six steps more. It replaced a search that ran the end of the range after the judged run and stopped a case that held at 1000 fC after two runs. The bisection costs more transients (1,016 against 668 on the latch), because a case that holds everywhere now takes seven runs, and it found upsets between 51 fC and 507 fC in eight latch cases that the end run had printed as >1000 fC. Every net's least charge stayed within the search's resolution, and no share changed.
+
+2.4 Transient step
+------------------
+
+The divide-by-2's divider and headroom benches and the Liberty arcs run at a 0.5 ps step instead of 0.1 ps, which cuts their CPU time by a factor of three to four. Every figure stays within 0.05 ps (times) and 1 % (all others) of the 0.1 ps runs at tt and ss. The cell benches of the buffer, MUX2 and latch keep 0.1 ps, because a 0.2 ps step moves their ripple figure by up to 3.8 %, and the sequence decks keep their 0.5 ps ceiling. The document drecl transient step gives every comparison.
