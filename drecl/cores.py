@@ -3,9 +3,8 @@
 # ------------------------------------------------------------------------------
 import contextlib
 import fcntl
-import itertools
 import os
-import threading
+import time
 from pathlib import Path
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -14,8 +13,9 @@ SLOT_DIR = ROOT / "build" / "cores"
 # Sign-off starts several benches side by side, each a process with its own pool. Every ngspice run takes
 # one slot, a lock file of SLOT_DIR, so all of them together hold no more runs than this process has cores.
 # A lock goes with its file descriptor, so a killed run gives its slot back.
-_TURN      = itertools.count()
-_TURN_LOCK = threading.Lock()
+# A waiting run tries every slot in each round, since the holder of any one slot may run for many minutes
+# (an upset search) while the others come free.
+POLL_S = 0.05
 
 
 def available() -> int:
@@ -29,6 +29,17 @@ def workers(wanted: int = None) -> int:
     return count if wanted is None else max(1, min(count, wanted))
 
 
+def first_free(handles: list):
+    """Lock and return the first handle whose slot is free, or None when every slot is held."""
+    for handle in handles:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            continue
+        return handle
+    return None
+
+
 @contextlib.contextmanager
 def slot(folder: Path = None, count: int = None):
     """Hold one simulation slot for the duration of the block."""
@@ -37,23 +48,9 @@ def slot(folder: Path = None, count: int = None):
     folder.mkdir(parents=True, exist_ok=True)
     handles = []
     try:
-        held = None
-        for index in range(count):
-            handle = open(folder / f"slot{index}", "a")
-            handles.append(handle)
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                continue
-            held = handle
-            break
-
-        # every slot is busy: wait on one, in turn, so waiting threads spread over the slots
-        if held is None:
-            with _TURN_LOCK:
-                index = next(_TURN) % count
-            held = handles[index]
-            fcntl.flock(held, fcntl.LOCK_EX)
+        handles = [open(folder / f"slot{index}", "a") for index in range(count)]
+        while first_free(handles) is None:
+            time.sleep(POLL_S)
         yield
     finally:
         for handle in handles:

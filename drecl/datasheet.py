@@ -84,6 +84,13 @@ class DatasheetError(RuntimeError):
 # ------------------------------------------------------------------------------
 # inputs
 # ------------------------------------------------------------------------------
+THERMAL_NOTE = ("Delay, skew, distortion and swing are taken from a thermally balanced start, in which every HBT "
+                "starts at the mean of its temperatures in the held states, as in a running signal. The shift of "
+                "the first edge after a long held run is its own figure, taken from a DC start with the input held "
+                "at each value against the same edge from the balanced start. The bit that follows a long run of one "
+                "value is shorter than the others by about twice that shift, and slow input edges make it larger.")
+
+
 def read_values(path: Path) -> dict:
     """Figures by row and place ('tt', 'ss temp=85 vdd=3.135', ...)."""
     path = Path(path)
@@ -236,6 +243,8 @@ def markdown(cell: str, values: dict, rows: dict, identity: str, area: float, wi
         ok = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
         status = ("met" if ok else "missed") + (" (goal)" if row.get("stretch") else "")
         lines.append(f"| {row['about']} | {value:.4g} | {unit} | {limit_text(row)} | {place} | {status} |")
+    if f"{prefix}thermal" in mine:
+        lines += ["", THERMAL_NOTE]
 
     budget = STACK_BUDGET.get(spec.topology, [])
     vce_row = f"{prefix}vce"

@@ -16,7 +16,7 @@ from pathlib import Path
 import klayout.db as kdb
 import klayout.rdb as rdb
 
-from drecl import cores, device_cells, devices, kit
+from drecl import cores, device_cells, devices, kit, thermal
 
 # ------------------------------------------------------------------------------
 # kit decks and run settings
@@ -833,10 +833,19 @@ def pitch_table(out: Path) -> dict:
             "rows": rows}
 
 
+def thermal_study(out: Path) -> dict:
+    """The npn13G2 thermal step; a card that cannot be read or a wave that cannot be fitted is a failure."""
+    try:
+        return thermal.run_study(out)
+    except thermal.ThermalError as error:
+        return {"failure": str(error), "failures": [str(error)]}
+
+
 def run_study(out: Path) -> dict:
     klayout_version = check_tools()
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
+    heating = thermal_study(out / "thermal")
 
     records, record_jobs = build_records(out)
     forms, form_jobs = build_forms(out, records)
@@ -852,7 +861,7 @@ def run_study(out: Path) -> dict:
     # DRC first: it is the long run, and the short LVS runs fill the pool behind it.
     outcomes = run_jobs(sorted(record_jobs, key=lambda job: job.kind) + form_jobs + empty_jobs)
 
-    failures = []
+    failures = [f"npn13G2 thermal step: {failure}" for failure in heating["failures"]]
     for key, record in records.items():
         for kind in ("drc", "lvs"):
             record[kind] = outcomes[key + (kind,)]
@@ -890,6 +899,7 @@ def run_study(out: Path) -> dict:
         "empty_layout":         empty_checks,
         "npn_layer_comparison": {f"Nx={nx}": comparison for nx, comparison in comparisons.items()},
         "pitch":                pitches,
+        "thermal":              heating,
         "failures":             failures,
     }
     if not failures:
@@ -965,7 +975,37 @@ def rst_table(result: dict) -> str:
     title = (f"npn13G2 finger pitch from EmWind 33/0 in um, against {pitch['expected_um']:.3f} "
              f"within {pitch['tolerance_um']:.3f}")
     lines += list_table(title, ["Nx"] + pitch["columns"], pitch_rows)
+    lines += thermal_tables(result["thermal"])
     return "\n".join(lines)
+
+
+def thermal_tables(heating: dict) -> list:
+    if "failure" in heating:
+        return [f"npn13G2 thermal step not measured: {heating['failure']}", ""]
+    cases = heating["cases"]
+    card_rows = [[str(case["nx"]), f"{case['rth_k_per_w']:.0f}", f"{case['cth_j_per_k'] * 1e12:.3f}",
+                  f"{case['cth_ngspice'] * 1e12:.3f}", f"{case['rth_cth_s'] * 1e9:.2f}",
+                  f"{case['rth_cth_ngspice_s'] * 1e9:.2f}"] for case in cases]
+    lines = list_table(f"npn13G2 thermal figures of the model card {heating['card']['model']} and as ngspice "
+                       f"applies them",
+                       ["Nx", "rth (K/W)", "cth of the card (pJ/K)", "cth in ngspice (pJ/K)", "rth x cth (ns)",
+                        "rth x cth in ngspice (ns)"], card_rows)
+
+    bench = heating["bench"]
+    step_rows = []
+    for case in cases:
+        low, high = case["emitter_ma"]
+        step_rows.append([str(case["nx"]), f"{low:g} to {high:g}",
+                          f"{case['rise_before_k']:.2f} to {case['rise_after_k']:.2f}",
+                          f"{case['power_rth_k']:.2f}", f"{1 + case['rise_error']:.4f}",
+                          f"{case['tau_s'] * 1e9:.2f}", f"{case['tau_s'] / case['rth_cth_s']:.2f}",
+                          f"{case['tau_s'] / case['rth_cth_ngspice_s']:.3f}", f"{case['loop_gain']:.4f}"])
+    title = (f"npn13G2 thermal step at {bench['corner']}, collector {bench['collector_v']:g} V, base "
+             f"{bench['base_v']:g} V, tau from the middle of the edge to 63.2 % of the step")
+    lines += list_table(title, ["Nx", "Emitter current (mA)", "Temperature rise (K)", "P x rth after the step (K)",
+                                "Rise / (P x rth)", "tau (ns)", "tau / (rth x cth)",
+                                "tau / (rth x cth in ngspice)", "Electrothermal loop gain"], step_rows)
+    return lines
 
 
 def write_reports(result: dict, out: Path):

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_bench.py : bench figures against limits and hand values
 # ------------------------------------------------------------------------------
+import dataclasses
 import math
 import re
 from pathlib import Path
@@ -631,8 +632,9 @@ def test_characterised_delay_against_the_bench_with_the_same_capacitor_load(typi
     stop = fall_at + edge.ramp_ps + frame.SETTLE_PS
     deck = edges.chain_deck(cell, typical, frame.edge_points(edge.ramp_ps, rise_at, fall_at), stop, typical.vdd,
                             drivers=0)
-    lines = [line for line in deck.splitlines() if not line.startswith("XLOAD ")]
-    assert len(lines) == len(deck.splitlines()) - 1
+    # the like cell goes, with the report of its thermal nodes
+    lines = [line for line in deck.splitlines() if not line.startswith("XLOAD ") and "xload." not in line]
+    assert sum(line.startswith("XLOAD ") for line in deck.splitlines()) == 1
     at = lines.index(next(line for line in lines if line.startswith(".tran")))
     lines[at:at] = [f"CLOAD_T q_t 0 {load_pf}p", f"CLOAD_C q_c 0 {load_pf}p"]
     folder = typical.folder / "capacitor_load"
@@ -646,3 +648,252 @@ def test_characterised_delay_against_the_bench_with_a_like_cell_load(typical):
     cell = frame.Cell("drecl_buf_x1")
     measured = edges.run_edges(cell, typical, typical.folder / "ramp15", typical.vdd, edge=frame.Edge("ramp15", 15.0))
     assert characterised_delay(typical, liberty_input_pf()) == pytest.approx(measured["rise_delay"], rel=0.02)
+
+
+# ------------------------------------------------------------------------------
+# thermal start
+# ------------------------------------------------------------------------------
+def write_netlist(folder: Path, text: str) -> Path:
+    path = folder / "cell.spice"
+    path.write_text(text)
+    return path
+
+
+def test_hbt_instances_are_read_from_the_named_subcircuit_only(tmp_path):
+    path = write_netlist(tmp_path, "\n".join([
+        ".subckt other A B", "XQ9 A B 0 0 npn13g2 nx=1", ".ends",
+        ".subckt cell A B VEE", "X0 A B VEE rppd l=2u w=2u b=0", "XQ2 A B e VEE npn13g2 nx=1",
+        "XQT t VB s VEE npn13G2 nx=2", ".ends", ""]))
+    assert frame.hbt_instances(path, "cell") == ["xq2", "xqt"]
+    assert frame.thermal_nodes([("DUT", path, "cell"), ("DRV1", path, "cell")]) == [
+        "xdut.xq2.t", "xdut.xqt.t", "xdrv1.xq2.t", "xdrv1.xqt.t"]
+
+
+@pytest.mark.parametrize("text", ["", ".subckt other A\nXQ1 A A 0 0 npn13g2\n.ends\n",
+                                  ".subckt cell A\nX0 A 0 VEE rppd l=2u w=2u\n.ends\n"])
+def test_a_netlist_without_the_cell_or_its_hbts_fails(tmp_path, text):
+    with pytest.raises(measure.MeasureError):
+        frame.hbt_instances(write_netlist(tmp_path, text), "cell")
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        frame.hbt_instances(tmp_path / "none.spice", "cell")
+
+
+def thermal_log(values: dict) -> str:
+    return "\n".join(["Note: noise", *(f"{frame.THERMAL_TAG} {node} {value}" for node, value in values.items()),
+                      "drecl_done = 1"])
+
+
+def test_thermal_nodes_are_read_from_the_log():
+    log = thermal_log({"xdut.xq1.t": 6.5, "xdut.xq2.t": 0.02})
+    assert frame.read_thermal(log, ["xdut.xq1.t", "xdut.xq2.t"]) == {"xdut.xq1.t": 6.5, "xdut.xq2.t": 0.02}
+
+
+@pytest.mark.parametrize("log", [
+    thermal_log({"xdut.xq1.t": 6.5}),
+    thermal_log({"xdut.xq1.t": 6.5, "xdut.xq2.t": "nan?"}),
+    thermal_log({"xdut.xq1.t": 6.5}) + f"\n{frame.THERMAL_TAG} xdut.xq2.t",
+    thermal_log({"xdut.xq1.t": 6.5, "xdut.xq2.t": 0.1}) + f"\n{frame.THERMAL_TAG} xdut.xq2.t 0.1",
+    "",
+])
+def test_a_missing_garbled_or_repeated_thermal_node_fails(log):
+    with pytest.raises(measure.MeasureError):
+        frame.read_thermal(log, ["xdut.xq1.t", "xdut.xq2.t"])
+
+
+def test_the_balanced_start_is_the_mean_of_the_held_states():
+    held = [{"a": 6.5, "b": 0.0, "c": 10.0}, {"a": 0.0, "b": 6.5, "c": 10.0},
+            {"a": 1.0, "b": 1.0, "c": 10.0}, {"a": 0.5, "b": 0.5, "c": 10.0}]
+    assert frame.balanced_temperatures(held) == pytest.approx({"a": 2.0, "b": 2.0, "c": 10.0})
+
+
+@pytest.mark.parametrize("held", [[], [{}], [{"a": 1.0}, {"b": 1.0}], [{"a": 1.0}, {"a": 1.0, "b": 2.0}]])
+def test_held_states_that_do_not_match_fail(held):
+    with pytest.raises(measure.MeasureError):
+        frame.balanced_temperatures(held)
+
+
+def test_the_thermal_start_holds_each_node_by_an_initial_condition():
+    assert frame.thermal_start({"xdut.xq2.t": 3.25, "xdut.xq1.t": 3.5}) == [
+        ".ic v(xdut.xq1.t)=3.500000", ".ic v(xdut.xq2.t)=3.250000"]
+
+
+def test_a_shift_is_taken_against_the_same_output_edge():
+    balanced = {"rise_delay": 4.0, "fall_delay": 5.0}
+    assert frame.thermal_shift({"edge": "rise", "delay": 4.6}, balanced) == pytest.approx(0.6)
+    assert frame.thermal_shift({"edge": "fall", "delay": 4.4}, balanced) == pytest.approx(-0.6)
+
+
+@pytest.mark.parametrize("shifts", [[0.6, -0.9], [-0.9, 0.6], [0.9, -0.6], [-0.6, 0.9]])
+def test_a_shift_that_changes_sign_with_the_held_value_gives_the_larger_magnitude(shifts):
+    assert frame.worst_thermal(shifts) == pytest.approx(0.9)
+
+
+def test_no_shift_is_no_figure():
+    with pytest.raises(measure.MeasureError):
+        frame.worst_thermal([])
+
+
+def test_the_stored_value_and_its_complement_trade_voltages():
+    start = {"QI": "vdd - 0.3", "QI_N": "vdd", "M": "vdd", "M_N": "vdd - 0.3"}
+    assert edges.stored_voltages(start, 3.3, 0) == pytest.approx({"QI": 3.0, "QI_N": 3.3, "M": 3.3, "M_N": 3.0})
+    assert edges.stored_voltages(start, 3.3, 1) == pytest.approx({"QI": 3.3, "QI_N": 3.0, "M": 3.0, "M_N": 3.3})
+
+
+def test_a_stored_net_without_its_complement_fails():
+    with pytest.raises(measure.MeasureError, match="complement"):
+        edges.stored_voltages({"QI": "vdd - 0.3", "M": "vdd"}, 3.3, 1)
+
+
+# ------------------------------------------------------------------------------
+# first edge after a held start
+# ------------------------------------------------------------------------------
+def test_the_first_edge_after_a_held_start_is_named_by_the_output():
+    wave = synthetic_wave(1.0, 1.0)
+    assert edges.first_edge(wave, 100, True) == {"edge": "rise", "delay": pytest.approx(6.0, abs=0.05)}
+    inverted = dict(wave, out_t=wave["out_c"], out_c=wave["out_t"])
+    assert edges.first_edge(inverted, 100, True)["edge"] == "fall"
+
+
+def test_a_held_start_with_no_output_edge_fails():
+    wave = synthetic_wave(0.0, 0.0)
+    wave["out_t"], wave["out_c"] = np.full_like(wave["out_t"], 3.0), np.full_like(wave["out_c"], 3.3)
+    with pytest.raises(measure.MeasureError, match="no output edge"):
+        edges.first_edge(wave, 100, True)
+
+
+def test_the_first_loading_edge_of_a_held_clocked_cell():
+    wave, times = clock_wave(1.0, 1.0)
+    first = edges.first_clock_edge(wave, times, 1)
+    assert first["edge"] == "rise"
+    assert first["delay"] == pytest.approx(7.0, abs=0.05)
+
+
+def test_a_held_clocked_cell_that_already_holds_its_first_value_fails():
+    wave, times = clock_wave()
+    with pytest.raises(measure.MeasureError, match="already holds"):
+        edges.first_clock_edge(wave, times, 0)
+
+
+def test_a_held_clocked_cell_whose_output_never_moves_fails():
+    wave, times = clock_wave()
+    wave["out_t"], wave["out_c"] = np.full_like(wave["out_t"], 3.0), np.full_like(wave["out_c"], 3.3)
+    with pytest.raises(measure.MeasureError, match="no output edge"):
+        edges.first_clock_edge(wave, times, 1)
+
+
+def test_the_first_divider_edge_after_a_held_start():
+    first = edges.first_divider_edge(divider_wave(delay=12.0), 400.0)
+    assert first == {"edge": "rise", "delay": pytest.approx(12.0, abs=0.2)}
+
+
+def test_a_divider_start_with_no_output_edge_within_one_period_fails():
+    with pytest.raises(measure.MeasureError, match="within one clock period"):
+        edges.first_divider_edge(divider_wave(delay=12.0, skip=0), 400.0)
+
+
+# ------------------------------------------------------------------------------
+# thermal shift against a hand value, on the extracted buffer at tt
+# ------------------------------------------------------------------------------
+# After a long run of one value the device that was on sits delta-T above its partner. Against the balanced
+# start, where both sit at the mean, that is an input offset of delta-T x dVbe/dT, which the input's
+# differential slope turns into a shift. The first edge turns the warm device off, and a warm device needs
+# less Vbe for its current, so the edge comes late. dVbe/dT is taken at half the tail, where the pair
+# crosses.
+HAND_TOLERANCE = 0.20
+
+
+def agrees_with_hand(simulated_ps: float, hand_ps: float) -> bool:
+    return simulated_ps * hand_ps > 0 and abs(simulated_ps - hand_ps) <= HAND_TOLERANCE * abs(hand_ps)
+
+
+@pytest.mark.parametrize("simulated, agrees", [(0.60, True), (0.719, True), (0.721, False), (0.481, True),
+                                               (0.479, False), (1.20, False), (-0.60, False)])
+def test_the_hand_case_refuses_twice_the_shift_and_the_other_edges_shift(simulated, agrees):
+    assert agrees_with_hand(simulated, 0.60) is agrees
+
+
+def vbe_slope_v_per_k(typical, current_a: float) -> float:
+    """dVbe/dT of one npn13G2 at a fixed emitter current, from DC points at 27 C and 37 C."""
+    corner = spice.corners()["tt"]
+    vbe = {}
+    for temperature in (27.0, 37.0):
+        deck = "\n".join([
+            "* npn13G2 Vbe against temperature",
+            dataclasses.replace(corner, temp=temperature).header(),
+            "VC c 0 0", "VB b 0 0", f"IE e 0 {current_a:.6e}",
+            "XQ1 c b e 0 npn13G2 Nx=1",
+            ".control", "op", "let vbe = -v(e)", "echo vbe = $&vbe", "echo drecl_done = 1", ".endc", ".end", ""])
+        vbe[temperature] = spice.run(deck, typical.folder / f"vbe{temperature:g}")["vbe"]
+    return (vbe[37.0] - vbe[27.0]) / 10.0
+
+
+@pytest.fixture(scope="module")
+def held_buffer(typical):
+    """The buffer on a 40 ps ramp from both held starts and from the balanced start, with the pair's temperature
+    difference and the hand slopes."""
+    cell = frame.Cell("drecl_buf_x1")
+    arc = cell.arcs[0]
+    state = arc.states()[0]
+    edge = frame.Edge("ramp40", 40.0)
+    held = {value: edges.run_held(cell, typical, typical.folder / f"hand_held{value}", typical.vdd, arc, state,
+                                  edge, value) for value in (0, 1)}
+    temperatures = frame.balanced_temperatures([run["temperatures"] for run in held.values()])
+    balanced = edges.run_edges(cell, typical, typical.folder / "hand_balanced", typical.vdd, arc, state, edge,
+                               temperatures=temperatures)
+    pair = [f"xdut.x{name.lower()}.t" for name, _, base, _ in cell.npn_terminals() if base in ("d_t", "d_c")]
+    assert len(pair) == 2
+    low, high = cell.drive(typical.vdd)
+    return {"cell": cell, "edge": edge, "held": held, "balanced": balanced, "pair": pair,
+            "input_slope": 2 * (high - low) / edge.ramp_ps,
+            "vbe_slope": vbe_slope_v_per_k(typical, balanced["supply"] / 2)}
+
+
+def test_thermal_shift_against_the_held_device_temperature_by_hand(held_buffer):
+    assert held_buffer["vbe_slope"] < 0
+    first, second = held_buffer["pair"]
+    for value, run in held_buffer["held"].items():
+        rise = abs(run["temperatures"][first] - run["temperatures"][second])
+        assert 5.0 < rise < 8.0, rise
+        hand = rise * -held_buffer["vbe_slope"] / held_buffer["input_slope"]
+        simulated = frame.thermal_shift(run, held_buffer["balanced"])
+        print(f"held {value}: rise {rise:.3f} K, dVbe/dT {held_buffer['vbe_slope'] * 1000:.3f} mV/K, "
+              f"hand {hand:+.3f} ps, simulated {simulated:+.3f} ps")
+        assert agrees_with_hand(simulated, hand), (value, simulated, hand)
+
+
+# In ngspice-45 an npn13G2 with selft=0 placed beside self-heating ones can take another device's temperature,
+# depending on netlist order, so self-heating is turned off in every device of the deck, the bias cell's too.
+def without_self_heating(folder: Path) -> Path:
+    path = folder / "cold.spice"
+    lines = []
+    for netlist in (NETLIST, ROOT / "build" / "extracted" / "drecl_bias.spice"):
+        for line in netlist.read_text().splitlines():
+            words = line.split()
+            if words and words[0][0] in "xX" and frame.HBT_MODEL in (word.lower() for word in words):
+                line += " selft=0"
+            lines.append(line)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_thermal_shift_against_an_input_offset_with_self_heating_off(typical, held_buffer):
+    """The held-low start warms the device on A_N, which acts as A_N raised, so as A lowered, by the pair's
+    temperature difference times dVbe/dT."""
+    first, second = held_buffer["pair"]
+    run = held_buffer["held"][0]
+    offset = -abs(run["temperatures"][first] - run["temperatures"][second]) * -held_buffer["vbe_slope"]
+    cold = dataclasses.replace(typical, netlist=without_self_heating(typical.folder))
+    cell, edge = held_buffer["cell"], held_buffer["edge"]
+    delays = {}
+    for label, offset_v in (("plain", 0.0), ("offset", offset)):
+        timing = edges.run_edges(cell, cold, typical.folder / f"cold_{label}", typical.vdd, edge=edge,
+                                 offset_v=offset_v)
+        delays[label] = timing["rise_delay"]
+    second_simulation = delays["offset"] - delays["plain"]
+    simulated = frame.thermal_shift(run, held_buffer["balanced"])
+    print(f"offset {offset * 1000:+.3f} mV: shift {second_simulation:+.3f} ps with self-heating off, "
+          f"{simulated:+.3f} ps from the held start")
+    assert agrees_with_hand(simulated, second_simulation), (simulated, second_simulation)

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_cores.py : pool sizes, simulation slots and runs on one core
 # ------------------------------------------------------------------------------
+import fcntl
 import os
 import shutil
 import subprocess
@@ -144,3 +145,18 @@ def test_a_bench_given_one_core_finishes(ngspice, tmp_path):
     assert result.returncode == 0, result.stderr
     assert float(result.stdout.strip()) == pytest.approx(0.5, rel=1e-6)
 
+
+
+def test_a_waiting_run_takes_whichever_slot_comes_free(tmp_path):
+    """A long run on one slot must not hold back a run that can take another."""
+    handles = [open(tmp_path / f"slot{index}", "a") for index in range(2)]
+    others = [open(tmp_path / f"slot{index}", "a") for index in range(2)]
+    try:
+        for other in others:
+            fcntl.flock(other, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        assert cores.first_free(handles) is None
+        others[1].close()
+        assert cores.first_free(handles) is handles[1]
+    finally:
+        for handle in handles + others:
+            handle.close()

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_study.py : kit report readers and finger pitch check
+# test_study.py : kit report readers, finger pitch and thermal table
 # ------------------------------------------------------------------------------
 import shutil
 from pathlib import Path
@@ -224,7 +224,19 @@ def small_result() -> dict:
         ],
         "pitch": {"expected_um": 1.85, "tolerance_um": 0.001, "columns": ["kit PCell", "other"],
                   "rows": [{"Nx": 2, "kit PCell": check, "other": off}]},
+        "thermal": {"card":     {"model": "npn13G2_NX_vbic"},
+                    "bench":    {"corner": "tt", "collector_v": 1.0, "base_v": 0.0},
+                    "cases":    [thermal_case(1, 11352.0, 0.4287e-12, 11.25e-9),
+                                 thermal_case(2, 6083.4, 0.8282e-12, 6.03e-9)],
+                    "failures": []},
     }
+
+
+def thermal_case(nx: int, rth: float, cth: float, tau: float) -> dict:
+    return {"nx": nx, "emitter_ma": [0.1 * nx, 1.0 * nx], "rth_k_per_w": rth, "cth_j_per_k": cth,
+            "cth_ngspice": 1e-12, "rth_cth_s": rth * cth, "rth_cth_ngspice_s": rth * 1e-12, "tau_s": tau,
+            "rise_before_k": 2.03, "rise_after_k": 21.20, "power_rth_k": 21.21, "rise_error": -0.0005,
+            "loop_gain": 0.009}
 
 
 def test_table_is_marked_generated_and_shows_each_verdict():
@@ -241,3 +253,21 @@ def test_table_is_marked_generated_and_shows_each_verdict():
 def test_extracted_model_is_the_last_word_before_the_parameters():
     assert study.device_model("Q$1 C B E \\$5 npn13G2 we=70n le=900n Nx=2 m=1") == "npn13G2"
     assert study.device_model("R$2 VEE \\$5 ptap1 A=1p P=4u") == "ptap1"
+
+
+def test_table_shows_the_thermal_step_at_both_nx():
+    table = study.rst_table(small_result())
+    assert "npn13G2 thermal step at tt" in table
+    assert "0.429" in table and "0.828" in table
+    assert "4.87" in table and "11.25" in table
+    assert "2.31" in table
+    assert "0.9995" in table
+
+
+def test_thermal_step_that_could_not_run_is_a_failure_in_one_line(tmp_path, monkeypatch):
+    monkeypatch.setattr(study.thermal, "MODEL_LIBRARY", tmp_path / "hbt.lib")
+    heating = study.thermal_study(tmp_path / "thermal")
+    assert heating["failures"] and "\n" not in heating["failures"][0]
+    result = small_result()
+    result["thermal"] = heating
+    assert "npn13G2 thermal step not measured" in study.rst_table(result)

@@ -10,9 +10,10 @@ from drecl import characterise, cores, measure, spice
 from drecl.arcs import Arc
 from drecl.bench.frame import (CHAIN_DRIVERS, DRIVER_CELL, INPUT_SLEW_PS, RAMP_EDGES, RIPPLE_STEP_V, ROOT,
                                SETTLE_PS, SLEW_SPAN, STRAIGHT_EDGE, WAVE_NAMES, Cell, Edge, Setting,
-                               bench_deck, bisect_rate, edge_points, held_sources, mean_delay, nominal_edge,
-                               ripple_figure, signed_distortion, tail_error, timing_edges, worst_skew,
-                               worst_tail_error)
+                               balanced_temperatures, bench_deck, bisect_rate, edge_points, held_sources,
+                               mean_delay, nominal_edge, read_thermal, ripple_figure, signed_distortion, tail_error,
+                               thermal_nodes, thermal_report, thermal_shift, thermal_start, timing_edges,
+                               worst_skew, worst_tail_error, worst_thermal)
 
 # ------------------------------------------------------------------------------
 # toggle settings
@@ -28,18 +29,29 @@ TOGGLE_CYCLES   = 12
 # ------------------------------------------------------------------------------
 # ideal edges and like drivers
 # ------------------------------------------------------------------------------
+def chain_drivers(cell: Cell, arc: Arc, drivers: int) -> int:
+    """A level-2 pair is always driven straight, because no cell drives level 2 yet."""
+    return drivers if cell.generator.LEVELS[arc.pair[0]] == 1 else 0
+
+
+def chain_thermal_nodes(cell: Cell, setting: Setting, arc: Arc = None, drivers: int = CHAIN_DRIVERS) -> list:
+    arc = arc or cell.arcs[0]
+    instances = [("DUT", setting.netlist, cell.name), ("LOAD", setting.netlist, cell.name)]
+    driver_netlist = setting.netlist if cell.name == DRIVER_CELL else ROOT / "build" / "extracted" / f"{DRIVER_CELL}.spice"
+    instances += [(f"DRV{index + 1}", driver_netlist, DRIVER_CELL) for index in range(chain_drivers(cell, arc, drivers))]
+    return thermal_nodes(instances)
+
+
 def chain_deck(cell: Cell, setting: Setting, drive_points: list, stop_ps: float, vdd: float,
                probes: list = (), arc: Arc = None, state: dict = None, drivers: int = CHAIN_DRIVERS,
-               offset_v: float = 0.0) -> str:
+               offset_v: float = 0.0, temperatures: dict = None) -> str:
     """An ideal edge, through like drivers or straight onto the device's pins, and a like cell as load.
-    A level-2 pair is always driven straight, because no cell drives level 2 yet. An offset sits in series
-    with the true input, and the input waveform is taken ahead of it."""
+    An offset sits in series with the true input, and the input waveform is taken ahead of it. Every HBT's
+    thermal node starts at the given temperature, or at the DC point's own without one."""
     arc = arc or cell.arcs[0]
     state = arc.states()[0] if state is None else state
     true_pin, complement_pin = arc.pair
-    level = cell.generator.LEVELS[true_pin]
-    if level != 1:
-        drivers = 0
+    drivers = chain_drivers(cell, arc, drivers)
     if drivers and offset_v:
         raise ValueError("an input offset is applied only to an edge straight on the pins")
 
@@ -72,8 +84,9 @@ def chain_deck(cell: Cell, setting: Setting, drive_points: list, stop_ps: float,
         if not Path(path).exists():
             raise spice.SimulationError(f"{path} is missing: run signoff extract first")
     stimulus = [*sources, *held_sources("h", cell, state, setting.vdd)]
+    start = thermal_start(temperatures) if temperatures else []
     return bench_deck(cell, setting, "bench", netlists, vdd, stimulus, cell.device_nets(arc, state), stop_ps,
-                      recorded, probes, driver_lines)
+                      recorded, probes, driver_lines, start, chain_thermal_nodes(cell, setting, arc, drivers))
 
 
 
@@ -117,17 +130,54 @@ def edge_timing(wave: dict, rise_at: float, fall_at: float) -> dict:
 
 
 def run_edges(cell: Cell, setting: Setting, folder: Path, vdd: float, arc: Arc = None, state: dict = None,
-              edge: Edge = None, offset_v: float = 0.0) -> dict:
+              edge: Edge = None, offset_v: float = 0.0, temperatures: dict = None) -> dict:
+    """A rising then a falling input edge, from the DC point with the input low, or from the same electrical
+    point with every thermal node at the given temperature."""
     arc = arc or cell.arcs[0]
     edge = edge or nominal_edge(cell, arc)
     rise_at = SETTLE_PS
     fall_at = rise_at + edge.ramp_ps + SETTLE_PS
     stop = fall_at + edge.ramp_ps + SETTLE_PS
     deck = chain_deck(cell, setting, edge_points(edge.ramp_ps, rise_at, fall_at), stop, vdd, (), arc, state,
-                      edge.drivers, offset_v)
+                      edge.drivers, offset_v, temperatures)
     spice.run(deck, folder)
     wave = measure.read_wrdata(Path(folder) / "wave.txt", WAVE_NAMES)
     return edge_timing(wave, rise_at, fall_at)
+
+
+# A held start's run ends this long after its first input edge, which leaves the slowest arc's output
+# crossing well inside it.
+FIRST_EDGE_PS = 150.0
+
+
+def first_edge(wave: dict, at: float, input_rising: bool, before: float = None) -> dict:
+    """The output edge that follows the first input edge after a DC start, named by the output's sense,
+    with its delay between differential crossings in ps."""
+    time = wave["time"] * 1e12
+    differential_in = wave["in_t"] - wave["in_c"]
+    differential_out = wave["out_t"] - wave["out_c"]
+    output_rising = measure.level(time, differential_out, at - 80, at - 5) < 0
+    input_cross = measure.crossing(time, differential_in, 0.0, input_rising, at - 1)
+    try:
+        output_cross = measure.crossing(time, differential_out, 0.0, output_rising, input_cross - 5, before)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"the held start gave no output edge after its first input edge ({error})")
+    return {"edge": "rise" if output_rising else "fall", "delay": output_cross - input_cross}
+
+
+def run_held(cell: Cell, setting: Setting, folder: Path, vdd: float, arc: Arc, state: dict, edge: Edge,
+             value: int) -> dict:
+    """The DC point with the input held at a value, as after an unbounded run of it, then one input edge.
+    Returns the first edge and every HBT's temperature at the start."""
+    at = SETTLE_PS
+    points = [(time, 1 - share if value else share) for time, share in edge_points(edge.ramp_ps, at, at + 1e6)][:3]
+    deck = chain_deck(cell, setting, points, at + edge.ramp_ps + FIRST_EDGE_PS, vdd, (), arc, state, edge.drivers)
+    spice.run(deck, folder)
+    wave = measure.read_wrdata(Path(folder) / "wave.txt", WAVE_NAMES)
+    result = first_edge(wave, at, not value)
+    result["temperatures"] = read_thermal((Path(folder) / "run.out").read_text(),
+                                          chain_thermal_nodes(cell, setting, arc, edge.drivers))
+    return result
 
 
 # ------------------------------------------------------------------------------
@@ -151,9 +201,11 @@ def clock_times(ramp_ps: float) -> dict:
     return times
 
 
-def clock_deck(cell: Cell, setting: Setting, edge: Edge, vdd: float, probes: list = ()) -> str:
-    """A clocked cell loading a one and then a zero on its clock's rising edges, a like cell as load. The clock
-    starts high, so the first value is loaded while the cell is transparent."""
+def clock_deck(cell: Cell, setting: Setting, edge: Edge, vdd: float, probes: list = (), loaded: int = 1,
+               clock_high: bool = True, temperatures: dict = None, stop_ps: float = None) -> str:
+    """A clocked cell loading a value and then its complement on its clock's rising edges, a like cell as
+    load. With the clock high at the start the first value is loaded while the cell is transparent; with it
+    low the cell starts holding the complement, which its stored nets are set to."""
     clock, data = cell.generator.CLOCKED["clock"], cell.generator.CLOCKED["data"]
     times = clock_times(edge.ramp_ps)
     data_ramp = DATA_SLEW_PS / SLEW_SPAN
@@ -164,20 +216,56 @@ def clock_deck(cell: Cell, setting: Setting, edge: Edge, vdd: float, probes: lis
         text = " ".join(f"{time:.4f}p {low + share * (high - low):.6f}" for time, share in shares)
         return f"pwl({text})"
 
-    clock_points = [(0, 1), (times["hold_first"], 1), (times["hold_first"] + edge.ramp_ps, 0),
-                    (times["load_up"], 0), (times["load_up"] + edge.ramp_ps, 1),
-                    (times["hold_second"], 1), (times["hold_second"] + edge.ramp_ps, 0),
-                    (times["load_down"], 0), (times["load_down"] + edge.ramp_ps, 1)]
+    clock_points = [(0, 1), (times["hold_first"], 1), (times["hold_first"] + edge.ramp_ps, 0)] if clock_high else [(0, 0)]
+    clock_points += [(times["load_up"], 0), (times["load_up"] + edge.ramp_ps, 1),
+                     (times["hold_second"], 1), (times["hold_second"] + edge.ramp_ps, 0),
+                     (times["load_down"], 0), (times["load_down"] + edge.ramp_ps, 1)]
     data_points = [(0, 0), (times["data_up"], 0), (times["data_up"] + data_ramp, 1),
                    (times["data_down"], 1), (times["data_down"] + data_ramp, 0)]
     stimulus = [
         f"VCLK_T c_t 0 {pwl(clock[0], clock_points, False)}",
         f"VCLK_C c_c 0 {pwl(clock[0], clock_points, True)}",
-        f"VDATA_T d_t 0 {pwl(data[0], data_points, False)}",
-        f"VDATA_C d_c 0 {pwl(data[0], data_points, True)}",
+        f"VDATA_T d_t 0 {pwl(data[0], data_points, not loaded)}",
+        f"VDATA_C d_c 0 {pwl(data[0], data_points, bool(loaded))}",
     ]
-    return bench_deck(cell, setting, "clock bench", [setting.netlist], vdd, stimulus, clock_nets(cell),
-                      times["stop"], ("c_t", "c_c"), probes)
+    start = [] if clock_high else stored_lines(cell, setting, 1 - loaded)
+    start += thermal_start(temperatures) if temperatures else []
+    stop = times["stop"] if stop_ps is None else stop_ps
+    return bench_deck(cell, setting, "clock bench", [setting.netlist], vdd, stimulus, clock_nets(cell), stop,
+                      ("c_t", "c_c"), probes, (), start, clock_thermal_nodes(cell, setting))
+
+
+def clock_thermal_nodes(cell: Cell, setting: Setting) -> list:
+    return thermal_nodes([("DUT", setting.netlist, cell.name), ("LOAD", setting.netlist, cell.name)])
+
+
+def stored_lines(cell: Cell, setting: Setting, value: int, labels: tuple = ("DUT",)) -> list:
+    """Initial conditions that pick a stored value. A cell that states its power-up nets is set from them (their
+    complements for the other value); a latch, which states none, holds its value on its outputs.
+    The nets are held during the operating point and released at time zero. A .nodeset is lost whenever
+    ngspice falls back to gmin stepping, which left the latch at ss on its metastable point."""
+    start = characterise.cell_start(cell.name)
+    if start:
+        voltages = stored_voltages(start, setting.vdd, value)
+        return [f".ic v(x{label.lower()}.{net.lower()})={voltage:.6f}" for label in labels
+                for net, voltage in sorted(voltages.items())]
+    low, high = cell.drive(setting.vdd, cell.outputs[0])
+    return [f".ic v(q_t)={high if value else low:.6f} v(q_c)={low if value else high:.6f}"]
+
+
+def stored_voltages(start: dict, vdd: float, value: int) -> dict:
+    """The power-up nets for the stated value (0) or its complement (1), in which every net and its
+    complement trade voltages."""
+    voltages = {net: characterise.evaluate(level, vdd) for net, level in start.items()}
+    if not value:
+        return voltages
+    swapped = {}
+    for net in voltages:
+        partner = net[:-2] if net.endswith("_N") else f"{net}_N"
+        if partner not in voltages:
+            raise measure.MeasureError(f"power-up net {net} has no complement {partner} to set the other value")
+        swapped[net] = voltages[partner]
+    return swapped
 
 
 def clock_nets(cell: Cell) -> dict:
@@ -214,11 +302,42 @@ def clock_timing(wave: dict, times: dict) -> dict:
     return result
 
 
-def run_clock(cell: Cell, setting: Setting, folder: Path, vdd: float, edge: Edge) -> dict:
-    spice.run(clock_deck(cell, setting, edge, vdd), folder)
+def run_clock(cell: Cell, setting: Setting, folder: Path, vdd: float, edge: Edge, temperatures: dict = None) -> dict:
+    spice.run(clock_deck(cell, setting, edge, vdd, temperatures=temperatures), folder)
     wave = measure.read_wrdata(Path(folder) / "wave.txt", WAVE_NAMES)
     return clock_timing(wave, clock_times(edge.ramp_ps))
 
+
+def first_clock_edge(wave: dict, times: dict, loaded: int) -> dict:
+    """The output edge of the first loading clock edge after a DC start, named by the output's sense, with
+    its delay from the clock's differential crossing in ps. The output must move before the clock's next
+    edge."""
+    time = wave["time"] * 1e12
+    differential_clock = wave["in_t"] - wave["in_c"]
+    differential_out = wave["out_t"] - wave["out_c"]
+    before = measure.level(time, differential_out, times["load_up"] - 80, times["load_up"] - 5)
+    if (before > 0) == bool(loaded):
+        raise measure.MeasureError("the held start already holds the value that its first clock edge loads")
+    clock_cross = measure.crossing(time, differential_clock, 0.0, True, times["load_up"] - 1)
+    try:
+        output_cross = measure.crossing(time, differential_out, 0.0, bool(loaded), clock_cross - 5,
+                                        times["hold_second"])
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"the held start gave no output edge on its first loading clock edge ({error})")
+    return {"edge": "rise" if loaded else "fall", "delay": output_cross - clock_cross}
+
+
+def run_clock_held(cell: Cell, setting: Setting, folder: Path, vdd: float, edge: Edge, loaded: int,
+                   clock_high: bool) -> dict:
+    """The DC point with the clock held high (transparent) or low (holding the complement of the value to
+    load), then the first loading edge. Returns the first edge and every HBT's temperature at the start."""
+    times = clock_times(edge.ramp_ps)
+    stop = times["load_up"] + edge.ramp_ps + FIRST_EDGE_PS
+    spice.run(clock_deck(cell, setting, edge, vdd, loaded=loaded, clock_high=clock_high, stop_ps=stop), folder)
+    wave = measure.read_wrdata(Path(folder) / "wave.txt", WAVE_NAMES)
+    result = first_clock_edge(wave, times, loaded)
+    result["temperatures"] = read_thermal((Path(folder) / "run.out").read_text(), clock_thermal_nodes(cell, setting))
+    return result
 
 
 # ------------------------------------------------------------------------------
@@ -293,19 +412,38 @@ def combine_arcs(runs: dict, nominal: set = None) -> tuple:
 CLOCK_ARC = -1
 
 
-def case_table(cell: Cell, runs: dict) -> list:
+def case_table(cell: Cell, runs: dict, shifts: dict) -> list:
     """One line per measured case, for the bench's log; no line has the form of a figure."""
-    lines = ["# arc, held state, edge, delay ps, skew rise and fall ps, distortion ps"]
-    for (arc_index, state_index, edge_name), run in runs.items():
+    lines = ["# arc, held state, edge, delay ps, skew rise and fall ps, distortion ps, thermal shifts ps"]
+    for key, run in runs.items():
+        arc_index, state_index, edge_name = key
         if arc_index == CLOCK_ARC:
             pin, held = cell.generator.CLOCKED["clock"][0], "rising edge"
         else:
             arc = cell.arcs[arc_index]
             pin = arc.pair[0]
-            held = " ".join(f"{key}:{value}" for key, value in sorted(arc.states()[state_index].items())) or "none"
+            held = " ".join(f"{name}:{value}" for name, value in sorted(arc.states()[state_index].items())) or "none"
+        thermal = " ".join(f"{label}:{shift:+.3f}" for label, shift in shifts[key].items())
         lines.append(f"# {pin}  {held}  {edge_name}  {mean_delay(run):.3f}  {run['rise_skew']:+.3f} "
-                     f"{run['fall_skew']:+.3f}  {signed_distortion(run):+.3f}")
+                     f"{run['fall_skew']:+.3f}  {signed_distortion(run):+.3f}  {thermal}")
     return lines
+
+
+START_NOTE = ("# start: delay, skew, distortion, swing, tail and ripple from the thermally balanced start, every HBT's "
+              "thermal node at the mean of its held-state temperatures on a held electrical state; thermal shifts from "
+              "DC starts held at each value, against the same output edge from the balanced start; toggle from the DC "
+              "start with the input held low")
+
+# held starts of a combinational arc, and of a clock edge (value loaded, clock high at the start)
+HELD_VALUES = (0, 1)
+CLOCK_STARTS = ((1, True), (0, True), (1, False), (0, False))
+
+
+def held_label(variant) -> str:
+    if isinstance(variant, tuple):
+        loaded, clock_high = variant
+        return f"{'high' if clock_high else 'low'}{loaded}"
+    return f"held{variant}"
 
 
 def cell_bench(name: str, setting: Setting) -> dict:
@@ -318,10 +456,6 @@ def cell_bench(name: str, setting: Setting) -> dict:
             for edge in timing_edges(cell, arc):
                 cases[arc_index, state_index, edge.name] = (arc, state, edge)
             nominal.add((arc_index, state_index, nominal_edge(cell, arc).name))
-    def run_case(key, where: Path, vdd: float) -> dict:
-        if key[0] == CLOCK_ARC:
-            return run_clock(cell, setting, where, vdd, cases[key])
-        return run_edges(cell, setting, where, vdd, *cases[key])
 
     # a clocked cell's clock edge is its own arc, judged over the same edges
     if hasattr(cell.generator, "CLOCKED"):
@@ -332,19 +466,45 @@ def cell_bench(name: str, setting: Setting) -> dict:
         if cell.generator.LEVELS[clock[0]] != 2:
             raise ValueError(f"{name}: a clock at level 1 would be driven through drivers, which no clock bench has")
 
+    def variants(key) -> tuple:
+        return CLOCK_STARTS if key[0] == CLOCK_ARC else HELD_VALUES
+
+    def run_held_case(key, variant, where: Path) -> dict:
+        if key[0] == CLOCK_ARC:
+            return run_clock_held(cell, setting, where, setting.vdd, cases[key], *variant)
+        return run_held(cell, setting, where, setting.vdd, *cases[key], variant)
+
+    def run_case(key, where: Path, vdd: float, temperatures: dict) -> dict:
+        if key[0] == CLOCK_ARC:
+            return run_clock(cell, setting, where, vdd, cases[key], temperatures)
+        return run_edges(cell, setting, where, vdd, *cases[key], temperatures=temperatures)
+
+    def case_folder(key, label: str) -> Path:
+        return folder / f"arc{key[0]}_state{key[1]}_{key[2]}_{label}"
+
+    # held starts first, since the balanced start is taken from them
     with ThreadPoolExecutor(max_workers=cores.workers()) as pool:
-        jobs = {key: pool.submit(run_case, key, folder / f"arc{key[0]}_state{key[1]}_{key[2]}", setting.vdd)
+        jobs = {(key, variant): pool.submit(run_held_case, key, variant, case_folder(key, held_label(variant)))
+                for key in cases for variant in variants(key)}
+        held = {job_key: job.result() for job_key, job in jobs.items()}
+    balanced = {key: balanced_temperatures([held[key, variant]["temperatures"] for variant in variants(key)])
+                for key in cases}
+    with ThreadPoolExecutor(max_workers=cores.workers()) as pool:
+        jobs = {key: pool.submit(run_case, key, case_folder(key, "balanced"), setting.vdd, balanced[key])
                 for key in cases}
         runs = {key: job.result() for key, job in jobs.items()}
-    print("\n".join(case_table(cell, runs)))
+    shifts = {key: {held_label(variant): thermal_shift(held[key, variant], runs[key]) for variant in variants(key)}
+              for key in cases}
+    print("\n".join([START_NOTE, *case_table(cell, runs, shifts)]))
 
     figures, slowest = combine_arcs(runs, nominal)
+    figures["thermal_ps"] = worst_thermal([shift for found in shifts.values() for shift in found.values()])
     first = runs[min(nominal)]
     figures["tail_error_pct"] = tail_error(first["supply"] * 1000, 1, cell.spec.tail_ma)
 
-    # supply steps on the slowest arc
+    # supply steps on the slowest arc, faster than any thermal change, so the temperatures stay
     with ThreadPoolExecutor(max_workers=cores.workers(2)) as pool:
-        jobs = [pool.submit(run_case, slowest, folder / label, setting.vdd + offset)
+        jobs = [pool.submit(run_case, slowest, folder / label, setting.vdd + offset, balanced[slowest])
                 for label, offset in (("raised", RIPPLE_STEP_V), ("lowered", -RIPPLE_STEP_V))]
         raised, lowered = [job.result() for job in jobs]
     figures["ripple_fs_per_mv"] = ripple_figure(mean_delay(runs[slowest]), mean_delay(raised), mean_delay(lowered),
@@ -366,20 +526,38 @@ DIVIDER_CYCLES    = 8
 DIVIDER_STEP_PS   = 0.5
 
 
+def square_points(high_first: bool, period_ps: float, cycles: int, ramp_ps: float) -> list:
+    """(time, share) of a square wave resting until SETTLE_PS, then running: low then high, or the reverse."""
+    first, second = (1.0, 0.0) if high_first else (0.0, 1.0)
+    points = [(0.0, first), (SETTLE_PS, first)]
+    for cycle in range(cycles):
+        base = SETTLE_PS + cycle * period_ps
+        points += [(base + ramp_ps, second), (base + period_ps / 2, second), (base + period_ps / 2 + ramp_ps, first),
+                   (base + period_ps, first)]
+    return points
+
+
+def divider_labels(edge: Edge) -> list:
+    return ["DUT", "LOAD", *(f"DRV{index + 1}" for index in range(edge.drivers))]
+
+
+def divider_thermal_nodes(cell: Cell, setting: Setting, edge: Edge) -> list:
+    return thermal_nodes([(label, setting.netlist, cell.name) for label in divider_labels(edge)])
+
+
 def divider_deck(cell: Cell, setting: Setting, period_ps: float, cycles: int, edge: Edge, vdd: float,
-                 probes: list = ()) -> tuple:
+                 probes: list = (), clock_high: bool = False, stored: int = 0, temperatures: dict = None,
+                 stop_ps: float = None) -> tuple:
     """A square clock onto the divider, straight or through like dividers that halve a faster ideal clock,
-    with a like divider as load. Returns the deck and the time after which the device's clock runs."""
+    with a like divider as load. Every divider starts from its stated power-up nets (stored 0) or their
+    complements (stored 1), since its DC point is otherwise the balanced one. Returns the deck and the time
+    after which the device's clock runs."""
     clock = cell.generator.CLOCKED["clock"]
     low, high = cell.drive(setting.vdd, clock[0])
     source_period = period_ps / 2 ** edge.drivers
     source_cycles = cycles * 2 ** edge.drivers
     ramp = edge.ramp_ps if not edge.drivers else min(source_period * 0.2, Edge("", INPUT_SLEW_PS).ramp_ps)
-    points = [(0.0, 0.0), (SETTLE_PS, 0.0)]
-    for cycle in range(source_cycles):
-        base = SETTLE_PS + cycle * source_period
-        points += [(base + ramp, 1.0), (base + source_period / 2, 1.0), (base + source_period / 2 + ramp, 0.0),
-                   (base + source_period, 0.0)]
+    points = square_points(clock_high, source_period, source_cycles, ramp)
     true = " ".join(f"{time:.4f}p {low + share * (high - low):.6f}" for time, share in points)
     complement = " ".join(f"{time:.4f}p {high - share * (high - low):.6f}" for time, share in points)
 
@@ -397,14 +575,13 @@ def divider_deck(cell: Cell, setting: Setting, period_ps: float, cycles: int, ed
     device = {clock[0]: "d_t", clock[1]: "d_c", cell.outputs[0]: "q_t", cell.outputs[1]: "q_c", "VCC": "vcc_dut"}
     load = {clock[0]: "q_t", clock[1]: "q_c", cell.outputs[0]: "l_t", cell.outputs[1]: "l_c"}
     tails = [device_name.lower() for device_name in divider_tails(cell)]
-    stop = SETTLE_PS + source_cycles * source_period
+    stop = SETTLE_PS + source_cycles * source_period if stop_ps is None else stop_ps
 
-    # every divider starts from its stated power-up state, since its DC point is otherwise the balanced one
-    start = {net: characterise.evaluate(value, setting.vdd)
-             for net, value in characterise.cell_start(cell.name).items()}
-    labels = ["DUT", "LOAD", *(f"DRV{index + 1}" for index in range(edge.drivers))]
-    initial = [f".ic v(x{label.lower()}.{net.lower()})={voltage:.6f}" for label in labels
-               for net, voltage in sorted(start.items())]
+    labels = divider_labels(edge)
+    if not characterise.cell_start(cell.name):
+        raise measure.MeasureError(f"{cell.name}: a divider needs its power-up nets (start) stated")
+    initial = stored_lines(cell, setting, stored, tuple(labels))
+    initial += thermal_start(temperatures) if temperatures else []
     deck = [
         f"* {cell.name} divider bench",
         setting.header,
@@ -421,6 +598,7 @@ def divider_deck(cell: Cell, setting: Setting, period_ps: float, cycles: int, ed
         f".tran {DIVIDER_STEP_PS}p {stop:.1f}p",
         ".control",
         "run",
+        *thermal_report(divider_thermal_nodes(cell, setting, edge)),
         "wrdata wave.txt v(d_t) v(d_c) v(q_t) v(q_c) i(VDUT) "
         + " ".join(f"@q.xdut.x{tail}.qnpn13g2[ic]" for tail in tails),
         *(["wrdata nodes.txt " + " ".join(f"v({node})" for node in probes)] if probes else []),
@@ -482,12 +660,47 @@ def worst_tail_error(currents_ma: list, specified_ma: float) -> float:
     return max((tail_error(current, 1, specified_ma) for current in currents_ma), key=abs)
 
 
-def run_divider(cell: Cell, setting: Setting, folder: Path, vdd: float, edge: Edge) -> dict:
-    deck, after, _ = divider_deck(cell, setting, DIVIDER_PERIOD_PS, DIVIDER_CYCLES, edge, vdd)
+def run_divider(cell: Cell, setting: Setting, folder: Path, vdd: float, edge: Edge, temperatures: dict = None) -> dict:
+    deck, after, _ = divider_deck(cell, setting, DIVIDER_PERIOD_PS, DIVIDER_CYCLES, edge, vdd,
+                                  temperatures=temperatures)
     spice.run(deck, folder)
     tails = len(divider_tails(cell))
     wave = measure.read_wrdata(Path(folder) / "wave.txt", [*WAVE_NAMES, *(f"tail{index}" for index in range(tails))])
     return divider_timing(wave, after, DIVIDER_PERIOD_PS, tails)
+
+
+def first_divider_edge(wave: dict, period_ps: float) -> dict:
+    """The output edge of the first rising clock edge after a DC start, named by its sense, with its delay
+    from the clock's differential crossing in ps. The output must move within one clock period."""
+    time = wave["time"] * 1e12
+    clock = wave["in_t"] - wave["in_c"]
+    output = wave["out_t"] - wave["out_c"]
+    rising = [moment for moment in measure.crossings(time, clock, 0.0, SETTLE_PS - 1)
+              if np.interp(moment + 1, time, clock) > 0]
+    if not rising:
+        raise measure.MeasureError("the held start saw no rising clock edge")
+    output_rising = measure.level(time, output, rising[0] - 40, rising[0] - 5) < 0
+    try:
+        output_cross = measure.crossing(time, output, 0.0, output_rising, rising[0] - 5, rising[0] + period_ps)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"the held start gave no output edge within one clock period ({error})")
+    return {"edge": "rise" if output_rising else "fall", "delay": output_cross - rising[0]}
+
+
+def run_divider_held(cell: Cell, setting: Setting, folder: Path, vdd: float, edge: Edge, clock_high: bool,
+                     stored: int) -> dict:
+    """The DC point with the clock held at a value and the stated or complementary stored value, then the
+    clock runs until the first output edge. Returns the first edge and every HBT's temperature at the start."""
+    stop = SETTLE_PS + 2 * DIVIDER_PERIOD_PS
+    deck, _, _ = divider_deck(cell, setting, DIVIDER_PERIOD_PS, 2, edge, vdd, clock_high=clock_high, stored=stored,
+                              stop_ps=stop)
+    spice.run(deck, folder)
+    tails = len(divider_tails(cell))
+    wave = measure.read_wrdata(Path(folder) / "wave.txt", [*WAVE_NAMES, *(f"tail{index}" for index in range(tails))])
+    result = first_divider_edge(wave, DIVIDER_PERIOD_PS)
+    result["temperatures"] = read_thermal((Path(folder) / "run.out").read_text(),
+                                          divider_thermal_nodes(cell, setting, edge))
+    return result
 
 
 def divides(wave: dict, start: float, period_ps: float, cycles: int, static_swing: float) -> bool:
@@ -517,26 +730,73 @@ def divider_keeps(cell: Cell, setting: Setting, folder: Path, rate_ghz: float, s
     return divides(wave, SETTLE_PS, period_ps, TOGGLE_CYCLES, static_swing)
 
 
+DIVIDER_STARTS = ((False, 0), (False, 1), (True, 0), (True, 1))
+
+
+def divider_variants(edge: Edge) -> tuple:
+    """Held starts of a divider: the clock low or high with either stored value. Through like dividers the
+    device's clock is held by their stored values, so only the stored value changes."""
+    return DIVIDER_STARTS[:2] if edge.drivers else DIVIDER_STARTS
+
+
+def divider_label(variant: tuple) -> str:
+    clock_high, stored = variant
+    return f"{'high' if clock_high else 'low'}{'_complement' if stored else ''}"
+
+
+def driver_temperatures(straight: dict, edge: Edge) -> dict:
+    """The balanced temperatures of a divider driven straight, with the device's taken for every like driver,
+    which runs the same way into the same load."""
+    found = dict(straight)
+    prefix = "xdut."
+    for index in range(edge.drivers):
+        found.update({f"xdrv{index + 1}.{node[len(prefix):]}": value for node, value in straight.items()
+                      if node.startswith(prefix)})
+    return found
+
+
 def divider_bench(name: str, setting: Setting) -> dict:
     cell = Cell(name)
     folder = setting.folder
     edges = [Edge("chain", INPUT_SLEW_PS, CHAIN_DRIVERS), *RAMP_EDGES]
+
+    # held starts first, since the balanced start is taken from them
     with ThreadPoolExecutor(max_workers=cores.workers()) as pool:
-        jobs = {edge.name: pool.submit(run_divider, cell, setting, folder / edge.name, setting.vdd, edge)
+        jobs = {(edge.name, variant): pool.submit(run_divider_held, cell, setting,
+                                                  folder / f"{edge.name}_{divider_label(variant)}", setting.vdd,
+                                                  edge, *variant)
+                for edge in edges for variant in divider_variants(edge)}
+        held = {key: job.result() for key, job in jobs.items()}
+    straight = next(edge for edge in edges if not edge.drivers)
+    straight_balance = balanced_temperatures([held[straight.name, variant]["temperatures"]
+                                              for variant in DIVIDER_STARTS])
+    balanced = {edge.name: balanced_temperatures([held[edge.name, variant]["temperatures"]
+                                                  for variant in DIVIDER_STARTS])
+                if not edge.drivers else driver_temperatures(straight_balance, edge) for edge in edges}
+
+    with ThreadPoolExecutor(max_workers=cores.workers()) as pool:
+        jobs = {edge.name: pool.submit(run_divider, cell, setting, folder / f"{edge.name}_balanced", setting.vdd, edge,
+                                       balanced[edge.name])
                 for edge in edges}
         runs = {key: job.result() for key, job in jobs.items()}
-    lines = ["# clock edge, delay ps, skew rise and fall ps, distortion ps"]
-    lines += [f"# {key}  {mean_delay(run):.3f}  {run['rise_skew']:+.3f} {run['fall_skew']:+.3f}  "
-              f"{signed_distortion(run):+.3f}" for key, run in runs.items()]
+    shifts = {edge.name: {divider_label(variant): thermal_shift(held[edge.name, variant], runs[edge.name])
+                          for variant in divider_variants(edge)} for edge in edges}
+    lines = [DIVIDER_START_NOTE, "# clock edge, delay ps, skew rise and fall ps, distortion ps, thermal shifts ps"]
+    for key, run in runs.items():
+        thermal = " ".join(f"{label}:{shift:+.3f}" for label, shift in shifts[key].items())
+        lines.append(f"# {key}  {mean_delay(run):.3f}  {run['rise_skew']:+.3f} {run['fall_skew']:+.3f}  "
+                     f"{signed_distortion(run):+.3f}  {thermal}")
     print("\n".join(lines))
 
     figures, slowest = combine_arcs(runs, {"chain"})
+    figures["thermal_ps"] = worst_thermal([shift for found in shifts.values() for shift in found.values()])
     nominal = runs["chain"]
     figures["tail_error_pct"] = worst_tail_error([current * 1000 for current in nominal["tails"]], cell.spec.tail_ma)
 
-    # supply steps on the nominal edge
+    # supply steps on the nominal edge, faster than any thermal change, so the temperatures stay
     with ThreadPoolExecutor(max_workers=cores.workers(2)) as pool:
-        jobs = [pool.submit(run_divider, cell, setting, folder / label, setting.vdd + offset, edges[0])
+        jobs = [pool.submit(run_divider, cell, setting, folder / label, setting.vdd + offset, edges[0],
+                            balanced[edges[0].name])
                 for label, offset in (("raised", RIPPLE_STEP_V), ("lowered", -RIPPLE_STEP_V))]
         raised, lowered = [job.result() for job in jobs]
     figures["ripple_fs_per_mv"] = ripple_figure(mean_delay(nominal), mean_delay(raised), mean_delay(lowered),
@@ -546,3 +806,10 @@ def divider_bench(name: str, setting: Setting) -> dict:
         lambda rate: divider_keeps(cell, setting, folder / f"toggle{next(counter)}", rate, nominal["swing"]),
         TOGGLE_LOW_GHZ, TOGGLE_HIGH_GHZ, TOGGLE_STEPS)
     return figures
+
+
+DIVIDER_START_NOTE = ("# start: delay, skew, distortion, swing, tail and ripple from the thermally balanced start, every "
+                      "HBT's thermal node at the mean of its temperatures with the clock held at each value and either "
+                      "stored value, the stored nets set from the stated power-up nets; thermal shifts from DC starts "
+                      "with the clock held at each value and either stored value, against the same output edge from the "
+                      "balanced start; toggle from the DC start with the clock low")

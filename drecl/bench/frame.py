@@ -108,9 +108,11 @@ def load_nets(cell: Cell) -> dict:
 
 
 def bench_deck(cell: Cell, setting: Setting, title: str, netlists: list, vdd: float, stimulus: list,
-               device: dict, stop_ps: float, recorded: tuple, probes: list, drivers: list = ()) -> str:
+               device: dict, stop_ps: float, recorded: tuple, probes: list, drivers: list = (),
+               start: list = (), thermal: list = ()) -> str:
     """The frame every timing deck shares: supplies and bias, the device between stimulus and a like load,
-    and the waveforms of the recorded input pair, the outputs and the device's supply current."""
+    and the waveforms of the recorded input pair, the outputs and the device's supply current. Start lines
+    (.ic, .nodeset) go ahead of the analysis, and the named thermal nodes are reported at the first point."""
     lines = [
         f"* {cell.name} {title}",
         setting.header,
@@ -125,9 +127,11 @@ def bench_deck(cell: Cell, setting: Setting, title: str, netlists: list, vdd: fl
         *drivers,
         cell.instance("DUT", device),
         cell.instance("LOAD", load_nets(cell)),
+        *start,
         f".tran {STEP_PS}p {stop_ps:.1f}p",
         ".control",
         "run",
+        *thermal_report(thermal),
         f"wrdata wave.txt v({recorded[0]}) v({recorded[1]}) v(q_t) v(q_c) i(VDUT)",
         *(["wrdata nodes.txt " + " ".join(f"v({node})" for node in probes)] if probes else []),
         "echo drecl_done = 1",
@@ -139,6 +143,109 @@ def bench_deck(cell: Cell, setting: Setting, title: str, netlists: list, vdd: fl
 
 
 WAVE_NAMES = ["in_t", "in_c", "out_t", "out_c", "i_vcc"]
+
+
+# ------------------------------------------------------------------------------
+# thermal start
+# ------------------------------------------------------------------------------
+# The kit's npn13G2 subcircuit carries its VBIC device's thermal node as 't', whose voltage is the
+# device's temperature rise in kelvin.
+THERMAL_NODE = "t"
+THERMAL_TAG  = "drecl_thermal"
+HBT_MODEL    = "npn13g2"
+
+
+def hbt_instances(netlist: Path, cell_name: str) -> list:
+    """The npn13G2 instances of one cell in an extracted netlist, lower case, in netlist order."""
+    path = Path(netlist)
+    if not path.exists():
+        raise measure.MeasureError(f"{path}: the extracted netlist is missing")
+    found, inside, seen = [], False, False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell_name.lower()
+            seen = seen or inside
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            model = [word for word in words[1:] if "=" not in word][-1]
+            if model.lower() == HBT_MODEL:
+                found.append(words[0].lower())
+    if not seen:
+        raise measure.MeasureError(f"{path}: no subcircuit {cell_name}")
+    if not found:
+        raise measure.MeasureError(f"{path}: {cell_name} holds no npn13G2")
+    return found
+
+
+def thermal_nodes(instances: list) -> list:
+    """Thermal nodes of every HBT of the given (instance label, netlist, cell) triples, as ngspice names them."""
+    return [f"x{label.lower()}.{device}.{THERMAL_NODE}" for label, netlist, cell_name in instances
+            for device in hbt_instances(netlist, cell_name)]
+
+
+def thermal_report(nodes: list) -> list:
+    """Control lines that print each thermal node at the run's first point."""
+    lines = []
+    for index, node in enumerate(nodes):
+        lines += [f"let thermal{index} = v({node})[0]", f"echo {THERMAL_TAG} {node} $&thermal{index}"]
+    return lines
+
+
+def read_thermal(log: str, nodes: list) -> dict:
+    """Temperature rise of every named thermal node at the first point, from a run's log. A node that is
+    missing, repeated or unreadable voids the reading."""
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if not words or words[0] != THERMAL_TAG:
+            continue
+        if len(words) != 3:
+            raise measure.MeasureError(f"a garbled thermal line: {line.strip()}")
+        try:
+            value = float(words[2])
+        except ValueError as error:
+            raise measure.MeasureError(f"a garbled thermal line: {line.strip()}") from error
+        if words[1] in found:
+            raise measure.MeasureError(f"thermal node {words[1]} printed twice")
+        found[words[1]] = value
+    missing = [node for node in nodes if node not in found]
+    if missing:
+        raise measure.MeasureError(f"no temperature for {len(missing)} thermal nodes, first {missing[0]}")
+    return {node: found[node] for node in nodes}
+
+
+def balanced_temperatures(held: list) -> dict:
+    """Each thermal node at the mean of its temperatures over the held states that a running pattern visits
+    equally often."""
+    if not held:
+        raise measure.MeasureError("no held state to balance")
+    nodes = set(held[0])
+    if not nodes or any(set(state) != nodes for state in held):
+        raise measure.MeasureError("the held states do not report the same thermal nodes")
+    return {node: sum(state[node] for state in held) / len(held) for node in sorted(nodes)}
+
+
+def thermal_start(temperatures: dict) -> list:
+    """.ic lines that hold every thermal node at its temperature while the operating point is found; the
+    transient then starts from it."""
+    return [f".ic v({node})={value:.6f}" for node, value in sorted(temperatures.items())]
+
+
+def thermal_shift(first_edge: dict, balanced: dict) -> float:
+    """Signed shift of the first edge after a DC start against the same output edge from the balanced start:
+    positive when the DC start's edge is late."""
+    return first_edge["delay"] - balanced[f"{first_edge['edge']}_delay"]
+
+
+def worst_thermal(shifts: list) -> float:
+    """The largest shift magnitude over every held value, edge and arc."""
+    if not shifts:
+        raise measure.MeasureError("no thermal shift was measured")
+    return max(abs(shift) for shift in shifts)
 
 
 def edge_points(ramp_ps: float, rise_at: float, fall_at: float) -> list:

@@ -17,7 +17,7 @@ Two commands are needed, run from the project's root.
 
 ## 2. Verification
 
-Every figure of the specification is measured by the project's own benches (`drecl/bench/`, one module per kind of bench), which `signoff run` calls once per corner on the netlist that `signoff extract` writes. The upset benches strike every net of each extracted cell and of a bias row, and write the critical charge of each net, sense and state to `build/upset/CELL.csv`, which the datasheets read. Every cell is biased by the library's own bias cell, drecl_bias. The datasheets in `doc/datasheets/` are written from the figures of the last sign-off run and name that run. The device study (`make device-study`) runs every device that the wrapper places, from the kit's PCells and from ihp-gdsfactory, through the kit's own DRC and LVS decks, and `doc/device_study.rst` gives its findings.
+Every figure of the specification is measured by the project's own benches (`drecl/bench/`, one module per kind of bench), which `signoff run` calls once per corner on the netlist that `signoff extract` writes. The upset benches strike every net of each extracted cell and of a bias row, and write the critical charge of each net, sense and state to `build/upset/CELL.csv`, which the datasheets read. Every cell is biased by the library's own bias cell, drecl_bias. The kit's npn13G2 heats itself, so a transient that starts from a DC point with its input held starts with one device of every pair warmer than its partner. The timing benches therefore take delay, skew, distortion and ripple from a thermally balanced start, in which every HBT's thermal node is set to the mean of its temperatures in the held DC states, and print the shift of the first edge after a held DC start as thermal_ps. Each bench's log says which start each figure uses. `python -m drecl.thermal_study` compares the balanced start with a run of the clock of over 70 ns. The datasheets in `doc/datasheets/` are written from the figures of the last sign-off run and name that run. The device study (`make device-study`) runs every device that the wrapper places, from the kit's PCells and from ihp-gdsfactory, through the kit's own DRC and LVS decks, and `doc/device_study.rst` gives its findings.
 
 ## 3. Run time
 
