@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 import fcntl
 import os
-import shutil
 import subprocess
 import sys
 import threading
@@ -11,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from drecl import cores, kit, spice
+from drecl import cores, spice
 from drecl.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,13 +41,6 @@ echo drecl_done = 1
 .end
 """
 
-
-@pytest.fixture
-def ngspice():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    if not (kit.kit_dir() / "libs.tech" / "ngspice" / ".spiceinit").exists():
-        pytest.fail("the kit's ngspice set-up is missing")
 
 
 def on_one_core(code: str) -> subprocess.CompletedProcess:

@@ -2,13 +2,12 @@
 # test_spice.py : simulator warning tally and rppd vmax runs
 # ------------------------------------------------------------------------------
 import re
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from drecl import kit, spice
+from drecl import spice
 from drecl.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases" / "spice"
@@ -18,14 +17,6 @@ VMAX_I2 = "V(i2,c) voltage is greater than specified by vmax"
 GMIN    = "Warning: Dynamic gmin stepping failed"
 SUPPLY_MAX_V = 3.465
 
-
-@pytest.fixture
-def ngspice():
-    """A missing simulator or kit set-up fails the deck tests, never skips them."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    if not (kit.kit_dir() / "libs.tech" / "ngspice" / ".spiceinit").exists():
-        pytest.fail("the kit's ngspice set-up is missing")
 
 
 def case(name: str) -> str:

@@ -2,12 +2,11 @@
 # test_thermal.py : npn13G2 model card reader and thermal step fit
 # ------------------------------------------------------------------------------
 import math
-import shutil
 
 import numpy as np
 import pytest
 
-from drecl import kit, thermal
+from drecl import thermal
 from drecl.thermal import ThermalError
 
 STEP_AT = 10e-9
@@ -28,14 +27,6 @@ Qnpn13G2 c b e s1 t npn13G2_NX_vbic dtemp=dtemp m=1
 .ends npn13G2
 """
 
-
-@pytest.fixture
-def ngspice():
-    """A missing simulator or kit set-up fails the deck test, never skips it."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    if not (kit.kit_dir() / "libs.tech" / "ngspice" / ".spiceinit").exists():
-        pytest.fail("the kit's ngspice set-up is missing")
 
 
 def card_file(tmp_path, text: str = CARD):
