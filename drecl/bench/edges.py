@@ -239,18 +239,53 @@ def clock_thermal_nodes(cell: Cell, setting: Setting) -> list:
     return thermal_nodes([("DUT", setting.netlist, cell.name), ("LOAD", setting.netlist, cell.name)])
 
 
-def stored_lines(cell: Cell, setting: Setting, value: int, labels: tuple = ("DUT",)) -> list:
+def stored_lines(cell: Cell, setting: Setting, value: int, labels: tuple = ("DUT",), clocks: dict = None) -> list:
     """Initial conditions that pick a stored value. A cell that states its power-up nets is set from them (their
-    complements for the other value); a latch, which states none, holds its value on its outputs.
+    complements for the other value), each instance only on the nets that hold at its clock's resting level;
+    a latch, which states none, holds its value on its outputs.
     The nets are held during the operating point and released at time zero. A .nodeset is lost whenever
-    ngspice falls back to gmin stepping, which left the latch at ss on its metastable point."""
+    ngspice falls back to gmin stepping, which left the latch at ss on its metastable point, and a net held
+    against a transparent latch would heat its data pair as no running clock does."""
     start = characterise.cell_start(cell.name)
     if start:
         voltages = stored_voltages(start, setting.vdd, value)
-        return [f".ic v(x{label.lower()}.{net.lower()})={voltage:.6f}" for label in labels
-                for net, voltage in sorted(voltages.items())]
+        lines = []
+        for label in labels:
+            held = resting_nets(cell, (clocks or {}).get(label, 0))
+            lines += [f".ic v(x{label.lower()}.{net.lower()})={voltage:.6f}" for net, voltage in sorted(voltages.items())
+                      if net in held]
+        return lines
     low, high = cell.drive(setting.vdd, cell.outputs[0])
     return [f".ic v(q_t)={high if value else low:.6f} v(q_c)={low if value else high:.6f}"]
+
+
+def resting_nets(cell: Cell, clock_level: int) -> tuple:
+    """The stored nets that hold while the clock rests at a level; all stated nets where the cell names none."""
+    resting = getattr(cell.generator, "RESTING", None)
+    if resting is None:
+        return tuple(characterise.cell_start(cell.name))
+    return resting[clock_level][0]
+
+
+def resting_output(cell: Cell, setting: Setting, value: int, clock_level: int) -> int:
+    """The level of a divider's output while its clock rests, from the net it then follows."""
+    resting = getattr(cell.generator, "RESTING", None)
+    if resting is None:
+        raise measure.MeasureError(f"{cell.name} names no nets that hold while its clock rests")
+    follows = resting[clock_level][1]
+    voltages = stored_voltages(characterise.cell_start(cell.name), setting.vdd, value)
+    return int(voltages[follows] > voltages[f"{follows}_N"])
+
+
+def resting_clocks(cell: Cell, setting: Setting, edge: Edge, clock_high: bool, stored: int) -> dict:
+    """The resting clock level of every divider of a divider deck, from the source through each like driver
+    to the device and its load, each taking the output of the one before."""
+    level = int(clock_high)
+    clocks = {}
+    for label in [*(f"DRV{index + 1}" for index in range(edge.drivers)), "DUT", "LOAD"]:
+        clocks[label] = level
+        level = resting_output(cell, setting, stored, level)
+    return clocks
 
 
 def stored_voltages(start: dict, vdd: float, value: int) -> dict:
@@ -580,7 +615,7 @@ def divider_deck(cell: Cell, setting: Setting, period_ps: float, cycles: int, ed
     labels = divider_labels(edge)
     if not characterise.cell_start(cell.name):
         raise measure.MeasureError(f"{cell.name}: a divider needs its power-up nets (start) stated")
-    initial = stored_lines(cell, setting, stored, tuple(labels))
+    initial = stored_lines(cell, setting, stored, tuple(labels), resting_clocks(cell, setting, edge, clock_high, stored))
     initial += thermal_start(temperatures) if temperatures else []
     deck = [
         f"* {cell.name} divider bench",
@@ -730,29 +765,15 @@ def divider_keeps(cell: Cell, setting: Setting, folder: Path, rate_ghz: float, s
     return divides(wave, SETTLE_PS, period_ps, TOGGLE_CYCLES, static_swing)
 
 
+# held starts of a divider: the clock low or high, with either stored value. Through like dividers the source
+# rests at that level and each divider's clock rests at its driver's output, so every divider of the deck
+# visits all four resting states over the four starts.
 DIVIDER_STARTS = ((False, 0), (False, 1), (True, 0), (True, 1))
-
-
-def divider_variants(edge: Edge) -> tuple:
-    """Held starts of a divider: the clock low or high with either stored value. Through like dividers the
-    device's clock is held by their stored values, so only the stored value changes."""
-    return DIVIDER_STARTS[:2] if edge.drivers else DIVIDER_STARTS
 
 
 def divider_label(variant: tuple) -> str:
     clock_high, stored = variant
     return f"{'high' if clock_high else 'low'}{'_complement' if stored else ''}"
-
-
-def driver_temperatures(straight: dict, edge: Edge) -> dict:
-    """The balanced temperatures of a divider driven straight, with the device's taken for every like driver,
-    which runs the same way into the same load."""
-    found = dict(straight)
-    prefix = "xdut."
-    for index in range(edge.drivers):
-        found.update({f"xdrv{index + 1}.{node[len(prefix):]}": value for node, value in straight.items()
-                      if node.startswith(prefix)})
-    return found
 
 
 def divider_bench(name: str, setting: Setting) -> dict:
@@ -765,14 +786,10 @@ def divider_bench(name: str, setting: Setting) -> dict:
         jobs = {(edge.name, variant): pool.submit(run_divider_held, cell, setting,
                                                   folder / f"{edge.name}_{divider_label(variant)}", setting.vdd,
                                                   edge, *variant)
-                for edge in edges for variant in divider_variants(edge)}
+                for edge in edges for variant in DIVIDER_STARTS}
         held = {key: job.result() for key, job in jobs.items()}
-    straight = next(edge for edge in edges if not edge.drivers)
-    straight_balance = balanced_temperatures([held[straight.name, variant]["temperatures"]
-                                              for variant in DIVIDER_STARTS])
     balanced = {edge.name: balanced_temperatures([held[edge.name, variant]["temperatures"]
-                                                  for variant in DIVIDER_STARTS])
-                if not edge.drivers else driver_temperatures(straight_balance, edge) for edge in edges}
+                                                  for variant in DIVIDER_STARTS]) for edge in edges}
 
     with ThreadPoolExecutor(max_workers=cores.workers()) as pool:
         jobs = {edge.name: pool.submit(run_divider, cell, setting, folder / f"{edge.name}_balanced", setting.vdd, edge,
@@ -780,7 +797,7 @@ def divider_bench(name: str, setting: Setting) -> dict:
                 for edge in edges}
         runs = {key: job.result() for key, job in jobs.items()}
     shifts = {edge.name: {divider_label(variant): thermal_shift(held[edge.name, variant], runs[edge.name])
-                          for variant in divider_variants(edge)} for edge in edges}
+                          for variant in DIVIDER_STARTS} for edge in edges}
     lines = [DIVIDER_START_NOTE, "# clock edge, delay ps, skew rise and fall ps, distortion ps, thermal shifts ps"]
     for key, run in runs.items():
         thermal = " ".join(f"{label}:{shift:+.3f}" for label, shift in shifts[key].items())
@@ -810,6 +827,6 @@ def divider_bench(name: str, setting: Setting) -> dict:
 
 DIVIDER_START_NOTE = ("# start: delay, skew, distortion, swing, tail and ripple from the thermally balanced start, every "
                       "HBT's thermal node at the mean of its temperatures with the clock held at each value and either "
-                      "stored value, the stored nets set from the stated power-up nets; thermal shifts from DC starts "
-                      "with the clock held at each value and either stored value, against the same output edge from the "
-                      "balanced start; toggle from the DC start with the clock low")
+                      "stored value, the nets that hold at each divider's resting clock set from the stated power-up "
+                      "nets; thermal shifts from those DC starts, against the same output edge from the balanced "
+                      "start; toggle from the DC start with the clock low")

@@ -21,6 +21,10 @@ ARCS     = []
 # capacitance from a clock edge alone.
 CHARGE_ONLY = [(("CLK", "CLK_N"), {})]
 
+# Stored nets that hold while the clock rests low (0) and high (1), and the net whose value Q then has. With
+# the clock low the slave holds and the master follows it; with the clock high only the master holds.
+RESTING = {0: (("QI", "QI_N", "M", "M_N"), "QI"), 1: (("M", "M_N"), "M")}
+
 # The master is transparent while CLK is low and takes the slave's complement; the slave is transparent
 # while CLK is high, so QI toggles on each rising CLK. A buffer stage takes QI and QI_N, and followers shift
 # its outputs to level 2.
