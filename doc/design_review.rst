@@ -560,7 +560,81 @@ The change was reviewed once by a reviewer who saw only the brief, the plan and 
 
 The reviewer found these claims to hold: the largest Vce of the added stage at the four extremes (1.264 V, its tail at 3.465 V and 85 C) and its largest forward Vbc (0.358 V, 0.377 V with the wcs models), the levels of QI, BQ and the follower bases (level 1) and of Q (level 2), the unchanged loop, the skew (at most 0.64 ps at tt and 0.72 ps at ss in the review's benches), the ss swing of 261.5 mV to 264.8 mV, the buffer's tail current at the four extremes (-6.9 % to +5.2 %), the ripple figure and the supply current of about 5 mA. It warned that the ss delay of the inserted buffer was within 5.4 fF a net of the 25 ps limit, and the drawn cell gives 24.46 ps, so the margin is 0.54 ps. The tail error at ss is -14.67 % against the -15 % limit, from the shared bias design, as before the change (-14.3 %).
 
-12. Not reached
+12. Thermal state of the benches
+================================
+
+The kit's npn13G2 heats itself. A pair device on at 1 mA dissipates about 0.58 mW and, with rth = 11.35 kK/W at Nx = 1, sits 6.5 K above its partner. In ngspice-45 the heat settles with a time constant of 11.25 ns at Nx = 1 and 6.03 ns at Nx = 2, not the 4.87 ns of the model card, because ngspice raises a cth under 1 pJ/K to 1 pJ/K (device study, section 3.6). Every timing transient used to start from the DC point with its input held, which is the state after an unbounded run of one value, so the first edges of each run carried that offset. The duty-cycle distortion misses of the buffer, the MUX2 and the latch came from it.
+
+The timing benches now take delay, skew, distortion, swing, tail current and ripple from a thermally balanced start, and print the offset as its own figure, thermal_ps. Each case first runs from the DC point with its input held at each value, up to the first output edge. The first point of those runs gives every HBT's temperature, in the device, its like load and its like drivers. The balanced run then starts from the DC point with the input low while every thermal node is held, during the operating point only, at the mean of its held-state temperatures. thermal_ps is the largest shift of a held start's first edge against the same output edge of the balanced run. A combinational arc has two held starts. The latch's clock arc has four (clock high or low, each stored value), and so has the divide-by-2 on every clock edge. Through like dividers the source rests high or low and each divider's clock rests at its driver's output, so over the four starts every divider of the deck, the load too, visits all four resting states. Toggle and headroom runs keep the DC start.
+
+The plan sets a sequential cell's stored nets with a .nodeset. At ss the operating point of the latch with its clock held low, and of the divide-by-2, needs gmin stepping, which drops every .nodeset, and both landed on their metastable points (an output difference of 0.6 mV), so the first edge went the wrong way. The stored nets are therefore held by an initial condition during the operating point, from the stated power-up nets of the divide-by-2 and on the outputs of the latch, and released at time zero, 300 ps before the first edge. Only the nets that hold at a divider's resting clock are set (all four with the clock low, the master's with the clock high). A first version set all four in every start, which held QI against the transparent slave with the clock high, and the comparison with 70 ns of clock found it. That start put the slave's data device at 9.79 K, about 3 K over what its heating in the running clock gives, and the balanced start 0.73 K over the temperature that the clock settles to. The divide-by-2's held-high shift on 40 ps ramps was -1.16 ps at tt against -0.59 ps now. A held start whose output is already at the value its first clock edge loads, or moves on no edge within one clock period, fails the bench.
+
+The table below gives each start of the change with the run that made it. All figures are at tt and ss on the extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Case
+     - Figure
+     - Run
+   * - DC start, buffer on 40 ps ramps
+     - distortion 1.16 / 0.97 ps
+     - sign-off run of cf0f88c
+   * - DC start, MUX2 select arc, latch D arc, divide-by-2
+     - distortion 1.68 / 1.54, 1.16 / 0.97 and 0.68 / 0.66 ps
+     - sign-off run of cf0f88c
+   * - balanced start, buffer, MUX2, latch and divide-by-2
+     - distortion at most 0.015, 0.197, 0.072 and 0.064 ps (tt or ss, whichever is larger)
+     - sign-off run of 0deb5d4
+   * - balanced start against 70 ns of clock
+     - every skew, distortion and delay within 0.013 ps of the balanced start's (20 figures: the buffer on 40 ps ramps and through two like drivers, the divide-by-2 on 5 ps and 40 ps ramps and through two like dividers, at tt)
+     - ``python -m drecl.thermal_study`` of 0deb5d4
+   * - thermal time constant of one npn13G2
+     - 11.25 ns at Nx = 1, 6.03 ns at Nx = 2
+     - device study, section 3.6
+   * - thermal shift of the buffer on 40 ps ramps, held low, at tt
+     - 0.583 ps simulated, 0.607 ps by hand (6.531 K x 0.837 mV/K over 9.0 mV/ps) and 0.607 ps with self-heating off and a -5.47 mV input offset
+     - the thermal hand cases of the benches' tests
+
+The plan's review of this change found the cases below. Each is fixed in the plan, and the table gives the test or run of the project that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - U1
+     - A balanced DC point leaves a latch or divider at its metastable point, so the first edge waits 11 ps to 24 ps or never comes, and a held latch may start with the value its clock edge would load.
+     - high
+     - Balance is thermal only, on a held electrical state. Stored nets are set from the stated power-up nets, or the latch's outputs, by an initial condition (a .nodeset is lost in gmin stepping, as found at ss), and both stored values run. A start with no output edge fails.
+     - latch_x1 and div2_x1 benches from four held starts each, at tt and ss; the unit cases of a held start with no output edge, a clocked cell that already holds its first value and a divider with no edge within one period. The block bench's divider phase comes with that bench, which is not built yet.
+   * - U2
+     - CI could not end within 60 minutes: the upset search alone took about 15 minutes of four cells, and a block rate search of six serial steps costs 25 to 50 minutes a corner.
+     - high
+     - The budget is rebuilt from measured CPU time, the judged 50 fC run is the search's first step, no run is limited by seconds, and the block rate comes from a fixed grid of parallel runs.
+     - ``.ci/run``'s CPU table in every closing note and the two-core run of the CI repair. The block rate grid comes with the block bench.
+   * - U3
+     - The planned thermal_ps checks were ratios, so a bench that printed twice the shift, half of it or the other edge's shift would pass them.
+     - medium
+     - A signed hand value (the pair's temperature difference times dVbe/dT over the input slope, within 20 % and late), and a second simulation with self-heating off and that offset at the input.
+     - The thermal hand cases of the benches' tests, with a case that refuses twice the shift and one that refuses the other edge's sign.
+   * - U4
+     - One tail current and one Nx per role cannot state a latch with a 1.5 mA storage stack and a 1 mA output stage.
+     - medium
+     - The specification lists each stage with its role, tail current and Nx, and tail_error_pct is the worst stage against its own value.
+     - Not built yet. It comes with the hardened storage of the latch and the divide-by-2, with loader cases for a stage list and an unknown role.
+   * - U5
+     - The corrected critical-charge estimate did not follow from its inputs (31.2 fC plus C times V against 40.4 fC simulated).
+     - low
+     - One method: the charge above the static flip current equals the storage node's extracted capacitance times its swing, within 20 %.
+     - Not built yet. It comes with the hardened storage, as the hand case of the upset tests.
+
+13. Not reached
 ===============
 
 Neither review reached the Liberty thresholds for 300 mV pins, start states of the latch and DFF, coupling into the VB rail, IR drop along a long row, follower rise and fall skew, or memory. The first of these is settled for drecl_buf_x1: its Liberty delays are taken at 50 % of the drive levels and of the output's own swing, and the arcs check of ``signoff run`` passes on them at tt and ss.
