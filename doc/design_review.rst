@@ -634,6 +634,35 @@ The plan's review of this change found the cases below. Each is fixed in the pla
      - One method: the charge above the static flip current equals the storage node's extracted capacitance times its swing, within 20 %.
      - Not built yet. It comes with the hardened storage, as the hand case of the upset tests.
 
+The change was reviewed once by a reviewer who saw only the brief, the plan and the change with the extracted netlists, and who ran simulations of it. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - H1
+     - The latch's held-low start holds Q and Q_N at the logic check's levels (3.05 V and 3.25 V at tt) rather than its own (3.004 V and 3.299 V), and the divide-by-2's stated nets sit 26 mV under its own low level at ss, so a hold device starts about 1 K too warm. The latch's clock bench is also high for 52.4 % of its pattern, which the four-state mean weighs as 50 %. The divider's headroom run reports the forced point at time zero as its largest forward Vbc (0.300 V at 85 C and 3.465 V, 0.281 V from 50 ps on).
+     - low
+     - Not fixed. At the cells' own levels the reviewer's runs moved the latch's thermal_ps from 1.081 ps to 1.084 ps at tt and from 0.954 ps to 0.961 ps at ss, the divider's from 1.351 ps to 1.339 ps at ss, and balanced delays by at most 0.024 ps. Against 70 ns of the latch's clock pattern the balanced start agrees within 0.011 ps on delay. The forced Vbc lies on the safe side of the 0.45 V limit.
+     - The reviewer's runs; the pending rows of the latch's and the divide-by-2's thermal shift.
+   * - H2
+     - No test reached the resting-clock logic. Forcing all four divider nets at either resting clock, as the first version did, doubles the held-high shift (-0.585 ps to -1.164 ps) and changes no figure, since the held-low start sets thermal_ps.
+     - low
+     - Tests added.
+     - tests/test_bench.py: the resting clock of every divider of the chain in all four starts, the nets set in each instance, and a divider without resting nets refused.
+   * - H3
+     - The pending rows gave 6.5 K (the buffer's pair) for the clock devices of the latch and the divide-by-2, which sit 9.3 K and 9.8 K above their partners after a stopped clock.
+     - low
+     - Rows corrected.
+     - signoff/pending
+
+The reviewer found these to hold: the buffer's shift against P x rth by hand (0.577 mW x 11.35 K/mW = 6.55 K), the edge and sign pairing of every shift, the thermal initial conditions at the balanced run's first point, the resting clock and stored value of every divider of the chain in all four starts at tt and ss (the step at release settles within 100 ps, before the first edge at 300 ps), the four-state mean against a 70 ns run on the data pairs (within 0.11 K), the latch's clock arc against 70 ns of its pattern (within 0.011 ps), the ripple runs at the nominal temperatures (a 10 mV step moves device power by under 2 %) and the divider's toggle rate, which is 38.10 GHz at tt from the DC and from the balanced start. The reviewer did not simulate the MUX2, any long run at ss, or the upset benches.
+
 13. Not reached
 ===============
 

@@ -897,3 +897,53 @@ def test_thermal_shift_against_an_input_offset_with_self_heating_off(typical, he
     print(f"offset {offset * 1000:+.3f} mV: shift {second_simulation:+.3f} ps with self-heating off, "
           f"{simulated:+.3f} ps from the held start")
     assert agrees_with_hand(simulated, second_simulation), (simulated, second_simulation)
+
+
+# ------------------------------------------------------------------------------
+# resting clocks of a divider deck
+# ------------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def divider_setting(tmp_path_factory):
+    corner = spice.corners()["tt"]
+    return frame.Setting(corner.header(), ROOT / "build" / "extracted" / "drecl_div2_x1.spice", corner.vdd,
+                         tmp_path_factory.mktemp("divider"))
+
+
+def forced_nets(lines: list) -> dict:
+    """The nets that each instance's initial conditions hold, by instance."""
+    found = {}
+    for line in lines:
+        instance, net = re.match(r"\.ic v\((x[a-z0-9]+)\.([a-z_]+)\)=", line).groups()
+        found.setdefault(instance, set()).add(net)
+    return found
+
+
+@pytest.mark.parametrize("clock_high, stored, expected", [
+    (False, 0, {"DRV1": 0, "DRV2": 0, "DUT": 0, "LOAD": 0}),
+    (False, 1, {"DRV1": 0, "DRV2": 1, "DUT": 0, "LOAD": 1}),
+    (True, 0, {"DRV1": 1, "DRV2": 1, "DUT": 1, "LOAD": 1}),
+    (True, 1, {"DRV1": 1, "DRV2": 0, "DUT": 1, "LOAD": 0}),
+])
+def test_each_divider_rests_at_its_drivers_output(divider_setting, clock_high, stored, expected):
+    cell = frame.Cell("drecl_div2_x1")
+    assert edges.resting_clocks(cell, divider_setting, frame.CHAIN_EDGE, clock_high, stored) == expected
+
+
+def test_only_the_nets_that_hold_at_the_resting_clock_are_set(divider_setting):
+    cell = frame.Cell("drecl_div2_x1")
+    clocks = edges.resting_clocks(cell, divider_setting, frame.CHAIN_EDGE, False, 1)
+    lines = edges.stored_lines(cell, divider_setting, 1, ("DRV1", "DRV2", "DUT", "LOAD"), clocks)
+    nets = forced_nets(lines)
+    assert nets["xdrv1"] == nets["xdut"] == {"qi", "qi_n", "m", "m_n"}
+    assert nets["xdrv2"] == nets["xload"] == {"m", "m_n"}
+    # the complement of the stated start: QI high and M low
+    values = {re.match(r"\.ic v\(xdut\.([a-z_]+)\)=([0-9.]+)", line).groups() for line in lines
+              if line.startswith(".ic v(xdut.")}
+    assert {net: float(value) for net, value in values} == pytest.approx({"qi": 3.3, "qi_n": 3.0, "m": 3.0, "m_n": 3.3})
+
+
+def test_a_divider_without_resting_nets_is_refused(divider_setting, monkeypatch):
+    cell = frame.Cell("drecl_div2_x1")
+    monkeypatch.delattr(cell.generator, "RESTING")
+    with pytest.raises(measure.MeasureError, match="rests"):
+        edges.resting_clocks(cell, divider_setting, frame.CHAIN_EDGE, False, 0)
