@@ -72,3 +72,52 @@ The charge search is a bisection in log space between 2.5 fC and 1000 fC, whose 
 ------------------
 
 The divide-by-2's divider and headroom benches and the Liberty arcs run at a 0.5 ps step instead of 0.1 ps, which cuts their CPU time by a factor of three to four. Every figure stays within 0.05 ps (times) and 1 % (all others) of the 0.1 ps runs at tt and ss. The cell benches of the buffer, MUX2 and latch keep 0.1 ps, because a 0.2 ps step moves their ripple figure by up to 3.8 %, and the sequence decks keep their 0.5 ps ceiling. The document drecl transient step gives every comparison.
+
+2.5 Waiting for a simulation slot
+---------------------------------
+
+A simulation that found every slot held used to wait on one slot chosen in turn, so it could wait for the whole of an upset search (one ngspice process for a net's every case) while other slots came free. It now tries every slot in each round, 50 ms apart. The change moves no figure. The two-core run of section 3 ran with the old wait.
+
+3. Later runs
+=============
+
+The runs below were made on a later machine of the same kind (8 cores), on which the same commit takes far less CPU time than on the machine of section 1, so their figures compare with each other and not with that table. Each is ``.ci/run`` on a clean clone with an empty HOME, and each ended with SIGNOFF OPEN for both configurations and exit status 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 4b5b177, two cores (CPU-min / wall s)
+     - b6b1c14, four cores (CPU-min / wall s)
+   * - environment
+     - 0.3 / 15
+     - 0.2 / 9
+   * - views and extraction
+     - 0.6 / 32
+     - 0.4 / 21
+   * - Liberty and Verilog
+     - 8.2 / 257
+     - 7.8 / 136
+   * - pytest
+     - 2.4 / 112
+     - 2.4 / 94
+   * - device study
+     - 7.2 / 238
+     - 6.2 / 107
+   * - block
+     - 0.1 / 5
+     - 0.1 / 4
+   * - signoff run drecl
+     - 44.0 / 1,415
+     - 53.1 / 892
+   * - signoff run devices
+     - 0.5 / 21
+     - 0.2 / 6
+   * - datasheets
+     - 0.2 / 15
+     - 0.1 / 7
+   * - total
+     - 63.5 / 2,108
+     - 70.4 / 1,276
+
+At 4b5b177 the project's benches inside ``signoff run`` took 35.1 CPU-minutes in 72 runs. At b6b1c14 they took 45.7, because the timing benches of the thermal start (design review, section 12) run every case from each held start as well as from the balanced start. Its edge benches alone took 1,880 CPU-s in the sign-off run of 0deb5d4, against 1,011 CPU-s at 4b5b177.
