@@ -179,14 +179,6 @@ def pair_nodes(cell: frame.Cell, pins: tuple) -> list:
     return nodes
 
 
-def rising_clock_edges(wave: dict, after: float) -> list:
-    """Rising differential clock crossings after a time, as divider_timing finds them."""
-    time_ps = wave["time"] * 1e12
-    clock = wave["in_t"] - wave["in_c"]
-    return [moment for moment in measure.crossings(time_ps, clock, 0.0, after)
-            if np.interp(moment + 1, time_ps, clock) > 0]
-
-
 def long_buffer(cell: frame.Cell, place: frame.Setting, folder: Path, edge: frame.Edge) -> dict:
     """A 50 % clock with the bench's edge spacing from the DC point with the input low; the last cycle is
     timed as the bench times its rise and fall."""
@@ -218,7 +210,7 @@ def long_divider(cell: frame.Cell, place: frame.Setting, folder: Path, edge: fra
     wave = measure.read_wrdata(Path(folder) / "wave.txt",
                                [*frame.WAVE_NAMES, *(f"tail{index}" for index in range(tails))])
     after = saved_from + 50
-    clock_edges = rising_clock_edges(wave, after)
+    clock_edges = edges.rising_clock_edges(wave, after)
     if len(clock_edges) < 3:
         raise StudyError(f"{cell.name} {edge.name}: fewer than three rising clock edges in the saved run")
     last, first = thermal_means(folder, nodes, 2 * period, DIVIDER_SAVED // 2)

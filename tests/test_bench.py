@@ -947,3 +947,8 @@ def test_a_divider_without_resting_nets_is_refused(divider_setting, monkeypatch)
     monkeypatch.delattr(cell.generator, "RESTING")
     with pytest.raises(measure.MeasureError, match="rests"):
         edges.resting_clocks(cell, divider_setting, frame.CHAIN_EDGE, False, 0)
+
+
+def test_a_held_run_without_its_log_has_no_temperatures(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        frame.run_temperatures(tmp_path, ["xdut.xq1.t"])

@@ -11,9 +11,9 @@ from drecl.arcs import Arc
 from drecl.bench.frame import (CHAIN_DRIVERS, DRIVER_CELL, INPUT_SLEW_PS, RAMP_EDGES, RIPPLE_STEP_V, ROOT,
                                SETTLE_PS, SLEW_SPAN, STRAIGHT_EDGE, WAVE_NAMES, Cell, Edge, Setting,
                                balanced_temperatures, bench_deck, bisect_rate, edge_points, held_sources,
-                               mean_delay, nominal_edge, read_thermal, ripple_figure, signed_distortion, tail_error,
-                               thermal_nodes, thermal_report, thermal_shift, thermal_start, timing_edges,
-                               worst_skew, worst_tail_error, worst_thermal)
+                               mean_delay, nominal_edge, ripple_figure, run_temperatures, signed_distortion,
+                               tail_error, thermal_nodes, thermal_report, thermal_shift, thermal_start,
+                               timing_edges, worst_skew, worst_tail_error, worst_thermal)
 
 # ------------------------------------------------------------------------------
 # toggle settings
@@ -175,8 +175,7 @@ def run_held(cell: Cell, setting: Setting, folder: Path, vdd: float, arc: Arc, s
     spice.run(deck, folder)
     wave = measure.read_wrdata(Path(folder) / "wave.txt", WAVE_NAMES)
     result = first_edge(wave, at, not value)
-    result["temperatures"] = read_thermal((Path(folder) / "run.out").read_text(),
-                                          chain_thermal_nodes(cell, setting, arc, edge.drivers))
+    result["temperatures"] = run_temperatures(folder, chain_thermal_nodes(cell, setting, arc, edge.drivers))
     return result
 
 
@@ -282,7 +281,7 @@ def resting_clocks(cell: Cell, setting: Setting, edge: Edge, clock_high: bool, s
     to the device and its load, each taking the output of the one before."""
     level = int(clock_high)
     clocks = {}
-    for label in [*(f"DRV{index + 1}" for index in range(edge.drivers)), "DUT", "LOAD"]:
+    for label in divider_labels(edge):
         clocks[label] = level
         level = resting_output(cell, setting, stored, level)
     return clocks
@@ -371,7 +370,7 @@ def run_clock_held(cell: Cell, setting: Setting, folder: Path, vdd: float, edge:
     spice.run(clock_deck(cell, setting, edge, vdd, loaded=loaded, clock_high=clock_high, stop_ps=stop), folder)
     wave = measure.read_wrdata(Path(folder) / "wave.txt", WAVE_NAMES)
     result = first_clock_edge(wave, times, loaded)
-    result["temperatures"] = read_thermal((Path(folder) / "run.out").read_text(), clock_thermal_nodes(cell, setting))
+    result["temperatures"] = run_temperatures(folder, clock_thermal_nodes(cell, setting))
     return result
 
 
@@ -573,7 +572,8 @@ def square_points(high_first: bool, period_ps: float, cycles: int, ramp_ps: floa
 
 
 def divider_labels(edge: Edge) -> list:
-    return ["DUT", "LOAD", *(f"DRV{index + 1}" for index in range(edge.drivers))]
+    """Every divider of a divider deck in the order the clock passes them: like drivers, device, load."""
+    return [*(f"DRV{index + 1}" for index in range(edge.drivers)), "DUT", "LOAD"]
 
 
 def divider_thermal_nodes(cell: Cell, setting: Setting, edge: Edge) -> list:
@@ -654,14 +654,19 @@ def divider_tails(cell: Cell) -> list:
     return tails
 
 
+def rising_clock_edges(wave: dict, after: float) -> list:
+    """Rising differential clock crossings after a time, in ps."""
+    time = wave["time"] * 1e12
+    clock = wave["in_t"] - wave["in_c"]
+    return [moment for moment in measure.crossings(time, clock, 0.0, after) if np.interp(moment + 1, time, clock) > 0]
+
+
 def divider_timing(wave: dict, after: float, period_ps: float, tails: int) -> dict:
     """Clock-to-output delays of the last rising output edge and the last falling one, the signed single-ended
     skews, the settled swing and the worst tail current."""
     time = wave["time"] * 1e12
-    clock = wave["in_t"] - wave["in_c"]
     output = wave["out_t"] - wave["out_c"]
-    edges = measure.crossings(time, clock, 0.0, after)
-    rising_clock = [moment for moment in edges if np.interp(moment + 1, time, clock) > 0]
+    rising_clock = rising_clock_edges(wave, after)
     if len(rising_clock) < 3:
         raise measure.MeasureError("fewer than three rising clock edges after the start")
 
@@ -688,13 +693,6 @@ def divider_timing(wave: dict, after: float, period_ps: float, tails: int) -> di
     return result
 
 
-def worst_tail_error(currents_ma: list, specified_ma: float) -> float:
-    """The tail error of largest magnitude, signed."""
-    if not currents_ma:
-        raise measure.MeasureError("no tail current was measured")
-    return max((tail_error(current, 1, specified_ma) for current in currents_ma), key=abs)
-
-
 def run_divider(cell: Cell, setting: Setting, folder: Path, vdd: float, edge: Edge, temperatures: dict = None) -> dict:
     deck, after, _ = divider_deck(cell, setting, DIVIDER_PERIOD_PS, DIVIDER_CYCLES, edge, vdd,
                                   temperatures=temperatures)
@@ -708,10 +706,8 @@ def first_divider_edge(wave: dict, period_ps: float) -> dict:
     """The output edge of the first rising clock edge after a DC start, named by its sense, with its delay
     from the clock's differential crossing in ps. The output must move within one clock period."""
     time = wave["time"] * 1e12
-    clock = wave["in_t"] - wave["in_c"]
     output = wave["out_t"] - wave["out_c"]
-    rising = [moment for moment in measure.crossings(time, clock, 0.0, SETTLE_PS - 1)
-              if np.interp(moment + 1, time, clock) > 0]
+    rising = rising_clock_edges(wave, SETTLE_PS - 1)
     if not rising:
         raise measure.MeasureError("the held start saw no rising clock edge")
     output_rising = measure.level(time, output, rising[0] - 40, rising[0] - 5) < 0
@@ -733,8 +729,7 @@ def run_divider_held(cell: Cell, setting: Setting, folder: Path, vdd: float, edg
     tails = len(divider_tails(cell))
     wave = measure.read_wrdata(Path(folder) / "wave.txt", [*WAVE_NAMES, *(f"tail{index}" for index in range(tails))])
     result = first_divider_edge(wave, DIVIDER_PERIOD_PS)
-    result["temperatures"] = read_thermal((Path(folder) / "run.out").read_text(),
-                                          divider_thermal_nodes(cell, setting, edge))
+    result["temperatures"] = run_temperatures(folder, divider_thermal_nodes(cell, setting, edge))
     return result
 
 
@@ -743,9 +738,7 @@ def divides(wave: dict, start: float, period_ps: float, cycles: int, static_swin
     keeps its share of the static swing."""
     time = wave["time"] * 1e12
     settled_from = start + (cycles // 2) * period_ps
-    clock = wave["in_t"] - wave["in_c"]
-    edges = [moment for moment in measure.crossings(time, clock, 0.0, settled_from)
-             if np.interp(moment + 1, time, clock) > 0]
+    edges = rising_clock_edges(wave, settled_from)
     outputs = measure.crossings(time, wave["out_t"] - wave["out_c"], 0.0, settled_from)
     if len(edges) < 3:
         return False

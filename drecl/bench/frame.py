@@ -218,6 +218,14 @@ def read_thermal(log: str, nodes: list) -> dict:
     return {node: found[node] for node in nodes}
 
 
+def run_temperatures(folder: Path, nodes: list) -> dict:
+    """The thermal nodes that a run in the folder printed at its first point."""
+    log = Path(folder) / "run.out"
+    if not log.exists():
+        raise measure.MeasureError(f"{log}: the run's log is missing")
+    return read_thermal(log.read_text(), nodes)
+
+
 def balanced_temperatures(held: list) -> dict:
     """Each thermal node at the mean of its temperatures over the held states that a running pattern visits
     equally often."""
