@@ -663,7 +663,127 @@ The change was reviewed once by a reviewer who saw only the brief, the plan and 
 
 The reviewer found these to hold: the buffer's shift against P x rth by hand (0.577 mW x 11.35 K/mW = 6.55 K), the edge and sign pairing of every shift, the thermal initial conditions at the balanced run's first point, the resting clock and stored value of every divider of the chain in all four starts at tt and ss (the step at release settles within 100 ps, before the first edge at 300 ps), the four-state mean against a 70 ns run on the data pairs (within 0.11 K), the latch's clock arc against 70 ns of its pattern (within 0.011 ps), the ripple runs at the nominal temperatures (a 10 mV step moves device power by under 2 %) and the divider's toggle rate, which is 38.10 GHz at tt from the DC and from the balanced start. The reviewer did not simulate the MUX2, any long run at ss, or the upset benches.
 
-13. Not reached
+13. Output stage of the MUX2 and the latch
+==========================================
+
+The MUX2's select arc and the latch's clock and D arcs missed the 1.0 ps skew limit by the mechanism of sections 9 and 11: a lower-pair edge hands the tail to an upper pair whose common emitter floated about 0.3 V high, the current drawn from the loads dips, both outputs rise, and the released output crosses first. The plan now gives both cells the divide-by-2's one-level output stage (drecl architecture, section 3).
+
+Both cells now draw their stack and an output stage from the topology code of the divide-by-2's stage: the stack's outputs become inner nets (YI and YI_N in the MUX2; QI and QI_N in the latch, which are its stored nets), and the stage's pair takes them and drives Y and Y_N, or Q and Q_N, with a tail, a diode and loads of its own at 1 mA. The stack sits on the left of the slice and the stage on the right, sharing the rows and both channels. Each cell grows by one buffer slice (MUX2 from 46.08 um to 69.60 um wide, latch from 42.24 um to 65.76 um) and draws 2 mA where it drew 1 mA. The latch's benches and the bias row's latches set a stored value on QI and QI_N, since its outputs are now driven by the stage.
+
+Two layout and circuit choices came from simulation of the extracted cells:
+
+- The first output channel put the stack's outputs on the two middle tracks, true beside complement at 0.84 um, with Y and Y_N outside them. Extraction gave 6.21 fF between QI and QI_N, which a differential signal sees twice, and the latch's clock arc took 20.33 ps at ss against the 20 ps limit. The tracks now run YI, Y, Y_N, YI_N (and QI, Q, Q_N, QI_N): each stack output beside the stage output in phase with it, mirror order, 1.52 fF between QI and QI_N and 1.25 fF between Q and Q_N.
+- With the buffer's 100 ohm emitter resistors in the stage, the latch's toggle rate was 23.4 GHz at tt and 17.4 GHz at ss. At 20 GHz and ss its stored nets opened 68 % of the swing and Q 74 %, against the limit's 80 %. Without the storage pair (a netlist copy) QI opened 82 %, so the storage pair's bases and collectors on QI and QI_N are what slows it. The stage with its emitters joined restores the swing by its gain: Q opened 89.5 % at 20 GHz, and the toggle rate is 33.3 GHz at tt and 24.7 GHz at ss. The MUX2 takes the same stage. This departs from the plan's "drawn as the buffer": the stage keeps the buffer's geometry and pitch and leaves out its emitter resistors.
+
+The table gives the worst over each arc's edges (the nominal edge and 5, 15 and 40 ps ramps), tt / ss, from the sign-off run of 0deb5d4 (before) and a sign-off run of the change (after); delay is that of the arc's nominal edge. Distortion and thermal_ps are taken as architecture section 7.2 defines them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Arc
+     - Skew before / after (ps)
+     - Distortion before / after (ps)
+     - Delay before / after (ps)
+     - thermal_ps before / after (ps)
+   * - MUX2 A0 and A1
+     - 0.59 / 0.66 and 0.54 / 0.59
+     - 0.09 / 0.20 and 0.10 / 0.21
+     - 5.04 / 6.28 and 9.85 / 12.38
+     - 0.60 / 0.50 and 1.01 / 0.88
+   * - MUX2 S
+     - 0.99 / 1.46 and 0.51 / 0.53
+     - 0.13 / 0.12 and 0.14 / 0.13
+     - 9.24 / 11.22 and 14.21 / 17.47
+     - 0.86 / 0.78 and 1.26 / 1.14
+   * - latch D
+     - 2.10 / 2.45 and 0.51 / 0.56
+     - 0.06 / 0.06 and 0.03 / 0.03
+     - 6.92 / 8.65 and 11.83 / 14.86
+     - 0.59 / 0.50 and 1.03 / 0.90
+   * - latch CLK
+     - 3.25 / 4.18 and 0.49 / 0.52
+     - 0.06 / 0.07 and 0.05 / 0.05
+     - 9.63 / 11.88 and 14.59 / 18.13
+     - 1.08 / 0.95 and 1.40 / 1.27
+
+Every skew and distortion row of both cells now passes, and so do the latch's toggle rate (16.9 / 13.6 GHz before, 33.3 / 24.7 GHz after) and every delay (the slowest, the latch's clock arc, 18.13 ps at ss against 20 ps). The thermal shift after a long held run does not: the stage's held pair sits 6.5 K warm, and its offset over the stack's slow output edge adds to the stack's own. The MUX2's row, which passed before, is now pending with the latch's. Tried on copies of the extracted MUX2 at tt, select arc on 40 ps ramps: stage devices of Nx = 2 gave 1.10 ps for 2.4 ps more delay; the stage with the buffer's emitter resistors gave the same 1.26 ps; data pairs without emitter resistors gave 1.32 ps with 1.24 ps of skew. Of the upset bench, the MUX2 holds 50 fC on every net (17 of 17) and the latch on 10 of 15, with misses on qi and qi_n (40.5 fC) and e0, e0_qd, e0_qdn (42.4 fC); Q and Q_N, now the stage's outputs, hold to 64.7 fC.
+
+The timing benches now read each tail's collector current and judge the worst against the specified 1 mA, where they took the supply current over one tail. The routed block draws three more tails and the two cells are 47 um wider: the core grows from 240 um to 288 um, so its utilisation is 71.7 % (86 % at 240 um, where the router still held 2 violations after 60 iterations and the run was stopped); the router reports 8 violations after the first pass and 0 at the end, and the rail check passes (15.39 mA in all, worst segment 2.163 mA against 2.773 mA, worst VEE drop 2.448 mV).
+
+The change was reviewed once by a reviewer who saw only the brief, the plan and the change with the extracted netlists, and who ran simulations of it at the four extremes, at tt and at ss. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - K1
+     - Stack budget at the four extremes: every HBT of both cells meets Vce 1.5 V and forward Vbc 0.45 V. The stage's tail is now the device of highest Vce, 1.343 V (MUX2) and 1.355 V (latch) at 85 C and 3.465 V; joining the emitters adds about 0.09 V to it against a stage with emitter resistors and takes 0.05 V off its forward Vbc when cold, as the plan's stack table (section 2.2, which leaves out that drop) expects.
+     - none
+     - Holds.
+     - headroom_mux2_x1 and headroom_latch_x1 in the sign-off run of the change: largest Vce 1.341 V and 1.351 V, largest forward Vbc 0.347 V and 0.348 V.
+   * - K2
+     - The datasheets' hand stack budget gave the stage's tail 0.95 V, the value of a stage with emitter resistors; the joined stage's tail sits at 1.05 V at 3.3 V and 27 C. Two rows stood on one line of the source.
+     - low
+     - Fixed: rows of their own, with 1.05 V for the joined stage's tail.
+     - The datasheets' stack tables.
+   * - K3
+     - Swing 279 mV to 315 mV and both tails within -7.0 % to +5.4 % of 1 mA at the four extremes.
+     - none
+     - Holds.
+     - headroom benches.
+   * - K4
+     - The block hangs 12 tails on its bias cell, not 11 (9 before the change, not 8). From 8 to 11 tails VB moves by -0.52 mV at tt and -0.25 mV at -40 C and 3.135 V, the tail current by under 0.1 %. At ss the tails already sit at -14.7 % to -14.8 % with 11 and 12 tails, less margin than the 5 mV of VEE drop allowed costs (about 1 %).
+     - medium
+     - The load step is harmless. The ss margin comes from the shared bias design and stands as it stood; the cell benches, with three tails on the bias cell, report -14.2 % to -14.3 %. Centring the bias at ss is not done here.
+     - The reviewer's DC runs of one bias cell with 8, 9, 11 and 12 tail equivalents; the block bench, which is not built yet, will see the block's own load.
+   * - K5
+     - The stage's sense is right, and joined emitters do not worsen skew on slow inputs (about 0.54 ps either way on 40 ps ramps). The plan's "at most 0.44 ps" was measured with a stage with emitter resistors.
+     - low
+     - The plan's figure is not rewritten here; this section gives the cells' own figures.
+     - mux2_x1 and latch_x1 benches: skew at most 0.54 / 0.59 ps and 0.51 / 0.56 ps.
+   * - K6
+     - The stage adds 0.27 ps to 0.31 ps to the shift after a long held run, with or without emitter resistors, so the MUX2 gains a thermal miss. The reviewer's own decks, with a buffer as load, gave 0.62 ps to 0.78 ps at tt on 40 ps ramps, one held value per arc.
+     - medium
+     - Not fixed; pending with the candidates tried above. The benches' 1.01 ps to 1.40 ps, with a like cell as load and both held values, were neither confirmed nor contradicted by the review, and the difference from the review's decks was not traced.
+     - The pending rows of the MUX2's and the latch's thermal shift.
+   * - K7
+     - The toggle gain is at the pins: at 25 GHz and ss Q opens 80 % of its swing with joined emitters and 61 % with emitter resistors, while QI opens only 61 % either way.
+     - low
+     - The latch's datasheet says that its toggle rate is taken through a limiting stage.
+     - latch_x1 bench, toggle_ghz.
+   * - K8
+     - The stored nets moved inside consistently in the code; the pending row of the latch's critical charge and the plan's hand comparison still named Q and Q_N. QI flips at 39.6 fC to 41.5 fC and Q holds to 63 fC in the review's runs.
+     - medium
+     - The pending row is rewritten from the sign-off run (qi and qi_n at 40.5 fC, Q and Q_N hold to 64.7 fC). The hand comparison on QI comes with the hardened storage.
+     - upset_latch_x1; tests/test_upset.py strikes qi and qi_n.
+   * - K9
+     - The hardening test netlists drew the stage with emitter resistors, unlike the cells.
+     - low
+     - Fixed: QB and QBN join on be.
+     - tests/test_hardening.py.
+   * - K10
+     - Datasheet texts and code comments said the stage is drawn as drecl_buf_x1 and that every pair has 100 ohm emitter resistors, and the plan was not updated for the joined emitters.
+     - medium
+     - Texts fixed. The departure is written in this section; the plan is the specification's own document and is not edited here.
+     - The datasheets of both cells; drecl/topologies/mux2.py and latch.py.
+   * - K11
+     - The updated fault patches match the new text; the reviewer did not apply them.
+     - none
+     - Holds.
+     - The faults check of signoff run: 8 of 8 faults caught.
+   * - K12
+     - tail_error_pct judges every tail against the cell's single tail current, where the plan judges each stage against its own.
+     - low
+     - Harmless while every stage runs at 1 mA; it comes with the stage list of the hardened storage.
+     - tests/test_bench.py: the worst of two tails in both orders.
+
+14. Not reached
 ===============
 
 Neither review reached the Liberty thresholds for 300 mV pins, start states of the latch and DFF, coupling into the VB rail, IR drop along a long row, follower rise and fall skew, or memory. The first of these is settled for drecl_buf_x1: its Liberty delays are taken at 50 % of the drive levels and of the output's own swing, and the arcs check of ``signoff run`` passes on them at tt and ss.

@@ -30,12 +30,18 @@ STACK_BUDGET = {
         ("Upper pair, off", 0.98),
         ("Lower pair, conducting", 0.78),
         ("Tail", 0.94),
+        ("Output stage pair, conducting", 0.58),
+        ("Output stage diode", 0.88),
+        ("Output stage tail, emitters joined", 1.05),
     ],
     "latch": [
         ("Upper pair, conducting", 0.58),
         ("Upper pair, off", 0.98),
         ("Lower pair, conducting", 0.78),
         ("Tail", 0.94),
+        ("Output stage pair, conducting", 0.58),
+        ("Output stage diode", 0.88),
+        ("Output stage tail, emitters joined", 1.05),
     ],
     "div2": [
         ("Upper pair, conducting", 0.58),
@@ -60,12 +66,17 @@ DESCRIPTIONS = {
               "device has a 100 ohm emitter resistor, which keeps the true and complement crossings together "
               "on slow input edges.",
     "mux2":   "a two-input CML multiplexer: Y = S ? A1 : A0. The data pairs share the loads in the upper level "
-              "and the select pair, driven at level 2, steers the tail current between them. Every pair "
-              "device has a 100 ohm emitter resistor.",
+              "and the select pair, driven at level 2, steers the tail current between them. A one-level output "
+              "stage with a tail of its own takes the stack's outputs, so the common-mode step of each select edge "
+              "does not reach Y and Y_N. Every pair device of the stack has a 100 ohm emitter resistor; the output "
+              "stage's pair has its emitters joined, for gain, and otherwise is drawn as drecl_buf_x1.",
     "latch":  "a CML D-latch: Q follows D while CLK is high and holds while CLK is low. The data pair and the "
               "cross-coupled storage pair share the loads in the upper level, and the clock pair, driven at level 2, "
-              "steers the tail current between them. The data and clock pairs have 100 ohm emitter resistors; the "
-              "storage pair has none, which keeps its critical charge.",
+              "steers the tail current between them. A one-level output stage with a tail of its own takes the "
+              "stored nets, so the common-mode step of each clock edge does not reach Q and Q_N. The data and clock "
+              "pairs have 100 ohm emitter resistors; the storage pair has none, which keeps its critical charge, "
+              "and the output stage's pair has none, for the gain that restores the stored nets' swing at high "
+              "rates, so the toggle rate is taken at Q through a limiting stage.",
     "div2":   "a master-slave CML divide-by-2: Q toggles on each rising CLK. The master latch is transparent while "
               "CLK is low and takes the slave's complement; the slave is transparent while CLK is high. A "
               "one-level buffer, drawn as drecl_buf_x1, takes the slave's outputs, so the common-mode step of "

@@ -39,8 +39,8 @@ class RailError(SpecError):
 STAGES = {
     #  topology  tails  followers
     "buffer":  (1,     0),
-    "mux2":    (1,     0),
-    "latch":   (1,     0),
+    "mux2":    (2,     0),
+    "latch":   (2,     0),
     "div2":    (3,     2),
 }
 

@@ -191,7 +191,7 @@ def long_buffer(cell: frame.Cell, place: frame.Setting, folder: Path, edge: fram
     deck = edges.chain_deck(cell, place, edges.square_points(False, period, cycles, edge.ramp_ps), stop, place.vdd,
                             drivers=edge.drivers)
     spice.run(saved_deck(deck, stop - BUFFER_SAVED * period - 10, by_instance(nodes)), folder)
-    wave = measure.read_wrdata(Path(folder) / "wave.txt", frame.WAVE_NAMES)
+    wave = measure.read_wrdata(Path(folder) / "wave.txt", frame.wave_names(cell))
     last, first = thermal_means(folder, nodes, period, BUFFER_SAVED)
     return {"timing": edges.edge_timing(wave, rise_at, fall_at), "period_ps": period, "cycles": cycles,
             "stop_ps": stop, "measured_at_ps": rise_at, "thermal_period_ps": period, "last": last, "first": first}
@@ -206,9 +206,8 @@ def long_divider(cell: frame.Cell, place: frame.Setting, folder: Path, edge: fra
     nodes = edges.divider_thermal_nodes(cell, place, edge)
     saved_from = stop - DIVIDER_SAVED * period - 10
     spice.run(saved_deck(deck, saved_from, by_instance(nodes)), folder)
-    tails = len(edges.divider_tails(cell))
-    wave = measure.read_wrdata(Path(folder) / "wave.txt",
-                               [*frame.WAVE_NAMES, *(f"tail{index}" for index in range(tails))])
+    tails = len(frame.tail_devices(cell))
+    wave = measure.read_wrdata(Path(folder) / "wave.txt", frame.wave_names(cell))
     after = saved_from + 50
     clock_edges = edges.rising_clock_edges(wave, after)
     if len(clock_edges) < 3:

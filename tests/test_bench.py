@@ -101,7 +101,7 @@ def synthetic_wave(true_late_ps: float, complement_late_ps: float) -> dict:
     output_true = pulse(105 + true_late_ps, 405 + true_late_ps)
     output_complement = 6.3 - pulse(105 + complement_late_ps, 405 + complement_late_ps)
     return {"time": time * 1e-12, "in_t": input_true, "in_c": input_complement, "out_t": output_true,
-            "out_c": output_complement, "i_vcc": -np.full_like(time, 1e-3)}
+            "out_c": output_complement, "i_vcc": -np.full_like(time, 1e-3), "tail0": np.full_like(time, 1e-3)}
 
 
 @pytest.mark.parametrize("true_late, complement_late, sign", [(1.0, 0.0, 1), (0.0, 1.0, -1)])
@@ -499,7 +499,7 @@ def clock_wave(true_late: float = 0.0, complement_late: float = 0.0, holds: bool
 
     wave = {"time": time * 1e-12, "in_t": level(clock, 2.12, 2.42), "in_c": level(clock, 2.42, 2.12),
             "out_t": level(output(true_late), 3.0, 3.3), "out_c": level(output(complement_late), 3.3, 3.0),
-            "i_vcc": -np.full_like(time, 1e-3)}
+            "i_vcc": -np.full_like(time, 1e-3), "tail0": np.full_like(time, 1e-3)}
     return wave, times
 
 
@@ -639,7 +639,7 @@ def test_characterised_delay_against_the_bench_with_the_same_capacitor_load(typi
     lines[at:at] = [f"CLOAD_T q_t 0 {load_pf}p", f"CLOAD_C q_c 0 {load_pf}p"]
     folder = typical.folder / "capacitor_load"
     spice.run("\n".join(lines), folder)
-    wave = measure.read_wrdata(folder / "wave.txt", frame.WAVE_NAMES)
+    wave = measure.read_wrdata(folder / "wave.txt", frame.wave_names(cell))
     measured = edges.edge_timing(wave, rise_at, fall_at)["rise_delay"]
     assert characterised_delay(typical, load_pf) == pytest.approx(measured, rel=0.02)
 
@@ -942,6 +942,24 @@ def test_only_the_nets_that_hold_at_the_resting_clock_are_set(divider_setting):
     assert {net: float(value) for net, value in values} == pytest.approx({"qi": 3.3, "qi_n": 3.0, "m": 3.0, "m_n": 3.3})
 
 
+# The latch states no power-up nets: its stored nets, inside the output stage, are set at the levels of its
+# data input, the true one high for a stored 1, and never its outputs, which the stage drives.
+@pytest.mark.parametrize("value, expected", [(1, {"qi": 3.3, "qi_n": 3.0}), (0, {"qi": 3.0, "qi_n": 3.3})])
+def test_the_latch_is_set_on_its_stored_nets(divider_setting, value, expected):
+    cell = frame.Cell("drecl_latch_x1")
+    lines = edges.stored_lines(cell, divider_setting, value)
+    assert forced_nets(lines) == {"xdut": {"qi", "qi_n"}}
+    values = {re.match(r"\.ic v\(xdut\.([a-z_]+)\)=([0-9.]+)", line).groups() for line in lines}
+    assert {net: float(voltage) for net, voltage in values} == pytest.approx(expected)
+
+
+def test_a_latch_that_names_no_stored_nets_is_refused(divider_setting, monkeypatch):
+    cell = frame.Cell("drecl_latch_x1")
+    monkeypatch.delattr(cell.generator, "STORED")
+    with pytest.raises(measure.MeasureError, match="stored nets"):
+        edges.stored_lines(cell, divider_setting, 1)
+
+
 def test_a_divider_without_resting_nets_is_refused(divider_setting, monkeypatch):
     cell = frame.Cell("drecl_div2_x1")
     monkeypatch.delattr(cell.generator, "RESTING")
@@ -952,3 +970,34 @@ def test_a_divider_without_resting_nets_is_refused(divider_setting, monkeypatch)
 def test_a_held_run_without_its_log_has_no_temperatures(tmp_path):
     with pytest.raises(measure.MeasureError, match="missing"):
         frame.run_temperatures(tmp_path, ["xdut.xq1.t"])
+
+
+# ------------------------------------------------------------------------------
+# tail currents of every stage
+# ------------------------------------------------------------------------------
+def tails_wave(currents: dict) -> dict:
+    time = np.linspace(0, 400e-12, 401)
+    return {"time": time, **{name: np.full_like(time, current) for name, current in currents.items()}}
+
+
+def test_tail_currents_follow_the_column_index_past_nine():
+    currents = {f"tail{index}": (index + 1) * 1e-4 for index in range(11)}
+    found = frame.tail_currents(tails_wave(dict(reversed(currents.items()))), (100, 300))
+    assert found == pytest.approx([(index + 1) * 1e-4 for index in range(11)])
+
+
+def test_a_wave_without_tail_currents_fails():
+    with pytest.raises(measure.MeasureError, match="tail"):
+        frame.tail_currents(tails_wave({"i_vcc": -1e-3}), (100, 300))
+
+
+# The stack's tail and the output stage's, unequal in both orders: the worse one is the figure.
+@pytest.mark.parametrize("currents, expected", [([0.99, 0.84], -16.0), ([0.84, 0.99], -16.0), ([1.16, 0.99], 16.0)])
+def test_the_worst_stage_sets_the_tail_error(currents, expected):
+    assert frame.worst_tail_error(currents, 1.0) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("name, tails", [("drecl_buf_x1", ["QT"]), ("drecl_mux2_x1", ["QT", "QBT"]),
+                                         ("drecl_latch_x1", ["QT", "QBT"])])
+def test_every_stage_has_its_tail_on_vb(name, tails):
+    assert frame.tail_devices(frame.Cell(name)) == tails

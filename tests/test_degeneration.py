@@ -8,7 +8,7 @@ import pytest
 
 from drecl import devices
 from drecl.spec import load_spec
-from drecl.topologies import buffer, latch, mux2, stage, twolevel
+from drecl.topologies import buffer, div2, latch, mux2, stage, twolevel
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -36,7 +36,7 @@ def emitter_resistors(circuit) -> dict:
     ("drecl_mux2_x1", mux2, 3),
     ("drecl_latch_x1", latch, 2),
 ])
-def test_every_pair_device_has_a_hundred_ohm_emitter_resistor(cell, generator, pairs):
+def test_every_switching_pair_of_a_stack_has_a_hundred_ohm_emitter_resistor(cell, generator, pairs):
     circuit = generator.schematic(spec_of(cell))
     found = emitter_resistors(circuit)
     hbts = [device for device in circuit.devices if device.model == "npn13G2" and device.name in found]
@@ -60,7 +60,7 @@ def test_the_cross_coupled_pair_of_the_latch_keeps_its_emitters_joined():
 
 
 def test_a_pair_whose_collectors_hold_the_stored_nets_is_still_degenerated():
-    stored = replace(mux2.TOPOLOGY, stored=("Y_N", "Y"))
+    stored = replace(mux2.TOPOLOGY, stored=("YI_N", "YI"))
     found = emitter_resistors(twolevel.schematic(spec_of("drecl_mux2_x1"), stored))
     assert set(found) == {"QA0", "QA0N", "QA1", "QA1N", "QS", "QSN"}
 
@@ -80,3 +80,33 @@ def test_the_pitch_leaves_room_for_both_resistors():
     device = found["pair"]["outline"]
     resistor = found["pair_degen"]["outline"]
     assert stage.degenerated_pitch(found) >= 2 * (device.x1 + resistor.width) + stage.RESISTOR_SPACE_UM
+
+
+# ------------------------------------------------------------------------------
+# output stage
+# ------------------------------------------------------------------------------
+# The stage keeps the stack's sense: its device on the true stack output pulls the complement output down,
+# and each output has a load of its own.
+@pytest.mark.parametrize("cell, generator, inner, outputs", [
+    ("drecl_mux2_x1", mux2, ("YI", "YI_N"), ("Y", "Y_N")),
+    ("drecl_latch_x1", latch, ("QI", "QI_N"), ("Q", "Q_N")),
+])
+def test_the_output_stage_keeps_the_stack_sense(cell, generator, inner, outputs):
+    circuit = generator.schematic(spec_of(cell))
+    nets = {device.name: device.nets for device in circuit.devices}
+    assert tuple(nets["QB"][:2]) == (outputs[1], inner[0])
+    assert tuple(nets["QBN"][:2]) == (outputs[0], inner[1])
+    assert generator.TOPOLOGY.outputs == inner
+    assert {tuple(nets[f"XRL_{net}"][:2]) for net in outputs} == {("VCC", net) for net in outputs}
+
+
+# The output stage of the MUX2 and the latch joins its emitters, for the gain that restores a stored net's
+# swing at high rates; the divide-by-2's stage keeps the buffer's emitter resistors.
+@pytest.mark.parametrize("cell, generator, joined", [("drecl_mux2_x1", mux2, True), ("drecl_latch_x1", latch, True),
+                                                     ("drecl_div2_x1", div2, False)])
+def test_the_output_stage_joins_its_emitters_where_it_restores_a_stored_net(cell, generator, joined):
+    circuit = generator.schematic(spec_of(cell))
+    nets = {device.name: device.nets for device in circuit.devices}
+    resistors = emitter_resistors(circuit)
+    assert {"QB", "QBN"}.isdisjoint(resistors) == joined
+    assert (nets["QB"][2] == nets["QBN"][2] == "BE") == joined

@@ -362,8 +362,8 @@ def test_the_buffer_pair_spacing_matches_the_generator_coordinates(tmp_path):
 # ------------------------------------------------------------------------------
 # pairs counted from netlists
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("name, pairs, storage", [("drecl_buf_x1", 1, 0), ("drecl_mux2_x1", 3, 0),
-                                                  ("drecl_latch_x1", 3, 1), ("drecl_div2_x1", 7, 2),
+@pytest.mark.parametrize("name, pairs, storage", [("drecl_buf_x1", 1, 0), ("drecl_mux2_x1", 4, 0),
+                                                  ("drecl_latch_x1", 4, 1), ("drecl_div2_x1", 7, 2),
                                                   ("drecl_bias", 0, 0)])
 def test_pairs_are_counted_from_each_schematic(name, pairs, storage):
     spec = load_spec(ROOT / "cells" / f"{name}.yaml")
@@ -374,7 +374,7 @@ def test_pairs_are_counted_from_each_schematic(name, pairs, storage):
 def test_pairs_are_counted_from_an_extracted_netlist():
     circuit = hardening.extracted(CASES / "latch_extracted.spice", "drecl_latch_x1")
     pairs, storage = hardening.pairs_of(circuit)
-    assert pairs == [("XQC", "XQCN"), ("XQD", "XQDN"), ("XQH", "XQHN")]
+    assert pairs == [("XQB", "XQBN"), ("XQC", "XQCN"), ("XQD", "XQDN"), ("XQH", "XQHN")]
     assert storage == [("XQH", "XQHN")]
 
 
@@ -388,17 +388,17 @@ def test_a_garbled_or_foreign_extracted_netlist_fails(path, cell):
 # Found counts fewer and more than the schematic's, and a difference with the schematic or with the
 # extracted netlist alone: the larger difference is the figure.
 @pytest.mark.parametrize("found, netlist, unexpected", [
-    ((1, 0), None, (2, 1)),
-    ((5, 2), None, (2, 1)),
+    ((1, 0), None, (3, 1)),
+    ((6, 2), None, (2, 1)),
+    ((4, 1), CASES / "latch_extracted_cut.spice", (1, 0)),
     ((3, 1), CASES / "latch_extracted_cut.spice", (1, 0)),
-    ((2, 1), CASES / "latch_extracted_cut.spice", (1, 0)),
-    ((2, 1), CASES / "latch_extracted.spice", (1, 0)),
+    ((3, 1), CASES / "latch_extracted.spice", (1, 0)),
 ])
 def test_unexpected_pairs_take_the_larger_difference(monkeypatch, found, netlist, unexpected):
     counts = dict.fromkeys(hardening.COUNTS, 0) | {"pairs_found": found[0], "storage_pairs_found": found[1]}
     monkeypatch.setattr(hardening, "run_deck", lambda *arguments: (dict(counts), []))
     figures, _ = hardening.bench("drecl_latch_x1", netlist=netlist)
-    assert (figures["pairs_expected"], figures["storage_pairs_expected"]) == (3, 1)
+    assert (figures["pairs_expected"], figures["storage_pairs_expected"]) == (4, 1)
     assert (figures["pairs_unexpected"], figures["storage_pairs_unexpected"]) == unexpected
 
 

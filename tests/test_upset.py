@@ -438,18 +438,19 @@ def held(latch, *names):
     return replace(setup, cases=chosen), setting
 
 
-# R5: Q and Q_N are struck like any inner net, and a held latch is judged while it holds.
-def test_a_held_latch_struck_with_200_fc_on_q_upsets(latch):
+# R5: the stored nets, qi and qi_n behind the output stage, are struck like any inner net, and a held latch
+# is judged while it holds.
+def test_a_held_latch_struck_with_200_fc_on_its_stored_net_upsets(latch):
     setup, setting = held(latch, "Q=1 D=1 hold")
-    searched = upset.strike_search(setup, setting, [upset.Strike("Q", "out")], fixed={0: [200.0]})
-    run = searched.runs[upset.Strike("Q", "out")][0][0]
+    searched = upset.strike_search(setup, setting, [upset.Strike("qi", "out")], fixed={0: [200.0]})
+    run = searched.runs[upset.Strike("qi", "out")][0][0]
     assert run.upset and run.complete and run.wrong_ps > 100
 
 
-def test_q_n_of_the_latch_upsets_only_while_q_is_low(latch):
+def test_the_stored_complement_upsets_only_while_q_is_low(latch):
     setup, setting = held(latch, "Q=0 D=0 hold", "Q=1 D=0 hold")
-    searched = upset.strike_search(setup, setting, [upset.Strike("Q_N", "out")], fixed={0: [60.0], 1: [60.0]})
-    runs = searched.runs[upset.Strike("Q_N", "out")]
+    searched = upset.strike_search(setup, setting, [upset.Strike("qi_n", "out")], fixed={0: [60.0], 1: [60.0]})
+    runs = searched.runs[upset.Strike("qi_n", "out")]
     assert runs[0][0].upset and not runs[1][0].upset
 
 
@@ -458,8 +459,8 @@ def test_q_n_of_the_latch_upsets_only_while_q_is_low(latch):
 # the simulated charge lies below the hand value; 0.6 to 1.5 of it still catches a factor of two.
 def test_the_held_storage_net_against_the_hand_estimate(latch):
     setup, setting = held(latch, "Q=1 D=0 hold", "Q=1 D=1 hold")
-    searched = upset.strike_search(setup, setting, [upset.Strike("Q", "out")])
-    least = min((found.outcome() for found in searched.searches[upset.Strike("Q", "out")].values()),
+    searched = upset.strike_search(setup, setting, [upset.Strike("qi", "out")])
+    least = min((found.outcome() for found in searched.searches[upset.Strike("qi", "out")].values()),
                 key=lambda outcome: outcome.key)
     by_hand = upset.JUDGED_FC * TAIL_MA * 1e-3 / upset.peak_current(upset.JUDGED_FC)
     assert by_hand == pytest.approx(57.2, rel=0.01)
@@ -505,3 +506,15 @@ def test_the_control_loop_follows_the_search_charge_by_charge(tmp_path, steps):
         assert not outcome.bound and outcome.value < upset.JUDGED_FC
     else:
         assert outcome.text == "<50"
+
+
+# The latches of the bias row hold their values on their stored nets, behind the output stage; an initial
+# condition on their outputs would leave each latch to settle where it will.
+def test_the_bias_row_sets_each_latch_on_its_stored_nets(tmp_path):
+    setup = upset.row_setup("drecl_bias", typical_setting(tmp_path, ROOT / "build" / "extracted" / "drecl_bias.spice"))
+    starts = [line for line in setup.cases[0].lines if line.startswith(".ic")]
+    assert len(starts) == len(upset.ROW_PATTERN)
+    for index, (line, stored) in enumerate(zip(starts, upset.ROW_PATTERN)):
+        true, complement = (float(value) for value in re.findall(r"=([0-9.]+)", line))
+        assert f"v(xlatch{index}.qi)=" in line and f"v(xlatch{index}.qi_n)=" in line
+        assert (true > complement) == bool(stored)

@@ -9,11 +9,11 @@ import numpy as np
 from drecl import characterise, cores, measure, spice
 from drecl.arcs import Arc
 from drecl.bench.frame import (CHAIN_DRIVERS, DRIVER_CELL, INPUT_SLEW_PS, RAMP_EDGES, RIPPLE_STEP_V, ROOT,
-                               SETTLE_PS, SLEW_SPAN, STRAIGHT_EDGE, WAVE_NAMES, Cell, Edge, Setting,
-                               balanced_temperatures, bench_deck, bisect_rate, edge_points, held_sources,
-                               mean_delay, nominal_edge, ripple_figure, run_temperatures, signed_distortion,
+                               SETTLE_PS, SLEW_SPAN, STRAIGHT_EDGE, Cell, Edge, Setting, balanced_temperatures,
+                               bench_deck, bisect_rate, edge_points, held_sources, mean_delay, nominal_edge,
+                               ripple_figure, run_temperatures, signed_distortion, tail_currents, tail_devices,
                                tail_error, thermal_nodes, thermal_report, thermal_shift, thermal_start,
-                               timing_edges, worst_skew, worst_tail_error, worst_thermal)
+                               timing_edges, wave_names, worst_skew, worst_tail_error, worst_thermal)
 
 # ------------------------------------------------------------------------------
 # toggle settings
@@ -126,6 +126,7 @@ def edge_timing(wave: dict, rise_at: float, fall_at: float) -> dict:
         swings.append(abs(after - before))
     result["swing"] = min(swings)
     result["supply"] = -measure.level(time, wave["i_vcc"], *window)
+    result["tails"] = tail_currents(wave, window)
     return result
 
 
@@ -141,7 +142,7 @@ def run_edges(cell: Cell, setting: Setting, folder: Path, vdd: float, arc: Arc =
     deck = chain_deck(cell, setting, edge_points(edge.ramp_ps, rise_at, fall_at), stop, vdd, (), arc, state,
                       edge.drivers, offset_v, temperatures)
     spice.run(deck, folder)
-    wave = measure.read_wrdata(Path(folder) / "wave.txt", WAVE_NAMES)
+    wave = measure.read_wrdata(Path(folder) / "wave.txt", wave_names(cell))
     return edge_timing(wave, rise_at, fall_at)
 
 
@@ -173,7 +174,7 @@ def run_held(cell: Cell, setting: Setting, folder: Path, vdd: float, arc: Arc, s
     points = [(time, 1 - share if value else share) for time, share in edge_points(edge.ramp_ps, at, at + 1e6)][:3]
     deck = chain_deck(cell, setting, points, at + edge.ramp_ps + FIRST_EDGE_PS, vdd, (), arc, state, edge.drivers)
     spice.run(deck, folder)
-    wave = measure.read_wrdata(Path(folder) / "wave.txt", WAVE_NAMES)
+    wave = measure.read_wrdata(Path(folder) / "wave.txt", wave_names(cell))
     result = first_edge(wave, at, not value)
     result["temperatures"] = run_temperatures(folder, chain_thermal_nodes(cell, setting, arc, edge.drivers))
     return result
@@ -241,7 +242,8 @@ def clock_thermal_nodes(cell: Cell, setting: Setting) -> list:
 def stored_lines(cell: Cell, setting: Setting, value: int, labels: tuple = ("DUT",), clocks: dict = None) -> list:
     """Initial conditions that pick a stored value. A cell that states its power-up nets is set from them (their
     complements for the other value), each instance only on the nets that hold at its clock's resting level;
-    a latch, which states none, holds its value on its outputs.
+    a latch, which states none, holds its value on the stored nets that its topology names, at the levels
+    of its data input.
     The nets are held during the operating point and released at time zero. A .nodeset is lost whenever
     ngspice falls back to gmin stepping, which left the latch at ss on its metastable point, and a net held
     against a transparent latch would heat its data pair as no running clock does."""
@@ -254,8 +256,14 @@ def stored_lines(cell: Cell, setting: Setting, value: int, labels: tuple = ("DUT
             lines += [f".ic v(x{label.lower()}.{net.lower()})={voltage:.6f}" for net, voltage in sorted(voltages.items())
                       if net in held]
         return lines
-    low, high = cell.drive(setting.vdd, cell.outputs[0])
-    return [f".ic v(q_t)={high if value else low:.6f} v(q_c)={low if value else high:.6f}"]
+    stored = getattr(cell.generator, "STORED", None)
+    if not stored:
+        raise measure.MeasureError(f"{cell.name} states no power-up nets and names no stored nets")
+    # stored nets swing as a level-1 input does, from VCC down
+    low, high = cell.drive(setting.vdd, cell.generator.CLOCKED["data"][0])
+    true, complement = stored
+    voltages = {true: high if value else low, complement: low if value else high}
+    return [f".ic v(x{label.lower()}.{net.lower()})={voltage:.6f}" for label in labels for net, voltage in voltages.items()]
 
 
 def resting_nets(cell: Cell, clock_level: int) -> tuple:
@@ -333,12 +341,13 @@ def clock_timing(wave: dict, times: dict) -> dict:
     result["swing"] = min(abs(measure.level(time, wave[name], *before_down) -
                               measure.level(time, wave[name], *before_up)) for name in ("out_t", "out_c"))
     result["supply"] = -measure.level(time, wave["i_vcc"], *before_up)
+    result["tails"] = tail_currents(wave, before_up)
     return result
 
 
 def run_clock(cell: Cell, setting: Setting, folder: Path, vdd: float, edge: Edge, temperatures: dict = None) -> dict:
     spice.run(clock_deck(cell, setting, edge, vdd, temperatures=temperatures), folder)
-    wave = measure.read_wrdata(Path(folder) / "wave.txt", WAVE_NAMES)
+    wave = measure.read_wrdata(Path(folder) / "wave.txt", wave_names(cell))
     return clock_timing(wave, clock_times(edge.ramp_ps))
 
 
@@ -368,7 +377,7 @@ def run_clock_held(cell: Cell, setting: Setting, folder: Path, vdd: float, edge:
     times = clock_times(edge.ramp_ps)
     stop = times["load_up"] + edge.ramp_ps + FIRST_EDGE_PS
     spice.run(clock_deck(cell, setting, edge, vdd, loaded=loaded, clock_high=clock_high, stop_ps=stop), folder)
-    wave = measure.read_wrdata(Path(folder) / "wave.txt", WAVE_NAMES)
+    wave = measure.read_wrdata(Path(folder) / "wave.txt", wave_names(cell))
     result = first_clock_edge(wave, times, loaded)
     result["temperatures"] = run_temperatures(folder, clock_thermal_nodes(cell, setting))
     return result
@@ -417,7 +426,7 @@ def toggle_keeps(cell: Cell, setting: Setting, folder: Path, rate_ghz: float, st
     points, start, stop = toggle_points(rate_ghz)
     period_ps = 1000.0 / rate_ghz
     spice.run(chain_deck(cell, setting, points, stop, setting.vdd, drivers=TOGGLE_DRIVERS), folder)
-    wave = measure.read_wrdata(Path(folder) / "wave.txt", WAVE_NAMES)
+    wave = measure.read_wrdata(Path(folder) / "wave.txt", wave_names(cell))
     opening = settled_opening(wave, start, start + (TOGGLE_CYCLES // 2) * period_ps)
     return opening >= TOGGLE_KEEP * static_swing
 
@@ -534,7 +543,7 @@ def cell_bench(name: str, setting: Setting) -> dict:
     figures, slowest = combine_arcs(runs, nominal)
     figures["thermal_ps"] = worst_thermal([shift for found in shifts.values() for shift in found.values()])
     first = runs[min(nominal)]
-    figures["tail_error_pct"] = tail_error(first["supply"] * 1000, 1, cell.spec.tail_ma)
+    figures["tail_error_pct"] = worst_tail_error([current * 1000 for current in first["tails"]], cell.spec.tail_ma)
 
     # supply steps on the slowest arc, faster than any thermal change, so the temperatures stay
     with ThreadPoolExecutor(max_workers=cores.workers(2)) as pool:
@@ -609,7 +618,7 @@ def divider_deck(cell: Cell, setting: Setting, period_ps: float, cycles: int, ed
         lines += ["VSERIES_T d_t e_t 0", "VSERIES_C d_c e_c 0"]
     device = {clock[0]: "d_t", clock[1]: "d_c", cell.outputs[0]: "q_t", cell.outputs[1]: "q_c", "VCC": "vcc_dut"}
     load = {clock[0]: "q_t", clock[1]: "q_c", cell.outputs[0]: "l_t", cell.outputs[1]: "l_c"}
-    tails = [device_name.lower() for device_name in divider_tails(cell)]
+    tails = [device_name.lower() for device_name in tail_devices(cell)]
     stop = SETTLE_PS + source_cycles * source_period if stop_ps is None else stop_ps
 
     labels = divider_labels(edge)
@@ -644,14 +653,6 @@ def divider_deck(cell: Cell, setting: Setting, period_ps: float, cycles: int, ed
     ]
     # the drivers' own states settle in the first two of the device's clock periods
     return "\n".join(deck), SETTLE_PS + (2 if edge.drivers else 1) * period_ps, stop
-
-
-def divider_tails(cell: Cell) -> list:
-    """The tail devices, each on VB."""
-    tails = [device.name for device in cell.circuit.devices if device.model == "npn13G2" and device.nets[1] == "VB"]
-    if not tails:
-        raise measure.MeasureError(f"{cell.name}: no tail device on VB")
-    return tails
 
 
 def rising_clock_edges(wave: dict, after: float) -> list:
@@ -697,8 +698,8 @@ def run_divider(cell: Cell, setting: Setting, folder: Path, vdd: float, edge: Ed
     deck, after, _ = divider_deck(cell, setting, DIVIDER_PERIOD_PS, DIVIDER_CYCLES, edge, vdd,
                                   temperatures=temperatures)
     spice.run(deck, folder)
-    tails = len(divider_tails(cell))
-    wave = measure.read_wrdata(Path(folder) / "wave.txt", [*WAVE_NAMES, *(f"tail{index}" for index in range(tails))])
+    tails = len(tail_devices(cell))
+    wave = measure.read_wrdata(Path(folder) / "wave.txt", wave_names(cell))
     return divider_timing(wave, after, DIVIDER_PERIOD_PS, tails)
 
 
@@ -726,8 +727,8 @@ def run_divider_held(cell: Cell, setting: Setting, folder: Path, vdd: float, edg
     deck, _, _ = divider_deck(cell, setting, DIVIDER_PERIOD_PS, 2, edge, vdd, clock_high=clock_high, stored=stored,
                               stop_ps=stop)
     spice.run(deck, folder)
-    tails = len(divider_tails(cell))
-    wave = measure.read_wrdata(Path(folder) / "wave.txt", [*WAVE_NAMES, *(f"tail{index}" for index in range(tails))])
+    tails = len(tail_devices(cell))
+    wave = measure.read_wrdata(Path(folder) / "wave.txt", wave_names(cell))
     result = first_divider_edge(wave, DIVIDER_PERIOD_PS)
     result["temperatures"] = run_temperatures(folder, divider_thermal_nodes(cell, setting, edge))
     return result
@@ -753,8 +754,8 @@ def divider_keeps(cell: Cell, setting: Setting, folder: Path, rate_ghz: float, s
     edge = Edge("toggle", period_ps * 0.2 * SLEW_SPAN)
     deck, _, _ = divider_deck(cell, setting, period_ps, TOGGLE_CYCLES, edge, setting.vdd)
     spice.run(deck, folder)
-    tails = len(divider_tails(cell))
-    wave = measure.read_wrdata(Path(folder) / "wave.txt", [*WAVE_NAMES, *(f"tail{index}" for index in range(tails))])
+    tails = len(tail_devices(cell))
+    wave = measure.read_wrdata(Path(folder) / "wave.txt", wave_names(cell))
     return divides(wave, SETTLE_PS, period_ps, TOGGLE_CYCLES, static_swing)
 
 

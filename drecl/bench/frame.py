@@ -132,7 +132,7 @@ def bench_deck(cell: Cell, setting: Setting, title: str, netlists: list, vdd: fl
         ".control",
         "run",
         *thermal_report(thermal),
-        f"wrdata wave.txt v({recorded[0]}) v({recorded[1]}) v(q_t) v(q_c) i(VDUT)",
+        f"wrdata wave.txt v({recorded[0]}) v({recorded[1]}) v(q_t) v(q_c) i(VDUT) " + tail_vectors(cell),
         *(["wrdata nodes.txt " + " ".join(f"v({node})" for node in probes)] if probes else []),
         "echo drecl_done = 1",
         ".endc",
@@ -143,6 +143,33 @@ def bench_deck(cell: Cell, setting: Setting, title: str, netlists: list, vdd: fl
 
 
 WAVE_NAMES = ["in_t", "in_c", "out_t", "out_c", "i_vcc"]
+
+
+def tail_devices(cell: Cell) -> list:
+    """The tail devices of every stage, each on VB, in schematic order."""
+    tails = [device.name for device in cell.circuit.devices if device.model == "npn13G2" and device.nets[1] == "VB"]
+    if not tails:
+        raise measure.MeasureError(f"{cell.name}: no tail device on VB")
+    return tails
+
+
+def tail_vectors(cell: Cell) -> str:
+    """Collector currents of the device's tails, as ngspice names them inside the kit's npn13G2."""
+    return " ".join(f"@q.xdut.x{tail.lower()}.qnpn13g2[ic]" for tail in tail_devices(cell))
+
+
+def wave_names(cell: Cell) -> list:
+    """Columns of a timing deck's wave file: input pair, outputs, supply current and each tail's current."""
+    return [*WAVE_NAMES, *(f"tail{index}" for index in range(len(tail_devices(cell))))]
+
+
+def tail_currents(wave: dict, window: tuple) -> list:
+    """Settled current of each tail in a window, in A, in the order of the wave's columns."""
+    time = wave["time"] * 1e12
+    names = sorted((name for name in wave if name.startswith("tail")), key=lambda name: int(name[4:]))
+    if not names:
+        raise measure.MeasureError("the wave holds no tail current")
+    return [measure.level(time, wave[name], *window) for name in names]
 
 
 # ------------------------------------------------------------------------------

@@ -7,9 +7,9 @@ import numpy as np
 
 from drecl import measure, spice
 from drecl.bench.edges import (DIVIDER_CYCLES, DIVIDER_PERIOD_PS, chain_deck, clock_deck, clock_nets, clock_timing,
-                               clock_times, divider_deck, divider_tails, divider_timing, edge_timing)
-from drecl.bench.frame import (CHAIN_DRIVERS, INPUT_SLEW_PS, SETTLE_PS, STRAIGHT_EDGE, WAVE_NAMES, Cell, Edge, Setting,
-                               edge_points, nominal_edge, tail_error, worst_tail_error)
+                               clock_times, divider_deck, divider_timing, edge_timing)
+from drecl.bench.frame import (CHAIN_DRIVERS, INPUT_SLEW_PS, SETTLE_PS, STRAIGHT_EDGE, Cell, Edge, Setting,
+                               edge_points, nominal_edge, tail_devices, wave_names, worst_tail_error)
 
 
 # ------------------------------------------------------------------------------
@@ -30,12 +30,12 @@ def headroom_bench(name: str, setting: Setting) -> dict:
     deck = chain_deck(cell, setting, edge_points(edge.ramp_ps, rise_at, fall_at), stop, setting.vdd, nodes,
                       drivers=edge.drivers)
     spice.run(deck, setting.folder)
-    wave = measure.read_wrdata(setting.folder / "wave.txt", WAVE_NAMES)
+    wave = measure.read_wrdata(setting.folder / "wave.txt", wave_names(cell))
     voltages = measure.read_wrdata(setting.folder / "nodes.txt", nodes)
     timing = edge_timing(wave, rise_at, fall_at)
     vce, vbc = stress(terminals, voltages)
     return {"vce_max_v": vce, "vbc_max_v": vbc, "swing_mv": timing["swing"] * 1000,
-            "tail_error_pct": tail_error(timing["supply"] * 1000, 1, cell.spec.tail_ma)}
+            "tail_error_pct": worst_tail_error([current * 1000 for current in timing["tails"]], cell.spec.tail_ma)}
 
 
 def clocked_headroom(cell: Cell, setting: Setting) -> dict:
@@ -43,12 +43,12 @@ def clocked_headroom(cell: Cell, setting: Setting) -> dict:
     terminals = cell.npn_terminals(clock_nets(cell))
     nodes = sorted({node for _, *nets in terminals for node in nets})
     spice.run(clock_deck(cell, setting, STRAIGHT_EDGE, setting.vdd, nodes), setting.folder)
-    wave = measure.read_wrdata(setting.folder / "wave.txt", WAVE_NAMES)
+    wave = measure.read_wrdata(setting.folder / "wave.txt", wave_names(cell))
     voltages = measure.read_wrdata(setting.folder / "nodes.txt", nodes)
     timing = clock_timing(wave, clock_times(STRAIGHT_EDGE.ramp_ps))
     vce, vbc = stress(terminals, voltages)
     return {"vce_max_v": vce, "vbc_max_v": vbc, "swing_mv": timing["swing"] * 1000,
-            "tail_error_pct": tail_error(timing["supply"] * 1000, 1, cell.spec.tail_ma)}
+            "tail_error_pct": worst_tail_error([current * 1000 for current in timing["tails"]], cell.spec.tail_ma)}
 
 
 def stress(terminals: list, voltages: dict) -> tuple:
@@ -73,8 +73,8 @@ def divider_headroom(cell: Cell, setting: Setting) -> dict:
     edge = Edge("chain", INPUT_SLEW_PS, CHAIN_DRIVERS)
     deck, after, _ = divider_deck(cell, setting, DIVIDER_PERIOD_PS, DIVIDER_CYCLES, edge, setting.vdd, nodes)
     spice.run(deck, setting.folder)
-    tails = len(divider_tails(cell))
-    wave = measure.read_wrdata(setting.folder / "wave.txt", [*WAVE_NAMES, *(f"tail{index}" for index in range(tails))])
+    tails = len(tail_devices(cell))
+    wave = measure.read_wrdata(setting.folder / "wave.txt", wave_names(cell))
     voltages = measure.read_wrdata(setting.folder / "nodes.txt", nodes)
     timing = divider_timing(wave, after, DIVIDER_PERIOD_PS, tails)
     vce, vbc = stress(terminals, voltages)

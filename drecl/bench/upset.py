@@ -412,7 +412,9 @@ def row_setup(name: str, setting: Setting) -> Setup:
         nets = {clock[0]: "c_t", clock[1]: "c_c", data[0]: f"q{before}", data[1]: f"qn{before}",
                 latch.outputs[0]: f"q{index}", latch.outputs[1]: f"qn{index}", "VB": "VB"}
         lines.append(latch.instance(f"LATCH{index}", nets))
-        lines.append(f".ic v(q{index})={high if stored else low:.6f} v(qn{index})={low if stored else high:.6f}")
+        # the stored value is set on the nets that hold it, behind the latch's output stage
+        true, complement = (f"v(xlatch{index}.{net.lower()})" for net in latch.generator.STORED)
+        lines.append(f".ic {true}={high if stored else low:.6f} {complement}={low if stored else high:.6f}")
         outputs.append((f"q{index}", f"qn{index}"))
     case = Case("hold", lines, {"VB": "VB", "VCC": "VCC", "VEE": "VEE"}, STRIKE_PS, STRIKE_PS + OBSERVE_PS, outputs,
                 [bool(stored) for stored in ROW_PATTERN])

@@ -8,7 +8,7 @@ from drecl.netlist import Circuit
 from drecl.slice import via
 from drecl.topologies import twolevel
 from drecl.topologies.stage import FOLLOWER_WIDTH_UM, Pair, follower_length, follower_schematic, stage_devices
-from drecl.topologies.twolevel import Buffer, Topology
+from drecl.topologies.twolevel import Topology
 
 PORTS    = ["CLK", "CLK_N", "Q", "Q_N", "VB", "VCC", "VEE"]
 LEVELS   = {"CLK": 2, "CLK_N": 2, "Q": 2, "Q_N": 2}
@@ -53,15 +53,7 @@ SLAVE = Topology(
 # The slave's loading edge first spends the tail current on its data pair's common emitter, so the
 # slave's outputs rise together for about 10 ps and their single-ended crossings part by 3 to 5 ps. The
 # buffer's pair sees only their difference.
-BUFFER = Buffer(
-    pair=Pair(("QB", "QBN"), ("QI", "QI_N"), ("BQ_N", "BQ"), "BE"),
-    outputs=("BQ", "BQ_N"),
-    diode="QBD",
-    tail="QBT",
-    degeneration="XRBE",
-    tail_collector="BT",
-    tail_emitter="BS",
-)
+BUFFER = twolevel.output_stage(("QI", "QI_N"), ("BQ", "BQ_N"))
 FOLLOWERS = (("QFQ", "BQ", "Q"), ("QFQN", "BQ_N", "Q_N"))
 
 

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # mux2.py : two-input CML multiplexer, select on the lower level
 # ------------------------------------------------------------------------------
+from drecl import route
 from drecl.arcs import Arc
 from drecl.topologies import twolevel
 from drecl.topologies.twolevel import Pair, Topology
@@ -15,21 +16,32 @@ ARCS     = [
     Arc(("S", "S_N"), {"A0": 1, "A1": 0}),
 ]
 
+# The data pairs steer the stack's loads, YI and YI_N; a one-level output stage takes them and drives Y and
+# Y_N. A select edge hands the tail to a data pair whose common emitter has floated about 0.3 V high, so YI
+# and YI_N rise together for several ps; the stage sees only their difference (drecl architecture,
+# section 3). The stage is the latch's, the buffer's with its emitters joined. With the buffer's emitter
+# resistors a copy of the extracted cell gave 0.43 ps of skew at tt against 0.54 ps, the same thermal
+# shift and 0.5 ps more delay.
 TOPOLOGY = Topology(
     ports=tuple(PORTS),
     levels=LEVELS,
-    outputs=("Y", "Y_N"),
+    outputs=("YI", "YI_N"),
     upper=(
-        Pair(("QA0", "QA0N"), ("A0", "A0_N"), ("Y_N", "Y"), "E0"),
-        Pair(("QA1", "QA1N"), ("A1", "A1_N"), ("Y_N", "Y"), "E1"),
+        Pair(("QA0", "QA0N"), ("A0", "A0_N"), ("YI_N", "YI"), "E0"),
+        Pair(("QA1", "QA1N"), ("A1", "A1_N"), ("YI_N", "YI"), "E1"),
     ),
     lower=Pair(("QS", "QSN"), ("S", "S_N"), ("E1", "E0"), "T"),
 )
+BUFFER = twolevel.output_stage(("YI", "YI_N"), ("Y", "Y_N"), degenerated=False)
+
+# The output channel is a mirror image: each output beside the stack's output in phase with it.
+OUTPUT_NETS     = ["YI", "Y", "Y_N", "YI_N"]
+OUTPUT_PITCH_UM = route.PIN_PITCH_UM
 
 
 def schematic(spec):
-    return twolevel.schematic(spec, TOPOLOGY)
+    return twolevel.buffered_schematic(spec, TOPOLOGY, BUFFER)
 
 
 def layout(spec):
-    return twolevel.layout(spec, TOPOLOGY)
+    return twolevel.buffered_layout(spec, TOPOLOGY, BUFFER, OUTPUT_NETS, OUTPUT_PITCH_UM)

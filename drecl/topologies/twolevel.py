@@ -23,7 +23,8 @@ OUTPUT_PITCH_UM = 3 * template.ROW_UNIT_UM
 
 @dataclass(frozen=True)
 class Buffer:
-    """A one-level stage inside a two-level cell: its pair, a diode down to the tail, and the tail."""
+    """A one-level stage inside a two-level cell: its pair, a diode down to the tail, and the tail. A stage
+    that is not degenerated joins its pair's emitters."""
     pair:           Pair
     outputs:        tuple
     diode:          str
@@ -31,6 +32,22 @@ class Buffer:
     degeneration:   str
     tail_collector: str
     tail_emitter:   str
+    degenerated:    bool = True
+
+
+def output_stage(inputs: tuple, outputs: tuple, degenerated: bool = True) -> Buffer:
+    """The one-level output stage of a two-level cell: its pair takes the stack's outputs and drives the
+    cell's, in phase. Every cell names the stage's devices and inner nets alike."""
+    return Buffer(
+        pair=Pair(("QB", "QBN"), inputs, (outputs[1], outputs[0]), "BE"),
+        outputs=outputs,
+        diode="QBD",
+        tail="QBT",
+        degeneration="XRBE",
+        tail_collector="BT",
+        tail_emitter="BS",
+        degenerated=degenerated,
+    )
 
 
 @dataclass(frozen=True)
@@ -49,6 +66,14 @@ class Topology:
 def schematic(spec, topology: Topology) -> Circuit:
     circuit = Circuit(spec.name, list(topology.ports), levels=dict(topology.levels))
     add_stack(circuit, spec, topology)
+    return circuit
+
+
+def buffered_schematic(spec, topology: Topology, buffer: Buffer) -> Circuit:
+    """One stack whose outputs feed a one-level output stage, which drives the cell's outputs."""
+    circuit = Circuit(spec.name, list(topology.ports), levels=dict(topology.levels))
+    add_stack(circuit, spec, topology)
+    add_buffer(circuit, spec, buffer)
     return circuit
 
 
@@ -76,7 +101,7 @@ def add_buffer(circuit: Circuit, spec, buffer: Buffer):
     true_out, complement_out = buffer.outputs
     resistor(circuit, f"XRL_{true_out}", MODEL, "VCC", true_out, LOAD_WIDTH_UM, size["load_l_um"])
     resistor(circuit, f"XRL_{complement_out}", MODEL, "VCC", complement_out, LOAD_WIDTH_UM, size["load_l_um"])
-    pair_schematic(circuit, buffer.pair, spec.npn_nx.pair, size)
+    pair_schematic(circuit, buffer.pair, spec.npn_nx.pair, size, degenerated=buffer.degenerated)
     npn(circuit, buffer.diode, buffer.pair.emitter, buffer.pair.emitter, buffer.tail_collector, spec.npn_nx.tail)
     npn(circuit, buffer.tail, buffer.tail_collector, "VB", buffer.tail_emitter, spec.npn_nx.tail)
     resistor(circuit, buffer.degeneration, MODEL, buffer.tail_emitter, "VEE", DEGEN_WIDTH_UM, size["degen_l_um"])
@@ -95,14 +120,16 @@ def cross_coupled(pair: Pair, stored: tuple) -> bool:
     return storing(pair, stored) and set(pair.bases) == set(stored)
 
 
-def pair_pitch(spec, pair: Pair, found: dict, stored: tuple) -> float:
+def pair_pitch(spec, pair: Pair, found: dict, stored: tuple, joined: bool = None) -> float:
     """Device pitch from the pair rule, or the storage rule where the collectors hold both stored nets, and
-    never under the room that the emitter resistors take."""
+    never under the room that the emitter resistors take. A pair's emitters are joined where it holds the
+    stored nets by itself, unless the caller says otherwise."""
     spacing = spec.hardening.pair_spacing_um
     if storing(pair, stored):
         spacing = max(spacing, spec.hardening.storage_spacing_um)
     pitch = found["pair"]["trans"].width + spacing + 0.2
-    return pitch if cross_coupled(pair, stored) else max(pitch, degenerated_pitch(found))
+    joined = cross_coupled(pair, stored) if joined is None else joined
+    return pitch if joined else max(pitch, degenerated_pitch(found))
 
 
 @dataclass
@@ -190,10 +217,31 @@ def layout(spec, topology: Topology) -> Canvas:
     return canvas
 
 
+def buffered_layout(spec, topology: Topology, buffer: Buffer, output_nets: list,
+                    output_pitch: float = OUTPUT_PITCH_UM) -> Canvas:
+    """The stack on the left and its output stage on the right, sharing the rows and both channels. The
+    output channel holds the stack's outputs and the stage's, in the order given."""
+    found = stage_devices(spec)
+    stack = stack_width(spec, topology, found)
+    width = template.slice_width(stack + buffer_width(spec, buffer, found))
+    canvas = Canvas(spec.name, width, template.HEIGHT_UM)
+    template.rails(canvas)
+
+    frame = shared_rows(canvas, found, middle_nets(topology, output_nets), output_nets,
+                        pins=list(topology.levels), output_pitch=output_pitch)
+    frame.outputs.matched += [topology.outputs, buffer.outputs]
+    draw_stack(frame, spec, topology, 0.0, stack)
+    draw_buffer(frame, spec, buffer, stack, width - stack, "b")
+    frame.middle.finish()
+    frame.outputs.finish()
+    return canvas
+
+
 def place_pair(frame: Frame, spec, pair: Pair, ring_left: float, pitch: float, y: float, ring_name: str,
-               stored: tuple = ()) -> tuple:
-    """A ringed pair with its emitter resistors, or with joined emitters where it holds the stored nets.
-    Returns the ring, the pair's centre, both device xs, the common emitter's y and its layer."""
+               stored: tuple = (), joined: bool = None) -> tuple:
+    """A ringed pair with its emitter resistors, or with joined emitters where it holds the stored nets or
+    the caller asks for them. Returns the ring, the pair's centre, both device xs, the common emitter's y and
+    its layer."""
     canvas, found = frame.canvas, frame.found
     device = found["pair"]
     activ = device["outline"].grown(-0.20)
@@ -205,7 +253,7 @@ def place_pair(frame: Frame, spec, pair: Pair, ring_left: float, pitch: float, y
     xs = (centre - pitch / 2, centre + pitch / 2)
     for name, x in zip(pair.devices, xs):
         canvas.place("npn13G2", found["pair_params"], x, y, name.lower())
-    if cross_coupled(pair, stored):
+    if cross_coupled(pair, stored) if joined is None else joined:
         emitters = [device["pins"]["E"].moved(x, y) for x in xs]
         canvas.rect("Metal2", emitters[0].x1 - 0.1, y - 0.3, emitters[1].x0 + 0.1, y + 0.3)
         return ring, centre, xs, y, "Metal2"
@@ -340,6 +388,8 @@ LOWER_MARGIN_UM  = 2.10
 
 def buffer_rows(spec, buffer: Buffer, found: dict) -> tuple:
     """Device pitch of the buffer's pair, and the widths of its upper and lower rows."""
+    # a stage with joined emitters keeps the pitch of the degenerated one, which leaves its collector and
+    # base stubs room to reach the output channel
     pitch = pair_pitch(spec, buffer.pair, found, ())
     upper_width = pitch + 2 * ring_margin(found) + RING_SPACE_UM
     tail = found["tail"]["outline"]
@@ -364,7 +414,7 @@ def draw_buffer(frame: Frame, spec, buffer: Buffer, left: float, width: float, l
     # ------------------------------------------------ pair, collectors inward as both terminals rise
     ring_left = left + (width - upper_width + RING_SPACE_UM) / 2
     ring, centre, xs, common_y, common_layer = place_pair(frame, spec, pair, ring_left, pitch, frame.upper_y,
-                                                          f"{label}u0")
+                                                          f"{label}u0", joined=not buffer.degenerated)
     collectors, bases = [], []
     for side, (x, base, collector) in enumerate(zip(xs, pair.bases, pair.collectors)):
         outward = -1 if side == 0 else 1

@@ -365,8 +365,8 @@ library (drecl_ss) {
     }
   }
   cell (drecl_latch_x1) {
-    area : 1774.0800;
-    cell_leakage_power : 2677834.3;
+    area : 2761.9200;
+    cell_leakage_power : 5376056.3;
     pg_pin (VCC) {
       pg_type : primary_power;
       voltage_name : VCC;
@@ -383,21 +383,21 @@ library (drecl_ss) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00813;
+      capacitance : 0.00811;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
         rise_constraint (drecl_constraint_3x3) {
           values ( \
-            "0.00404, 0.00355, 0.00463", \
-            "0.00248, 0.00248, 0.00326", \
-            "0.00736, 0.00736, 0.00736" );
+            "0.00766, 0.00844, 0.01000", \
+            "0.01039, 0.00922, 0.00922", \
+            "0.01479, 0.01166, 0.01186" );
         }
         fall_constraint (drecl_constraint_3x3) {
           values ( \
-            "0.00727, 0.00883, 0.01312", \
-            "0.01342, 0.01459, 0.01957", \
-            "0.02445, 0.02152, 0.03520" );
+            "0.00873, 0.00961, 0.01127", \
+            "0.01146, 0.01039, 0.00990", \
+            "0.01449, 0.01195, 0.01195" );
         }
       }
       timing () {
@@ -405,15 +405,15 @@ library (drecl_ss) {
         timing_type : hold_falling;
         rise_constraint (drecl_constraint_3x3) {
           values ( \
-            "0.00609, 0.00678, 0.01742", \
-            "0.00941, 0.00990, 0.01391", \
-            "0.01859, 0.02191, 0.01547" );
+            "-0.00143, -0.00143, 0.00063", \
+            "-0.00006, -0.00035, 0.00121", \
+            "0.00150, 0.00150, -0.00064" );
         }
         fall_constraint (drecl_constraint_3x3) {
           values ( \
-            "0.00521, 0.01078, 0.02338", \
-            "0.00658, 0.01312, 0.03090", \
-            "0.01068, 0.00971, 0.01615" );
+            "0.00121, 0.00023, 0.00189", \
+            "0.00209, 0.00072, 0.00199", \
+            "0.00355, 0.00238, -0.00045" );
         }
       }
     }
@@ -421,21 +421,21 @@ library (drecl_ss) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00813;
+      capacitance : 0.00811;
     }
     pin (CLK) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00845;
+      capacitance : 0.00844;
       clock : true;
-      min_pulse_width_high : 0.00883;
+      min_pulse_width_high : 0.01085;
     }
     pin (CLK_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00845;
+      capacitance : 0.00844;
     }
     pin (Q) {
       direction : output;
@@ -449,27 +449,27 @@ library (drecl_ss) {
         sdf_cond : "CLK == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00720, 0.00798, 0.00985", \
-            "0.00833, 0.00921, 0.01116", \
-            "0.00949, 0.01063, 0.01306" );
+            "0.01270, 0.01365, 0.01570", \
+            "0.01448, 0.01534, 0.01724", \
+            "0.01736, 0.01838, 0.02051" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01227, 0.01376, 0.01740", \
-            "0.01636, 0.01744, 0.02029", \
-            "0.03033, 0.03107, 0.03295" );
+            "0.01159, 0.01242, 0.01480", \
+            "0.01124, 0.01207, 0.01456", \
+            "0.01546, 0.01626, 0.01843" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00617, 0.00701, 0.00903", \
-            "0.00790, 0.00880, 0.01066", \
-            "0.00935, 0.01050, 0.01296" );
+            "0.01351, 0.01447, 0.01642", \
+            "0.01482, 0.01574, 0.01763", \
+            "0.01740, 0.01845, 0.02060" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00950, 0.01151, 0.01594", \
-            "0.01190, 0.01299, 0.01672", \
-            "0.02772, 0.02825, 0.02963" );
+            "0.00700, 0.00801, 0.01065", \
+            "0.00742, 0.00831, 0.01076", \
+            "0.01258, 0.01319, 0.01493" );
         }
       }
       timing () {
@@ -479,27 +479,27 @@ library (drecl_ss) {
         sdf_cond : "CLK == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00720, 0.00798, 0.00985", \
-            "0.00833, 0.00921, 0.01116", \
-            "0.00949, 0.01063, 0.01306" );
+            "0.01270, 0.01365, 0.01570", \
+            "0.01448, 0.01534, 0.01724", \
+            "0.01736, 0.01838, 0.02051" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01227, 0.01376, 0.01740", \
-            "0.01636, 0.01744, 0.02029", \
-            "0.03033, 0.03107, 0.03295" );
+            "0.01159, 0.01242, 0.01480", \
+            "0.01124, 0.01207, 0.01456", \
+            "0.01546, 0.01626, 0.01843" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00617, 0.00701, 0.00903", \
-            "0.00790, 0.00880, 0.01066", \
-            "0.00935, 0.01050, 0.01296" );
+            "0.01351, 0.01447, 0.01642", \
+            "0.01482, 0.01574, 0.01763", \
+            "0.01740, 0.01845, 0.02060" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00950, 0.01151, 0.01594", \
-            "0.01190, 0.01299, 0.01672", \
-            "0.02772, 0.02825, 0.02963" );
+            "0.00700, 0.00801, 0.01065", \
+            "0.00742, 0.00831, 0.01076", \
+            "0.01258, 0.01319, 0.01493" );
         }
       }
       timing () {
@@ -507,27 +507,27 @@ library (drecl_ss) {
         timing_type : rising_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00779, 0.00887, 0.01112", \
-            "0.00807, 0.00908, 0.01130", \
-            "0.00667, 0.00798, 0.01076" );
+            "0.01667, 0.01763, 0.01969", \
+            "0.01701, 0.01792, 0.01988", \
+            "0.01638, 0.01731, 0.01924" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01451, 0.01575, 0.01901", \
-            "0.01797, 0.01888, 0.02146", \
-            "0.02417, 0.02547, 0.02844" );
+            "0.01108, 0.01194, 0.01450", \
+            "0.01071, 0.01161, 0.01421", \
+            "0.01279, 0.01362, 0.01596" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01166, 0.01267, 0.01483", \
-            "0.01203, 0.01298, 0.01492", \
-            "0.00999, 0.01147, 0.01452" );
+            "0.01695, 0.01789, 0.01983", \
+            "0.01704, 0.01795, 0.01983", \
+            "0.01595, 0.01689, 0.01879" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00952, 0.01141, 0.01573", \
-            "0.00899, 0.01043, 0.01435", \
-            "0.01579, 0.01732, 0.02057" );
+            "0.00713, 0.00809, 0.01064", \
+            "0.00715, 0.00803, 0.01043", \
+            "0.00967, 0.01026, 0.01202" );
         }
       }
       timing () {
@@ -535,27 +535,27 @@ library (drecl_ss) {
         timing_type : falling_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00779, 0.00887, 0.01112", \
-            "0.00807, 0.00908, 0.01130", \
-            "0.00667, 0.00798, 0.01076" );
+            "0.01667, 0.01763, 0.01969", \
+            "0.01701, 0.01792, 0.01988", \
+            "0.01638, 0.01731, 0.01924" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01451, 0.01575, 0.01901", \
-            "0.01797, 0.01888, 0.02146", \
-            "0.02417, 0.02547, 0.02844" );
+            "0.01108, 0.01194, 0.01450", \
+            "0.01071, 0.01161, 0.01421", \
+            "0.01279, 0.01362, 0.01596" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01166, 0.01267, 0.01483", \
-            "0.01203, 0.01298, 0.01492", \
-            "0.00999, 0.01147, 0.01452" );
+            "0.01695, 0.01789, 0.01983", \
+            "0.01704, 0.01795, 0.01983", \
+            "0.01595, 0.01689, 0.01879" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00952, 0.01141, 0.01573", \
-            "0.00899, 0.01043, 0.01435", \
-            "0.01579, 0.01732, 0.02057" );
+            "0.00713, 0.00809, 0.01064", \
+            "0.00715, 0.00803, 0.01043", \
+            "0.00967, 0.01026, 0.01202" );
         }
       }
     }
@@ -571,27 +571,27 @@ library (drecl_ss) {
         sdf_cond : "CLK == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00767, 0.00842, 0.01027", \
-            "0.00878, 0.00965, 0.01157", \
-            "0.00996, 0.01109, 0.01350" );
+            "0.01267, 0.01362, 0.01568", \
+            "0.01446, 0.01533, 0.01722", \
+            "0.01736, 0.01838, 0.02050" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01268, 0.01426, 0.01799", \
-            "0.01657, 0.01776, 0.02075", \
-            "0.03049, 0.03127, 0.03323" );
+            "0.01159, 0.01242, 0.01480", \
+            "0.01125, 0.01208, 0.01456", \
+            "0.01546, 0.01626, 0.01843" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00656, 0.00742, 0.00946", \
-            "0.00831, 0.00918, 0.01100", \
-            "0.00983, 0.01096, 0.01340" );
+            "0.01353, 0.01449, 0.01644", \
+            "0.01484, 0.01575, 0.01764", \
+            "0.01741, 0.01845, 0.02060" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.01026, 0.01225, 0.01668", \
-            "0.01223, 0.01353, 0.01740", \
-            "0.02784, 0.02840, 0.02985" );
+            "0.00701, 0.00802, 0.01066", \
+            "0.00742, 0.00832, 0.01076", \
+            "0.01257, 0.01319, 0.01493" );
         }
       }
       timing () {
@@ -601,27 +601,27 @@ library (drecl_ss) {
         sdf_cond : "CLK == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00767, 0.00842, 0.01027", \
-            "0.00878, 0.00965, 0.01157", \
-            "0.00996, 0.01109, 0.01350" );
+            "0.01267, 0.01362, 0.01568", \
+            "0.01446, 0.01533, 0.01722", \
+            "0.01736, 0.01838, 0.02050" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01268, 0.01426, 0.01799", \
-            "0.01657, 0.01776, 0.02075", \
-            "0.03049, 0.03127, 0.03323" );
+            "0.01159, 0.01242, 0.01480", \
+            "0.01125, 0.01208, 0.01456", \
+            "0.01546, 0.01626, 0.01843" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00656, 0.00742, 0.00946", \
-            "0.00831, 0.00918, 0.01100", \
-            "0.00983, 0.01096, 0.01340" );
+            "0.01353, 0.01449, 0.01644", \
+            "0.01484, 0.01575, 0.01764", \
+            "0.01741, 0.01845, 0.02060" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.01026, 0.01225, 0.01668", \
-            "0.01223, 0.01353, 0.01740", \
-            "0.02784, 0.02840, 0.02985" );
+            "0.00701, 0.00802, 0.01066", \
+            "0.00742, 0.00832, 0.01076", \
+            "0.01257, 0.01319, 0.01493" );
         }
       }
       timing () {
@@ -629,27 +629,27 @@ library (drecl_ss) {
         timing_type : rising_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00842, 0.00942, 0.01158", \
-            "0.00856, 0.00955, 0.01173", \
-            "0.00713, 0.00844, 0.01120" );
+            "0.01628, 0.01723, 0.01928", \
+            "0.01662, 0.01753, 0.01948", \
+            "0.01583, 0.01676, 0.01870" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01502, 0.01633, 0.01965", \
-            "0.01827, 0.01925, 0.02192", \
-            "0.02432, 0.02566, 0.02873" );
+            "0.01065, 0.01155, 0.01419", \
+            "0.01044, 0.01136, 0.01400", \
+            "0.01285, 0.01365, 0.01595" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01203, 0.01303, 0.01519", \
-            "0.01235, 0.01328, 0.01521", \
-            "0.01034, 0.01181, 0.01483" );
+            "0.01734, 0.01830, 0.02027", \
+            "0.01743, 0.01836, 0.02025", \
+            "0.01648, 0.01742, 0.01933" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.01007, 0.01198, 0.01633", \
-            "0.00934, 0.01087, 0.01491", \
-            "0.01601, 0.01756, 0.02085" );
+            "0.00734, 0.00831, 0.01088", \
+            "0.00729, 0.00819, 0.01062", \
+            "0.00959, 0.01021, 0.01204" );
         }
       }
       timing () {
@@ -657,34 +657,34 @@ library (drecl_ss) {
         timing_type : falling_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00842, 0.00942, 0.01158", \
-            "0.00856, 0.00955, 0.01173", \
-            "0.00713, 0.00844, 0.01120" );
+            "0.01628, 0.01723, 0.01928", \
+            "0.01662, 0.01753, 0.01948", \
+            "0.01583, 0.01676, 0.01870" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01502, 0.01633, 0.01965", \
-            "0.01827, 0.01925, 0.02192", \
-            "0.02432, 0.02566, 0.02873" );
+            "0.01065, 0.01155, 0.01419", \
+            "0.01044, 0.01136, 0.01400", \
+            "0.01285, 0.01365, 0.01595" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01203, 0.01303, 0.01519", \
-            "0.01235, 0.01328, 0.01521", \
-            "0.01034, 0.01181, 0.01483" );
+            "0.01734, 0.01830, 0.02027", \
+            "0.01743, 0.01836, 0.02025", \
+            "0.01648, 0.01742, 0.01933" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.01007, 0.01198, 0.01633", \
-            "0.00934, 0.01087, 0.01491", \
-            "0.01601, 0.01756, 0.02085" );
+            "0.00734, 0.00831, 0.01088", \
+            "0.00729, 0.00819, 0.01062", \
+            "0.00959, 0.01021, 0.01204" );
         }
       }
     }
   }
   cell (drecl_mux2_x1) {
-    area : 1935.3600;
-    cell_leakage_power : 2677800.2;
+    area : 2923.2000;
+    cell_leakage_power : 5375996.4;
     pg_pin (VCC) {
       pg_type : primary_power;
       voltage_name : VCC;
@@ -697,37 +697,37 @@ library (drecl_ss) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00823;
+      capacitance : 0.00822;
     }
     pin (A0_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00823;
+      capacitance : 0.00822;
     }
     pin (A1) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00811;
+      capacitance : 0.00809;
     }
     pin (A1_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00811;
+      capacitance : 0.00809;
     }
     pin (S) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00835;
+      capacitance : 0.00837;
     }
     pin (S_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00835;
+      capacitance : 0.00837;
     }
     pin (Y) {
       direction : output;
@@ -741,27 +741,27 @@ library (drecl_ss) {
         sdf_cond : "S == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00465, 0.00547, 0.00739", \
-            "0.00555, 0.00656, 0.00868", \
-            "0.00631, 0.00754, 0.01016" );
+            "0.01002, 0.01096, 0.01296", \
+            "0.01212, 0.01297, 0.01480", \
+            "0.01459, 0.01559, 0.01768" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00781, 0.00919, 0.01269", \
-            "0.01383, 0.01449, 0.01668", \
-            "0.02882, 0.02934, 0.03077" );
+            "0.00905, 0.01008, 0.01299", \
+            "0.01045, 0.01122, 0.01371", \
+            "0.01511, 0.01590, 0.01806" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00476, 0.00541, 0.00703", \
-            "0.00568, 0.00669, 0.00872", \
-            "0.00625, 0.00750, 0.01016" );
+            "0.01107, 0.01192, 0.01368", \
+            "0.01248, 0.01334, 0.01508", \
+            "0.01464, 0.01567, 0.01778" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00472, 0.00624, 0.01045", \
-            "0.01026, 0.01088, 0.01260", \
-            "0.02629, 0.02667, 0.02780" );
+            "0.00542, 0.00647, 0.00926", \
+            "0.00641, 0.00724, 0.00964", \
+            "0.01212, 0.01271, 0.01441" );
         }
       }
       timing () {
@@ -771,27 +771,27 @@ library (drecl_ss) {
         sdf_cond : "S == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00465, 0.00547, 0.00739", \
-            "0.00555, 0.00656, 0.00868", \
-            "0.00631, 0.00754, 0.01016" );
+            "0.01002, 0.01096, 0.01296", \
+            "0.01212, 0.01297, 0.01480", \
+            "0.01459, 0.01559, 0.01768" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00781, 0.00919, 0.01269", \
-            "0.01383, 0.01449, 0.01668", \
-            "0.02882, 0.02934, 0.03077" );
+            "0.00905, 0.01008, 0.01299", \
+            "0.01045, 0.01122, 0.01371", \
+            "0.01511, 0.01590, 0.01806" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00476, 0.00541, 0.00703", \
-            "0.00568, 0.00669, 0.00872", \
-            "0.00625, 0.00750, 0.01016" );
+            "0.01107, 0.01192, 0.01368", \
+            "0.01248, 0.01334, 0.01508", \
+            "0.01464, 0.01567, 0.01778" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00472, 0.00624, 0.01045", \
-            "0.01026, 0.01088, 0.01260", \
-            "0.02629, 0.02667, 0.02780" );
+            "0.00542, 0.00647, 0.00926", \
+            "0.00641, 0.00724, 0.00964", \
+            "0.01212, 0.01271, 0.01441" );
         }
       }
       timing () {
@@ -801,27 +801,27 @@ library (drecl_ss) {
         sdf_cond : "S == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00463, 0.00545, 0.00737", \
-            "0.00553, 0.00654, 0.00866", \
-            "0.00630, 0.00753, 0.01015" );
+            "0.01001, 0.01095, 0.01295", \
+            "0.01212, 0.01296, 0.01480", \
+            "0.01459, 0.01559, 0.01767" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00783, 0.00921, 0.01270", \
-            "0.01392, 0.01457, 0.01673", \
-            "0.02888, 0.02941, 0.03084" );
+            "0.00902, 0.01005, 0.01297", \
+            "0.01045, 0.01122, 0.01370", \
+            "0.01511, 0.01590, 0.01806" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00476, 0.00542, 0.00703", \
-            "0.00568, 0.00669, 0.00872", \
-            "0.00625, 0.00749, 0.01015" );
+            "0.01106, 0.01191, 0.01367", \
+            "0.01247, 0.01333, 0.01507", \
+            "0.01464, 0.01567, 0.01778" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00468, 0.00618, 0.01036", \
-            "0.01022, 0.01084, 0.01254", \
-            "0.02626, 0.02664, 0.02776" );
+            "0.00541, 0.00646, 0.00925", \
+            "0.00641, 0.00723, 0.00963", \
+            "0.01212, 0.01271, 0.01441" );
         }
       }
       timing () {
@@ -831,27 +831,27 @@ library (drecl_ss) {
         sdf_cond : "S == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00463, 0.00545, 0.00737", \
-            "0.00553, 0.00654, 0.00866", \
-            "0.00630, 0.00753, 0.01015" );
+            "0.01001, 0.01095, 0.01295", \
+            "0.01212, 0.01296, 0.01480", \
+            "0.01459, 0.01559, 0.01767" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00783, 0.00921, 0.01270", \
-            "0.01392, 0.01457, 0.01673", \
-            "0.02888, 0.02941, 0.03084" );
+            "0.00902, 0.01005, 0.01297", \
+            "0.01045, 0.01122, 0.01370", \
+            "0.01511, 0.01590, 0.01806" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00476, 0.00542, 0.00703", \
-            "0.00568, 0.00669, 0.00872", \
-            "0.00625, 0.00749, 0.01015" );
+            "0.01106, 0.01191, 0.01367", \
+            "0.01247, 0.01333, 0.01507", \
+            "0.01464, 0.01567, 0.01778" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00468, 0.00618, 0.01036", \
-            "0.01022, 0.01084, 0.01254", \
-            "0.02626, 0.02664, 0.02776" );
+            "0.00541, 0.00646, 0.00925", \
+            "0.00641, 0.00723, 0.00963", \
+            "0.01212, 0.01271, 0.01441" );
         }
       }
       timing () {
@@ -861,27 +861,27 @@ library (drecl_ss) {
         sdf_cond : "A0 == 1'b0 && A1 == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00852, 0.00961, 0.01193", \
-            "0.00959, 0.01067, 0.01299", \
-            "0.01054, 0.01177, 0.01442" );
+            "0.01622, 0.01714, 0.01912", \
+            "0.01731, 0.01820, 0.02012", \
+            "0.01933, 0.02033, 0.02243" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01153, 0.01295, 0.01645", \
-            "0.01661, 0.01753, 0.02008", \
-            "0.03063, 0.03124, 0.03292" );
+            "0.01017, 0.01111, 0.01380", \
+            "0.01023, 0.01115, 0.01381", \
+            "0.01494, 0.01571, 0.01785" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01053, 0.01146, 0.01349", \
-            "0.01138, 0.01231, 0.01422", \
-            "0.01125, 0.01258, 0.01537" );
+            "0.01682, 0.01773, 0.01960", \
+            "0.01771, 0.01860, 0.02044", \
+            "0.01942, 0.02046, 0.02259" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00720, 0.00877, 0.01254", \
-            "0.00808, 0.00913, 0.01224", \
-            "0.02125, 0.02189, 0.02360" );
+            "0.00652, 0.00750, 0.01014", \
+            "0.00680, 0.00771, 0.01022", \
+            "0.01161, 0.01226, 0.01411" );
         }
       }
       timing () {
@@ -891,27 +891,27 @@ library (drecl_ss) {
         sdf_cond : "A0 == 1'b0 && A1 == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00852, 0.00961, 0.01193", \
-            "0.00959, 0.01067, 0.01299", \
-            "0.01054, 0.01177, 0.01442" );
+            "0.01622, 0.01714, 0.01912", \
+            "0.01731, 0.01820, 0.02012", \
+            "0.01933, 0.02033, 0.02243" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01153, 0.01295, 0.01645", \
-            "0.01661, 0.01753, 0.02008", \
-            "0.03063, 0.03124, 0.03292" );
+            "0.01017, 0.01111, 0.01380", \
+            "0.01023, 0.01115, 0.01381", \
+            "0.01494, 0.01571, 0.01785" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01053, 0.01146, 0.01349", \
-            "0.01138, 0.01231, 0.01422", \
-            "0.01125, 0.01258, 0.01537" );
+            "0.01682, 0.01773, 0.01960", \
+            "0.01771, 0.01860, 0.02044", \
+            "0.01942, 0.02046, 0.02259" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00720, 0.00877, 0.01254", \
-            "0.00808, 0.00913, 0.01224", \
-            "0.02125, 0.02189, 0.02360" );
+            "0.00652, 0.00750, 0.01014", \
+            "0.00680, 0.00771, 0.01022", \
+            "0.01161, 0.01226, 0.01411" );
         }
       }
       timing () {
@@ -921,27 +921,27 @@ library (drecl_ss) {
         sdf_cond : "A0 == 1'b1 && A1 == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00861, 0.00970, 0.01203", \
-            "0.00967, 0.01076, 0.01308", \
-            "0.01061, 0.01184, 0.01450" );
+            "0.01614, 0.01706, 0.01904", \
+            "0.01723, 0.01812, 0.02004", \
+            "0.01927, 0.02027, 0.02237" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01162, 0.01304, 0.01654", \
-            "0.01667, 0.01760, 0.02016", \
-            "0.03069, 0.03130, 0.03299" );
+            "0.01020, 0.01113, 0.01381", \
+            "0.01027, 0.01118, 0.01383", \
+            "0.01500, 0.01577, 0.01791" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01069, 0.01163, 0.01366", \
-            "0.01153, 0.01247, 0.01437", \
-            "0.01142, 0.01275, 0.01553" );
+            "0.01688, 0.01779, 0.01966", \
+            "0.01778, 0.01867, 0.02050", \
+            "0.01947, 0.02051, 0.02264" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00731, 0.00886, 0.01261", \
-            "0.00807, 0.00914, 0.01226", \
-            "0.02110, 0.02174, 0.02346" );
+            "0.00653, 0.00751, 0.01015", \
+            "0.00679, 0.00771, 0.01022", \
+            "0.01155, 0.01221, 0.01406" );
         }
       }
       timing () {
@@ -951,27 +951,27 @@ library (drecl_ss) {
         sdf_cond : "A0 == 1'b1 && A1 == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00861, 0.00970, 0.01203", \
-            "0.00967, 0.01076, 0.01308", \
-            "0.01061, 0.01184, 0.01450" );
+            "0.01614, 0.01706, 0.01904", \
+            "0.01723, 0.01812, 0.02004", \
+            "0.01927, 0.02027, 0.02237" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01162, 0.01304, 0.01654", \
-            "0.01667, 0.01760, 0.02016", \
-            "0.03069, 0.03130, 0.03299" );
+            "0.01020, 0.01113, 0.01381", \
+            "0.01027, 0.01118, 0.01383", \
+            "0.01500, 0.01577, 0.01791" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01069, 0.01163, 0.01366", \
-            "0.01153, 0.01247, 0.01437", \
-            "0.01142, 0.01275, 0.01553" );
+            "0.01688, 0.01779, 0.01966", \
+            "0.01778, 0.01867, 0.02050", \
+            "0.01947, 0.02051, 0.02264" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00731, 0.00886, 0.01261", \
-            "0.00807, 0.00914, 0.01226", \
-            "0.02110, 0.02174, 0.02346" );
+            "0.00653, 0.00751, 0.01015", \
+            "0.00679, 0.00771, 0.01022", \
+            "0.01155, 0.01221, 0.01406" );
         }
       }
     }
@@ -987,27 +987,27 @@ library (drecl_ss) {
         sdf_cond : "S == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00465, 0.00547, 0.00739", \
-            "0.00555, 0.00656, 0.00868", \
-            "0.00631, 0.00754, 0.01016" );
+            "0.01001, 0.01095, 0.01295", \
+            "0.01212, 0.01296, 0.01480", \
+            "0.01459, 0.01559, 0.01767" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00782, 0.00920, 0.01269", \
-            "0.01383, 0.01450, 0.01669", \
-            "0.02882, 0.02935, 0.03078" );
+            "0.00904, 0.01007, 0.01299", \
+            "0.01045, 0.01122, 0.01371", \
+            "0.01511, 0.01590, 0.01806" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00476, 0.00541, 0.00703", \
-            "0.00568, 0.00669, 0.00872", \
-            "0.00625, 0.00750, 0.01016" );
+            "0.01107, 0.01192, 0.01369", \
+            "0.01248, 0.01334, 0.01508", \
+            "0.01464, 0.01567, 0.01778" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00472, 0.00624, 0.01045", \
-            "0.01026, 0.01088, 0.01260", \
-            "0.02629, 0.02667, 0.02780" );
+            "0.00542, 0.00647, 0.00926", \
+            "0.00641, 0.00724, 0.00964", \
+            "0.01211, 0.01271, 0.01441" );
         }
       }
       timing () {
@@ -1017,27 +1017,27 @@ library (drecl_ss) {
         sdf_cond : "S == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00465, 0.00547, 0.00739", \
-            "0.00555, 0.00656, 0.00868", \
-            "0.00631, 0.00754, 0.01016" );
+            "0.01001, 0.01095, 0.01295", \
+            "0.01212, 0.01296, 0.01480", \
+            "0.01459, 0.01559, 0.01767" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00782, 0.00920, 0.01269", \
-            "0.01383, 0.01450, 0.01669", \
-            "0.02882, 0.02935, 0.03078" );
+            "0.00904, 0.01007, 0.01299", \
+            "0.01045, 0.01122, 0.01371", \
+            "0.01511, 0.01590, 0.01806" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00476, 0.00541, 0.00703", \
-            "0.00568, 0.00669, 0.00872", \
-            "0.00625, 0.00750, 0.01016" );
+            "0.01107, 0.01192, 0.01369", \
+            "0.01248, 0.01334, 0.01508", \
+            "0.01464, 0.01567, 0.01778" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00472, 0.00624, 0.01045", \
-            "0.01026, 0.01088, 0.01260", \
-            "0.02629, 0.02667, 0.02780" );
+            "0.00542, 0.00647, 0.00926", \
+            "0.00641, 0.00724, 0.00964", \
+            "0.01211, 0.01271, 0.01441" );
         }
       }
       timing () {
@@ -1047,27 +1047,27 @@ library (drecl_ss) {
         sdf_cond : "S == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00464, 0.00546, 0.00738", \
-            "0.00554, 0.00655, 0.00867", \
-            "0.00632, 0.00754, 0.01017" );
+            "0.01000, 0.01094, 0.01294", \
+            "0.01211, 0.01296, 0.01479", \
+            "0.01459, 0.01559, 0.01767" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00784, 0.00922, 0.01271", \
-            "0.01392, 0.01457, 0.01674", \
-            "0.02888, 0.02941, 0.03084" );
+            "0.00901, 0.01004, 0.01296", \
+            "0.01044, 0.01121, 0.01370", \
+            "0.01511, 0.01590, 0.01806" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00477, 0.00543, 0.00704", \
-            "0.00569, 0.00670, 0.00873", \
-            "0.00626, 0.00750, 0.01017" );
+            "0.01107, 0.01192, 0.01368", \
+            "0.01248, 0.01333, 0.01507", \
+            "0.01464, 0.01567, 0.01778" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00470, 0.00620, 0.01039", \
-            "0.01022, 0.01084, 0.01255", \
-            "0.02626, 0.02664, 0.02777" );
+            "0.00541, 0.00646, 0.00926", \
+            "0.00641, 0.00723, 0.00963", \
+            "0.01212, 0.01271, 0.01441" );
         }
       }
       timing () {
@@ -1077,27 +1077,27 @@ library (drecl_ss) {
         sdf_cond : "S == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00464, 0.00546, 0.00738", \
-            "0.00554, 0.00655, 0.00867", \
-            "0.00632, 0.00754, 0.01017" );
+            "0.01000, 0.01094, 0.01294", \
+            "0.01211, 0.01296, 0.01479", \
+            "0.01459, 0.01559, 0.01767" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00784, 0.00922, 0.01271", \
-            "0.01392, 0.01457, 0.01674", \
-            "0.02888, 0.02941, 0.03084" );
+            "0.00901, 0.01004, 0.01296", \
+            "0.01044, 0.01121, 0.01370", \
+            "0.01511, 0.01590, 0.01806" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00477, 0.00543, 0.00704", \
-            "0.00569, 0.00670, 0.00873", \
-            "0.00626, 0.00750, 0.01017" );
+            "0.01107, 0.01192, 0.01368", \
+            "0.01248, 0.01333, 0.01507", \
+            "0.01464, 0.01567, 0.01778" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00470, 0.00620, 0.01039", \
-            "0.01022, 0.01084, 0.01255", \
-            "0.02626, 0.02664, 0.02777" );
+            "0.00541, 0.00646, 0.00926", \
+            "0.00641, 0.00723, 0.00963", \
+            "0.01212, 0.01271, 0.01441" );
         }
       }
       timing () {
@@ -1107,27 +1107,27 @@ library (drecl_ss) {
         sdf_cond : "A0 == 1'b0 && A1 == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00863, 0.00971, 0.01204", \
-            "0.00969, 0.01077, 0.01309", \
-            "0.01063, 0.01186, 0.01451" );
+            "0.01613, 0.01705, 0.01903", \
+            "0.01722, 0.01811, 0.02004", \
+            "0.01927, 0.02027, 0.02237" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01163, 0.01305, 0.01655", \
-            "0.01668, 0.01761, 0.02017", \
-            "0.03070, 0.03130, 0.03300" );
+            "0.01020, 0.01113, 0.01381", \
+            "0.01027, 0.01118, 0.01383", \
+            "0.01501, 0.01578, 0.01791" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01070, 0.01164, 0.01368", \
-            "0.01155, 0.01248, 0.01439", \
-            "0.01143, 0.01276, 0.01555" );
+            "0.01689, 0.01780, 0.01967", \
+            "0.01779, 0.01868, 0.02051", \
+            "0.01948, 0.02052, 0.02264" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00732, 0.00888, 0.01263", \
-            "0.00808, 0.00915, 0.01228", \
-            "0.02110, 0.02175, 0.02347" );
+            "0.00653, 0.00752, 0.01015", \
+            "0.00679, 0.00771, 0.01022", \
+            "0.01155, 0.01221, 0.01406" );
         }
       }
       timing () {
@@ -1137,27 +1137,27 @@ library (drecl_ss) {
         sdf_cond : "A0 == 1'b0 && A1 == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00863, 0.00971, 0.01204", \
-            "0.00969, 0.01077, 0.01309", \
-            "0.01063, 0.01186, 0.01451" );
+            "0.01613, 0.01705, 0.01903", \
+            "0.01722, 0.01811, 0.02004", \
+            "0.01927, 0.02027, 0.02237" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01163, 0.01305, 0.01655", \
-            "0.01668, 0.01761, 0.02017", \
-            "0.03070, 0.03130, 0.03300" );
+            "0.01020, 0.01113, 0.01381", \
+            "0.01027, 0.01118, 0.01383", \
+            "0.01501, 0.01578, 0.01791" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01070, 0.01164, 0.01368", \
-            "0.01155, 0.01248, 0.01439", \
-            "0.01143, 0.01276, 0.01555" );
+            "0.01689, 0.01780, 0.01967", \
+            "0.01779, 0.01868, 0.02051", \
+            "0.01948, 0.02052, 0.02264" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00732, 0.00888, 0.01263", \
-            "0.00808, 0.00915, 0.01228", \
-            "0.02110, 0.02175, 0.02347" );
+            "0.00653, 0.00752, 0.01015", \
+            "0.00679, 0.00771, 0.01022", \
+            "0.01155, 0.01221, 0.01406" );
         }
       }
       timing () {
@@ -1167,27 +1167,27 @@ library (drecl_ss) {
         sdf_cond : "A0 == 1'b1 && A1 == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00852, 0.00960, 0.01193", \
-            "0.00958, 0.01067, 0.01299", \
-            "0.01054, 0.01177, 0.01442" );
+            "0.01621, 0.01713, 0.01911", \
+            "0.01730, 0.01819, 0.02011", \
+            "0.01932, 0.02032, 0.02242" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01153, 0.01295, 0.01646", \
-            "0.01661, 0.01753, 0.02009", \
-            "0.03064, 0.03124, 0.03292" );
+            "0.01017, 0.01110, 0.01380", \
+            "0.01022, 0.01114, 0.01381", \
+            "0.01495, 0.01572, 0.01785" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01053, 0.01146, 0.01349", \
-            "0.01138, 0.01231, 0.01422", \
-            "0.01125, 0.01258, 0.01537" );
+            "0.01682, 0.01774, 0.01960", \
+            "0.01772, 0.01861, 0.02045", \
+            "0.01942, 0.02046, 0.02259" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00720, 0.00877, 0.01254", \
-            "0.00808, 0.00913, 0.01224", \
-            "0.02125, 0.02189, 0.02360" );
+            "0.00652, 0.00750, 0.01014", \
+            "0.00680, 0.00771, 0.01022", \
+            "0.01160, 0.01226, 0.01411" );
         }
       }
       timing () {
@@ -1197,27 +1197,27 @@ library (drecl_ss) {
         sdf_cond : "A0 == 1'b1 && A1 == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00852, 0.00960, 0.01193", \
-            "0.00958, 0.01067, 0.01299", \
-            "0.01054, 0.01177, 0.01442" );
+            "0.01621, 0.01713, 0.01911", \
+            "0.01730, 0.01819, 0.02011", \
+            "0.01932, 0.02032, 0.02242" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01153, 0.01295, 0.01646", \
-            "0.01661, 0.01753, 0.02009", \
-            "0.03064, 0.03124, 0.03292" );
+            "0.01017, 0.01110, 0.01380", \
+            "0.01022, 0.01114, 0.01381", \
+            "0.01495, 0.01572, 0.01785" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01053, 0.01146, 0.01349", \
-            "0.01138, 0.01231, 0.01422", \
-            "0.01125, 0.01258, 0.01537" );
+            "0.01682, 0.01774, 0.01960", \
+            "0.01772, 0.01861, 0.02045", \
+            "0.01942, 0.02046, 0.02259" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00720, 0.00877, 0.01254", \
-            "0.00808, 0.00913, 0.01224", \
-            "0.02125, 0.02189, 0.02360" );
+            "0.00652, 0.00750, 0.01014", \
+            "0.00680, 0.00771, 0.01022", \
+            "0.01160, 0.01226, 0.01411" );
         }
       }
     }

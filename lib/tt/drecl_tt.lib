@@ -365,8 +365,8 @@ library (drecl_tt) {
     }
   }
   cell (drecl_latch_x1) {
-    area : 1774.0800;
-    cell_leakage_power : 3255187.4;
+    area : 2761.9200;
+    cell_leakage_power : 6523582.8;
     pg_pin (VCC) {
       pg_type : primary_power;
       voltage_name : VCC;
@@ -383,21 +383,21 @@ library (drecl_tt) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00732;
+      capacitance : 0.00731;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
         rise_constraint (drecl_constraint_3x3) {
           values ( \
-            "0.00375, 0.00336, 0.00443", \
-            "0.00277, 0.00307, 0.00346", \
-            "0.00824, 0.00854, 0.00912" );
+            "0.00717, 0.00795, 0.00883", \
+            "0.00941, 0.00824, 0.00736", \
+            "0.01391, 0.01107, 0.01146" );
         }
         fall_constraint (drecl_constraint_3x3) {
           values ( \
-            "0.00629, 0.00834, 0.01127", \
-            "0.01215, 0.01400, 0.01791", \
-            "0.01752, 0.02006, 0.03412" );
+            "0.00736, 0.00814, 0.00912", \
+            "0.00961, 0.00814, 0.00746", \
+            "0.01215, 0.01088, 0.01137" );
         }
       }
       timing () {
@@ -405,15 +405,15 @@ library (drecl_tt) {
         timing_type : hold_falling;
         rise_constraint (drecl_constraint_3x3) {
           values ( \
-            "0.00541, 0.00561, 0.01664", \
-            "0.00883, 0.00834, 0.01244", \
-            "0.01850, 0.02123, 0.01459" );
+            "-0.00162, -0.00182, 0.00014", \
+            "-0.00064, -0.00104, 0.00023", \
+            "0.00043, 0.00004, -0.00250" );
         }
         fall_constraint (drecl_constraint_3x3) {
           values ( \
-            "0.00570, 0.01254, 0.02934", \
-            "0.00570, 0.01244, 0.03119", \
-            "0.01156, 0.01068, 0.01361" );
+            "0.00092, -0.00035, 0.00102", \
+            "0.00150, -0.00035, 0.00072", \
+            "0.00404, 0.00063, -0.00250" );
         }
       }
     }
@@ -421,21 +421,21 @@ library (drecl_tt) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00732;
+      capacitance : 0.00731;
     }
     pin (CLK) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00761;
+      capacitance : 0.00760;
       clock : true;
-      min_pulse_width_high : 0.00883;
+      min_pulse_width_high : 0.00939;
     }
     pin (CLK_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00761;
+      capacitance : 0.00760;
     }
     pin (Q) {
       direction : output;
@@ -449,27 +449,27 @@ library (drecl_tt) {
         sdf_cond : "CLK == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00605, 0.00676, 0.00845", \
-            "0.00708, 0.00791, 0.00971", \
-            "0.00814, 0.00921, 0.01151" );
+            "0.01053, 0.01131, 0.01305", \
+            "0.01241, 0.01316, 0.01479", \
+            "0.01500, 0.01591, 0.01778" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01050, 0.01185, 0.01518", \
-            "0.01471, 0.01564, 0.01813", \
-            "0.02864, 0.02924, 0.03080" );
+            "0.00927, 0.00999, 0.01221", \
+            "0.00874, 0.00958, 0.01205", \
+            "0.01215, 0.01293, 0.01507" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00523, 0.00595, 0.00774", \
-            "0.00681, 0.00767, 0.00943", \
-            "0.00804, 0.00912, 0.01144" );
+            "0.01114, 0.01195, 0.01361", \
+            "0.01259, 0.01338, 0.01501", \
+            "0.01500, 0.01593, 0.01784" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00802, 0.00983, 0.01381", \
-            "0.01146, 0.01211, 0.01502", \
-            "0.02693, 0.02737, 0.02856" );
+            "0.00523, 0.00615, 0.00861", \
+            "0.00575, 0.00653, 0.00878", \
+            "0.01016, 0.01073, 0.01237" );
         }
       }
       timing () {
@@ -479,27 +479,27 @@ library (drecl_tt) {
         sdf_cond : "CLK == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00605, 0.00676, 0.00845", \
-            "0.00708, 0.00791, 0.00971", \
-            "0.00814, 0.00921, 0.01151" );
+            "0.01053, 0.01131, 0.01305", \
+            "0.01241, 0.01316, 0.01479", \
+            "0.01500, 0.01591, 0.01778" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01050, 0.01185, 0.01518", \
-            "0.01471, 0.01564, 0.01813", \
-            "0.02864, 0.02924, 0.03080" );
+            "0.00927, 0.00999, 0.01221", \
+            "0.00874, 0.00958, 0.01205", \
+            "0.01215, 0.01293, 0.01507" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00523, 0.00595, 0.00774", \
-            "0.00681, 0.00767, 0.00943", \
-            "0.00804, 0.00912, 0.01144" );
+            "0.01114, 0.01195, 0.01361", \
+            "0.01259, 0.01338, 0.01501", \
+            "0.01500, 0.01593, 0.01784" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00802, 0.00983, 0.01381", \
-            "0.01146, 0.01211, 0.01502", \
-            "0.02693, 0.02737, 0.02856" );
+            "0.00523, 0.00615, 0.00861", \
+            "0.00575, 0.00653, 0.00878", \
+            "0.01016, 0.01073, 0.01237" );
         }
       }
       timing () {
@@ -507,27 +507,27 @@ library (drecl_tt) {
         timing_type : rising_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00633, 0.00728, 0.00929", \
-            "0.00639, 0.00731, 0.00933", \
-            "0.00483, 0.00610, 0.00876" );
+            "0.01344, 0.01424, 0.01599", \
+            "0.01386, 0.01463, 0.01630", \
+            "0.01299, 0.01378, 0.01543" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01220, 0.01334, 0.01635", \
-            "0.01531, 0.01623, 0.01863", \
-            "0.02131, 0.02261, 0.02552" );
+            "0.00886, 0.00961, 0.01201", \
+            "0.00861, 0.00942, 0.01189", \
+            "0.00962, 0.01049, 0.01291" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00926, 0.01015, 0.01209", \
-            "0.00970, 0.01062, 0.01246", \
-            "0.00731, 0.00876, 0.01169" );
+            "0.01361, 0.01441, 0.01607", \
+            "0.01374, 0.01453, 0.01613", \
+            "0.01249, 0.01329, 0.01491" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00788, 0.00966, 0.01367", \
-            "0.00822, 0.00932, 0.01254", \
-            "0.01471, 0.01621, 0.01943" );
+            "0.00526, 0.00616, 0.00859", \
+            "0.00545, 0.00623, 0.00847", \
+            "0.00745, 0.00797, 0.00964" );
         }
       }
       timing () {
@@ -535,27 +535,27 @@ library (drecl_tt) {
         timing_type : falling_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00633, 0.00728, 0.00929", \
-            "0.00639, 0.00731, 0.00933", \
-            "0.00483, 0.00610, 0.00876" );
+            "0.01344, 0.01424, 0.01599", \
+            "0.01386, 0.01463, 0.01630", \
+            "0.01299, 0.01378, 0.01543" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01220, 0.01334, 0.01635", \
-            "0.01531, 0.01623, 0.01863", \
-            "0.02131, 0.02261, 0.02552" );
+            "0.00886, 0.00961, 0.01201", \
+            "0.00861, 0.00942, 0.01189", \
+            "0.00962, 0.01049, 0.01291" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00926, 0.01015, 0.01209", \
-            "0.00970, 0.01062, 0.01246", \
-            "0.00731, 0.00876, 0.01169" );
+            "0.01361, 0.01441, 0.01607", \
+            "0.01374, 0.01453, 0.01613", \
+            "0.01249, 0.01329, 0.01491" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00788, 0.00966, 0.01367", \
-            "0.00822, 0.00932, 0.01254", \
-            "0.01471, 0.01621, 0.01943" );
+            "0.00526, 0.00616, 0.00859", \
+            "0.00545, 0.00623, 0.00847", \
+            "0.00745, 0.00797, 0.00964" );
         }
       }
     }
@@ -571,27 +571,27 @@ library (drecl_tt) {
         sdf_cond : "CLK == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00647, 0.00716, 0.00882", \
-            "0.00748, 0.00830, 0.01007", \
-            "0.00857, 0.00964, 0.01191" );
+            "0.01050, 0.01129, 0.01303", \
+            "0.01240, 0.01315, 0.01478", \
+            "0.01499, 0.01590, 0.01778" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01087, 0.01231, 0.01573", \
-            "0.01492, 0.01592, 0.01855", \
-            "0.02877, 0.02941, 0.03104" );
+            "0.00927, 0.00999, 0.01221", \
+            "0.00875, 0.00959, 0.01205", \
+            "0.01215, 0.01294, 0.01507" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00556, 0.00630, 0.00812", \
-            "0.00720, 0.00803, 0.00976", \
-            "0.00848, 0.00955, 0.01185" );
+            "0.01115, 0.01197, 0.01363", \
+            "0.01260, 0.01339, 0.01502", \
+            "0.01500, 0.01593, 0.01784" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00872, 0.01051, 0.01447", \
-            "0.01164, 0.01245, 0.01562", \
-            "0.02702, 0.02750, 0.02874" );
+            "0.00523, 0.00615, 0.00861", \
+            "0.00575, 0.00653, 0.00878", \
+            "0.01016, 0.01073, 0.01237" );
         }
       }
       timing () {
@@ -601,27 +601,27 @@ library (drecl_tt) {
         sdf_cond : "CLK == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00647, 0.00716, 0.00882", \
-            "0.00748, 0.00830, 0.01007", \
-            "0.00857, 0.00964, 0.01191" );
+            "0.01050, 0.01129, 0.01303", \
+            "0.01240, 0.01315, 0.01478", \
+            "0.01499, 0.01590, 0.01778" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01087, 0.01231, 0.01573", \
-            "0.01492, 0.01592, 0.01855", \
-            "0.02877, 0.02941, 0.03104" );
+            "0.00927, 0.00999, 0.01221", \
+            "0.00875, 0.00959, 0.01205", \
+            "0.01215, 0.01294, 0.01507" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00556, 0.00630, 0.00812", \
-            "0.00720, 0.00803, 0.00976", \
-            "0.00848, 0.00955, 0.01185" );
+            "0.01115, 0.01197, 0.01363", \
+            "0.01260, 0.01339, 0.01502", \
+            "0.01500, 0.01593, 0.01784" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00872, 0.01051, 0.01447", \
-            "0.01164, 0.01245, 0.01562", \
-            "0.02702, 0.02750, 0.02874" );
+            "0.00523, 0.00615, 0.00861", \
+            "0.00575, 0.00653, 0.00878", \
+            "0.01016, 0.01073, 0.01237" );
         }
       }
       timing () {
@@ -629,27 +629,27 @@ library (drecl_tt) {
         timing_type : rising_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00688, 0.00777, 0.00970", \
-            "0.00680, 0.00771, 0.00970", \
-            "0.00524, 0.00651, 0.00916" );
+            "0.01306, 0.01386, 0.01561", \
+            "0.01348, 0.01424, 0.01592", \
+            "0.01245, 0.01324, 0.01490" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01266, 0.01387, 0.01693", \
-            "0.01562, 0.01657, 0.01903", \
-            "0.02144, 0.02279, 0.02577" );
+            "0.00846, 0.00927, 0.01178", \
+            "0.00843, 0.00925, 0.01178", \
+            "0.00979, 0.01063, 0.01299" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00960, 0.01049, 0.01242", \
-            "0.01002, 0.01091, 0.01273", \
-            "0.00763, 0.00906, 0.01197" );
+            "0.01397, 0.01480, 0.01648", \
+            "0.01412, 0.01491, 0.01653", \
+            "0.01300, 0.01380, 0.01542" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00842, 0.01021, 0.01424", \
-            "0.00844, 0.00962, 0.01301", \
-            "0.01488, 0.01641, 0.01968" );
+            "0.00542, 0.00633, 0.00878", \
+            "0.00554, 0.00633, 0.00860", \
+            "0.00730, 0.00786, 0.00961" );
         }
       }
       timing () {
@@ -657,34 +657,34 @@ library (drecl_tt) {
         timing_type : falling_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00688, 0.00777, 0.00970", \
-            "0.00680, 0.00771, 0.00970", \
-            "0.00524, 0.00651, 0.00916" );
+            "0.01306, 0.01386, 0.01561", \
+            "0.01348, 0.01424, 0.01592", \
+            "0.01245, 0.01324, 0.01490" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01266, 0.01387, 0.01693", \
-            "0.01562, 0.01657, 0.01903", \
-            "0.02144, 0.02279, 0.02577" );
+            "0.00846, 0.00927, 0.01178", \
+            "0.00843, 0.00925, 0.01178", \
+            "0.00979, 0.01063, 0.01299" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00960, 0.01049, 0.01242", \
-            "0.01002, 0.01091, 0.01273", \
-            "0.00763, 0.00906, 0.01197" );
+            "0.01397, 0.01480, 0.01648", \
+            "0.01412, 0.01491, 0.01653", \
+            "0.01300, 0.01380, 0.01542" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00842, 0.01021, 0.01424", \
-            "0.00844, 0.00962, 0.01301", \
-            "0.01488, 0.01641, 0.01968" );
+            "0.00542, 0.00633, 0.00878", \
+            "0.00554, 0.00633, 0.00860", \
+            "0.00730, 0.00786, 0.00961" );
         }
       }
     }
   }
   cell (drecl_mux2_x1) {
-    area : 1935.3600;
-    cell_leakage_power : 3255180.1;
+    area : 2923.2000;
+    cell_leakage_power : 6523560.3;
     pg_pin (VCC) {
       pg_type : primary_power;
       voltage_name : VCC;
@@ -709,25 +709,25 @@ library (drecl_tt) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00731;
+      capacitance : 0.00729;
     }
     pin (A1_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00731;
+      capacitance : 0.00729;
     }
     pin (S) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00751;
+      capacitance : 0.00753;
     }
     pin (S_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00751;
+      capacitance : 0.00753;
     }
     pin (Y) {
       direction : output;
@@ -741,27 +741,27 @@ library (drecl_tt) {
         sdf_cond : "S == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00397, 0.00473, 0.00644", \
-            "0.00478, 0.00572, 0.00769", \
-            "0.00546, 0.00661, 0.00906" );
+            "0.00832, 0.00910, 0.01081", \
+            "0.01038, 0.01111, 0.01271", \
+            "0.01262, 0.01352, 0.01536" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00705, 0.00824, 0.01138", \
-            "0.01260, 0.01335, 0.01530", \
-            "0.02756, 0.02799, 0.02921" );
+            "0.00750, 0.00838, 0.01108", \
+            "0.00856, 0.00932, 0.01174", \
+            "0.01198, 0.01276, 0.01490" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00409, 0.00470, 0.00613", \
-            "0.00485, 0.00582, 0.00776", \
-            "0.00542, 0.00657, 0.00906" );
+            "0.00912, 0.00984, 0.01136", \
+            "0.01059, 0.01135, 0.01287", \
+            "0.01262, 0.01354, 0.01542" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00429, 0.00562, 0.00941", \
-            "0.01007, 0.01062, 0.01206", \
-            "0.02587, 0.02618, 0.02714" );
+            "0.00411, 0.00507, 0.00770", \
+            "0.00515, 0.00588, 0.00807", \
+            "0.00991, 0.01048, 0.01208" );
         }
       }
       timing () {
@@ -771,27 +771,27 @@ library (drecl_tt) {
         sdf_cond : "S == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00397, 0.00473, 0.00644", \
-            "0.00478, 0.00572, 0.00769", \
-            "0.00546, 0.00661, 0.00906" );
+            "0.00832, 0.00910, 0.01081", \
+            "0.01038, 0.01111, 0.01271", \
+            "0.01262, 0.01352, 0.01536" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00705, 0.00824, 0.01138", \
-            "0.01260, 0.01335, 0.01530", \
-            "0.02756, 0.02799, 0.02921" );
+            "0.00750, 0.00838, 0.01108", \
+            "0.00856, 0.00932, 0.01174", \
+            "0.01198, 0.01276, 0.01490" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00409, 0.00470, 0.00613", \
-            "0.00485, 0.00582, 0.00776", \
-            "0.00542, 0.00657, 0.00906" );
+            "0.00912, 0.00984, 0.01136", \
+            "0.01059, 0.01135, 0.01287", \
+            "0.01262, 0.01354, 0.01542" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00429, 0.00562, 0.00941", \
-            "0.01007, 0.01062, 0.01206", \
-            "0.02587, 0.02618, 0.02714" );
+            "0.00411, 0.00507, 0.00770", \
+            "0.00515, 0.00588, 0.00807", \
+            "0.00991, 0.01048, 0.01208" );
         }
       }
       timing () {
@@ -801,27 +801,27 @@ library (drecl_tt) {
         sdf_cond : "S == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00394, 0.00471, 0.00642", \
-            "0.00476, 0.00571, 0.00767", \
-            "0.00545, 0.00660, 0.00905" );
+            "0.00831, 0.00909, 0.01081", \
+            "0.01038, 0.01110, 0.01271", \
+            "0.01262, 0.01352, 0.01536" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00708, 0.00827, 0.01139", \
-            "0.01268, 0.01342, 0.01534", \
-            "0.02761, 0.02804, 0.02926" );
+            "0.00747, 0.00836, 0.01106", \
+            "0.00856, 0.00932, 0.01173", \
+            "0.01198, 0.01276, 0.01491" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00409, 0.00470, 0.00612", \
-            "0.00485, 0.00581, 0.00775", \
-            "0.00541, 0.00657, 0.00906" );
+            "0.00911, 0.00983, 0.01135", \
+            "0.01059, 0.01134, 0.01287", \
+            "0.01262, 0.01354, 0.01542" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00426, 0.00555, 0.00933", \
-            "0.01004, 0.01059, 0.01201", \
-            "0.02585, 0.02616, 0.02710" );
+            "0.00410, 0.00506, 0.00769", \
+            "0.00515, 0.00588, 0.00806", \
+            "0.00991, 0.01048, 0.01208" );
         }
       }
       timing () {
@@ -831,27 +831,27 @@ library (drecl_tt) {
         sdf_cond : "S == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00394, 0.00471, 0.00642", \
-            "0.00476, 0.00571, 0.00767", \
-            "0.00545, 0.00660, 0.00905" );
+            "0.00831, 0.00909, 0.01081", \
+            "0.01038, 0.01110, 0.01271", \
+            "0.01262, 0.01352, 0.01536" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00708, 0.00827, 0.01139", \
-            "0.01268, 0.01342, 0.01534", \
-            "0.02761, 0.02804, 0.02926" );
+            "0.00747, 0.00836, 0.01106", \
+            "0.00856, 0.00932, 0.01173", \
+            "0.01198, 0.01276, 0.01491" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00409, 0.00470, 0.00612", \
-            "0.00485, 0.00581, 0.00775", \
-            "0.00541, 0.00657, 0.00906" );
+            "0.00911, 0.00983, 0.01135", \
+            "0.01059, 0.01134, 0.01287", \
+            "0.01262, 0.01354, 0.01542" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00426, 0.00555, 0.00933", \
-            "0.01004, 0.01059, 0.01201", \
-            "0.02585, 0.02616, 0.02710" );
+            "0.00410, 0.00506, 0.00769", \
+            "0.00515, 0.00588, 0.00806", \
+            "0.00991, 0.01048, 0.01208" );
         }
       }
       timing () {
@@ -861,27 +861,27 @@ library (drecl_tt) {
         sdf_cond : "A0 == 1'b0 && A1 == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00707, 0.00803, 0.01009", \
-            "0.00808, 0.00906, 0.01114", \
-            "0.00881, 0.00997, 0.01245" );
+            "0.01322, 0.01399, 0.01569", \
+            "0.01447, 0.01522, 0.01687", \
+            "0.01631, 0.01719, 0.01903" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00983, 0.01108, 0.01420", \
-            "0.01466, 0.01546, 0.01772", \
-            "0.02857, 0.02907, 0.03049" );
+            "0.00818, 0.00902, 0.01155", \
+            "0.00842, 0.00920, 0.01168", \
+            "0.01192, 0.01272, 0.01485" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00858, 0.00941, 0.01125", \
-            "0.00939, 0.01030, 0.01215", \
-            "0.00915, 0.01042, 0.01308" );
+            "0.01371, 0.01448, 0.01608", \
+            "0.01473, 0.01549, 0.01707", \
+            "0.01631, 0.01724, 0.01913" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00594, 0.00741, 0.01096", \
-            "0.00775, 0.00860, 0.01117", \
-            "0.02168, 0.02218, 0.02358" );
+            "0.00482, 0.00573, 0.00824", \
+            "0.00522, 0.00603, 0.00836", \
+            "0.00958, 0.01018, 0.01188" );
         }
       }
       timing () {
@@ -891,27 +891,27 @@ library (drecl_tt) {
         sdf_cond : "A0 == 1'b0 && A1 == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00707, 0.00803, 0.01009", \
-            "0.00808, 0.00906, 0.01114", \
-            "0.00881, 0.00997, 0.01245" );
+            "0.01322, 0.01399, 0.01569", \
+            "0.01447, 0.01522, 0.01687", \
+            "0.01631, 0.01719, 0.01903" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00983, 0.01108, 0.01420", \
-            "0.01466, 0.01546, 0.01772", \
-            "0.02857, 0.02907, 0.03049" );
+            "0.00818, 0.00902, 0.01155", \
+            "0.00842, 0.00920, 0.01168", \
+            "0.01192, 0.01272, 0.01485" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00858, 0.00941, 0.01125", \
-            "0.00939, 0.01030, 0.01215", \
-            "0.00915, 0.01042, 0.01308" );
+            "0.01371, 0.01448, 0.01608", \
+            "0.01473, 0.01549, 0.01707", \
+            "0.01631, 0.01724, 0.01913" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00594, 0.00741, 0.01096", \
-            "0.00775, 0.00860, 0.01117", \
-            "0.02168, 0.02218, 0.02358" );
+            "0.00482, 0.00573, 0.00824", \
+            "0.00522, 0.00603, 0.00836", \
+            "0.00958, 0.01018, 0.01188" );
         }
       }
       timing () {
@@ -921,27 +921,27 @@ library (drecl_tt) {
         sdf_cond : "A0 == 1'b1 && A1 == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00715, 0.00811, 0.01017", \
-            "0.00815, 0.00913, 0.01121", \
-            "0.00887, 0.01003, 0.01252" );
+            "0.01315, 0.01392, 0.01562", \
+            "0.01441, 0.01516, 0.01680", \
+            "0.01627, 0.01715, 0.01899" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00989, 0.01115, 0.01427", \
-            "0.01470, 0.01551, 0.01777", \
-            "0.02861, 0.02911, 0.03054" );
+            "0.00821, 0.00904, 0.01156", \
+            "0.00846, 0.00924, 0.01170", \
+            "0.01195, 0.01275, 0.01488" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00872, 0.00955, 0.01139", \
-            "0.00953, 0.01044, 0.01228", \
-            "0.00928, 0.01054, 0.01321" );
+            "0.01376, 0.01453, 0.01613", \
+            "0.01478, 0.01555, 0.01712", \
+            "0.01635, 0.01728, 0.01917" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00601, 0.00749, 0.01101", \
-            "0.00772, 0.00857, 0.01116", \
-            "0.02152, 0.02202, 0.02344" );
+            "0.00483, 0.00574, 0.00825", \
+            "0.00521, 0.00602, 0.00836", \
+            "0.00954, 0.01014, 0.01184" );
         }
       }
       timing () {
@@ -951,27 +951,27 @@ library (drecl_tt) {
         sdf_cond : "A0 == 1'b1 && A1 == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00715, 0.00811, 0.01017", \
-            "0.00815, 0.00913, 0.01121", \
-            "0.00887, 0.01003, 0.01252" );
+            "0.01315, 0.01392, 0.01562", \
+            "0.01441, 0.01516, 0.01680", \
+            "0.01627, 0.01715, 0.01899" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00989, 0.01115, 0.01427", \
-            "0.01470, 0.01551, 0.01777", \
-            "0.02861, 0.02911, 0.03054" );
+            "0.00821, 0.00904, 0.01156", \
+            "0.00846, 0.00924, 0.01170", \
+            "0.01195, 0.01275, 0.01488" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00872, 0.00955, 0.01139", \
-            "0.00953, 0.01044, 0.01228", \
-            "0.00928, 0.01054, 0.01321" );
+            "0.01376, 0.01453, 0.01613", \
+            "0.01478, 0.01555, 0.01712", \
+            "0.01635, 0.01728, 0.01917" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00601, 0.00749, 0.01101", \
-            "0.00772, 0.00857, 0.01116", \
-            "0.02152, 0.02202, 0.02344" );
+            "0.00483, 0.00574, 0.00825", \
+            "0.00521, 0.00602, 0.00836", \
+            "0.00954, 0.01014, 0.01184" );
         }
       }
     }
@@ -987,27 +987,27 @@ library (drecl_tt) {
         sdf_cond : "S == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00397, 0.00473, 0.00644", \
-            "0.00478, 0.00572, 0.00768", \
-            "0.00546, 0.00661, 0.00906" );
+            "0.00832, 0.00909, 0.01081", \
+            "0.01038, 0.01110, 0.01271", \
+            "0.01262, 0.01351, 0.01536" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00706, 0.00825, 0.01139", \
-            "0.01261, 0.01336, 0.01530", \
-            "0.02757, 0.02800, 0.02922" );
+            "0.00749, 0.00838, 0.01107", \
+            "0.00856, 0.00932, 0.01173", \
+            "0.01198, 0.01276, 0.01490" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00409, 0.00470, 0.00613", \
-            "0.00485, 0.00582, 0.00776", \
-            "0.00542, 0.00657, 0.00906" );
+            "0.00912, 0.00985, 0.01136", \
+            "0.01060, 0.01135, 0.01288", \
+            "0.01262, 0.01355, 0.01542" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00429, 0.00562, 0.00941", \
-            "0.01007, 0.01062, 0.01206", \
-            "0.02587, 0.02618, 0.02714" );
+            "0.00411, 0.00507, 0.00770", \
+            "0.00515, 0.00588, 0.00807", \
+            "0.00991, 0.01047, 0.01207" );
         }
       }
       timing () {
@@ -1017,27 +1017,27 @@ library (drecl_tt) {
         sdf_cond : "S == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00397, 0.00473, 0.00644", \
-            "0.00478, 0.00572, 0.00768", \
-            "0.00546, 0.00661, 0.00906" );
+            "0.00832, 0.00909, 0.01081", \
+            "0.01038, 0.01110, 0.01271", \
+            "0.01262, 0.01351, 0.01536" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00706, 0.00825, 0.01139", \
-            "0.01261, 0.01336, 0.01530", \
-            "0.02757, 0.02800, 0.02922" );
+            "0.00749, 0.00838, 0.01107", \
+            "0.00856, 0.00932, 0.01173", \
+            "0.01198, 0.01276, 0.01490" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00409, 0.00470, 0.00613", \
-            "0.00485, 0.00582, 0.00776", \
-            "0.00542, 0.00657, 0.00906" );
+            "0.00912, 0.00985, 0.01136", \
+            "0.01060, 0.01135, 0.01288", \
+            "0.01262, 0.01355, 0.01542" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00429, 0.00562, 0.00941", \
-            "0.01007, 0.01062, 0.01206", \
-            "0.02587, 0.02618, 0.02714" );
+            "0.00411, 0.00507, 0.00770", \
+            "0.00515, 0.00588, 0.00807", \
+            "0.00991, 0.01047, 0.01207" );
         }
       }
       timing () {
@@ -1047,27 +1047,27 @@ library (drecl_tt) {
         sdf_cond : "S == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00396, 0.00472, 0.00643", \
-            "0.00478, 0.00572, 0.00768", \
-            "0.00547, 0.00661, 0.00907" );
+            "0.00830, 0.00908, 0.01080", \
+            "0.01037, 0.01110, 0.01270", \
+            "0.01262, 0.01351, 0.01536" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00709, 0.00827, 0.01140", \
-            "0.01268, 0.01342, 0.01535", \
-            "0.02761, 0.02804, 0.02926" );
+            "0.00746, 0.00836, 0.01105", \
+            "0.00856, 0.00932, 0.01173", \
+            "0.01198, 0.01276, 0.01490" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00410, 0.00471, 0.00613", \
-            "0.00486, 0.00582, 0.00776", \
-            "0.00543, 0.00658, 0.00907" );
+            "0.00912, 0.00984, 0.01135", \
+            "0.01059, 0.01134, 0.01287", \
+            "0.01262, 0.01354, 0.01542" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00427, 0.00557, 0.00935", \
-            "0.01004, 0.01060, 0.01202", \
-            "0.02585, 0.02616, 0.02711" );
+            "0.00410, 0.00507, 0.00770", \
+            "0.00515, 0.00588, 0.00806", \
+            "0.00991, 0.01047, 0.01208" );
         }
       }
       timing () {
@@ -1077,27 +1077,27 @@ library (drecl_tt) {
         sdf_cond : "S == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00396, 0.00472, 0.00643", \
-            "0.00478, 0.00572, 0.00768", \
-            "0.00547, 0.00661, 0.00907" );
+            "0.00830, 0.00908, 0.01080", \
+            "0.01037, 0.01110, 0.01270", \
+            "0.01262, 0.01351, 0.01536" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00709, 0.00827, 0.01140", \
-            "0.01268, 0.01342, 0.01535", \
-            "0.02761, 0.02804, 0.02926" );
+            "0.00746, 0.00836, 0.01105", \
+            "0.00856, 0.00932, 0.01173", \
+            "0.01198, 0.01276, 0.01490" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00410, 0.00471, 0.00613", \
-            "0.00486, 0.00582, 0.00776", \
-            "0.00543, 0.00658, 0.00907" );
+            "0.00912, 0.00984, 0.01135", \
+            "0.01059, 0.01134, 0.01287", \
+            "0.01262, 0.01354, 0.01542" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00427, 0.00557, 0.00935", \
-            "0.01004, 0.01060, 0.01202", \
-            "0.02585, 0.02616, 0.02711" );
+            "0.00410, 0.00507, 0.00770", \
+            "0.00515, 0.00588, 0.00806", \
+            "0.00991, 0.01047, 0.01208" );
         }
       }
       timing () {
@@ -1107,27 +1107,27 @@ library (drecl_tt) {
         sdf_cond : "A0 == 1'b0 && A1 == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00716, 0.00812, 0.01018", \
-            "0.00817, 0.00914, 0.01122", \
-            "0.00889, 0.01004, 0.01253" );
+            "0.01314, 0.01391, 0.01562", \
+            "0.01440, 0.01515, 0.01680", \
+            "0.01627, 0.01715, 0.01899" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00991, 0.01116, 0.01428", \
-            "0.01471, 0.01552, 0.01778", \
-            "0.02862, 0.02911, 0.03055" );
+            "0.00820, 0.00904, 0.01156", \
+            "0.00846, 0.00923, 0.01170", \
+            "0.01195, 0.01275, 0.01488" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00873, 0.00956, 0.01140", \
-            "0.00954, 0.01045, 0.01229", \
-            "0.00929, 0.01056, 0.01322" );
+            "0.01377, 0.01454, 0.01614", \
+            "0.01479, 0.01556, 0.01713", \
+            "0.01636, 0.01728, 0.01917" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00603, 0.00750, 0.01103", \
-            "0.00772, 0.00858, 0.01118", \
-            "0.02153, 0.02203, 0.02345" );
+            "0.00483, 0.00574, 0.00825", \
+            "0.00521, 0.00602, 0.00836", \
+            "0.00953, 0.01013, 0.01184" );
         }
       }
       timing () {
@@ -1137,27 +1137,27 @@ library (drecl_tt) {
         sdf_cond : "A0 == 1'b0 && A1 == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00716, 0.00812, 0.01018", \
-            "0.00817, 0.00914, 0.01122", \
-            "0.00889, 0.01004, 0.01253" );
+            "0.01314, 0.01391, 0.01562", \
+            "0.01440, 0.01515, 0.01680", \
+            "0.01627, 0.01715, 0.01899" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00991, 0.01116, 0.01428", \
-            "0.01471, 0.01552, 0.01778", \
-            "0.02862, 0.02911, 0.03055" );
+            "0.00820, 0.00904, 0.01156", \
+            "0.00846, 0.00923, 0.01170", \
+            "0.01195, 0.01275, 0.01488" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00873, 0.00956, 0.01140", \
-            "0.00954, 0.01045, 0.01229", \
-            "0.00929, 0.01056, 0.01322" );
+            "0.01377, 0.01454, 0.01614", \
+            "0.01479, 0.01556, 0.01713", \
+            "0.01636, 0.01728, 0.01917" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00603, 0.00750, 0.01103", \
-            "0.00772, 0.00858, 0.01118", \
-            "0.02153, 0.02203, 0.02345" );
+            "0.00483, 0.00574, 0.00825", \
+            "0.00521, 0.00602, 0.00836", \
+            "0.00953, 0.01013, 0.01184" );
         }
       }
       timing () {
@@ -1167,27 +1167,27 @@ library (drecl_tt) {
         sdf_cond : "A0 == 1'b1 && A1 == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00707, 0.00803, 0.01009", \
-            "0.00808, 0.00905, 0.01114", \
-            "0.00881, 0.00997, 0.01245" );
+            "0.01321, 0.01398, 0.01568", \
+            "0.01446, 0.01521, 0.01686", \
+            "0.01630, 0.01718, 0.01902" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00983, 0.01108, 0.01420", \
-            "0.01466, 0.01546, 0.01772", \
-            "0.02858, 0.02907, 0.03050" );
+            "0.00817, 0.00901, 0.01155", \
+            "0.00841, 0.00920, 0.01168", \
+            "0.01192, 0.01272, 0.01485" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00858, 0.00941, 0.01124", \
-            "0.00939, 0.01030, 0.01215", \
-            "0.00915, 0.01041, 0.01308" );
+            "0.01371, 0.01449, 0.01608", \
+            "0.01473, 0.01550, 0.01707", \
+            "0.01632, 0.01724, 0.01913" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00594, 0.00741, 0.01096", \
-            "0.00775, 0.00860, 0.01117", \
-            "0.02168, 0.02218, 0.02358" );
+            "0.00483, 0.00573, 0.00824", \
+            "0.00522, 0.00603, 0.00836", \
+            "0.00957, 0.01017, 0.01187" );
         }
       }
       timing () {
@@ -1197,27 +1197,27 @@ library (drecl_tt) {
         sdf_cond : "A0 == 1'b1 && A1 == 1'b0";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.00707, 0.00803, 0.01009", \
-            "0.00808, 0.00905, 0.01114", \
-            "0.00881, 0.00997, 0.01245" );
+            "0.01321, 0.01398, 0.01568", \
+            "0.01446, 0.01521, 0.01686", \
+            "0.01630, 0.01718, 0.01902" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00983, 0.01108, 0.01420", \
-            "0.01466, 0.01546, 0.01772", \
-            "0.02858, 0.02907, 0.03050" );
+            "0.00817, 0.00901, 0.01155", \
+            "0.00841, 0.00920, 0.01168", \
+            "0.01192, 0.01272, 0.01485" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.00858, 0.00941, 0.01124", \
-            "0.00939, 0.01030, 0.01215", \
-            "0.00915, 0.01041, 0.01308" );
+            "0.01371, 0.01449, 0.01608", \
+            "0.01473, 0.01550, 0.01707", \
+            "0.01632, 0.01724, 0.01913" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00594, 0.00741, 0.01096", \
-            "0.00775, 0.00860, 0.01117", \
-            "0.02168, 0.02218, 0.02358" );
+            "0.00483, 0.00573, 0.00824", \
+            "0.00522, 0.00603, 0.00836", \
+            "0.00957, 0.01017, 0.01187" );
         }
       }
     }
