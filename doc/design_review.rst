@@ -783,7 +783,130 @@ The change was reviewed once by a reviewer who saw only the brief, the plan and 
      - Harmless while every stage runs at 1 mA; it comes with the stage list of the hardened storage.
      - tests/test_bench.py: the worst of two tails in both orders.
 
-14. Not reached
+14. Hardened storage of the latch and the divide-by-2
+=====================================================
+
+The upset benches measure what the library exists for, and both storage cells missed the specification's 90 % of struck nets holding 50 fC at tt: the latch held 10 of 15 nets (least 40.5 fC, on its stored nets qi and qi_n) and the divide-by-2 18 of 29 (least 29.7 fC, on qi and bq_n just after the loading edge). The master-slave DFF and the divide-by-8 will inherit whatever storage the latch has.
+
+The specification now lists a cell's stages, each with its role (logic, storage or output), tail current and Nx (drecl architecture, section 2.4). A cell that lists none runs every stage at tail_ma with the devices of npn_nx, as before. The stages must name exactly the topology's roles in order; an unknown role, a stage Nx outside 1 to 10, a tail current outside 0.25 mA to 4 mA, a list of the wrong roles and an unknown key are each refused with one line (tests/test_spec.py). Each stage is drawn with the devices of its own drive: load, tail degeneration and pair emitter resistors are sized from its tail current (the emitter resistor widens with the current, so its 0.1 V stays drawable), and its pairs, tail and diode take its Nx. Stages of one cell share the rows, which make room for the tallest resistors. The timing and headroom benches judge each tail against its own stage's current, and the rail check sums the stages.
+
+The candidates were simulated on copies of the extracted cells (netlist edits) before any was drawn; the share and least charge are the upset bench's at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 28 28
+
+   * - Candidate
+     - Latch (15 nets)
+     - Divide-by-2 (29 nets)
+   * - as drawn before the change, 1 mA and Nx = 1 in every stage
+     - 67 %, least 40.5 fC
+     - 62 %, least 29.7 fC
+   * - storage stacks at 1.5 mA and Nx = 2, output stage as before
+     - 100 %, least 64.7 fC; skew 1.03 ps at tt
+     - 79 %, least 30.6 fC (bq_n)
+   * - every stage at 1.5 mA and Nx = 2
+     - 100 %, least 67.8 fC
+     - 76 %, least 44.5 fC (qi)
+   * - every stage at 2 mA, Nx = 2, half the load (drive x2)
+     - not run
+     - 93 %, least 46.6 fC (Q and Q_N)
+   * - drive x2 and the followers at 2 mA
+     - not run
+     - 100 %, least 71 fC
+
+The latch now runs its storage stack and its output stage at 1.5 mA with Nx = 2: the least current that holds every net, and the output stage at the stack's drive, since with it at 1 mA and Nx = 1 the skew reached 1.03 ps. The divide-by-2 runs every stage at drive x2, because at 1.5 mA the nets struck just after the loading edge still flip at 44 fC to 49 fC. Its followers stay at 1 mA: at 2 mA they held every net, but they would add 2 mA to a cell that already grows by 3 mA, and the two follower outputs stand as the printed misses. The cells keep their locked names, drecl_latch_x1 and drecl_div2_x1, though neither now runs at drive x1.
+
+Before and after, from the sign-off run of 44e8fed and the benches of this change at tt / ss:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Figure
+     - Latch before / after
+     - Divide-by-2 before / after
+   * - share at 50 fC, least charge (tt)
+     - 67 %, 40.5 fC / 100 %, 67.8 fC
+     - 62 %, 29.7 fC / 93 %, 44.5 fC
+   * - supply current (mA)
+     - 2 / 3
+     - 5 / 8
+   * - width and area
+     - 65.76 um, 2761.9 um2 / 90.24 um, 3790.1 um2
+     - 107.52 um, 4515.8 um2 / 154.08 um, 6471.4 um2
+   * - delay (ps, tt / ss)
+     - 14.59 / 18.13 and 15.85 / 19.78
+     - 19.49 / 24.08 and 17.62 / 21.87
+   * - skew (ps, tt / ss)
+     - 0.51 / 0.56 and 0.69 / 0.74
+     - 0.50 / 0.56 and 0.58 / 0.71
+   * - thermal_ps (ps, tt / ss)
+     - 1.40 / 1.27 and 1.20 / 1.10
+     - 1.43 / 1.35 and 1.47 / 1.39
+   * - toggle (GHz, tt / ss)
+     - 33.3 / 24.7 and 29.9 / 22.2
+     - 38.1 / 29.1 and 44.8 / 33.3
+
+The hand comparison of architecture section 7.3 is now a test of each storage cell (tests/test_upset.py): the static flip current by a DC sweep of a current drawn from the held high stored net, the net's extracted capacitance from the netlist, and its swing from the same sweep's first point give the charge whose excess over the flip current equals C x V. On the latch's qi, held, it gives 67.56 fC against 67.78 fC simulated (0.874 mA, 12.54 fF, 0.304 V); on the divide-by-2's qi with the clock low, 87.89 fC against 89.76 fC. On the latch of 44e8fed the same method gives 42.84 fC (0.536 mA, 9.59 fF, 0.295 V) against 40.5 fC simulated.
+
+The routed block grows to a core of 374.4 um (67.9 % used; at 355.2 um the router left two Metal4 shorts between a VEE strap and half_clock), and its rails carry 20.39 mA, the worst segment 2.430 mA against 2.773 mA and the worst VEE drop 2.768 mV.
+
+Three things changed on the way. Devices of Nx = 2 are wider than their Nx = 1 strips, so every collector and base stub now lands a fixed distance beyond its own terminal strip rather than a fixed distance from the device's origin; at Nx = 1 every view is unchanged, byte for byte. In the divide-by-2 the output stage's first base stub can fall on the base stub of the follower beside it, so the stage's strip widens until the two clear (by nothing at Nx = 1). And the sign-off run's arcs check refused one hold of the hardened latch (2.29 ps in the table, where the cell works at 0.29 ps): the characteriser judged a held output's excursion against the logic check's 200 mV output band instead of the output's own swing, so a 55 mV excursion read as 27 %. The swing is now the settled difference of the output and its complement during the run (tests/test_sequential.py), the latch's holds come out between -4.6 ps and -0.4 ps at tt and between -3.3 ps and 0.2 ps at ss, and the arcs check passes 299 of 299 items.
+
+The change was reviewed once by a reviewer who saw only the brief, the plan and the change with the extracted netlists before and after, and who ran 51 simulations of it. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - P1
+     - Stack budget at the four extremes with the typ, wcs and bcs models: nothing fails. The largest Vce is 1.405 V (the latch's output-stage tail, bcs, 85 C, 3.465 V) and the largest forward Vbc 0.375 V, on the divider's tails when a real divider drives the clock at -40 C and 3.135 V; ideal level-2 inputs give 50 mV to 75 mV less there.
+     - low
+     - Holds. The headroom bench keeps its ideal clock inputs; its divide-by-2 run reports 0.375 V at the extremes.
+     - headroom_latch_x1 and headroom_div2_x1 in the sign-off run of the change: Vce 1.371 V and 1.288 V, forward Vbc 0.359 V and 0.375 V.
+   * - P2
+     - At ss the latch's qi still holds 50 fC (57 fC held, 60 fC flips; 52.4 fC by hand), but its margin falls from about 40 % to about 15 %, because the flip current falls by 25 % to 29 % where the tail falls by about 12 %. The divider's qi gives 66 fC at ss by hand, not simulated.
+     - medium
+     - Not changed. The specification states the target at tt; no ss row of critical charge exists, and none is added to the locked specification here.
+     - The reviewer's runs.
+   * - P3
+     - The hand estimate reproduces (0.870 mA, 303.5 mV and 12.54 fF give 67.3 fC against the stated 67.56 fC), but the comparison within 20 % cannot catch a factor of two in the capacitance alone (half and twice C give 61.1 fC and 77.2 fC), since the flip current carries most of the charge. The plan's own figure for the x1 latch does not follow from its stated inputs (47.7 fC, not 41.0 fC).
+     - medium
+     - Left as it is: the test catches a factor of two in the critical charge and in the flip current, not in the capacitance term. The plan's figure is the specification's own text and is not edited here; the method on the x1 latch of 44e8fed gives 42.84 fC against 40.5 fC simulated.
+     - tests/test_upset.py, the latch's and the divide-by-2's hand comparison.
+   * - P4
+     - The latch's clock-to-Q delay at ss is 19.78 ps on the bench's nominal clock edge, but 20.53 ps to 20.58 ps with 40 ps clock ramps and 20.28 ps when the library's own divider drives the clock, over the 20 ps limit.
+     - high
+     - Not fixed. delay_ps is taken at each arc's nominal edge (a straight 10 ps clock), as the benches have always taken it, and passes at 19.78 ps; the bench's own 40 ps ramp gives 20.09 ps at ss and is printed in its log. Faster output stages (2 mA) were not tried.
+     - latch_x1 bench log at ss; the closing note lists it as a miss.
+   * - P5
+     - The divider's outputs give the next divider's clock 262 mV to 269 mV at ss rather than 300 mV, with edges of 14.7 ps to 16.6 ps, faster than before; a chain still divides a 20 GHz input.
+     - low
+     - Holds.
+     - div2_x1 bench, which clocks the divider from two like dividers.
+   * - P6
+     - The latch draws 3.0 mA, not the plan's example of 2.5 mA, and the divide-by-2 8 mA; the block's core grows by 30 %.
+     - medium
+     - The reasons stand in this section: the output stage at 1 mA gave 1.03 ps of skew, and the divide-by-2 at 1.5 mA held 76 %. The block's rails pass with the larger currents.
+     - rails check of make block; tests/test_rails.py.
+   * - P7
+     - The stage list and the top-level tail_ma and npn_nx can disagree without a message; a stage may ask 4 mA at Nx = 1, beyond the device's range; the per-stage tail error is not tested with unequal stages; the followers' current is not measured; the DFF and later cells have no stage roles yet.
+     - medium
+     - Partly: the per-stage tail error is tested with two unequal tails in both orders (frame.worst_tail_error). The other points stand open; the DFF's roles come with the DFF.
+     - tests/test_bench.py, tests/test_spec.py.
+   * - P8
+     - The two misses of the divide-by-2 are its follower outputs, which clock the next divider and the latches, so an upset there spreads; they pass inside the 93 % share. The reviewer could not reproduce 44.5 fC at the strike times tried.
+     - medium
+     - Not fixed. Followers at 2 mA held every net (71 fC) on a copy of the extracted cell, for 2 mA more; the misses are printed by the bench.
+     - upset_div2_x1.
+
+15. Not reached
 ===============
 
 Neither review reached the Liberty thresholds for 300 mV pins, start states of the latch and DFF, coupling into the VB rail, IR drop along a long row, follower rise and fall skew, or memory. The first of these is settled for drecl_buf_x1: its Liberty delays are taken at 50 % of the drive levels and of the output's own swing, and the arcs check of ``signoff run`` passes on them at tt and ss.

@@ -338,7 +338,7 @@ def sequential_tables(result: CellTables, generator, netlist: Path, corner: spic
                         clock_slew, data_slew, middle_load, rising, work / f"setup_{sense}{index}")
                     constraints["hold", sense, index] = pool.submit(
                         sequential.hold_point, cell, netlist, corner, ports, judged, pins, drive, middles[judged],
-                        swing, clock_slew, data_slew, middle_load, rising, work / f"hold_{sense}{index}")
+                        clock_slew, data_slew, middle_load, rising, work / f"hold_{sense}{index}")
         pulses = {high: pool.submit(sequential.pulse_point, cell, netlist, corner, ports, outputs, pins, kind,
                                     drive, middles, high, SLEWS_NS[0], middle_load, work / f"pulse_{int(high)}")
                   for high in sequential.PULSES[kind]}

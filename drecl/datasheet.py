@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 from drecl import kit
-from drecl.spec import load_spec
+from drecl.spec import STAGE_ROLES, load_spec
 from drecl.topologies import topology
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -86,6 +86,14 @@ DESCRIPTIONS = {
               "an emitter follower, so every tail with 500 ohm of degeneration carries about 0.57 Vbe / 500 ohm. "
               "A resistor from VCC into the upper multiplier cancels most of the supply dependence.",
 }
+
+
+def drive_text(spec) -> str:
+    """The specified tail current, or each stage's where the specification lists its stages."""
+    if spec.stages is None:
+        return f"a specified tail current of {spec.tail_ma:g} mA"
+    parts = [f"{stage.tail_ma:g} mA in the {stage.role} stage (npn13G2 of Nx = {stage.nx})" for stage in spec.stages]
+    return "specified tail currents of " + ", ".join(parts[:-1]) + (" and " if len(parts) > 1 else "") + parts[-1]
 
 
 class DatasheetError(RuntimeError):
@@ -222,8 +230,8 @@ def markdown(cell: str, values: dict, rows: dict, identity: str, area: float, wi
         "",
         "## 1. Description",
         "",
-        f"{cell} is {DESCRIPTIONS[spec.topology]} It runs from VCC = {spec.supply_v:g} V with VEE at 0 V and a "
-        f"specified tail current of {spec.tail_ma:g} mA.",
+        f"{cell} is {DESCRIPTIONS[spec.topology]} It runs from VCC = {spec.supply_v:g} V with VEE at 0 V and "
+        f"{drive_text(spec)}.",
         "",
         "## 2. Ports",
         "",
@@ -274,8 +282,13 @@ def markdown(cell: str, values: dict, rows: dict, identity: str, area: float, wi
                   "and, on a base or emitter, also entering it (in). Each strike runs in every stored value and "
                   "input state, and the table gives the least charge over them with the sense and state that give "
                   f"it. A net holds when no strike of {JUDGED_FC:g} fC turns an output's sign for more than 5 ps. "
-                  "The charge is found to about 5 % between 2.5 fC and 1000 fC.", "",
-                  "| Net | Least charge (fC) | Sense | State | Holds at 50 fC |", "|---|---|---|---|---|"]
+                  "The charge is found to about 5 % between 2.5 fC and 1000 fC.", ""]
+        if "storage" in STAGE_ROLES.get(spec.topology, ()):
+            lines += ["A held pair flips once the strike current passes its static flip current, which a DC sweep "
+                      "of a current drawn from the high stored net finds; the charge that the pulse carries above "
+                      "that current equals the stored net's extracted capacitance times its swing. A pulse whose "
+                      "peak equals the tail current is a bound on the critical charge, not its flip point.", ""]
+        lines += ["| Net | Least charge (fC) | Sense | State | Holds at 50 fC |", "|---|---|---|---|---|"]
         for net, (charge, sense, case) in sorted(charges.items(), key=lambda item: item[0].lower()):
             lines.append(f"| {net} | {charge} | {sense} | {case} | {'yes' if holds(charge) else 'no'} |")
 

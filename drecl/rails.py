@@ -9,7 +9,7 @@ from typing import NamedTuple
 
 from drecl import kit, slice as template
 from drecl.spec import SpecError, load_spec
-from drecl.topologies import bias
+from drecl.topologies import bias, topology
 
 ROOT       = Path(__file__).resolve().parent.parent
 CELLS      = ROOT / "cells"
@@ -67,7 +67,10 @@ def supply_ma(spec) -> float:
     if spec.topology not in STAGES:
         raise RailError(f"{spec.name}: no supply current is stated for topology {spec.topology}")
     tails, followers = STAGES[spec.topology]
-    return tails * spec.tail_ma + followers * spec.emitter_follower.current_ma
+    roles = topology(spec.topology).TAIL_ROLES
+    if len(roles) != tails:
+        raise RailError(f"{spec.name}: {len(roles)} tails by role against {tails} stated for topology {spec.topology}")
+    return sum(spec.stage(role).tail_ma for role in roles.values()) + followers * spec.emitter_follower.current_ma
 
 
 class Cell(NamedTuple):

@@ -1,8 +1,10 @@
 # ------------------------------------------------------------------------------
 # route.py : channel wiring on Metal2 stubs and Metal3 tracks
 # ------------------------------------------------------------------------------
+import math
 from dataclasses import dataclass, field
 
+from drecl import kit
 from drecl.canvas import Box, Canvas
 from drecl.slice import PITCH_UM, ROW_UNIT_UM, via
 
@@ -137,7 +139,11 @@ class Channel:
 
 
 def on_pitch(track: Box, width: float) -> Box:
-    """A track lengthened at one end so that its centre lies on the Metal2 pitch."""
+    """A track lengthened at one end so that its centre lies on the Metal2 pitch. Its ends first move out to
+    the pin grid, so that the pin, snapped to that grid, keeps the centre."""
+    grid = kit.PIN_GRID_UM
+    track = Box(round(math.floor(track.x0 / grid + 1e-6) * grid, 4), track.y0,
+                round(math.ceil(track.x1 / grid - 1e-6) * grid, 4), track.y1)
     centre = round(track.cx / PITCH_UM) * PITCH_UM
     if centre >= track.cx:
         track = Box(track.x0, track.y0, 2 * centre - track.x0, track.y1)

@@ -212,13 +212,18 @@ def setup_delay(wave, output, data_pin, drive, middle, rising_data: bool, offset
     return cross - start
 
 
-def hold_glitch(wave, output, middle, swing, rising_data: bool) -> float:
-    """Largest excursion of the loaded output towards the other value once the data leaves, over the swing."""
+def hold_glitch(wave, output, middle, rising_data: bool) -> float:
+    """Largest excursion of the loaded output towards the other value once the data leaves, over the output's
+    own swing: the settled difference of the output and its complement while the value is held. The logic
+    check's output band (200 mV wide) is not the swing; over it, a 55 mV excursion read as a failing 27 %."""
     time, values = wave["time"], wave[output]
     loaded_at = CLOSE_PS - 100.0
     held = settled(wave, output, loaded_at)
     if (held > middle) != rising_data:
         raise ConstraintError(f"the latch did not load {'1' if rising_data else '0'} while open")
+    if complement(output) not in wave:
+        raise ConstraintError(f"the hold run did not record {complement(output)}")
+    swing = abs(held - settled(wave, complement(output), loaded_at))
     tail = values[time >= loaded_at]
     excursion = (held - tail.min()) if rising_data else (tail.max() - held)
     return max(0.0, excursion) / swing
@@ -259,7 +264,7 @@ def setup_point(cell, netlist, corner, ports, output, pins, drive, middle, clock
     return bisect(works, SEARCH_PS[0], SEARCH_PS[1])
 
 
-def hold_point(cell, netlist, corner, ports, output, pins, drive, middle, swing, clock_slew_ns, data_slew_ns,
+def hold_point(cell, netlist, corner, ports, output, pins, drive, middle, clock_slew_ns, data_slew_ns,
                load_pf, rising_data: bool, folder: Path) -> float:
     """The least time after the closing edge at which the data may leave the value it set up."""
     runs = iter(range(100))
@@ -267,7 +272,7 @@ def hold_point(cell, netlist, corner, ports, output, pins, drive, middle, swing,
     def works(offset):
         wave = constraint_run(cell, netlist, corner, ports, output, pins, drive, clock_slew_ns, data_slew_ns,
                               load_pf, rising_data, offset, True, Path(folder) / f"run{next(runs)}")
-        return hold_glitch(wave, output, middle, swing, rising_data) <= GLITCH
+        return hold_glitch(wave, output, middle, rising_data) <= GLITCH
 
     return bisect(works, SEARCH_PS[0], SEARCH_PS[1])
 

@@ -2,12 +2,13 @@
 # spec.py : cell specification loader
 # ------------------------------------------------------------------------------
 import os
+import re
 from pathlib import Path
 from typing import Annotated, Literal, NamedTuple
 
 import yaml
 from pydantic import (AfterValidator, BaseModel, ConfigDict, Field, ValidationError, ValidationInfo,
-                      field_validator)
+                      field_validator, model_validator)
 from pydantic_core import PydanticCustomError
 
 from drecl import kit
@@ -39,6 +40,8 @@ LIMITS = {
     "npn_nx.follower":              Limits(kit.NX_MIN,                 kit.NX_MAX, ""),
     "hardening.pair_spacing_um":    Limits(kit.PAIR_SPACING_MIN_UM,    20,         "um"),
     "hardening.storage_spacing_um": Limits(kit.STORAGE_SPACING_MIN_UM, 40,         "um"),
+    "stages.tail_ma":               Limits(0.25,                       4.0,        "mA"),
+    "stages.nx":                    Limits(kit.NX_MIN,                 kit.NX_MAX, ""),
 }
 
 STACK_LEVELS = {
@@ -56,6 +59,18 @@ STACK_LEVELS = {
 }
 
 TOPOLOGIES   = tuple(STACK_LEVELS)
+
+# The stages of each topology with tails, by role, in the order a stage list gives them: a logic or
+# storage stack, or a one-level output stage. A cell that lists no stages runs every one at tail_ma with
+# npn_nx's tail and pair devices.
+ROLES = ("logic", "storage", "output")
+STAGE_ROLES = {
+    "buffer": ("logic",),
+    "mux2":   ("logic", "output"),
+    "latch":  ("storage", "output"),
+    "div2":   ("storage", "output"),
+    "bias":   (),
+}
 RESISTORS    = ("rppd", "rsil")
 REQUIRED     = ("required",)
 NAME_PATTERN = r"^drecl_[a-z0-9_]+$"
@@ -65,6 +80,7 @@ CHOICES = {
     "load.resistor":         RESISTORS,
     "hardening.ring":        REQUIRED,
     "hardening.orientation": REQUIRED,
+    "stages.role":           ROLES,
 }
 
 
@@ -102,6 +118,12 @@ class NpnNx(_Strict):
     follower: Nx
 
 
+class Stage(_Strict):
+    role:    Literal[ROLES]
+    tail_ma: Annotated[float, _within("stages.tail_ma")]
+    nx:      Nx
+
+
 class Hardening(_Strict):
     ring:               Literal[REQUIRED]
     pair_spacing_um:    Annotated[float, _within("hardening.pair_spacing_um")]
@@ -119,6 +141,7 @@ class CellSpec(_Strict):
     emitter_follower: EmitterFollower
     npn_nx:           NpnNx
     hardening:        Hardening
+    stages:           list[Stage] | None = None
 
     @field_validator("name")
     @classmethod
@@ -136,6 +159,35 @@ class CellSpec(_Strict):
             raise PydanticCustomError("stack_mismatch", "stack_levels disagrees with topology",
                                       {"topology": topology, "levels": STACK_LEVELS[topology]})
         return levels
+
+
+    @model_validator(mode="after")
+    def _stages_fit_topology(self):
+        if self.stages is None:
+            return self
+        roles = STAGE_ROLES.get(self.topology)
+        given = tuple(stage.role for stage in self.stages)
+        if roles is None or given != roles:
+            needed = ", ".join(roles) if roles else "none"
+            raise PydanticCustomError("stage_roles", "stages disagree with topology",
+                                      {"topology": self.topology, "roles": needed, "given": ", ".join(given)})
+        return self
+
+    def stage(self, role: str) -> Stage:
+        """The tail current and Nx of one stage, from the stage list or from tail_ma and npn_nx."""
+        if role not in STAGE_ROLES.get(self.topology, ()):
+            raise SpecError(f"{self.name}: topology {self.topology} has no {role} stage")
+        if self.stages is None:
+            return Stage(role=role, tail_ma=self.tail_ma, nx=self.npn_nx.pair)
+        return next(stage for stage in self.stages if stage.role == role)
+
+    def for_stage(self, role: str) -> "CellSpec":
+        """The specification as one stage sees it: its own tail current, and its Nx for pair and tail."""
+        stage = self.stage(role)
+        if self.stages is None:
+            return self
+        nx = self.npn_nx.model_copy(update={"pair": stage.nx, "tail": stage.nx})
+        return self.model_copy(update={"tail_ma": stage.tail_ma, "npn_nx": nx})
 
 
 # ------------------------------------------------------------------------------
@@ -234,7 +286,7 @@ def _read(path: Path, where: str):
 def _model_at(path: tuple):
     model = CellSpec
     for part in path:
-        model = model.model_fields[part].annotation
+        model = Stage if isinstance(part, int) else model.model_fields[part].annotation
     return model
 
 
@@ -267,6 +319,8 @@ def _explain(error: dict, root) -> str:
     path = tuple(error["loc"])
     key  = ".".join(str(part) for part in path)
     kind = error["type"]
+    # a list entry's key, as the limits and choices name it
+    rule = re.sub(r"\.\d+(?=\.|$)", "", key)
     got  = _shown(error["input"], _node_at(root, path))
 
     # keys
@@ -287,25 +341,31 @@ def _explain(error: dict, root) -> str:
     # values
     if kind == "stem_mismatch":
         return f"{key}: {got} must equal the file's stem {error['ctx']['stem']!r}"
+    if kind == "stage_roles":
+        ctx = error["ctx"]
+        return (f"stages: roles {ctx['given'] or 'none'} disagree with topology {ctx['topology']}, "
+                f"which needs {ctx['roles']}")
     if kind == "stack_mismatch":
         ctx = error["ctx"]
         return f"{key}: {got} disagrees with topology {ctx['topology']}, which needs {ctx['levels']}"
     if kind in ("string_type", "string_pattern_mismatch"):
         return f"{key}: expected a name matching {NAME_PATTERN}, got {got}"
-    if kind == "literal_error" and len(CHOICES[key]) == 1:
-        return f"{key}: expected {CHOICES[key][0]} (the only choice), got {got}"
+    if kind == "literal_error" and len(CHOICES[rule]) == 1:
+        return f"{key}: expected {CHOICES[rule][0]} (the only choice), got {got}"
     if kind == "literal_error":
-        return f"{key}: expected one of {', '.join(CHOICES[key])}, got {got}"
+        return f"{key}: expected one of {', '.join(CHOICES[rule])}, got {got}"
     if kind == "bool_type":
         return f"{key}: expected true or false, got {got}"
     if kind == "int_type":
-        limits = LIMITS[key]
+        limits = LIMITS[rule]
         return f"{key}: expected a whole number from {limits.low} to {limits.high}, got {got}"
     if kind == "float_type":
-        limits = LIMITS[key]
+        limits = LIMITS[rule]
         return f"{key}: expected a number in {limits.unit} from {limits.low} to {limits.high}, got {got}"
-    if key in LIMITS:
-        return f"{key}: {got} is outside the allowed range {_range(key)}"
+    if kind in ("tuple_type", "list_type"):
+        return f"{key}: expected a list of stages, each with keys {_keys_of(Stage)}, got {got}"
+    if rule in LIMITS:
+        return f"{key}: {got} is outside the allowed range {_range(rule)}"
     return f"{key}: {_one_line(error['msg'])}, got {got}"
 
 

@@ -573,12 +573,12 @@ def test_divider_skew_keeps_the_sign_of_the_late_output(late, sign):
 
 @pytest.mark.parametrize("currents, expected", [((0.95, 1.10), 10.0), ((1.10, 0.95), 10.0), ((0.88, 1.05), -12.0)])
 def test_the_worst_tail_is_picked_in_either_order(currents, expected):
-    assert frame.worst_tail_error(list(currents), 1.0) == pytest.approx(expected)
+    assert frame.worst_tail_error(list(currents), [1.0] * len(currents)) == pytest.approx(expected)
 
 
 def test_no_tail_is_no_figure():
     with pytest.raises(measure.MeasureError):
-        frame.worst_tail_error([], 1.0)
+        frame.worst_tail_error([], [])
 
 
 def test_a_divider_that_toggles_on_every_edge_divides():
@@ -994,10 +994,28 @@ def test_a_wave_without_tail_currents_fails():
 # The stack's tail and the output stage's, unequal in both orders: the worse one is the figure.
 @pytest.mark.parametrize("currents, expected", [([0.99, 0.84], -16.0), ([0.84, 0.99], -16.0), ([1.16, 0.99], 16.0)])
 def test_the_worst_stage_sets_the_tail_error(currents, expected):
-    assert frame.worst_tail_error(currents, 1.0) == pytest.approx(expected)
+    assert frame.worst_tail_error(currents, [1.0] * len(currents)) == pytest.approx(expected)
 
 
 @pytest.mark.parametrize("name, tails", [("drecl_buf_x1", ["QT"]), ("drecl_mux2_x1", ["QT", "QBT"]),
                                          ("drecl_latch_x1", ["QT", "QBT"])])
 def test_every_stage_has_its_tail_on_vb(name, tails):
     assert frame.tail_devices(frame.Cell(name)) == tails
+
+
+# Stages of their own drive: each tail against its own stage's current, in both orders.
+@pytest.mark.parametrize("currents, specified, expected", [([1.44, 0.95], [1.5, 1.0], -5.0),
+                                                           ([0.95, 1.44], [1.0, 1.5], -5.0),
+                                                           ([1.62, 0.97], [1.5, 1.0], 8.0)])
+def test_each_tail_is_judged_against_its_own_stage(currents, specified, expected):
+    assert frame.worst_tail_error(currents, specified) == pytest.approx(expected)
+
+
+def test_tails_and_stages_that_do_not_pair_up_fail():
+    with pytest.raises(measure.MeasureError):
+        frame.worst_tail_error([1.0, 1.5], [1.0])
+
+
+def test_every_tail_of_a_hardened_cell_takes_its_stage_current():
+    assert frame.tail_specified(frame.Cell("drecl_latch_x1")) == [1.5, 1.5]
+    assert frame.tail_specified(frame.Cell("drecl_div2_x1")) == [2.0, 2.0, 2.0]

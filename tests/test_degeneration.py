@@ -42,8 +42,9 @@ def test_every_switching_pair_of_a_stack_has_a_hundred_ohm_emitter_resistor(cell
     hbts = [device for device in circuit.devices if device.model == "npn13G2" and device.name in found]
     assert len(found) == 2 * pairs
     assert len(hbts) == 2 * pairs
-    # 0.1 V across each resistor at the specified 1 mA
-    assert all(value == pytest.approx(100.0, rel=0.05) for value in found.values()), found
+    # 0.1 V across each resistor at its stage's specified current (1 mA, or 1.5 mA in the latch's storage stack)
+    stack_ma = spec_of(cell).for_stage("storage" if cell == "drecl_latch_x1" else "logic").tail_ma
+    assert all(value * stack_ma == pytest.approx(100.0, rel=0.05) for value in found.values()), found
 
 
 def test_both_resistors_of_a_pair_meet_at_the_common_emitter():
@@ -68,11 +69,19 @@ def test_a_pair_whose_collectors_hold_the_stored_nets_is_still_degenerated():
 # ------------------------------------------------------------------------------
 # sizes
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("tail_ma", [1.5, 3.0])
-def test_a_resistor_that_cannot_be_drawn_to_value_is_refused(tail_ma):
-    spec = spec_of("drecl_buf_x1").model_copy(update={"tail_ma": tail_ma})
-    with pytest.raises(ValueError):
-        stage.sizes(spec)
+# The emitter resistor widens with the tail current, so 0.1 V stays drawable at 1.5 mA and 3 mA.
+@pytest.mark.parametrize("tail_ma, width_um", [(1.5, 3.0), (3.0, 6.0)])
+def test_the_emitter_resistor_widens_with_the_tail_current(tail_ma, width_um):
+    size = stage.sizes(spec_of("drecl_buf_x1").model_copy(update={"tail_ma": tail_ma}))
+    assert size["pair_degen_w_um"] == width_um
+    assert devices.rppd_resistance(width_um, size["pair_degen_l_um"]) == pytest.approx(100.0 / tail_ma, rel=0.05)
+
+
+# A drop of 0.09 V would need 90 ohm at 1 mA, 10 % under the 99.6 ohm of the kit's least length at 2 um.
+def test_a_resistor_that_cannot_be_drawn_to_value_is_refused(monkeypatch):
+    monkeypatch.setattr(stage, "PAIR_DEGEN_DROP_V", 0.09)
+    with pytest.raises(ValueError, match="comes out at"):
+        stage.sizes(spec_of("drecl_buf_x1"))
 
 
 def test_the_pitch_leaves_room_for_both_resistors():

@@ -49,8 +49,9 @@ def assert_stopped(result: subprocess.CompletedProcess, inputs: Path, *messages:
 # failed steps
 # ------------------------------------------------------------------------------
 def test_placement_over_full_core_stops(inputs):
-    # two rows of 130 um hold 260 um of the block's 342.24 um of cells, the divider (107.52 um) included
-    result = flow(inputs, BLOCK_CORE_WIDTH=130)
+    # two rows of 213.12 um (two strap pitches) hold 426.24 um of the block's 508.32 um of cells, the divider
+    # (154.08 um) included
+    result = flow(inputs, BLOCK_CORE_WIDTH=213.12)
     assert_stopped(result, inputs, r"\[ERROR GPL-0301\] Utilization [0-9.]+ % exceeds 100%")
 
 

@@ -80,8 +80,8 @@ def test_bias_current_from_its_resistors_by_hand():
 def test_supply_current_of_each_topology():
     currents = {name: rails.supply_ma(load_spec(ROOT / "cells" / f"{name}.yaml"))
                 for name in ("drecl_buf_x1", "drecl_mux2_x1", "drecl_latch_x1", "drecl_div2_x1")}
-    assert currents == pytest.approx({"drecl_buf_x1": 1.0, "drecl_mux2_x1": 2.0, "drecl_latch_x1": 2.0,
-                                      "drecl_div2_x1": 5.0})
+    assert currents == pytest.approx({"drecl_buf_x1": 1.0, "drecl_mux2_x1": 2.0, "drecl_latch_x1": 3.0,
+                                      "drecl_div2_x1": 8.0})
 
 
 # ------------------------------------------------------------------------------
@@ -179,11 +179,11 @@ def test_exit_status_of_the_command(capsys):
 # strap pitch
 # ------------------------------------------------------------------------------
 def test_block_pitch_is_set_by_the_divider_current():
-    # drecl_div2_x1 draws 5 mA over 107.52 um; half a pitch may carry 2.7728 mA, so the pitch is at most
-    # 2 * 2.7728 / (5 / 107.52) = 119.25 um, 119.04 um on the site grid
+    # drecl_div2_x1 draws 8 mA over 154.08 um; half a pitch may carry 2.7728 mA, so the pitch is at most
+    # 2 * 2.7728 / (8 / 154.08) = 106.81 um, 106.56 um on the site grid
     pitch = rails.strap_pitch(BLOCK)
     assert pitch.cell == "drecl_div2_x1"
-    assert pitch.pitch_um == pytest.approx(119.04)
+    assert pitch.pitch_um == pytest.approx(106.56)
     assert pitch.layer == "Metal1"
 
 
@@ -207,3 +207,11 @@ def test_one_site_more_than_the_pitch_fails(density):
 def test_pitch_of_a_cell_with_no_current_fails():
     with pytest.raises(rails.RailError, match="no supply current"):
         rails.pitch_for(0.0, rails.read_technology())
+
+
+# A latch whose storage stack runs at 1.5 mA beside a 1 mA output stage draws both.
+def test_supply_current_sums_the_stages(tmp_path):
+    path = tmp_path / "drecl_latch_x1.yaml"
+    path.write_text((ROOT / "tests" / "cases" / "spec" / "drecl_latch_x1.yaml").read_text()
+                    + "stages:\n  - {role: storage, tail_ma: 1.5, nx: 2}\n  - {role: output, tail_ma: 1.0, nx: 1}\n")
+    assert rails.supply_ma(load_spec(path)) == pytest.approx(2.5)

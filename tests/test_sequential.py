@@ -9,7 +9,6 @@ from drecl.sequential import CLOSE_PS, ConstraintError, Wave
 
 DRIVE  = {"clock": (2.12, 2.42), "data": (3.0, 3.3)}
 MIDDLE = 3.15
-SWING  = 0.3
 
 
 def step_wave(time, moments_levels, start):
@@ -114,24 +113,38 @@ def test_setup_at_its_pushout_passes(monkeypatch):
 # ------------------------------------------------------------------------------
 # hold: the loaded output may not move by more than its glitch share
 # ------------------------------------------------------------------------------
+# The held output swings 0.3 V against its complement, wider than the logic check's 0.2 V band, and the
+# glitch is a share of that swing.
+HELD_SWING = 0.3
+
+
 def hold_run(excursion, rising=True):
     time = np.arange(0.0, CLOSE_PS + 300.0, 0.1)
     held = 3.3 if rising else 3.0
     toward = held - excursion if rising else held + excursion
     output = step_wave(time, [(CLOSE_PS + 10.0, toward), (CLOSE_PS + 20.0, held)], held)
-    return {"time": time, "Q": output}
+    other = 3.0 if rising else 3.3
+    return {"time": time, "Q": output, "Q_N": np.full_like(time, other)}
 
 
 @pytest.mark.parametrize("rising", [True, False])
 @pytest.mark.parametrize("share, works", [(0.19, True), (0.21, False)])
 def test_hold_glitch_either_side_of_its_limit(rising, share, works):
-    glitch = sequential.hold_glitch(hold_run(share * SWING, rising), "Q", MIDDLE, SWING, rising)
+    glitch = sequential.hold_glitch(hold_run(share * HELD_SWING, rising), "Q", MIDDLE, rising)
+    assert glitch == pytest.approx(share, rel=1e-3)
     assert bool(glitch <= sequential.GLITCH) is works
 
 
 def test_a_latch_that_never_loaded_fails_the_hold_run():
     with pytest.raises(ConstraintError):
-        sequential.hold_glitch(hold_run(0.0, rising=False), "Q", MIDDLE, SWING, True)
+        sequential.hold_glitch(hold_run(0.0, rising=False), "Q", MIDDLE, True)
+
+
+def test_a_hold_run_without_the_complement_fails():
+    run = hold_run(0.05)
+    del run["Q_N"]
+    with pytest.raises(ConstraintError):
+        sequential.hold_glitch(run, "Q", MIDDLE, True)
 
 
 # ------------------------------------------------------------------------------

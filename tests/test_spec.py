@@ -263,3 +263,62 @@ def test_empty_file(tmp_path, text):
 
 def test_missing_file(tmp_path):
     refused(tmp_path / "drecl_none.yaml", "file not found")
+
+
+# ------------------------------------------------------------------------------
+# stages of their own drive
+# ------------------------------------------------------------------------------
+LATCH = CASES / "drecl_latch_x1.yaml"
+STAGES = """stages:
+  - {role: storage, tail_ma: 1.5, nx: 2}
+  - {role: output, tail_ma: 1.0, nx: 1}
+"""
+
+
+def latch_with(tmp_path: Path, stages: str) -> Path:
+    path = tmp_path / "drecl_latch_x1.yaml"
+    path.write_text(LATCH.read_text() + stages)
+    return path
+
+
+def test_a_stage_list_gives_each_stage_its_own_drive(tmp_path):
+    spec = load_spec(latch_with(tmp_path, STAGES))
+    assert (spec.stage("storage").tail_ma, spec.stage("storage").nx) == (1.5, 2)
+    storage, output = spec.for_stage("storage"), spec.for_stage("output")
+    assert (storage.tail_ma, storage.npn_nx.pair, storage.npn_nx.tail) == (1.5, 2, 2)
+    assert (output.tail_ma, output.npn_nx.pair, output.npn_nx.tail) == (1.0, 1, 1)
+    assert storage.npn_nx.follower == spec.npn_nx.follower
+
+
+def test_without_a_stage_list_every_stage_runs_at_the_cell_drive():
+    spec = load_spec(LATCH)
+    assert spec.stages is None
+    assert spec.for_stage("storage") == spec
+    assert (spec.stage("output").tail_ma, spec.stage("output").nx) == (spec.tail_ma, spec.npn_nx.pair)
+
+
+def test_a_role_the_topology_lacks_is_refused():
+    with pytest.raises(SpecError, match="has no logic stage"):
+        load_spec(LATCH).stage("logic")
+
+
+@pytest.mark.parametrize("stages, parts", [
+    (STAGES.replace("storage", "memory"), ("stages.0.role", "expected one of logic, storage, output", "'memory'")),
+    (STAGES.replace("nx: 2", "nx: 11"), ("stages.0.nx: 11 is outside the allowed range 1 to 10",)),
+    (STAGES.replace("nx: 2", "nx: 0"), ("stages.0.nx: 0 is outside the allowed range 1 to 10",)),
+    (STAGES.replace("tail_ma: 1.5", "tail_ma: 4.1"), ("stages.0.tail_ma: 4.1 is outside the allowed range 0.25 to 4.0",)),
+    ("stages:\n  - {role: output, tail_ma: 1.0, nx: 1}\n  - {role: storage, tail_ma: 1.5, nx: 2}\n",
+     ("stages: roles output, storage disagree with topology latch, which needs storage, output",)),
+    ("stages:\n  - {role: storage, tail_ma: 1.5, nx: 2}\n",
+     ("stages: roles storage disagree with topology latch, which needs storage, output",)),
+    (STAGES.replace("nx: 2}", "nx: 2, drive: 2}"), ("stages.0.drive: unknown key; allowed keys are role, tail_ma, nx",)),
+    ("stages: 3\n", ("stages: expected a list of stages",)),
+])
+def test_a_wrong_stage_list_is_refused_with_one_line(tmp_path, stages, parts):
+    refused(latch_with(tmp_path, stages), *parts)
+
+
+@pytest.mark.parametrize("nx", [kit.NX_MIN, kit.NX_MAX])
+def test_a_stage_nx_at_the_limits_is_accepted(tmp_path, nx):
+    spec = load_spec(latch_with(tmp_path, STAGES.replace("nx: 2", f"nx: {nx}")))
+    assert spec.stage("storage").nx == nx

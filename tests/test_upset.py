@@ -9,12 +9,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from drecl import spice
+from drecl import flip, spice
 from drecl.bench import frame, upset
 
 ROOT = Path(__file__).resolve().parent.parent
 LATCH = ROOT / "build" / "extracted" / "drecl_latch_x1.spice"
-TAIL_MA = 1.0
+DIVIDER = ROOT / "build" / "extracted" / "drecl_div2_x1.spice"
 
 
 # ------------------------------------------------------------------------------
@@ -421,14 +421,23 @@ def test_the_control_loop_upsets_only_past_five_picoseconds_of_wrong_sign(tmp_pa
 
 
 # ------------------------------------------------------------------------------
-# the extracted latch at tt
+# the extracted latch and divide-by-2 at tt
 # ------------------------------------------------------------------------------
+def extracted_setup(folder: Path, netlist: Path, cell: str) -> tuple:
+    if not netlist.exists():
+        pytest.fail(f"{netlist} is missing; make builds it before the tests")
+    setting = typical_setting(folder, netlist)
+    return upset.cell_setup(cell, setting), setting
+
+
 @pytest.fixture(scope="module")
 def latch(tmp_path_factory):
-    if not LATCH.exists():
-        pytest.fail(f"{LATCH} is missing; make builds it before the tests")
-    setting = typical_setting(tmp_path_factory.mktemp("upset"), LATCH)
-    return upset.cell_setup("drecl_latch_x1", setting), setting
+    return extracted_setup(tmp_path_factory.mktemp("upset"), LATCH, "drecl_latch_x1")
+
+
+@pytest.fixture(scope="module")
+def divider(tmp_path_factory):
+    return extracted_setup(tmp_path_factory.mktemp("upset_divider"), DIVIDER, "drecl_div2_x1")
 
 
 def held(latch, *names):
@@ -449,23 +458,46 @@ def test_a_held_latch_struck_with_200_fc_on_its_stored_net_upsets(latch):
 
 def test_the_stored_complement_upsets_only_while_q_is_low(latch):
     setup, setting = held(latch, "Q=0 D=0 hold", "Q=1 D=0 hold")
-    searched = upset.strike_search(setup, setting, [upset.Strike("qi_n", "out")], fixed={0: [60.0], 1: [60.0]})
+    searched = upset.strike_search(setup, setting, [upset.Strike("qi_n", "out")], fixed={0: [120.0], 1: [120.0]})
     runs = searched.runs[upset.Strike("qi_n", "out")]
     assert runs[0][0].upset and not runs[1][0].upset
 
 
-# A held pair at 1 mA and 300 ohm flips once the strike current passes the tail current, so by hand
-# at the charge whose peak is 1 mA. The pair starts to regenerate before the full swing has gone, so
-# the simulated charge lies below the hand value; 0.6 to 1.5 of it still catches a factor of two.
-def test_the_held_storage_net_against_the_hand_estimate(latch):
-    setup, setting = held(latch, "Q=1 D=0 hold", "Q=1 D=1 hold")
-    searched = upset.strike_search(setup, setting, [upset.Strike("qi", "out")])
-    least = min((found.outcome() for found in searched.searches[upset.Strike("qi", "out")].values()),
+# By hand (drecl architecture, section 7.3): a held pair flips once the strike current passes its static flip
+# current, found by a DC sweep of a current drawn from the high storage node, and the charge that the pulse
+# carries above that current equals the node's extracted capacitance times its swing. One stored net of
+# each storage cell, held, against its simulated critical charge within 20 %.
+def hand_and_simulated(setup, setting, cell_name: str, net: str, complement: str, inputs: dict) -> tuple:
+    cell = frame.Cell(cell_name)
+    place = replace(setting, folder=setting.folder / f"flip_{net}")
+    found = flip.flip_current(cell, place, net, complement, inputs, (setting.vdd, setting.vdd - 0.3))
+    by_hand = flip.hand_charge(found["flip_ma"], flip.node_capacitance(setting.netlist, net), found["swing_v"])
+    searched = upset.strike_search(setup, setting, [upset.Strike(net, "out")])
+    least = min((found.outcome() for found in searched.searches[upset.Strike(net, "out")].values()),
                 key=lambda outcome: outcome.key)
-    by_hand = upset.JUDGED_FC * TAIL_MA * 1e-3 / upset.peak_current(upset.JUDGED_FC)
-    assert by_hand == pytest.approx(57.2, rel=0.01)
     assert not least.bound
-    assert 0.6 * by_hand < least.value < 1.5 * by_hand, (least.value, by_hand)
+    return by_hand, least.value
+
+
+def test_the_latch_storage_net_against_the_hand_estimate(latch):
+    setup, setting = held(latch, "Q=1 D=0 hold", "Q=1 D=1 hold")
+    cell = frame.Cell("drecl_latch_x1")
+    clock_low, clock_high = cell.drive(setting.vdd, "CLK")
+    data_low, data_high = cell.drive(setting.vdd, "D")
+    inputs = {"CLK": clock_low, "CLK_N": clock_high, "D": data_high, "D_N": data_low}
+    by_hand, simulated = hand_and_simulated(setup, setting, "drecl_latch_x1", "qi", "qi_n", inputs)
+    assert simulated == pytest.approx(by_hand, rel=0.20), (simulated, by_hand)
+
+
+def test_the_divider_storage_net_against_the_hand_estimate(divider):
+    setup, setting = divider
+    setup = replace(setup, cases=[case for case in setup.cases if case.name == "Q=1 CLK low"])
+    assert len(setup.cases) == 1
+    cell = frame.Cell("drecl_div2_x1")
+    clock_low, clock_high = cell.drive(setting.vdd, "CLK")
+    by_hand, simulated = hand_and_simulated(setup, setting, "drecl_div2_x1", "qi", "qi_n",
+                                            {"CLK": clock_low, "CLK_N": clock_high})
+    assert simulated == pytest.approx(by_hand, rel=0.20), (simulated, by_hand)
 
 
 # A 300 ohm load from 3.3 V against a complement held at 3.15 V: 200 fC peaks at 3.5 mA, so leaving

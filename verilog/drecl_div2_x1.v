@@ -17,11 +17,11 @@ module drecl_div2_x1 (CLK, CLK_N, Q, Q_N, VB, VCC, VEE);
   assign Q_N = IQN;
 
   specify
-    (posedge CLK => (Q : IQN)) = (18.9, 18.6);
-    (negedge CLK_N => (Q : IQN)) = (18.9, 18.6);
-    (posedge CLK => (Q_N : IQN)) = (18.2, 19.0);
-    (negedge CLK_N => (Q_N : IQN)) = (18.2, 19.0);
-    $width(posedge CLK, 11.5);
-    $width(negedge CLK, 14.9);
+    (posedge CLK => (Q : IQN)) = (16.2, 15.9);
+    (negedge CLK_N => (Q : IQN)) = (16.2, 15.9);
+    (posedge CLK => (Q_N : IQN)) = (15.7, 16.4);
+    (negedge CLK_N => (Q_N : IQN)) = (15.7, 16.4);
+    $width(posedge CLK, 8.8);
+    $width(negedge CLK, 11.7);
   endspecify
 endmodule

@@ -19,16 +19,16 @@ module drecl_latch_x1 (D, D_N, CLK, CLK_N, Q, Q_N, VB, VCC, VEE);
   assign Q_N = IQN;
 
   specify
-    if (CLK) (D => Q) = (13.2, 13.4);
-    if (CLK) (D_N => Q) = (13.2, 13.4);
-    (posedge CLK => (Q : D)) = (14.6, 14.5);
-    (negedge CLK_N => (Q : D)) = (14.6, 14.5);
-    if (CLK) (D => Q_N) = (13.2, 13.4);
-    if (CLK) (D_N => Q_N) = (13.2, 13.4);
-    (posedge CLK => (Q_N : D)) = (14.2, 14.9);
-    (negedge CLK_N => (Q_N : D)) = (14.2, 14.9);
-    $setup(D, negedge CLK, 8.2);
-    $hold(negedge CLK, D, -0.3);
-    $width(posedge CLK, 9.4);
+    if (CLK) (D => Q) = (13.5, 13.8);
+    if (CLK) (D_N => Q) = (13.5, 13.8);
+    (posedge CLK => (Q : D)) = (15.3, 15.4);
+    (negedge CLK_N => (Q : D)) = (15.3, 15.4);
+    if (CLK) (D => Q_N) = (13.5, 13.8);
+    if (CLK) (D_N => Q_N) = (13.5, 13.8);
+    (posedge CLK => (Q_N : D)) = (15.0, 15.7);
+    (negedge CLK_N => (Q_N : D)) = (15.0, 15.7);
+    $setup(D, negedge CLK, 9.4);
+    $hold(negedge CLK, D, -2.0);
+    $width(posedge CLK, 10.5);
   endspecify
 endmodule

@@ -12,7 +12,7 @@ from drecl.bench.frame import (CHAIN_DRIVERS, DRIVER_CELL, INPUT_SLEW_PS, RAMP_E
                                SETTLE_PS, SLEW_SPAN, STRAIGHT_EDGE, Cell, Edge, Setting, balanced_temperatures,
                                bench_deck, bisect_rate, edge_points, held_sources, mean_delay, nominal_edge,
                                ripple_figure, run_temperatures, signed_distortion, tail_currents, tail_devices,
-                               tail_error, thermal_nodes, thermal_report, thermal_shift, thermal_start,
+                               tail_specified, thermal_nodes, thermal_report, thermal_shift, thermal_start,
                                timing_edges, wave_names, worst_skew, worst_tail_error, worst_thermal)
 
 # ------------------------------------------------------------------------------
@@ -543,7 +543,7 @@ def cell_bench(name: str, setting: Setting) -> dict:
     figures, slowest = combine_arcs(runs, nominal)
     figures["thermal_ps"] = worst_thermal([shift for found in shifts.values() for shift in found.values()])
     first = runs[min(nominal)]
-    figures["tail_error_pct"] = worst_tail_error([current * 1000 for current in first["tails"]], cell.spec.tail_ma)
+    figures["tail_error_pct"] = worst_tail_error([current * 1000 for current in first["tails"]], tail_specified(cell))
 
     # supply steps on the slowest arc, faster than any thermal change, so the temperatures stay
     with ThreadPoolExecutor(max_workers=cores.workers(2)) as pool:
@@ -802,7 +802,7 @@ def divider_bench(name: str, setting: Setting) -> dict:
     figures, slowest = combine_arcs(runs, {"chain"})
     figures["thermal_ps"] = worst_thermal([shift for found in shifts.values() for shift in found.values()])
     nominal = runs["chain"]
-    figures["tail_error_pct"] = worst_tail_error([current * 1000 for current in nominal["tails"]], cell.spec.tail_ma)
+    figures["tail_error_pct"] = worst_tail_error([current * 1000 for current in nominal["tails"]], tail_specified(cell))
 
     # supply steps on the nominal edge, faster than any thermal change, so the temperatures stay
     with ThreadPoolExecutor(max_workers=cores.workers(2)) as pool:

@@ -153,6 +153,17 @@ def tail_devices(cell: Cell) -> list:
     return tails
 
 
+def tail_specified(cell: Cell) -> list:
+    """Each tail's specified current in mA, from the stage it serves, in the order of tail_devices."""
+    roles = getattr(cell.generator, "TAIL_ROLES", None)
+    if roles is None:
+        raise measure.MeasureError(f"{cell.name} names no stage for its tails")
+    missing = [tail for tail in tail_devices(cell) if tail not in roles]
+    if missing:
+        raise measure.MeasureError(f"{cell.name}: tail {', '.join(missing)} serves no stated stage")
+    return [cell.spec.stage(roles[tail]).tail_ma for tail in tail_devices(cell)]
+
+
 def tail_vectors(cell: Cell) -> str:
     """Collector currents of the device's tails, as ngspice names them inside the kit's npn13G2."""
     return " ".join(f"@q.xdut.x{tail.lower()}.qnpn13g2[ic]" for tail in tail_devices(cell))
@@ -364,10 +375,12 @@ def mean_delay(run: dict) -> float:
 def worst_skew(run: dict) -> float:
     return max(abs(run["rise_skew"]), abs(run["fall_skew"]))
 
-def worst_tail_error(currents_ma: list, specified_ma: float) -> float:
-    """The tail error of largest magnitude, signed."""
+def worst_tail_error(currents_ma: list, specified_ma: list) -> float:
+    """The tail error of largest magnitude, signed, each tail against its own stage's current."""
     if not currents_ma:
         raise measure.MeasureError("no tail current was measured")
-    return max((tail_error(current, 1, specified_ma) for current in currents_ma), key=abs)
+    if len(specified_ma) != len(currents_ma):
+        raise measure.MeasureError(f"{len(currents_ma)} tail currents against {len(specified_ma)} specified ones")
+    return max((tail_error(current, 1, specified) for current, specified in zip(currents_ma, specified_ma)), key=abs)
 
 

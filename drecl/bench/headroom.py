@@ -9,7 +9,7 @@ from drecl import measure, spice
 from drecl.bench.edges import (DIVIDER_CYCLES, DIVIDER_PERIOD_PS, chain_deck, clock_deck, clock_nets, clock_timing,
                                clock_times, divider_deck, divider_timing, edge_timing)
 from drecl.bench.frame import (CHAIN_DRIVERS, INPUT_SLEW_PS, SETTLE_PS, STRAIGHT_EDGE, Cell, Edge, Setting,
-                               edge_points, nominal_edge, tail_devices, wave_names, worst_tail_error)
+                               edge_points, nominal_edge, tail_devices, tail_specified, wave_names, worst_tail_error)
 
 
 # ------------------------------------------------------------------------------
@@ -35,7 +35,7 @@ def headroom_bench(name: str, setting: Setting) -> dict:
     timing = edge_timing(wave, rise_at, fall_at)
     vce, vbc = stress(terminals, voltages)
     return {"vce_max_v": vce, "vbc_max_v": vbc, "swing_mv": timing["swing"] * 1000,
-            "tail_error_pct": worst_tail_error([current * 1000 for current in timing["tails"]], cell.spec.tail_ma)}
+            "tail_error_pct": worst_tail_error([current * 1000 for current in timing["tails"]], tail_specified(cell))}
 
 
 def clocked_headroom(cell: Cell, setting: Setting) -> dict:
@@ -48,7 +48,7 @@ def clocked_headroom(cell: Cell, setting: Setting) -> dict:
     timing = clock_timing(wave, clock_times(STRAIGHT_EDGE.ramp_ps))
     vce, vbc = stress(terminals, voltages)
     return {"vce_max_v": vce, "vbc_max_v": vbc, "swing_mv": timing["swing"] * 1000,
-            "tail_error_pct": worst_tail_error([current * 1000 for current in timing["tails"]], cell.spec.tail_ma)}
+            "tail_error_pct": worst_tail_error([current * 1000 for current in timing["tails"]], tail_specified(cell))}
 
 
 def stress(terminals: list, voltages: dict) -> tuple:
@@ -79,5 +79,5 @@ def divider_headroom(cell: Cell, setting: Setting) -> dict:
     timing = divider_timing(wave, after, DIVIDER_PERIOD_PS, tails)
     vce, vbc = stress(terminals, voltages)
     return {"vce_max_v": vce, "vbc_max_v": vbc, "swing_mv": timing["swing"] * 1000,
-            "tail_error_pct": worst_tail_error([current * 1000 for current in timing["tails"]], cell.spec.tail_ma)}
+            "tail_error_pct": worst_tail_error([current * 1000 for current in timing["tails"]], tail_specified(cell))}
 

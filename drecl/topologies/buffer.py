@@ -15,11 +15,15 @@ PAIR   = Pair(("Q1", "Q2"), ("A", "A_N"), ("Y_N", "Y"), "E")
 
 WIRE_UM = 0.30
 
+# tail devices by the role of their stage
+TAIL_ROLES = {"QT": "logic"}
+
 
 # ------------------------------------------------------------------------------
 # schematic
 # ------------------------------------------------------------------------------
 def schematic(spec) -> Circuit:
+    spec = spec.for_stage("logic")
     check_levels(spec.name, PORTS, LEVELS, [("pair", PAIR, 1)])
     size = sizes(spec)
     circuit = Circuit(spec.name, list(PORTS), levels=dict(LEVELS))
@@ -44,6 +48,7 @@ LOAD_GAP_UM         = 1.30
 
 
 def layout(spec) -> Canvas:
+    spec = spec.for_stage("logic")
     found = stage_devices(spec)
     pair_params, tail_params = found["pair_params"], found["tail_params"]
     load_params, degen_params = found["load_params"], found["degen_params"]

@@ -1,7 +1,9 @@
 # ------------------------------------------------------------------------------
 # div2.py : master-slave divide-by-2 with level-2 outputs
 # ------------------------------------------------------------------------------
-from drecl import devices, slice as template
+from dataclasses import replace
+
+from drecl import devices, route, slice as template
 from drecl.arcs import Arc
 from drecl.canvas import Box, Canvas
 from drecl.netlist import Circuit
@@ -56,12 +58,16 @@ SLAVE = Topology(
 BUFFER = twolevel.output_stage(("QI", "QI_N"), ("BQ", "BQ_N"))
 FOLLOWERS = (("QFQ", "BQ", "Q"), ("QFQN", "BQ_N", "Q_N"))
 
+# tail devices by the role of their stage
+TAIL_ROLES = {"QMT": "storage", "QST": "storage", "QBT": "output"}
+
 
 def schematic(spec) -> Circuit:
     circuit = Circuit(spec.name, list(PORTS), levels=dict(LEVELS))
-    twolevel.add_stack(circuit, spec, MASTER, tail="QMT", degeneration="XRME", tail_emitter="MET")
-    twolevel.add_stack(circuit, spec, SLAVE, tail="QST", degeneration="XRSE", tail_emitter="SET")
-    twolevel.add_buffer(circuit, spec, BUFFER)
+    storage = spec.for_stage("storage")
+    twolevel.add_stack(circuit, storage, MASTER, tail="QMT", degeneration="XRME", tail_emitter="MET")
+    twolevel.add_stack(circuit, storage, SLAVE, tail="QST", degeneration="XRSE", tail_emitter="SET")
+    twolevel.add_buffer(circuit, spec.for_stage("output"), BUFFER)
     for device, base, emitter in FOLLOWERS:
         follower_schematic(circuit, spec, device, base, emitter)
     return circuit
@@ -92,17 +98,37 @@ PIN_INSET_UM       = 0.30
 LANE_WIRE_UM       = 0.60
 
 
+def follower_room(output, found: dict, strip: float) -> float:
+    """Width that the output stage's strip gains, so that its pair's first base stub clears the base stub of
+    the follower beside it, which crosses the same tracks. The pair sits centred in its strip, which runs
+    from the junction to the cell's edge, so the strip gains twice the shift. At Nx = 1 the pair's stub lies
+    between the follower's lane and its stub, and nothing is gained."""
+    _, upper_width, _ = twolevel.buffer_rows(output, BUFFER, found)
+    first_base = ((strip - upper_width + twolevel.RING_SPACE_UM) / 2 + twolevel.ring_margin(found)
+                  + found["pair"]["pins"]["B"].x0 - twolevel.BASE_CLEAR_UM)
+    follower_base = LANE_UM + FOLLOWER_OFFSET_UM + STUB_OFFSET_UM
+    apart = route.STUB_UM + route.STUB_SPACE_UM
+    if abs(first_base - follower_base) >= apart:
+        return 0.0
+    return 2 * (follower_base + apart - first_base)
+
+
 def layout(spec) -> Canvas:
-    found = stage_devices(spec)
+    storage, output = spec.for_stage("storage"), spec.for_stage("output")
+    found, stage_found = stage_devices(storage), stage_devices(output)
     npn_params = devices.npn13g2_params(spec.npn_nx.follower)
     pulldown_params = devices.rppd_params(FOLLOWER_WIDTH_UM, follower_length(spec))
     npn = devices.geometry("npn13G2", npn_params)
     pulldown = devices.geometry("rppd", pulldown_params)
 
-    master_width = twolevel.stack_width(spec, MASTER, found)
-    slave_width = twolevel.stack_width(spec, SLAVE, found)
-    buffer_width = twolevel.buffer_width(spec, BUFFER, found)
+    master_width = twolevel.stack_width(storage, MASTER, found)
+    slave_width = twolevel.stack_width(storage, SLAVE, found)
+    buffer_width = twolevel.buffer_width(output, BUFFER, stage_found)
     width = template.slice_width(master_width + slave_width + buffer_width)
+    room = follower_room(output, stage_found, width - (width - buffer_width) / 2 - slave_width)
+    if room:
+        buffer_width += room
+        width = template.slice_width(master_width + slave_width + buffer_width)
     canvas = Canvas(spec.name, width, template.HEIGHT_UM)
     template.rails(canvas)
 
@@ -110,12 +136,15 @@ def layout(spec) -> Canvas:
     boundary = (width - buffer_width) / 2
     middle = twolevel.middle_nets(MASTER, OUTPUT_NETS)
     middle += [net for net in twolevel.middle_nets(SLAVE, OUTPUT_NETS) if net not in middle]
-    frame = twolevel.shared_rows(canvas, found, middle, OUTPUT_NETS, pins=list(LEVELS), output_pitch=OUTPUT_PITCH_UM)
+    rows = twolevel.row_devices(spec.name, found, stage_found)
+    frame = twolevel.shared_rows(canvas, rows, middle, OUTPUT_NETS, pins=list(LEVELS), output_pitch=OUTPUT_PITCH_UM)
     frame.outputs.matched.append(BUFFER.outputs)
-    twolevel.draw_stack(frame, spec, MASTER, boundary - master_width, master_width, "m", "QMT", "XRME")
-    slave_tail = twolevel.draw_stack(frame, spec, SLAVE, boundary, slave_width, "s", "QST", "XRSE")
+    stacks = replace(frame, found=found)
+    twolevel.draw_stack(stacks, storage, MASTER, boundary - master_width, master_width, "m", "QMT", "XRME")
+    slave_tail = twolevel.draw_stack(stacks, storage, SLAVE, boundary, slave_width, "s", "QST", "XRSE")
     junction = boundary + slave_width
-    buffer_lower = twolevel.draw_buffer(frame, spec, BUFFER, junction, width - junction, "b")
+    buffer_lower = twolevel.draw_buffer(replace(frame, found=stage_found), output, BUFFER, junction, width - junction,
+                                        "b")
 
     # ------------------------------------------------ emitter followers
     # free room of the lower row, from the slave's tail to the buffer's diode

@@ -39,14 +39,17 @@ BUFFER = twolevel.output_stage(("QI", "QI_N"), ("Q", "Q_N"), degenerated=False)
 # Nets that hold the stored value, true first; a bench picks the stored value by them
 STORED = TOPOLOGY.stored
 
+# tail devices by the role of their stage
+TAIL_ROLES = {"QT": "storage", "QBT": "output"}
+
 # The output channel is a mirror image: each output beside the stored net in phase with it.
 OUTPUT_NETS     = ["QI", "Q", "Q_N", "QI_N"]
 OUTPUT_PITCH_UM = route.PIN_PITCH_UM
 
 
 def schematic(spec):
-    return twolevel.buffered_schematic(spec, TOPOLOGY, BUFFER)
+    return twolevel.buffered_schematic(spec, TOPOLOGY, BUFFER, "storage")
 
 
 def layout(spec):
-    return twolevel.buffered_layout(spec, TOPOLOGY, BUFFER, OUTPUT_NETS, OUTPUT_PITCH_UM)
+    return twolevel.buffered_layout(spec, TOPOLOGY, BUFFER, OUTPUT_NETS, "storage", OUTPUT_PITCH_UM)

@@ -34,14 +34,17 @@ TOPOLOGY = Topology(
 )
 BUFFER = twolevel.output_stage(("YI", "YI_N"), ("Y", "Y_N"), degenerated=False)
 
+# tail devices by the role of their stage
+TAIL_ROLES = {"QT": "logic", "QBT": "output"}
+
 # The output channel is a mirror image: each output beside the stack's output in phase with it.
 OUTPUT_NETS     = ["YI", "Y", "Y_N", "YI_N"]
 OUTPUT_PITCH_UM = route.PIN_PITCH_UM
 
 
 def schematic(spec):
-    return twolevel.buffered_schematic(spec, TOPOLOGY, BUFFER)
+    return twolevel.buffered_schematic(spec, TOPOLOGY, BUFFER, "logic")
 
 
 def layout(spec):
-    return twolevel.buffered_layout(spec, TOPOLOGY, BUFFER, OUTPUT_NETS, OUTPUT_PITCH_UM)
+    return twolevel.buffered_layout(spec, TOPOLOGY, BUFFER, OUTPUT_NETS, "logic", OUTPUT_PITCH_UM)

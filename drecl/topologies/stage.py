@@ -16,6 +16,8 @@ MODEL               = "rppd"
 # Every pair device has its own emitter resistor, so the pair's common emitter node dips less as the
 # inputs cross. Without it the node's capacitance moves the output common mode by up to 17 mV, which
 # skews the single-ended true and complement crossings by more than 1 ps on slow input edges.
+# The emitter resistor widens with the tail current, so its 0.1 V stays drawable at the kit's least length
+# (about 100 ohm at 2 um and 1 mA, 67 ohm at 3 um and 1.5 mA).
 PAIR_DEGEN_WIDTH_UM = 2.0
 PAIR_DEGEN_DROP_V   = 0.10
 PAIR_DEGEN_TOLERANCE = 0.05
@@ -41,13 +43,14 @@ def sizes(spec) -> dict:
     load_ohm = spec.load.swing_mv / spec.tail_ma
     degen_ohm = DEGEN_DROP_V / (spec.tail_ma * 1e-3)
     pair_degen_ohm = PAIR_DEGEN_DROP_V / (spec.tail_ma * 1e-3)
-    pair_degen_l_um = devices.rppd_length(pair_degen_ohm, PAIR_DEGEN_WIDTH_UM)
+    pair_degen_w_um = round(PAIR_DEGEN_WIDTH_UM * max(1.0, spec.tail_ma), 2)
+    pair_degen_l_um = devices.rppd_length(pair_degen_ohm, pair_degen_w_um)
 
     # rppd_length keeps the kit's least body length, so a small target can come out too large
-    drawn = devices.rppd_resistance(PAIR_DEGEN_WIDTH_UM, pair_degen_l_um)
+    drawn = devices.rppd_resistance(pair_degen_w_um, pair_degen_l_um)
     if abs(drawn - pair_degen_ohm) > PAIR_DEGEN_TOLERANCE * pair_degen_ohm:
         raise ValueError(f"{spec.name}: a {pair_degen_ohm:.0f} ohm emitter resistor comes out at {drawn:.0f} ohm "
-                         f"at w = {PAIR_DEGEN_WIDTH_UM} um")
+                         f"at w = {pair_degen_w_um} um")
     return {
         "load_ohm":        load_ohm,
         "degen_ohm":       degen_ohm,
@@ -55,6 +58,7 @@ def sizes(spec) -> dict:
         "load_l_um":       devices.rppd_length(load_ohm, LOAD_WIDTH_UM),
         "degen_l_um":      devices.rppd_length(degen_ohm, DEGEN_WIDTH_UM),
         "pair_degen_l_um": pair_degen_l_um,
+        "pair_degen_w_um": pair_degen_w_um,
     }
 
 
@@ -66,7 +70,7 @@ def stage_devices(spec) -> dict:
         "tail_params":  devices.npn13g2_params(spec.npn_nx.tail),
         "load_params":  devices.rppd_params(LOAD_WIDTH_UM, size["load_l_um"]),
         "degen_params": devices.rppd_params(DEGEN_WIDTH_UM, size["degen_l_um"]),
-        "pair_degen_params": devices.rppd_params(PAIR_DEGEN_WIDTH_UM, size["pair_degen_l_um"]),
+        "pair_degen_params": devices.rppd_params(size["pair_degen_w_um"], size["pair_degen_l_um"]),
     }
     found["pair"] = devices.geometry("npn13G2", found["pair_params"])
     found["tail"] = devices.geometry("npn13G2", found["tail_params"])
@@ -92,7 +96,7 @@ def pair_schematic(circuit: Circuit, pair: Pair, nx: int, size: dict, degenerate
             continue
         inner = f"{pair.emitter}_{device}"
         npn(circuit, device, collector, base, inner, nx)
-        resistor(circuit, f"XRD_{device}", MODEL, inner, pair.emitter, PAIR_DEGEN_WIDTH_UM, size["pair_degen_l_um"])
+        resistor(circuit, f"XRD_{device}", MODEL, inner, pair.emitter, size["pair_degen_w_um"], size["pair_degen_l_um"])
 
 
 def degenerated_pitch(found: dict) -> float:

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # twolevel.py : series-gated cells with two upper pairs
 # ------------------------------------------------------------------------------
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from drecl import slice as template
 from drecl.canvas import Box, Canvas
@@ -15,6 +15,12 @@ RING_GAP_UM         = 0.60
 RING_SPACE_UM       = 0.50
 STUB_OFFSET_UM      = 1.60
 TAIL_BASE_OFFSET_UM = 1.90
+
+# A stub lands this far beyond its terminal's strip, the offsets above less the half-widths of the Nx = 1
+# strips, so a device of more emitters keeps its stubs clear of its own emitter metal.
+COLLECTOR_CLEAR_UM  = STUB_OFFSET_UM - 0.925
+BASE_CLEAR_UM       = STUB_OFFSET_UM - 0.975
+TAIL_BASE_CLEAR_UM  = TAIL_BASE_OFFSET_UM - 0.975
 ROW_GAP_UM          = 0.40
 
 # true and complement outputs on tracks far apart, so that their coupling stays small
@@ -69,11 +75,12 @@ def schematic(spec, topology: Topology) -> Circuit:
     return circuit
 
 
-def buffered_schematic(spec, topology: Topology, buffer: Buffer) -> Circuit:
-    """One stack whose outputs feed a one-level output stage, which drives the cell's outputs."""
+def buffered_schematic(spec, topology: Topology, buffer: Buffer, role: str) -> Circuit:
+    """One stack, at the drive of the stage of the given role, whose outputs feed a one-level output stage at
+    the output stage's drive, which drives the cell's outputs."""
     circuit = Circuit(spec.name, list(topology.ports), levels=dict(topology.levels))
-    add_stack(circuit, spec, topology)
-    add_buffer(circuit, spec, buffer)
+    add_stack(circuit, spec.for_stage(role), topology)
+    add_buffer(circuit, spec.for_stage("output"), buffer)
     return circuit
 
 
@@ -217,24 +224,41 @@ def layout(spec, topology: Topology) -> Canvas:
     return canvas
 
 
-def buffered_layout(spec, topology: Topology, buffer: Buffer, output_nets: list,
+def buffered_layout(spec, topology: Topology, buffer: Buffer, output_nets: list, role: str,
                     output_pitch: float = OUTPUT_PITCH_UM) -> Canvas:
-    """The stack on the left and its output stage on the right, sharing the rows and both channels. The
-    output channel holds the stack's outputs and the stage's, in the order given."""
-    found = stage_devices(spec)
-    stack = stack_width(spec, topology, found)
-    width = template.slice_width(stack + buffer_width(spec, buffer, found))
+    """The stack on the left and its output stage on the right, each with the devices of its own drive,
+    sharing the rows and both channels. The output channel holds the stack's outputs and the stage's, in the
+    order given."""
+    stack_spec, stage_spec = spec.for_stage(role), spec.for_stage("output")
+    stack_found, stage_found = stage_devices(stack_spec), stage_devices(stage_spec)
+    stack = stack_width(stack_spec, topology, stack_found)
+    width = template.slice_width(stack + buffer_width(stage_spec, buffer, stage_found))
     canvas = Canvas(spec.name, width, template.HEIGHT_UM)
     template.rails(canvas)
 
-    frame = shared_rows(canvas, found, middle_nets(topology, output_nets), output_nets,
-                        pins=list(topology.levels), output_pitch=output_pitch)
+    frame = shared_rows(canvas, row_devices(spec.name, stack_found, stage_found), middle_nets(topology, output_nets),
+                        output_nets, pins=list(topology.levels), output_pitch=output_pitch)
     frame.outputs.matched += [topology.outputs, buffer.outputs]
-    draw_stack(frame, spec, topology, 0.0, stack)
-    draw_buffer(frame, spec, buffer, stack, width - stack, "b")
+    draw_stack(replace(frame, found=stack_found), stack_spec, topology, 0.0, stack)
+    draw_buffer(replace(frame, found=stage_found), stage_spec, buffer, stack, width - stack, "b")
     frame.middle.finish()
     frame.outputs.finish()
     return canvas
+
+
+def row_devices(cell: str, *founds: dict) -> dict:
+    """The devices that set the shared rows of stages of different drives: each stage's pairs and tails
+    must span the same height, and the rows make room for the tallest degeneration and load."""
+    first = founds[0]
+    for found in founds[1:]:
+        for device in ("pair", "tail"):
+            if (found[device]["outline"].y0, found[device]["outline"].y1) != \
+                    (first[device]["outline"].y0, first[device]["outline"].y1):
+                raise ValueError(f"{cell}: the stages' {device} devices differ in height, so they cannot share rows")
+    rows = dict(first)
+    for device in ("degen", "load"):
+        rows[device] = max((found[device] for found in founds), key=lambda shape: shape["outline"].y1)
+    return rows
 
 
 def place_pair(frame: Frame, spec, pair: Pair, ring_left: float, pitch: float, y: float, ring_name: str,
@@ -266,7 +290,8 @@ def extend_terminals(frame: Frame, x: float, y: float, collector_side: int) -> t
     canvas, device = frame.canvas, frame.found["pair"]
     c_pin = device["pins"]["C"].moved(x, y)
     b_pin = device["pins"]["B"].moved(x, y)
-    c_x, b_x = x + collector_side * STUB_OFFSET_UM, x - collector_side * STUB_OFFSET_UM
+    c_x = c_pin.x1 + COLLECTOR_CLEAR_UM if collector_side > 0 else c_pin.x0 - COLLECTOR_CLEAR_UM
+    b_x = b_pin.x0 - BASE_CLEAR_UM if collector_side > 0 else b_pin.x1 + BASE_CLEAR_UM
     canvas.rect("Metal1", min(c_x, c_pin.x0) - 0.2, c_pin.y0, max(c_x, c_pin.x1) + 0.2, c_pin.y1)
     canvas.rect("Metal1", min(b_x, b_pin.x0) - 0.2, b_pin.y0, max(b_x, b_pin.x1) + 0.2, b_pin.y1)
     return c_x, c_pin.cy, b_x, b_pin.cy
@@ -282,7 +307,7 @@ def wire_tail(frame: Frame, tail_x: float, tail_y: float):
     via(canvas, 1, tail_x, degen_top.cy, pad_x=0.3)
     canvas.rect("Metal1", degen_low.cx - 0.4, template.RAIL_UM - 0.1, degen_low.cx + 0.4, degen_low.y1)
     tail_b = tail["pins"]["B"].moved(tail_x, tail_y)
-    base_x = tail_x + TAIL_BASE_OFFSET_UM
+    base_x = tail_b.x1 + TAIL_BASE_CLEAR_UM
     canvas.rect("Metal1", tail_b.x1 - 0.1, tail_b.y0, base_x + 0.2, tail_b.y1)
     via(canvas, 1, base_x, tail_b.cy)
     wire(canvas, "Metal2", base_x, tail_b.cy, base_x, template.VB_TRACK.cy, 0.30)

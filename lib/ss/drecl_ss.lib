@@ -210,8 +210,8 @@ library (drecl_ss) {
     }
   }
   cell (drecl_div2_x1) {
-    area : 4515.8400;
-    cell_leakage_power : 13439563.5;
+    area : 6471.3600;
+    cell_leakage_power : 21656323.9;
     pg_pin (VCC) {
       pg_type : primary_power;
       voltage_name : VCC;
@@ -228,16 +228,16 @@ library (drecl_ss) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.02229;
+      capacitance : 0.03768;
       clock : true;
-      min_pulse_width_high : 0.01189;
-      min_pulse_width_low : 0.01870;
+      min_pulse_width_high : 0.01001;
+      min_pulse_width_low : 0.01474;
     }
     pin (CLK_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.02229;
+      capacitance : 0.03768;
     }
     pin (Q) {
       direction : output;
@@ -249,27 +249,27 @@ library (drecl_ss) {
         timing_type : rising_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.02216, 0.02249, 0.02323", \
-            "0.02261, 0.02294, 0.02368", \
-            "0.02331, 0.02364, 0.02436" );
+            "0.01869, 0.01901, 0.01972", \
+            "0.01924, 0.01956, 0.02027", \
+            "0.01958, 0.01989, 0.02057" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01757, 0.01746, 0.01729", \
-            "0.01744, 0.01734, 0.01722", \
-            "0.02176, 0.02169, 0.02162" );
+            "0.01445, 0.01438, 0.01433", \
+            "0.01462, 0.01457, 0.01455", \
+            "0.01980, 0.01977, 0.01975" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.02207, 0.02245, 0.02339", \
-            "0.02234, 0.02273, 0.02366", \
-            "0.02255, 0.02290, 0.02373" );
+            "0.01864, 0.01901, 0.01995", \
+            "0.01902, 0.01939, 0.02028", \
+            "0.01884, 0.01918, 0.01998" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.01494, 0.01485, 0.01476", \
-            "0.01482, 0.01475, 0.01472", \
-            "0.01883, 0.01879, 0.01880" );
+            "0.01239, 0.01234, 0.01239", \
+            "0.01239, 0.01236, 0.01247", \
+            "0.01728, 0.01727, 0.01736" );
         }
       }
       timing () {
@@ -277,27 +277,27 @@ library (drecl_ss) {
         timing_type : falling_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.02216, 0.02249, 0.02323", \
-            "0.02261, 0.02294, 0.02368", \
-            "0.02331, 0.02364, 0.02436" );
+            "0.01869, 0.01901, 0.01972", \
+            "0.01924, 0.01956, 0.02027", \
+            "0.01958, 0.01989, 0.02057" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01757, 0.01746, 0.01729", \
-            "0.01744, 0.01734, 0.01722", \
-            "0.02176, 0.02169, 0.02162" );
+            "0.01445, 0.01438, 0.01433", \
+            "0.01462, 0.01457, 0.01455", \
+            "0.01980, 0.01977, 0.01975" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.02207, 0.02245, 0.02339", \
-            "0.02234, 0.02273, 0.02366", \
-            "0.02255, 0.02290, 0.02373" );
+            "0.01864, 0.01901, 0.01995", \
+            "0.01902, 0.01939, 0.02028", \
+            "0.01884, 0.01918, 0.01998" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.01494, 0.01485, 0.01476", \
-            "0.01482, 0.01475, 0.01472", \
-            "0.01883, 0.01879, 0.01880" );
+            "0.01239, 0.01234, 0.01239", \
+            "0.01239, 0.01236, 0.01247", \
+            "0.01728, 0.01727, 0.01736" );
         }
       }
     }
@@ -311,27 +311,27 @@ library (drecl_ss) {
         timing_type : rising_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.02153, 0.02185, 0.02259", \
-            "0.02185, 0.02218, 0.02292", \
-            "0.02223, 0.02255, 0.02327" );
+            "0.01833, 0.01865, 0.01936", \
+            "0.01874, 0.01906, 0.01977", \
+            "0.01865, 0.01897, 0.01965" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01762, 0.01752, 0.01739", \
-            "0.01744, 0.01736, 0.01726", \
-            "0.02172, 0.02167, 0.02160" );
+            "0.01454, 0.01448, 0.01445", \
+            "0.01469, 0.01464, 0.01463", \
+            "0.01977, 0.01974, 0.01973" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.02236, 0.02273, 0.02365", \
-            "0.02272, 0.02310, 0.02401", \
-            "0.02321, 0.02356, 0.02439" );
+            "0.01900, 0.01936, 0.02027", \
+            "0.01946, 0.01982, 0.02070", \
+            "0.01964, 0.01999, 0.02078" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.01572, 0.01564, 0.01557", \
-            "0.01562, 0.01555, 0.01554", \
-            "0.01938, 0.01934, 0.01935" );
+            "0.01303, 0.01299, 0.01304", \
+            "0.01302, 0.01300, 0.01310", \
+            "0.01770, 0.01769, 0.01778" );
         }
       }
       timing () {
@@ -339,34 +339,34 @@ library (drecl_ss) {
         timing_type : falling_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.02153, 0.02185, 0.02259", \
-            "0.02185, 0.02218, 0.02292", \
-            "0.02223, 0.02255, 0.02327" );
+            "0.01833, 0.01865, 0.01936", \
+            "0.01874, 0.01906, 0.01977", \
+            "0.01865, 0.01897, 0.01965" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01762, 0.01752, 0.01739", \
-            "0.01744, 0.01736, 0.01726", \
-            "0.02172, 0.02167, 0.02160" );
+            "0.01454, 0.01448, 0.01445", \
+            "0.01469, 0.01464, 0.01463", \
+            "0.01977, 0.01974, 0.01973" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.02236, 0.02273, 0.02365", \
-            "0.02272, 0.02310, 0.02401", \
-            "0.02321, 0.02356, 0.02439" );
+            "0.01900, 0.01936, 0.02027", \
+            "0.01946, 0.01982, 0.02070", \
+            "0.01964, 0.01999, 0.02078" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.01572, 0.01564, 0.01557", \
-            "0.01562, 0.01555, 0.01554", \
-            "0.01938, 0.01934, 0.01935" );
+            "0.01303, 0.01299, 0.01304", \
+            "0.01302, 0.01300, 0.01310", \
+            "0.01770, 0.01769, 0.01778" );
         }
       }
     }
   }
   cell (drecl_latch_x1) {
-    area : 2761.9200;
-    cell_leakage_power : 5376056.3;
+    area : 3790.0800;
+    cell_leakage_power : 8363276.5;
     pg_pin (VCC) {
       pg_type : primary_power;
       voltage_name : VCC;
@@ -383,21 +383,21 @@ library (drecl_ss) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00811;
+      capacitance : 0.01516;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
         rise_constraint (drecl_constraint_3x3) {
           values ( \
-            "0.00766, 0.00844, 0.01000", \
-            "0.01039, 0.00922, 0.00922", \
-            "0.01479, 0.01166, 0.01186" );
+            "0.00844, 0.00922, 0.01146", \
+            "0.01166, 0.01029, 0.01137", \
+            "0.01635, 0.01283, 0.01264" );
         }
         fall_constraint (drecl_constraint_3x3) {
           values ( \
-            "0.00873, 0.00961, 0.01127", \
-            "0.01146, 0.01039, 0.00990", \
-            "0.01449, 0.01195, 0.01195" );
+            "0.00941, 0.01020, 0.01215", \
+            "0.01225, 0.01156, 0.01137", \
+            "0.01605, 0.01293, 0.01264" );
         }
       }
       timing () {
@@ -405,15 +405,15 @@ library (drecl_ss) {
         timing_type : hold_falling;
         rise_constraint (drecl_constraint_3x3) {
           values ( \
-            "-0.00143, -0.00143, 0.00063", \
-            "-0.00006, -0.00035, 0.00121", \
-            "0.00150, 0.00150, -0.00064" );
+            "-0.00299, -0.00328, -0.00260", \
+            "-0.00182, -0.00201, -0.00172", \
+            "-0.00123, -0.00113, -0.00309" );
         }
         fall_constraint (drecl_constraint_3x3) {
           values ( \
-            "0.00121, 0.00023, 0.00189", \
-            "0.00209, 0.00072, 0.00199", \
-            "0.00355, 0.00238, -0.00045" );
+            "-0.00025, -0.00211, -0.00182", \
+            "0.00023, -0.00123, -0.00123", \
+            "-0.00074, -0.00074, -0.00289" );
         }
       }
     }
@@ -421,21 +421,21 @@ library (drecl_ss) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00811;
+      capacitance : 0.01516;
     }
     pin (CLK) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00844;
+      capacitance : 0.01512;
       clock : true;
-      min_pulse_width_high : 0.01085;
+      min_pulse_width_high : 0.01210;
     }
     pin (CLK_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00844;
+      capacitance : 0.01512;
     }
     pin (Q) {
       direction : output;
@@ -449,27 +449,27 @@ library (drecl_ss) {
         sdf_cond : "CLK == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01270, 0.01365, 0.01570", \
-            "0.01448, 0.01534, 0.01724", \
-            "0.01736, 0.01838, 0.02051" );
+            "0.01350, 0.01412, 0.01548", \
+            "0.01517, 0.01575, 0.01700", \
+            "0.01834, 0.01900, 0.02040" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01159, 0.01242, 0.01480", \
-            "0.01124, 0.01207, 0.01456", \
-            "0.01546, 0.01626, 0.01843" );
+            "0.01237, 0.01283, 0.01407", \
+            "0.01166, 0.01209, 0.01341", \
+            "0.01489, 0.01540, 0.01674" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01351, 0.01447, 0.01642", \
-            "0.01482, 0.01574, 0.01763", \
-            "0.01740, 0.01845, 0.02060" );
+            "0.01453, 0.01518, 0.01653", \
+            "0.01572, 0.01634, 0.01764", \
+            "0.01846, 0.01914, 0.02058" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00700, 0.00801, 0.01065", \
-            "0.00742, 0.00831, 0.01076", \
-            "0.01258, 0.01319, 0.01493" );
+            "0.00703, 0.00764, 0.00919", \
+            "0.00719, 0.00774, 0.00919", \
+            "0.01157, 0.01195, 0.01298" );
         }
       }
       timing () {
@@ -479,27 +479,27 @@ library (drecl_ss) {
         sdf_cond : "CLK == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01270, 0.01365, 0.01570", \
-            "0.01448, 0.01534, 0.01724", \
-            "0.01736, 0.01838, 0.02051" );
+            "0.01350, 0.01412, 0.01548", \
+            "0.01517, 0.01575, 0.01700", \
+            "0.01834, 0.01900, 0.02040" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01159, 0.01242, 0.01480", \
-            "0.01124, 0.01207, 0.01456", \
-            "0.01546, 0.01626, 0.01843" );
+            "0.01237, 0.01283, 0.01407", \
+            "0.01166, 0.01209, 0.01341", \
+            "0.01489, 0.01540, 0.01674" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01351, 0.01447, 0.01642", \
-            "0.01482, 0.01574, 0.01763", \
-            "0.01740, 0.01845, 0.02060" );
+            "0.01453, 0.01518, 0.01653", \
+            "0.01572, 0.01634, 0.01764", \
+            "0.01846, 0.01914, 0.02058" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00700, 0.00801, 0.01065", \
-            "0.00742, 0.00831, 0.01076", \
-            "0.01258, 0.01319, 0.01493" );
+            "0.00703, 0.00764, 0.00919", \
+            "0.00719, 0.00774, 0.00919", \
+            "0.01157, 0.01195, 0.01298" );
         }
       }
       timing () {
@@ -507,27 +507,27 @@ library (drecl_ss) {
         timing_type : rising_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01667, 0.01763, 0.01969", \
-            "0.01701, 0.01792, 0.01988", \
-            "0.01638, 0.01731, 0.01924" );
+            "0.01788, 0.01850, 0.01987", \
+            "0.01813, 0.01873, 0.02005", \
+            "0.01809, 0.01871, 0.02001" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01108, 0.01194, 0.01450", \
-            "0.01071, 0.01161, 0.01421", \
-            "0.01279, 0.01362, 0.01596" );
+            "0.01170, 0.01216, 0.01352", \
+            "0.01109, 0.01160, 0.01305", \
+            "0.01294, 0.01343, 0.01479" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01695, 0.01789, 0.01983", \
-            "0.01704, 0.01795, 0.01983", \
-            "0.01595, 0.01689, 0.01879" );
+            "0.01832, 0.01896, 0.02030", \
+            "0.01837, 0.01899, 0.02029", \
+            "0.01787, 0.01850, 0.01982" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00713, 0.00809, 0.01064", \
-            "0.00715, 0.00803, 0.01043", \
-            "0.00967, 0.01026, 0.01202" );
+            "0.00722, 0.00780, 0.00928", \
+            "0.00707, 0.00762, 0.00903", \
+            "0.00929, 0.00965, 0.01066" );
         }
       }
       timing () {
@@ -535,27 +535,27 @@ library (drecl_ss) {
         timing_type : falling_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01667, 0.01763, 0.01969", \
-            "0.01701, 0.01792, 0.01988", \
-            "0.01638, 0.01731, 0.01924" );
+            "0.01788, 0.01850, 0.01987", \
+            "0.01813, 0.01873, 0.02005", \
+            "0.01809, 0.01871, 0.02001" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01108, 0.01194, 0.01450", \
-            "0.01071, 0.01161, 0.01421", \
-            "0.01279, 0.01362, 0.01596" );
+            "0.01170, 0.01216, 0.01352", \
+            "0.01109, 0.01160, 0.01305", \
+            "0.01294, 0.01343, 0.01479" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01695, 0.01789, 0.01983", \
-            "0.01704, 0.01795, 0.01983", \
-            "0.01595, 0.01689, 0.01879" );
+            "0.01832, 0.01896, 0.02030", \
+            "0.01837, 0.01899, 0.02029", \
+            "0.01787, 0.01850, 0.01982" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00713, 0.00809, 0.01064", \
-            "0.00715, 0.00803, 0.01043", \
-            "0.00967, 0.01026, 0.01202" );
+            "0.00722, 0.00780, 0.00928", \
+            "0.00707, 0.00762, 0.00903", \
+            "0.00929, 0.00965, 0.01066" );
         }
       }
     }
@@ -571,27 +571,27 @@ library (drecl_ss) {
         sdf_cond : "CLK == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01267, 0.01362, 0.01568", \
-            "0.01446, 0.01533, 0.01722", \
-            "0.01736, 0.01838, 0.02050" );
+            "0.01348, 0.01410, 0.01546", \
+            "0.01516, 0.01573, 0.01699", \
+            "0.01833, 0.01899, 0.02040" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01159, 0.01242, 0.01480", \
-            "0.01125, 0.01208, 0.01456", \
-            "0.01546, 0.01626, 0.01843" );
+            "0.01237, 0.01283, 0.01408", \
+            "0.01166, 0.01209, 0.01340", \
+            "0.01489, 0.01540, 0.01673" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01353, 0.01449, 0.01644", \
-            "0.01484, 0.01575, 0.01764", \
-            "0.01741, 0.01845, 0.02060" );
+            "0.01454, 0.01519, 0.01654", \
+            "0.01574, 0.01636, 0.01765", \
+            "0.01847, 0.01915, 0.02059" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00701, 0.00802, 0.01066", \
-            "0.00742, 0.00832, 0.01076", \
-            "0.01257, 0.01319, 0.01493" );
+            "0.00704, 0.00764, 0.00919", \
+            "0.00719, 0.00774, 0.00919", \
+            "0.01157, 0.01195, 0.01298" );
         }
       }
       timing () {
@@ -601,27 +601,27 @@ library (drecl_ss) {
         sdf_cond : "CLK == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01267, 0.01362, 0.01568", \
-            "0.01446, 0.01533, 0.01722", \
-            "0.01736, 0.01838, 0.02050" );
+            "0.01348, 0.01410, 0.01546", \
+            "0.01516, 0.01573, 0.01699", \
+            "0.01833, 0.01899, 0.02040" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01159, 0.01242, 0.01480", \
-            "0.01125, 0.01208, 0.01456", \
-            "0.01546, 0.01626, 0.01843" );
+            "0.01237, 0.01283, 0.01408", \
+            "0.01166, 0.01209, 0.01340", \
+            "0.01489, 0.01540, 0.01673" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01353, 0.01449, 0.01644", \
-            "0.01484, 0.01575, 0.01764", \
-            "0.01741, 0.01845, 0.02060" );
+            "0.01454, 0.01519, 0.01654", \
+            "0.01574, 0.01636, 0.01765", \
+            "0.01847, 0.01915, 0.02059" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00701, 0.00802, 0.01066", \
-            "0.00742, 0.00832, 0.01076", \
-            "0.01257, 0.01319, 0.01493" );
+            "0.00704, 0.00764, 0.00919", \
+            "0.00719, 0.00774, 0.00919", \
+            "0.01157, 0.01195, 0.01298" );
         }
       }
       timing () {
@@ -629,27 +629,27 @@ library (drecl_ss) {
         timing_type : rising_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01628, 0.01723, 0.01928", \
-            "0.01662, 0.01753, 0.01948", \
-            "0.01583, 0.01676, 0.01870" );
+            "0.01753, 0.01815, 0.01952", \
+            "0.01781, 0.01841, 0.01972", \
+            "0.01766, 0.01827, 0.01958" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01065, 0.01155, 0.01419", \
-            "0.01044, 0.01136, 0.01400", \
-            "0.01285, 0.01365, 0.01595" );
+            "0.01132, 0.01180, 0.01321", \
+            "0.01082, 0.01134, 0.01282", \
+            "0.01294, 0.01343, 0.01477" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01734, 0.01830, 0.02027", \
-            "0.01743, 0.01836, 0.02025", \
-            "0.01648, 0.01742, 0.01933" );
+            "0.01866, 0.01931, 0.02067", \
+            "0.01870, 0.01933, 0.02064", \
+            "0.01829, 0.01892, 0.02023" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00734, 0.00831, 0.01088", \
-            "0.00729, 0.00819, 0.01062", \
-            "0.00959, 0.01021, 0.01204" );
+            "0.00739, 0.00797, 0.00946", \
+            "0.00720, 0.00775, 0.00919", \
+            "0.00925, 0.00962, 0.01066" );
         }
       }
       timing () {
@@ -657,27 +657,27 @@ library (drecl_ss) {
         timing_type : falling_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01628, 0.01723, 0.01928", \
-            "0.01662, 0.01753, 0.01948", \
-            "0.01583, 0.01676, 0.01870" );
+            "0.01753, 0.01815, 0.01952", \
+            "0.01781, 0.01841, 0.01972", \
+            "0.01766, 0.01827, 0.01958" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01065, 0.01155, 0.01419", \
-            "0.01044, 0.01136, 0.01400", \
-            "0.01285, 0.01365, 0.01595" );
+            "0.01132, 0.01180, 0.01321", \
+            "0.01082, 0.01134, 0.01282", \
+            "0.01294, 0.01343, 0.01477" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01734, 0.01830, 0.02027", \
-            "0.01743, 0.01836, 0.02025", \
-            "0.01648, 0.01742, 0.01933" );
+            "0.01866, 0.01931, 0.02067", \
+            "0.01870, 0.01933, 0.02064", \
+            "0.01829, 0.01892, 0.02023" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00734, 0.00831, 0.01088", \
-            "0.00729, 0.00819, 0.01062", \
-            "0.00959, 0.01021, 0.01204" );
+            "0.00739, 0.00797, 0.00946", \
+            "0.00720, 0.00775, 0.00919", \
+            "0.00925, 0.00962, 0.01066" );
         }
       }
     }

@@ -210,8 +210,8 @@ library (drecl_tt) {
     }
   }
   cell (drecl_div2_x1) {
-    area : 4515.8400;
-    cell_leakage_power : 16393387.3;
+    area : 6471.3600;
+    cell_leakage_power : 26211648.4;
     pg_pin (VCC) {
       pg_type : primary_power;
       voltage_name : VCC;
@@ -228,16 +228,16 @@ library (drecl_tt) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.02063;
+      capacitance : 0.03441;
       clock : true;
-      min_pulse_width_high : 0.01154;
-      min_pulse_width_low : 0.01495;
+      min_pulse_width_high : 0.00883;
+      min_pulse_width_low : 0.01168;
     }
     pin (CLK_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.02063;
+      capacitance : 0.03441;
     }
     pin (Q) {
       direction : output;
@@ -249,27 +249,27 @@ library (drecl_tt) {
         timing_type : rising_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01810, 0.01836, 0.01893", \
-            "0.01864, 0.01890, 0.01948", \
-            "0.01936, 0.01961, 0.02017" );
+            "0.01526, 0.01551, 0.01606", \
+            "0.01591, 0.01615, 0.01670", \
+            "0.01631, 0.01656, 0.01708" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01373, 0.01365, 0.01351", \
-            "0.01364, 0.01357, 0.01348", \
-            "0.01776, 0.01771, 0.01766" );
+            "0.01116, 0.01111, 0.01106", \
+            "0.01141, 0.01136, 0.01134", \
+            "0.01604, 0.01601, 0.01600" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01797, 0.01826, 0.01902", \
-            "0.01833, 0.01863, 0.01937", \
-            "0.01846, 0.01873, 0.01937" );
+            "0.01517, 0.01547, 0.01624", \
+            "0.01562, 0.01591, 0.01662", \
+            "0.01543, 0.01569, 0.01631" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.01145, 0.01136, 0.01129", \
-            "0.01147, 0.01141, 0.01139", \
-            "0.01542, 0.01540, 0.01541" );
+            "0.00931, 0.00926, 0.00930", \
+            "0.00953, 0.00951, 0.00960", \
+            "0.01404, 0.01404, 0.01411" );
         }
       }
       timing () {
@@ -277,27 +277,27 @@ library (drecl_tt) {
         timing_type : falling_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01810, 0.01836, 0.01893", \
-            "0.01864, 0.01890, 0.01948", \
-            "0.01936, 0.01961, 0.02017" );
+            "0.01526, 0.01551, 0.01606", \
+            "0.01591, 0.01615, 0.01670", \
+            "0.01631, 0.01656, 0.01708" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01373, 0.01365, 0.01351", \
-            "0.01364, 0.01357, 0.01348", \
-            "0.01776, 0.01771, 0.01766" );
+            "0.01116, 0.01111, 0.01106", \
+            "0.01141, 0.01136, 0.01134", \
+            "0.01604, 0.01601, 0.01600" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01797, 0.01826, 0.01902", \
-            "0.01833, 0.01863, 0.01937", \
-            "0.01846, 0.01873, 0.01937" );
+            "0.01517, 0.01547, 0.01624", \
+            "0.01562, 0.01591, 0.01662", \
+            "0.01543, 0.01569, 0.01631" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.01145, 0.01136, 0.01129", \
-            "0.01147, 0.01141, 0.01139", \
-            "0.01542, 0.01540, 0.01541" );
+            "0.00931, 0.00926, 0.00930", \
+            "0.00953, 0.00951, 0.00960", \
+            "0.01404, 0.01404, 0.01411" );
         }
       }
     }
@@ -311,27 +311,27 @@ library (drecl_tt) {
         timing_type : rising_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01750, 0.01776, 0.01833", \
-            "0.01793, 0.01819, 0.01877", \
-            "0.01822, 0.01847, 0.01903" );
+            "0.01492, 0.01517, 0.01571", \
+            "0.01544, 0.01569, 0.01623", \
+            "0.01531, 0.01556, 0.01609" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01383, 0.01375, 0.01364", \
-            "0.01368, 0.01362, 0.01354", \
-            "0.01770, 0.01766, 0.01761" );
+            "0.01130, 0.01125, 0.01122", \
+            "0.01149, 0.01145, 0.01144", \
+            "0.01597, 0.01595, 0.01594" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01828, 0.01857, 0.01931", \
-            "0.01873, 0.01903, 0.01975", \
-            "0.01925, 0.01953, 0.02017" );
+            "0.01554, 0.01583, 0.01657", \
+            "0.01608, 0.01636, 0.01706", \
+            "0.01635, 0.01662, 0.01723" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.01212, 0.01205, 0.01200", \
-            "0.01214, 0.01209, 0.01207", \
-            "0.01590, 0.01588, 0.01588" );
+            "0.00985, 0.00982, 0.00987", \
+            "0.01005, 0.01002, 0.01011", \
+            "0.01442, 0.01442, 0.01448" );
         }
       }
       timing () {
@@ -339,34 +339,34 @@ library (drecl_tt) {
         timing_type : falling_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01750, 0.01776, 0.01833", \
-            "0.01793, 0.01819, 0.01877", \
-            "0.01822, 0.01847, 0.01903" );
+            "0.01492, 0.01517, 0.01571", \
+            "0.01544, 0.01569, 0.01623", \
+            "0.01531, 0.01556, 0.01609" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01383, 0.01375, 0.01364", \
-            "0.01368, 0.01362, 0.01354", \
-            "0.01770, 0.01766, 0.01761" );
+            "0.01130, 0.01125, 0.01122", \
+            "0.01149, 0.01145, 0.01144", \
+            "0.01597, 0.01595, 0.01594" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01828, 0.01857, 0.01931", \
-            "0.01873, 0.01903, 0.01975", \
-            "0.01925, 0.01953, 0.02017" );
+            "0.01554, 0.01583, 0.01657", \
+            "0.01608, 0.01636, 0.01706", \
+            "0.01635, 0.01662, 0.01723" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.01212, 0.01205, 0.01200", \
-            "0.01214, 0.01209, 0.01207", \
-            "0.01590, 0.01588, 0.01588" );
+            "0.00985, 0.00982, 0.00987", \
+            "0.01005, 0.01002, 0.01011", \
+            "0.01442, 0.01442, 0.01448" );
         }
       }
     }
   }
   cell (drecl_latch_x1) {
-    area : 2761.9200;
-    cell_leakage_power : 6523582.8;
+    area : 3790.0800;
+    cell_leakage_power : 10055541.1;
     pg_pin (VCC) {
       pg_type : primary_power;
       voltage_name : VCC;
@@ -383,21 +383,21 @@ library (drecl_tt) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00731;
+      capacitance : 0.01361;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
         rise_constraint (drecl_constraint_3x3) {
           values ( \
-            "0.00717, 0.00795, 0.00883", \
-            "0.00941, 0.00824, 0.00736", \
-            "0.01391, 0.01107, 0.01146" );
+            "0.00775, 0.00863, 0.01049", \
+            "0.01059, 0.00932, 0.00932", \
+            "0.01527, 0.01146, 0.01156" );
         }
         fall_constraint (drecl_constraint_3x3) {
           values ( \
-            "0.00736, 0.00814, 0.00912", \
-            "0.00961, 0.00814, 0.00746", \
-            "0.01215, 0.01088, 0.01137" );
+            "0.00795, 0.00873, 0.01000", \
+            "0.01049, 0.00941, 0.00873", \
+            "0.01361, 0.01107, 0.01146" );
         }
       }
       timing () {
@@ -405,15 +405,15 @@ library (drecl_tt) {
         timing_type : hold_falling;
         rise_constraint (drecl_constraint_3x3) {
           values ( \
-            "-0.00162, -0.00182, 0.00014", \
-            "-0.00064, -0.00104, 0.00023", \
-            "0.00043, 0.00004, -0.00250" );
+            "-0.00299, -0.00338, -0.00279", \
+            "-0.00201, -0.00240, -0.00221", \
+            "-0.00211, -0.00230, -0.00455" );
         }
         fall_constraint (drecl_constraint_3x3) {
           values ( \
-            "0.00092, -0.00035, 0.00102", \
-            "0.00150, -0.00035, 0.00072", \
-            "0.00404, 0.00063, -0.00250" );
+            "-0.00055, -0.00260, -0.00230", \
+            "-0.00045, -0.00201, -0.00201", \
+            "-0.00182, -0.00211, -0.00445" );
         }
       }
     }
@@ -421,21 +421,21 @@ library (drecl_tt) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00731;
+      capacitance : 0.01361;
     }
     pin (CLK) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00760;
+      capacitance : 0.01349;
       clock : true;
-      min_pulse_width_high : 0.00939;
+      min_pulse_width_high : 0.01050;
     }
     pin (CLK_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.00760;
+      capacitance : 0.01349;
     }
     pin (Q) {
       direction : output;
@@ -449,27 +449,27 @@ library (drecl_tt) {
         sdf_cond : "CLK == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01053, 0.01131, 0.01305", \
-            "0.01241, 0.01316, 0.01479", \
-            "0.01500, 0.01591, 0.01778" );
+            "0.01115, 0.01166, 0.01281", \
+            "0.01299, 0.01348, 0.01455", \
+            "0.01577, 0.01636, 0.01760" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00927, 0.00999, 0.01221", \
-            "0.00874, 0.00958, 0.01205", \
-            "0.01215, 0.01293, 0.01507" );
+            "0.00987, 0.01028, 0.01144", \
+            "0.00903, 0.00946, 0.01078", \
+            "0.01152, 0.01203, 0.01336" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01114, 0.01195, 0.01361", \
-            "0.01259, 0.01338, 0.01501", \
-            "0.01500, 0.01593, 0.01784" );
+            "0.01192, 0.01248, 0.01363", \
+            "0.01328, 0.01382, 0.01494", \
+            "0.01581, 0.01642, 0.01771" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00523, 0.00615, 0.00861", \
-            "0.00575, 0.00653, 0.00878", \
-            "0.01016, 0.01073, 0.01237" );
+            "0.00519, 0.00574, 0.00719", \
+            "0.00546, 0.00595, 0.00727", \
+            "0.00924, 0.00960, 0.01057" );
         }
       }
       timing () {
@@ -479,27 +479,27 @@ library (drecl_tt) {
         sdf_cond : "CLK == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01053, 0.01131, 0.01305", \
-            "0.01241, 0.01316, 0.01479", \
-            "0.01500, 0.01591, 0.01778" );
+            "0.01115, 0.01166, 0.01281", \
+            "0.01299, 0.01348, 0.01455", \
+            "0.01577, 0.01636, 0.01760" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00927, 0.00999, 0.01221", \
-            "0.00874, 0.00958, 0.01205", \
-            "0.01215, 0.01293, 0.01507" );
+            "0.00987, 0.01028, 0.01144", \
+            "0.00903, 0.00946, 0.01078", \
+            "0.01152, 0.01203, 0.01336" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01114, 0.01195, 0.01361", \
-            "0.01259, 0.01338, 0.01501", \
-            "0.01500, 0.01593, 0.01784" );
+            "0.01192, 0.01248, 0.01363", \
+            "0.01328, 0.01382, 0.01494", \
+            "0.01581, 0.01642, 0.01771" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00523, 0.00615, 0.00861", \
-            "0.00575, 0.00653, 0.00878", \
-            "0.01016, 0.01073, 0.01237" );
+            "0.00519, 0.00574, 0.00719", \
+            "0.00546, 0.00595, 0.00727", \
+            "0.00924, 0.00960, 0.01057" );
         }
       }
       timing () {
@@ -507,27 +507,27 @@ library (drecl_tt) {
         timing_type : rising_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01344, 0.01424, 0.01599", \
-            "0.01386, 0.01463, 0.01630", \
-            "0.01299, 0.01378, 0.01543" );
+            "0.01437, 0.01489, 0.01605", \
+            "0.01478, 0.01528, 0.01639", \
+            "0.01445, 0.01497, 0.01608" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00886, 0.00961, 0.01201", \
-            "0.00861, 0.00942, 0.01189", \
-            "0.00962, 0.01049, 0.01291" );
+            "0.00939, 0.00978, 0.01099", \
+            "0.00891, 0.00932, 0.01067", \
+            "0.00965, 0.01019, 0.01164" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01361, 0.01441, 0.01607", \
-            "0.01374, 0.01453, 0.01613", \
-            "0.01249, 0.01329, 0.01491" );
+            "0.01468, 0.01523, 0.01638", \
+            "0.01483, 0.01536, 0.01647", \
+            "0.01413, 0.01467, 0.01579" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00526, 0.00616, 0.00859", \
-            "0.00545, 0.00623, 0.00847", \
-            "0.00745, 0.00797, 0.00964" );
+            "0.00527, 0.00581, 0.00723", \
+            "0.00527, 0.00576, 0.00708", \
+            "0.00710, 0.00743, 0.00837" );
         }
       }
       timing () {
@@ -535,27 +535,27 @@ library (drecl_tt) {
         timing_type : falling_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01344, 0.01424, 0.01599", \
-            "0.01386, 0.01463, 0.01630", \
-            "0.01299, 0.01378, 0.01543" );
+            "0.01437, 0.01489, 0.01605", \
+            "0.01478, 0.01528, 0.01639", \
+            "0.01445, 0.01497, 0.01608" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00886, 0.00961, 0.01201", \
-            "0.00861, 0.00942, 0.01189", \
-            "0.00962, 0.01049, 0.01291" );
+            "0.00939, 0.00978, 0.01099", \
+            "0.00891, 0.00932, 0.01067", \
+            "0.00965, 0.01019, 0.01164" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01361, 0.01441, 0.01607", \
-            "0.01374, 0.01453, 0.01613", \
-            "0.01249, 0.01329, 0.01491" );
+            "0.01468, 0.01523, 0.01638", \
+            "0.01483, 0.01536, 0.01647", \
+            "0.01413, 0.01467, 0.01579" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00526, 0.00616, 0.00859", \
-            "0.00545, 0.00623, 0.00847", \
-            "0.00745, 0.00797, 0.00964" );
+            "0.00527, 0.00581, 0.00723", \
+            "0.00527, 0.00576, 0.00708", \
+            "0.00710, 0.00743, 0.00837" );
         }
       }
     }
@@ -571,27 +571,27 @@ library (drecl_tt) {
         sdf_cond : "CLK == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01050, 0.01129, 0.01303", \
-            "0.01240, 0.01315, 0.01478", \
-            "0.01499, 0.01590, 0.01778" );
+            "0.01114, 0.01164, 0.01279", \
+            "0.01298, 0.01347, 0.01454", \
+            "0.01576, 0.01635, 0.01760" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00927, 0.00999, 0.01221", \
-            "0.00875, 0.00959, 0.01205", \
-            "0.01215, 0.01294, 0.01507" );
+            "0.00987, 0.01029, 0.01145", \
+            "0.00903, 0.00946, 0.01078", \
+            "0.01152, 0.01203, 0.01336" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01115, 0.01197, 0.01363", \
-            "0.01260, 0.01339, 0.01502", \
-            "0.01500, 0.01593, 0.01784" );
+            "0.01193, 0.01249, 0.01365", \
+            "0.01329, 0.01383, 0.01495", \
+            "0.01582, 0.01643, 0.01771" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00523, 0.00615, 0.00861", \
-            "0.00575, 0.00653, 0.00878", \
-            "0.01016, 0.01073, 0.01237" );
+            "0.00519, 0.00575, 0.00719", \
+            "0.00546, 0.00595, 0.00728", \
+            "0.00924, 0.00960, 0.01057" );
         }
       }
       timing () {
@@ -601,27 +601,27 @@ library (drecl_tt) {
         sdf_cond : "CLK == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01050, 0.01129, 0.01303", \
-            "0.01240, 0.01315, 0.01478", \
-            "0.01499, 0.01590, 0.01778" );
+            "0.01114, 0.01164, 0.01279", \
+            "0.01298, 0.01347, 0.01454", \
+            "0.01576, 0.01635, 0.01760" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00927, 0.00999, 0.01221", \
-            "0.00875, 0.00959, 0.01205", \
-            "0.01215, 0.01294, 0.01507" );
+            "0.00987, 0.01029, 0.01145", \
+            "0.00903, 0.00946, 0.01078", \
+            "0.01152, 0.01203, 0.01336" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01115, 0.01197, 0.01363", \
-            "0.01260, 0.01339, 0.01502", \
-            "0.01500, 0.01593, 0.01784" );
+            "0.01193, 0.01249, 0.01365", \
+            "0.01329, 0.01383, 0.01495", \
+            "0.01582, 0.01643, 0.01771" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00523, 0.00615, 0.00861", \
-            "0.00575, 0.00653, 0.00878", \
-            "0.01016, 0.01073, 0.01237" );
+            "0.00519, 0.00575, 0.00719", \
+            "0.00546, 0.00595, 0.00728", \
+            "0.00924, 0.00960, 0.01057" );
         }
       }
       timing () {
@@ -629,27 +629,27 @@ library (drecl_tt) {
         timing_type : rising_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01306, 0.01386, 0.01561", \
-            "0.01348, 0.01424, 0.01592", \
-            "0.01245, 0.01324, 0.01490" );
+            "0.01404, 0.01457, 0.01573", \
+            "0.01446, 0.01497, 0.01608", \
+            "0.01403, 0.01456, 0.01568" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00846, 0.00927, 0.01178", \
-            "0.00843, 0.00925, 0.01178", \
-            "0.00979, 0.01063, 0.01299" );
+            "0.00904, 0.00945, 0.01074", \
+            "0.00870, 0.00913, 0.01051", \
+            "0.00975, 0.01028, 0.01171" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01397, 0.01480, 0.01648", \
-            "0.01412, 0.01491, 0.01653", \
-            "0.01300, 0.01380, 0.01542" );
+            "0.01500, 0.01556, 0.01672", \
+            "0.01514, 0.01568, 0.01680", \
+            "0.01452, 0.01506, 0.01618" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00542, 0.00633, 0.00878", \
-            "0.00554, 0.00633, 0.00860", \
-            "0.00730, 0.00786, 0.00961" );
+            "0.00539, 0.00594, 0.00737", \
+            "0.00535, 0.00585, 0.00718", \
+            "0.00701, 0.00735, 0.00832" );
         }
       }
       timing () {
@@ -657,27 +657,27 @@ library (drecl_tt) {
         timing_type : falling_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01306, 0.01386, 0.01561", \
-            "0.01348, 0.01424, 0.01592", \
-            "0.01245, 0.01324, 0.01490" );
+            "0.01404, 0.01457, 0.01573", \
+            "0.01446, 0.01497, 0.01608", \
+            "0.01403, 0.01456, 0.01568" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00846, 0.00927, 0.01178", \
-            "0.00843, 0.00925, 0.01178", \
-            "0.00979, 0.01063, 0.01299" );
+            "0.00904, 0.00945, 0.01074", \
+            "0.00870, 0.00913, 0.01051", \
+            "0.00975, 0.01028, 0.01171" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01397, 0.01480, 0.01648", \
-            "0.01412, 0.01491, 0.01653", \
-            "0.01300, 0.01380, 0.01542" );
+            "0.01500, 0.01556, 0.01672", \
+            "0.01514, 0.01568, 0.01680", \
+            "0.01452, 0.01506, 0.01618" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00542, 0.00633, 0.00878", \
-            "0.00554, 0.00633, 0.00860", \
-            "0.00730, 0.00786, 0.00961" );
+            "0.00539, 0.00594, 0.00737", \
+            "0.00535, 0.00585, 0.00718", \
+            "0.00701, 0.00735, 0.00832" );
         }
       }
     }

@@ -1,6 +1,6 @@
 # drecl
 
-drecl generates upset-hardened SiGe current-mode logic cells for IHP SG13G2. Each cell is described by one YAML specification in `cells/`, from which drecl writes the schematic (CDL), the layout (gdsfactory source and GDS), a row-cell abstract (LEF), a Liberty file per corner and a Verilog model. The cells are built from the kit's own npn13G2, rppd and ptap1 PCells. Each is a whole number of sites of the project's own site, drecl_site (0.48 um by 42.00 um, `lef/drecl_site.lef`), so the cells abut in rows with common VCC, VEE and bias rails and route in a placed block.
+drecl generates upset-hardened SiGe current-mode logic cells for IHP SG13G2. Each cell is described by one YAML specification in `cells/`, from which drecl writes the schematic (CDL), the layout (gdsfactory source and GDS), a row-cell abstract (LEF), a Liberty file per corner and a Verilog model. The cells are built from the kit's own npn13G2, rppd and ptap1 PCells. Each is a whole number of sites of the project's own site, drecl_site (0.48 um by 42.00 um, `lef/drecl_site.lef`), so the cells abut in rows with common VCC, VEE and bias rails and route in a placed block. A specification may list the cell's stages, each with its role (logic, storage or output), tail current and Nx, so that a stage runs at a drive of its own; the latch and the divide-by-2 use it for their hardened storage.
 
 ## 1. Set-up
 
