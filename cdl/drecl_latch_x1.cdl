@@ -14,11 +14,11 @@ QCN E1 CLK_N T_QCN VEE npn13G2 le=0.9u we=0.07u Nx=2
 XRD_QCN T_QCN T VEE rppd w=3u l=0.5u b=0
 QT T VB ET VEE npn13G2 le=0.9u we=0.07u Nx=2
 XRE ET VEE VEE rppd w=2u l=2.31u b=0
-XRL_Q VCC Q VEE rppd w=2u l=1.28u b=0
-XRL_Q_N VCC Q_N VEE rppd w=2u l=1.28u b=0
+XRL_Q VCC Q VEE rppd w=2u l=0.89u b=0
+XRL_Q_N VCC Q_N VEE rppd w=2u l=0.89u b=0
 QB Q_N QI BE VEE npn13G2 le=0.9u we=0.07u Nx=2
 QBN Q QI_N BE VEE npn13G2 le=0.9u we=0.07u Nx=2
 QBD BE BE BT VEE npn13G2 le=0.9u we=0.07u Nx=2
 QBT BT VB BS VEE npn13G2 le=0.9u we=0.07u Nx=2
-XRBE BS VEE VEE rppd w=2u l=2.31u b=0
+XRBE BS VEE VEE rppd w=2u l=1.66u b=0
 .ENDS drecl_latch_x1

@@ -1017,5 +1017,5 @@ def test_tails_and_stages_that_do_not_pair_up_fail():
 
 
 def test_every_tail_of_a_hardened_cell_takes_its_stage_current():
-    assert frame.tail_specified(frame.Cell("drecl_latch_x1")) == [1.5, 1.5]
+    assert frame.tail_specified(frame.Cell("drecl_latch_x1")) == [1.5, 2.0]
     assert frame.tail_specified(frame.Cell("drecl_div2_x1")) == [2.0, 2.0, 2.0]

@@ -49,15 +49,16 @@ def assert_stopped(result: subprocess.CompletedProcess, inputs: Path, *messages:
 # failed steps
 # ------------------------------------------------------------------------------
 def test_placement_over_full_core_stops(inputs):
-    # two rows of 213.12 um (two strap pitches) hold 426.24 um of the block's 508.32 um of cells, the divider
+    # two rows of 213.12 um (two strap pitches) hold 426.24 um of the block's 512.16 um of cells, the divider
     # (154.08 um) included
     result = flow(inputs, BLOCK_CORE_WIDTH=213.12)
     assert_stopped(result, inputs, r"\[ERROR GPL-0301\] Utilization [0-9.]+ % exceeds 100%")
 
 
 def test_route_with_violations_left_stops(inputs):
-    # A single pass of the detailed router leaves violations for later passes.
-    result = flow(inputs, BLOCK_ROUTE_PASSES=1)
+    # A single pass of the detailed router leaves violations for later passes on a core narrower than the
+    # block's own (355.2 um against 374.4 um), where the wide cells leave the router less room.
+    result = flow(inputs, BLOCK_ROUTE_PASSES=1, BLOCK_CORE_WIDTH=355.2)
     assert_stopped(result, inputs, r"Number of violations = [1-9][0-9]*\.",
                    r"detailed_route left [1-9][0-9]* violations")
 

@@ -80,7 +80,7 @@ def test_bias_current_from_its_resistors_by_hand():
 def test_supply_current_of_each_topology():
     currents = {name: rails.supply_ma(load_spec(ROOT / "cells" / f"{name}.yaml"))
                 for name in ("drecl_buf_x1", "drecl_mux2_x1", "drecl_latch_x1", "drecl_div2_x1")}
-    assert currents == pytest.approx({"drecl_buf_x1": 1.0, "drecl_mux2_x1": 2.0, "drecl_latch_x1": 3.0,
+    assert currents == pytest.approx({"drecl_buf_x1": 1.0, "drecl_mux2_x1": 2.0, "drecl_latch_x1": 3.5,
                                       "drecl_div2_x1": 8.0})
 
 

@@ -19,16 +19,16 @@ module drecl_latch_x1 (D, D_N, CLK, CLK_N, Q, Q_N, VB, VCC, VEE);
   assign Q_N = IQN;
 
   specify
-    if (CLK) (D => Q) = (13.5, 13.8);
-    if (CLK) (D_N => Q) = (13.5, 13.8);
-    (posedge CLK => (Q : D)) = (15.3, 15.4);
-    (negedge CLK_N => (Q : D)) = (15.3, 15.4);
-    if (CLK) (D => Q_N) = (13.5, 13.8);
-    if (CLK) (D_N => Q_N) = (13.5, 13.8);
-    (posedge CLK => (Q_N : D)) = (15.0, 15.7);
-    (negedge CLK_N => (Q_N : D)) = (15.0, 15.7);
+    if (CLK) (D => Q) = (13.2, 13.4);
+    if (CLK) (D_N => Q) = (13.2, 13.4);
+    (posedge CLK => (Q : D)) = (15.0, 14.9);
+    (negedge CLK_N => (Q : D)) = (15.0, 14.9);
+    if (CLK) (D => Q_N) = (13.2, 13.4);
+    if (CLK) (D_N => Q_N) = (13.2, 13.4);
+    (posedge CLK => (Q_N : D)) = (14.6, 15.3);
+    (negedge CLK_N => (Q_N : D)) = (14.6, 15.3);
     $setup(D, negedge CLK, 9.4);
-    $hold(negedge CLK, D, -2.0);
-    $width(posedge CLK, 10.5);
+    $hold(negedge CLK, D, -1.9);
+    $width(posedge CLK, 10.4);
   endspecify
 endmodule

@@ -365,8 +365,8 @@ library (drecl_ss) {
     }
   }
   cell (drecl_latch_x1) {
-    area : 3790.0800;
-    cell_leakage_power : 8363276.5;
+    area : 3870.7200;
+    cell_leakage_power : 9622368.6;
     pg_pin (VCC) {
       pg_type : primary_power;
       voltage_name : VCC;
@@ -383,21 +383,21 @@ library (drecl_ss) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.01516;
+      capacitance : 0.01515;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
         rise_constraint (drecl_constraint_3x3) {
           values ( \
-            "0.00844, 0.00922, 0.01146", \
-            "0.01166, 0.01029, 0.01137", \
-            "0.01635, 0.01283, 0.01264" );
+            "0.00814, 0.00883, 0.01078", \
+            "0.01127, 0.00980, 0.01078", \
+            "0.01576, 0.01234, 0.01264" );
         }
         fall_constraint (drecl_constraint_3x3) {
           values ( \
-            "0.00941, 0.01020, 0.01215", \
-            "0.01225, 0.01156, 0.01137", \
-            "0.01605, 0.01293, 0.01264" );
+            "0.00951, 0.01029, 0.01244", \
+            "0.01244, 0.01166, 0.01186", \
+            "0.01664, 0.01342, 0.01303" );
         }
       }
       timing () {
@@ -405,15 +405,15 @@ library (drecl_ss) {
         timing_type : hold_falling;
         rise_constraint (drecl_constraint_3x3) {
           values ( \
-            "-0.00299, -0.00328, -0.00260", \
-            "-0.00182, -0.00201, -0.00172", \
-            "-0.00123, -0.00113, -0.00309" );
+            "-0.00260, -0.00289, -0.00182", \
+            "-0.00143, -0.00162, -0.00104", \
+            "-0.00074, -0.00074, -0.00270" );
         }
         fall_constraint (drecl_constraint_3x3) {
           values ( \
-            "-0.00025, -0.00211, -0.00182", \
-            "0.00023, -0.00123, -0.00123", \
-            "-0.00074, -0.00074, -0.00289" );
+            "-0.00084, -0.00211, -0.00123", \
+            "-0.00025, -0.00113, -0.00074", \
+            "-0.00045, -0.00045, -0.00260" );
         }
       }
     }
@@ -421,7 +421,7 @@ library (drecl_ss) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.01516;
+      capacitance : 0.01515;
     }
     pin (CLK) {
       direction : input;
@@ -429,7 +429,7 @@ library (drecl_ss) {
       related_ground_pin : VEE;
       capacitance : 0.01512;
       clock : true;
-      min_pulse_width_high : 0.01210;
+      min_pulse_width_high : 0.01182;
     }
     pin (CLK_N) {
       direction : input;
@@ -449,27 +449,27 @@ library (drecl_ss) {
         sdf_cond : "CLK == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01350, 0.01412, 0.01548", \
-            "0.01517, 0.01575, 0.01700", \
-            "0.01834, 0.01900, 0.02040" );
+            "0.01341, 0.01389, 0.01495", \
+            "0.01492, 0.01539, 0.01640", \
+            "0.01795, 0.01848, 0.01963" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01237, 0.01283, 0.01407", \
-            "0.01166, 0.01209, 0.01341", \
-            "0.01489, 0.01540, 0.01674" );
+            "0.01183, 0.01207, 0.01278", \
+            "0.01059, 0.01097, 0.01196", \
+            "0.01477, 0.01509, 0.01593" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01453, 0.01518, 0.01653", \
-            "0.01572, 0.01634, 0.01764", \
-            "0.01846, 0.01914, 0.02058" );
+            "0.01404, 0.01458, 0.01570", \
+            "0.01529, 0.01579, 0.01685", \
+            "0.01802, 0.01857, 0.01973" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00703, 0.00764, 0.00919", \
-            "0.00719, 0.00774, 0.00919", \
-            "0.01157, 0.01195, 0.01298" );
+            "0.00738, 0.00778, 0.00886", \
+            "0.00750, 0.00789, 0.00888", \
+            "0.01236, 0.01260, 0.01326" );
         }
       }
       timing () {
@@ -479,27 +479,27 @@ library (drecl_ss) {
         sdf_cond : "CLK == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01350, 0.01412, 0.01548", \
-            "0.01517, 0.01575, 0.01700", \
-            "0.01834, 0.01900, 0.02040" );
+            "0.01341, 0.01389, 0.01495", \
+            "0.01492, 0.01539, 0.01640", \
+            "0.01795, 0.01848, 0.01963" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01237, 0.01283, 0.01407", \
-            "0.01166, 0.01209, 0.01341", \
-            "0.01489, 0.01540, 0.01674" );
+            "0.01183, 0.01207, 0.01278", \
+            "0.01059, 0.01097, 0.01196", \
+            "0.01477, 0.01509, 0.01593" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01453, 0.01518, 0.01653", \
-            "0.01572, 0.01634, 0.01764", \
-            "0.01846, 0.01914, 0.02058" );
+            "0.01404, 0.01458, 0.01570", \
+            "0.01529, 0.01579, 0.01685", \
+            "0.01802, 0.01857, 0.01973" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00703, 0.00764, 0.00919", \
-            "0.00719, 0.00774, 0.00919", \
-            "0.01157, 0.01195, 0.01298" );
+            "0.00738, 0.00778, 0.00886", \
+            "0.00750, 0.00789, 0.00888", \
+            "0.01236, 0.01260, 0.01326" );
         }
       }
       timing () {
@@ -507,27 +507,27 @@ library (drecl_ss) {
         timing_type : rising_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01788, 0.01850, 0.01987", \
-            "0.01813, 0.01873, 0.02005", \
-            "0.01809, 0.01871, 0.02001" );
+            "0.01767, 0.01817, 0.01925", \
+            "0.01787, 0.01836, 0.01941", \
+            "0.01777, 0.01827, 0.01933" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01170, 0.01216, 0.01352", \
-            "0.01109, 0.01160, 0.01305", \
-            "0.01294, 0.01343, 0.01479" );
+            "0.01101, 0.01130, 0.01219", \
+            "0.01031, 0.01068, 0.01168", \
+            "0.01247, 0.01279, 0.01366" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01832, 0.01896, 0.02030", \
-            "0.01837, 0.01899, 0.02029", \
-            "0.01787, 0.01850, 0.01982" );
+            "0.01773, 0.01825, 0.01936", \
+            "0.01781, 0.01832, 0.01938", \
+            "0.01734, 0.01784, 0.01892" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00722, 0.00780, 0.00928", \
-            "0.00707, 0.00762, 0.00903", \
-            "0.00929, 0.00965, 0.01066" );
+            "0.00748, 0.00787, 0.00888", \
+            "0.00731, 0.00768, 0.00866", \
+            "0.00992, 0.01015, 0.01079" );
         }
       }
       timing () {
@@ -535,27 +535,27 @@ library (drecl_ss) {
         timing_type : falling_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01788, 0.01850, 0.01987", \
-            "0.01813, 0.01873, 0.02005", \
-            "0.01809, 0.01871, 0.02001" );
+            "0.01767, 0.01817, 0.01925", \
+            "0.01787, 0.01836, 0.01941", \
+            "0.01777, 0.01827, 0.01933" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01170, 0.01216, 0.01352", \
-            "0.01109, 0.01160, 0.01305", \
-            "0.01294, 0.01343, 0.01479" );
+            "0.01101, 0.01130, 0.01219", \
+            "0.01031, 0.01068, 0.01168", \
+            "0.01247, 0.01279, 0.01366" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01832, 0.01896, 0.02030", \
-            "0.01837, 0.01899, 0.02029", \
-            "0.01787, 0.01850, 0.01982" );
+            "0.01773, 0.01825, 0.01936", \
+            "0.01781, 0.01832, 0.01938", \
+            "0.01734, 0.01784, 0.01892" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00722, 0.00780, 0.00928", \
-            "0.00707, 0.00762, 0.00903", \
-            "0.00929, 0.00965, 0.01066" );
+            "0.00748, 0.00787, 0.00888", \
+            "0.00731, 0.00768, 0.00866", \
+            "0.00992, 0.01015, 0.01079" );
         }
       }
     }
@@ -571,27 +571,27 @@ library (drecl_ss) {
         sdf_cond : "CLK == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01348, 0.01410, 0.01546", \
-            "0.01516, 0.01573, 0.01699", \
-            "0.01833, 0.01899, 0.02040" );
+            "0.01339, 0.01387, 0.01493", \
+            "0.01491, 0.01538, 0.01639", \
+            "0.01794, 0.01848, 0.01962" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01237, 0.01283, 0.01408", \
-            "0.01166, 0.01209, 0.01340", \
-            "0.01489, 0.01540, 0.01673" );
+            "0.01183, 0.01208, 0.01279", \
+            "0.01059, 0.01097, 0.01196", \
+            "0.01477, 0.01509, 0.01593" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01454, 0.01519, 0.01654", \
-            "0.01574, 0.01636, 0.01765", \
-            "0.01847, 0.01915, 0.02059" );
+            "0.01405, 0.01459, 0.01571", \
+            "0.01530, 0.01580, 0.01687", \
+            "0.01803, 0.01857, 0.01974" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00704, 0.00764, 0.00919", \
-            "0.00719, 0.00774, 0.00919", \
-            "0.01157, 0.01195, 0.01298" );
+            "0.00738, 0.00779, 0.00886", \
+            "0.00751, 0.00789, 0.00889", \
+            "0.01236, 0.01260, 0.01326" );
         }
       }
       timing () {
@@ -601,27 +601,27 @@ library (drecl_ss) {
         sdf_cond : "CLK == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01348, 0.01410, 0.01546", \
-            "0.01516, 0.01573, 0.01699", \
-            "0.01833, 0.01899, 0.02040" );
+            "0.01339, 0.01387, 0.01493", \
+            "0.01491, 0.01538, 0.01639", \
+            "0.01794, 0.01848, 0.01962" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01237, 0.01283, 0.01408", \
-            "0.01166, 0.01209, 0.01340", \
-            "0.01489, 0.01540, 0.01673" );
+            "0.01183, 0.01208, 0.01279", \
+            "0.01059, 0.01097, 0.01196", \
+            "0.01477, 0.01509, 0.01593" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01454, 0.01519, 0.01654", \
-            "0.01574, 0.01636, 0.01765", \
-            "0.01847, 0.01915, 0.02059" );
+            "0.01405, 0.01459, 0.01571", \
+            "0.01530, 0.01580, 0.01687", \
+            "0.01803, 0.01857, 0.01974" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00704, 0.00764, 0.00919", \
-            "0.00719, 0.00774, 0.00919", \
-            "0.01157, 0.01195, 0.01298" );
+            "0.00738, 0.00779, 0.00886", \
+            "0.00751, 0.00789, 0.00889", \
+            "0.01236, 0.01260, 0.01326" );
         }
       }
       timing () {
@@ -629,27 +629,27 @@ library (drecl_ss) {
         timing_type : rising_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01753, 0.01815, 0.01952", \
-            "0.01781, 0.01841, 0.01972", \
-            "0.01766, 0.01827, 0.01958" );
+            "0.01721, 0.01771, 0.01879", \
+            "0.01745, 0.01793, 0.01897", \
+            "0.01719, 0.01769, 0.01875" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01132, 0.01180, 0.01321", \
-            "0.01082, 0.01134, 0.01282", \
-            "0.01294, 0.01343, 0.01477" );
+            "0.01055, 0.01087, 0.01180", \
+            "0.01001, 0.01038, 0.01139", \
+            "0.01250, 0.01282, 0.01367" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01866, 0.01931, 0.02067", \
-            "0.01870, 0.01933, 0.02064", \
-            "0.01829, 0.01892, 0.02023" );
+            "0.01818, 0.01871, 0.01983", \
+            "0.01824, 0.01875, 0.01983", \
+            "0.01790, 0.01840, 0.01948" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00739, 0.00797, 0.00946", \
-            "0.00720, 0.00775, 0.00919", \
-            "0.00925, 0.00962, 0.01066" );
+            "0.00772, 0.00811, 0.00913", \
+            "0.00748, 0.00787, 0.00885", \
+            "0.00986, 0.01010, 0.01076" );
         }
       }
       timing () {
@@ -657,27 +657,27 @@ library (drecl_ss) {
         timing_type : falling_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01753, 0.01815, 0.01952", \
-            "0.01781, 0.01841, 0.01972", \
-            "0.01766, 0.01827, 0.01958" );
+            "0.01721, 0.01771, 0.01879", \
+            "0.01745, 0.01793, 0.01897", \
+            "0.01719, 0.01769, 0.01875" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01132, 0.01180, 0.01321", \
-            "0.01082, 0.01134, 0.01282", \
-            "0.01294, 0.01343, 0.01477" );
+            "0.01055, 0.01087, 0.01180", \
+            "0.01001, 0.01038, 0.01139", \
+            "0.01250, 0.01282, 0.01367" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01866, 0.01931, 0.02067", \
-            "0.01870, 0.01933, 0.02064", \
-            "0.01829, 0.01892, 0.02023" );
+            "0.01818, 0.01871, 0.01983", \
+            "0.01824, 0.01875, 0.01983", \
+            "0.01790, 0.01840, 0.01948" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00739, 0.00797, 0.00946", \
-            "0.00720, 0.00775, 0.00919", \
-            "0.00925, 0.00962, 0.01066" );
+            "0.00772, 0.00811, 0.00913", \
+            "0.00748, 0.00787, 0.00885", \
+            "0.00986, 0.01010, 0.01076" );
         }
       }
     }

@@ -365,8 +365,8 @@ library (drecl_tt) {
     }
   }
   cell (drecl_latch_x1) {
-    area : 3790.0800;
-    cell_leakage_power : 10055541.1;
+    area : 3870.7200;
+    cell_leakage_power : 11572887.5;
     pg_pin (VCC) {
       pg_type : primary_power;
       voltage_name : VCC;
@@ -383,21 +383,21 @@ library (drecl_tt) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.01361;
+      capacitance : 0.01360;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
         rise_constraint (drecl_constraint_3x3) {
           values ( \
-            "0.00775, 0.00863, 0.01049", \
-            "0.01059, 0.00932, 0.00932", \
-            "0.01527, 0.01146, 0.01156" );
+            "0.00766, 0.00844, 0.01020", \
+            "0.01049, 0.00912, 0.00932", \
+            "0.01488, 0.01146, 0.01176" );
         }
         fall_constraint (drecl_constraint_3x3) {
           values ( \
-            "0.00795, 0.00873, 0.01000", \
-            "0.01049, 0.00941, 0.00873", \
-            "0.01361, 0.01107, 0.01146" );
+            "0.00795, 0.00873, 0.01010", \
+            "0.01049, 0.00941, 0.00902", \
+            "0.01391, 0.01127, 0.01176" );
         }
       }
       timing () {
@@ -405,15 +405,15 @@ library (drecl_tt) {
         timing_type : hold_falling;
         rise_constraint (drecl_constraint_3x3) {
           values ( \
-            "-0.00299, -0.00338, -0.00279", \
-            "-0.00201, -0.00240, -0.00221", \
-            "-0.00211, -0.00230, -0.00455" );
+            "-0.00270, -0.00309, -0.00211", \
+            "-0.00172, -0.00221, -0.00172", \
+            "-0.00182, -0.00201, -0.00426" );
         }
         fall_constraint (drecl_constraint_3x3) {
           values ( \
-            "-0.00055, -0.00260, -0.00230", \
-            "-0.00045, -0.00201, -0.00201", \
-            "-0.00182, -0.00211, -0.00445" );
+            "-0.00133, -0.00260, -0.00182", \
+            "-0.00104, -0.00191, -0.00152", \
+            "-0.00162, -0.00191, -0.00426" );
         }
       }
     }
@@ -421,7 +421,7 @@ library (drecl_tt) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 0.01361;
+      capacitance : 0.01360;
     }
     pin (CLK) {
       direction : input;
@@ -429,7 +429,7 @@ library (drecl_tt) {
       related_ground_pin : VEE;
       capacitance : 0.01349;
       clock : true;
-      min_pulse_width_high : 0.01050;
+      min_pulse_width_high : 0.01036;
     }
     pin (CLK_N) {
       direction : input;
@@ -449,27 +449,27 @@ library (drecl_tt) {
         sdf_cond : "CLK == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01115, 0.01166, 0.01281", \
-            "0.01299, 0.01348, 0.01455", \
-            "0.01577, 0.01636, 0.01760" );
+            "0.01113, 0.01154, 0.01244", \
+            "0.01281, 0.01322, 0.01409", \
+            "0.01549, 0.01597, 0.01700" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00987, 0.01028, 0.01144", \
-            "0.00903, 0.00946, 0.01078", \
-            "0.01152, 0.01203, 0.01336" );
+            "0.00927, 0.00948, 0.01010", \
+            "0.00796, 0.00834, 0.00936", \
+            "0.01148, 0.01180, 0.01264" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01192, 0.01248, 0.01363", \
-            "0.01328, 0.01382, 0.01494", \
-            "0.01581, 0.01642, 0.01771" );
+            "0.01159, 0.01206, 0.01302", \
+            "0.01298, 0.01343, 0.01435", \
+            "0.01551, 0.01600, 0.01705" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00519, 0.00574, 0.00719", \
-            "0.00546, 0.00595, 0.00727", \
-            "0.00924, 0.00960, 0.01057" );
+            "0.00539, 0.00578, 0.00678", \
+            "0.00567, 0.00601, 0.00691", \
+            "0.00985, 0.01008, 0.01072" );
         }
       }
       timing () {
@@ -479,27 +479,27 @@ library (drecl_tt) {
         sdf_cond : "CLK == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01115, 0.01166, 0.01281", \
-            "0.01299, 0.01348, 0.01455", \
-            "0.01577, 0.01636, 0.01760" );
+            "0.01113, 0.01154, 0.01244", \
+            "0.01281, 0.01322, 0.01409", \
+            "0.01549, 0.01597, 0.01700" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00987, 0.01028, 0.01144", \
-            "0.00903, 0.00946, 0.01078", \
-            "0.01152, 0.01203, 0.01336" );
+            "0.00927, 0.00948, 0.01010", \
+            "0.00796, 0.00834, 0.00936", \
+            "0.01148, 0.01180, 0.01264" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01192, 0.01248, 0.01363", \
-            "0.01328, 0.01382, 0.01494", \
-            "0.01581, 0.01642, 0.01771" );
+            "0.01159, 0.01206, 0.01302", \
+            "0.01298, 0.01343, 0.01435", \
+            "0.01551, 0.01600, 0.01705" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00519, 0.00574, 0.00719", \
-            "0.00546, 0.00595, 0.00727", \
-            "0.00924, 0.00960, 0.01057" );
+            "0.00539, 0.00578, 0.00678", \
+            "0.00567, 0.00601, 0.00691", \
+            "0.00985, 0.01008, 0.01072" );
         }
       }
       timing () {
@@ -507,27 +507,27 @@ library (drecl_tt) {
         timing_type : rising_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01437, 0.01489, 0.01605", \
-            "0.01478, 0.01528, 0.01639", \
-            "0.01445, 0.01497, 0.01608" );
+            "0.01427, 0.01469, 0.01561", \
+            "0.01461, 0.01502, 0.01591", \
+            "0.01423, 0.01466, 0.01558" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00939, 0.00978, 0.01099", \
-            "0.00891, 0.00932, 0.01067", \
-            "0.00965, 0.01019, 0.01164" );
+            "0.00863, 0.00885, 0.00963", \
+            "0.00792, 0.00827, 0.00924", \
+            "0.00929, 0.00963, 0.01055" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01468, 0.01523, 0.01638", \
-            "0.01483, 0.01536, 0.01647", \
-            "0.01413, 0.01467, 0.01579" );
+            "0.01425, 0.01470, 0.01566", \
+            "0.01442, 0.01486, 0.01578", \
+            "0.01374, 0.01418, 0.01511" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00527, 0.00581, 0.00723", \
-            "0.00527, 0.00576, 0.00708", \
-            "0.00710, 0.00743, 0.00837" );
+            "0.00540, 0.00577, 0.00675", \
+            "0.00542, 0.00576, 0.00665", \
+            "0.00762, 0.00781, 0.00840" );
         }
       }
       timing () {
@@ -535,27 +535,27 @@ library (drecl_tt) {
         timing_type : falling_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01437, 0.01489, 0.01605", \
-            "0.01478, 0.01528, 0.01639", \
-            "0.01445, 0.01497, 0.01608" );
+            "0.01427, 0.01469, 0.01561", \
+            "0.01461, 0.01502, 0.01591", \
+            "0.01423, 0.01466, 0.01558" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00939, 0.00978, 0.01099", \
-            "0.00891, 0.00932, 0.01067", \
-            "0.00965, 0.01019, 0.01164" );
+            "0.00863, 0.00885, 0.00963", \
+            "0.00792, 0.00827, 0.00924", \
+            "0.00929, 0.00963, 0.01055" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01468, 0.01523, 0.01638", \
-            "0.01483, 0.01536, 0.01647", \
-            "0.01413, 0.01467, 0.01579" );
+            "0.01425, 0.01470, 0.01566", \
+            "0.01442, 0.01486, 0.01578", \
+            "0.01374, 0.01418, 0.01511" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00527, 0.00581, 0.00723", \
-            "0.00527, 0.00576, 0.00708", \
-            "0.00710, 0.00743, 0.00837" );
+            "0.00540, 0.00577, 0.00675", \
+            "0.00542, 0.00576, 0.00665", \
+            "0.00762, 0.00781, 0.00840" );
         }
       }
     }
@@ -571,27 +571,27 @@ library (drecl_tt) {
         sdf_cond : "CLK == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01114, 0.01164, 0.01279", \
-            "0.01298, 0.01347, 0.01454", \
-            "0.01576, 0.01635, 0.01760" );
+            "0.01112, 0.01152, 0.01242", \
+            "0.01280, 0.01321, 0.01408", \
+            "0.01548, 0.01597, 0.01700" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00987, 0.01029, 0.01145", \
-            "0.00903, 0.00946, 0.01078", \
-            "0.01152, 0.01203, 0.01336" );
+            "0.00928, 0.00949, 0.01011", \
+            "0.00796, 0.00834, 0.00935", \
+            "0.01148, 0.01180, 0.01264" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01193, 0.01249, 0.01365", \
-            "0.01329, 0.01383, 0.01495", \
-            "0.01582, 0.01643, 0.01771" );
+            "0.01160, 0.01207, 0.01303", \
+            "0.01299, 0.01344, 0.01437", \
+            "0.01551, 0.01601, 0.01706" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00519, 0.00575, 0.00719", \
-            "0.00546, 0.00595, 0.00728", \
-            "0.00924, 0.00960, 0.01057" );
+            "0.00540, 0.00578, 0.00678", \
+            "0.00567, 0.00601, 0.00691", \
+            "0.00985, 0.01008, 0.01072" );
         }
       }
       timing () {
@@ -601,27 +601,27 @@ library (drecl_tt) {
         sdf_cond : "CLK == 1'b1";
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01114, 0.01164, 0.01279", \
-            "0.01298, 0.01347, 0.01454", \
-            "0.01576, 0.01635, 0.01760" );
+            "0.01112, 0.01152, 0.01242", \
+            "0.01280, 0.01321, 0.01408", \
+            "0.01548, 0.01597, 0.01700" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00987, 0.01029, 0.01145", \
-            "0.00903, 0.00946, 0.01078", \
-            "0.01152, 0.01203, 0.01336" );
+            "0.00928, 0.00949, 0.01011", \
+            "0.00796, 0.00834, 0.00935", \
+            "0.01148, 0.01180, 0.01264" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01193, 0.01249, 0.01365", \
-            "0.01329, 0.01383, 0.01495", \
-            "0.01582, 0.01643, 0.01771" );
+            "0.01160, 0.01207, 0.01303", \
+            "0.01299, 0.01344, 0.01437", \
+            "0.01551, 0.01601, 0.01706" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00519, 0.00575, 0.00719", \
-            "0.00546, 0.00595, 0.00728", \
-            "0.00924, 0.00960, 0.01057" );
+            "0.00540, 0.00578, 0.00678", \
+            "0.00567, 0.00601, 0.00691", \
+            "0.00985, 0.01008, 0.01072" );
         }
       }
       timing () {
@@ -629,27 +629,27 @@ library (drecl_tt) {
         timing_type : rising_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01404, 0.01457, 0.01573", \
-            "0.01446, 0.01497, 0.01608", \
-            "0.01403, 0.01456, 0.01568" );
+            "0.01384, 0.01426, 0.01518", \
+            "0.01419, 0.01461, 0.01550", \
+            "0.01367, 0.01411, 0.01503" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00904, 0.00945, 0.01074", \
-            "0.00870, 0.00913, 0.01051", \
-            "0.00975, 0.01028, 0.01171" );
+            "0.00822, 0.00847, 0.00931", \
+            "0.00774, 0.00809, 0.00906", \
+            "0.00944, 0.00977, 0.01065" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01500, 0.01556, 0.01672", \
-            "0.01514, 0.01568, 0.01680", \
-            "0.01452, 0.01506, 0.01618" );
+            "0.01466, 0.01513, 0.01609", \
+            "0.01483, 0.01527, 0.01620", \
+            "0.01427, 0.01471, 0.01565" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00539, 0.00594, 0.00737", \
-            "0.00535, 0.00585, 0.00718", \
-            "0.00701, 0.00735, 0.00832" );
+            "0.00559, 0.00596, 0.00694", \
+            "0.00553, 0.00587, 0.00678", \
+            "0.00747, 0.00768, 0.00830" );
         }
       }
       timing () {
@@ -657,27 +657,27 @@ library (drecl_tt) {
         timing_type : falling_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01404, 0.01457, 0.01573", \
-            "0.01446, 0.01497, 0.01608", \
-            "0.01403, 0.01456, 0.01568" );
+            "0.01384, 0.01426, 0.01518", \
+            "0.01419, 0.01461, 0.01550", \
+            "0.01367, 0.01411, 0.01503" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00904, 0.00945, 0.01074", \
-            "0.00870, 0.00913, 0.01051", \
-            "0.00975, 0.01028, 0.01171" );
+            "0.00822, 0.00847, 0.00931", \
+            "0.00774, 0.00809, 0.00906", \
+            "0.00944, 0.00977, 0.01065" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01500, 0.01556, 0.01672", \
-            "0.01514, 0.01568, 0.01680", \
-            "0.01452, 0.01506, 0.01618" );
+            "0.01466, 0.01513, 0.01609", \
+            "0.01483, 0.01527, 0.01620", \
+            "0.01427, 0.01471, 0.01565" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00539, 0.00594, 0.00737", \
-            "0.00535, 0.00585, 0.00718", \
-            "0.00701, 0.00735, 0.00832" );
+            "0.00559, 0.00596, 0.00694", \
+            "0.00553, 0.00587, 0.00678", \
+            "0.00747, 0.00768, 0.00830" );
         }
       }
     }
