@@ -815,9 +815,9 @@ The candidates were simulated on copies of the extracted cells (netlist edits) b
      - not run
      - 100 %, least 71 fC
 
-The latch now runs its storage stack and its output stage at 1.5 mA with Nx = 2: the least current that holds every net, and the output stage at the stack's drive, since with it at 1 mA and Nx = 1 the skew reached 1.03 ps. The divide-by-2 runs every stage at drive x2, because at 1.5 mA the nets struck just after the loading edge still flip at 44 fC to 49 fC. Its followers stay at 1 mA: at 2 mA they held every net, but they would add 2 mA to a cell that already grows by 3 mA, and the two follower outputs stand as the printed misses. The cells keep their locked names, drecl_latch_x1 and drecl_div2_x1, though neither now runs at drive x1.
+The latch now runs its storage stack at 1.5 mA with Nx = 2, the least current that holds every net, and its output stage at 2 mA with Nx = 2. With the output stage at 1 mA and Nx = 1 the skew reached 1.03 ps; at 1.5 mA and Nx = 2, as first drawn, the clock-to-Q delay at ss was 19.78 ps on the bench's nominal clock edge but 20.09 ps on 40 ps clock ramps (finding P4 below); at 2 mA it is 19.08 ps and 19.40 ps on the drawn cell (bench runs at ss on its extracted netlist), with 100 % of nets holding 50 fC at tt. The divide-by-2 runs every stage at drive x2, because at 1.5 mA the nets struck just after the loading edge still flip at 44 fC to 49 fC. Its followers stay at 1 mA: at 2 mA they held every net, but they would add 2 mA to a cell that already grows by 3 mA, and the two follower outputs stand as the printed misses. The cells keep their locked names, drecl_latch_x1 and drecl_div2_x1, though neither now runs at drive x1.
 
-Before and after, from the sign-off run of 44e8fed and the benches of this change at tt / ss:
+Before and after, from the sign-off run of 44e8fed and the benches of the drawn cells of this change (the latch with its output stage at 2 mA) at tt / ss:
 
 .. list-table::
    :header-rows: 1
@@ -830,29 +830,29 @@ Before and after, from the sign-off run of 44e8fed and the benches of this chang
      - 67 %, 40.5 fC / 100 %, 67.8 fC
      - 62 %, 29.7 fC / 93 %, 44.5 fC
    * - supply current (mA)
-     - 2 / 3
+     - 2 / 3.5
      - 5 / 8
    * - width and area
-     - 65.76 um, 2761.9 um2 / 90.24 um, 3790.1 um2
+     - 65.76 um, 2761.9 um2 / 92.16 um, 3870.7 um2
      - 107.52 um, 4515.8 um2 / 154.08 um, 6471.4 um2
    * - delay (ps, tt / ss)
-     - 14.59 / 18.13 and 15.85 / 19.78
+     - 14.59 / 18.13 and 15.36 / 19.08
      - 19.49 / 24.08 and 17.62 / 21.87
    * - skew (ps, tt / ss)
-     - 0.51 / 0.56 and 0.69 / 0.74
+     - 0.51 / 0.56 and 0.49 / 0.51
      - 0.50 / 0.56 and 0.58 / 0.71
    * - thermal_ps (ps, tt / ss)
-     - 1.40 / 1.27 and 1.20 / 1.10
+     - 1.40 / 1.27 and 1.27 / 1.18
      - 1.43 / 1.35 and 1.47 / 1.39
    * - toggle (GHz, tt / ss)
-     - 33.3 / 24.7 and 29.9 / 22.2
+     - 33.3 / 24.7 and 32.4 / 24.0
      - 38.1 / 29.1 and 44.8 / 33.3
 
 The hand comparison of architecture section 7.3 is now a test of each storage cell (tests/test_upset.py): the static flip current by a DC sweep of a current drawn from the held high stored net, the net's extracted capacitance from the netlist, and its swing from the same sweep's first point give the charge whose excess over the flip current equals C x V. On the latch's qi, held, it gives 67.56 fC against 67.78 fC simulated (0.874 mA, 12.54 fF, 0.304 V); on the divide-by-2's qi with the clock low, 87.89 fC against 89.76 fC. On the latch of 44e8fed the same method gives 42.84 fC (0.536 mA, 9.59 fF, 0.295 V) against 40.5 fC simulated.
 
-The routed block grows to a core of 374.4 um (67.9 % used; at 355.2 um the router left two Metal4 shorts between a VEE strap and half_clock), and its rails carry 20.39 mA, the worst segment 2.430 mA against 2.773 mA and the worst VEE drop 2.768 mV.
+The routed block grows to a core of 374.4 um (68.4 % used; at 355.2 um, with the latch's output stage at 1.5 mA, the router left two Metal4 shorts between a VEE strap and half_clock), the router ends with no violation, and its rails carry 21.39 mA, the worst segment 2.430 mA against 2.773 mA and the worst VEE drop 2.768 mV.
 
-Three things changed on the way. Devices of Nx = 2 are wider than their Nx = 1 strips, so every collector and base stub now lands a fixed distance beyond its own terminal strip rather than a fixed distance from the device's origin; at Nx = 1 every view is unchanged, byte for byte. In the divide-by-2 the output stage's first base stub can fall on the base stub of the follower beside it, so the stage's strip widens until the two clear (by nothing at Nx = 1). And the sign-off run's arcs check refused one hold of the hardened latch (2.29 ps in the table, where the cell works at 0.29 ps): the characteriser judged a held output's excursion against the logic check's 200 mV output band instead of the output's own swing, so a 55 mV excursion read as 27 %. The swing is now the settled difference of the output and its complement during the run (tests/test_sequential.py), the latch's holds come out between -4.6 ps and -0.4 ps at tt and between -3.3 ps and 0.2 ps at ss, and the arcs check passes 299 of 299 items.
+Four things changed on the way. Devices of Nx = 2 are wider than their Nx = 1 strips, so every collector and base stub now lands a fixed distance beyond its own terminal strip rather than a fixed distance from the device's origin; at Nx = 1 every view is unchanged, byte for byte. In the divide-by-2 the output stage's first base stub can fall on the base stub of the follower beside it, so the stage's strip widens until the two clear (by nothing at Nx = 1). And the sign-off run's arcs check refused one hold of the hardened latch (2.29 ps in the table, where the cell works at 0.29 ps): the characteriser judged a held output's excursion against the logic check's 200 mV output band instead of the output's own swing, so a 55 mV excursion read as 27 %. The swing is now the settled difference of the output and its complement during the run (tests/test_sequential.py), and the latch's holds come out between -4.6 ps and -0.4 ps at tt and between -3.3 ps and 0.2 ps at ss (with the output stage at 1.5 mA). Last, with the output stage at 2 mA the arcs check found the latch's clock-to-Q fall delay at tt, 15 ps clock slew and 2 fF, 5.2 % under its own run (14.42 ps against 15.21 ps), which starts from a DC point with the clock held low. The characteriser took the clock arc from a sequence in which the latch held for only 250 ps, so its clock device was cooler than after a long hold; the arc now starts, as the arcs check's does, from a DC point with the clock low and the stored nets holding the complement of the data that the edge loads, one run for each value (15.58 ps at that point).
 
 The change was reviewed once by a reviewer who saw only the brief, the plan and the change with the extracted netlists before and after, and who ran 51 simulations of it. The findings are listed in the table below.
 
@@ -883,8 +883,8 @@ The change was reviewed once by a reviewer who saw only the brief, the plan and 
    * - P4
      - The latch's clock-to-Q delay at ss is 19.78 ps on the bench's nominal clock edge, but 20.53 ps to 20.58 ps with 40 ps clock ramps and 20.28 ps when the library's own divider drives the clock, over the 20 ps limit.
      - high
-     - Not fixed. delay_ps is taken at each arc's nominal edge (a straight 10 ps clock), as the benches have always taken it, and passes at 19.78 ps; the bench's own 40 ps ramp gives 20.09 ps at ss and is printed in its log. Faster output stages (2 mA) were not tried.
-     - latch_x1 bench log at ss; the closing note lists it as a miss.
+     - Fixed: the output stage runs at 2 mA, which gives 19.08 ps on the nominal edge and 19.40 ps on 40 ps clock ramps at ss, for 0.5 mA more. delay_ps is still taken at each arc's nominal edge (a straight 10 ps clock), so a slower clock edge is seen only in the bench's log; the clock from the library's own divider was not rerun.
+     - latch_x1 bench at ss on the drawn cell; its log gives every edge's delay.
    * - P5
      - The divider's outputs give the next divider's clock 262 mV to 269 mV at ss rather than 300 mV, with edges of 14.7 ps to 16.6 ps, faster than before; a chain still divides a 20 GHz input.
      - low
@@ -893,7 +893,7 @@ The change was reviewed once by a reviewer who saw only the brief, the plan and 
    * - P6
      - The latch draws 3.0 mA, not the plan's example of 2.5 mA, and the divide-by-2 8 mA; the block's core grows by 30 %.
      - medium
-     - The reasons stand in this section: the output stage at 1 mA gave 1.03 ps of skew, and the divide-by-2 at 1.5 mA held 76 %. The block's rails pass with the larger currents.
+     - The reasons stand in this section: the output stage at 1 mA gave 1.03 ps of skew, at 1.5 mA the delay of P4, and the divide-by-2 at 1.5 mA held 76 %. With the output stage at 2 mA the latch draws 3.5 mA. The block's rails pass with the larger currents.
      - rails check of make block; tests/test_rails.py.
    * - P7
      - The stage list and the top-level tail_ma and npn_nx can disagree without a message; a stage may ask 4 mA at Nx = 1, beyond the device's range; the per-stage tail error is not tested with unequal stages; the followers' current is not measured; the DFF and later cells have no stage roles yet.

@@ -326,7 +326,8 @@ def sequential_tables(result: CellTables, generator, netlist: Path, corner: spic
     initial = {net: evaluate(value, corner.vdd) for net, value in cell_start(cell).items()}
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         arcs = [pool.submit(sequential.clock_point, cell, netlist, corner, ports, outputs, pins, kind, drive,
-                            middles, slew, load, work / f"clock_point{index}", initial)
+                            middles, slew, load, work / f"clock_point{index}", initial,
+                            getattr(generator, "STORED", ()))
                 for index, (slew, load) in enumerate(grid)]
         constraints = {}
         if kind == "latch":

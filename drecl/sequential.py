@@ -156,9 +156,34 @@ def clock_sequence(kind: str, drive: dict, clock_slew_ns: float, data_slew_ns: f
     raise ConstraintError(f"no clock sequence for a {kind}")
 
 
+# A latch's clock arc starts from a DC point with its clock low, holding the complement of the data that the
+# rising edge then loads, as the sign-off's arcs check starts it: the clock device that was on through the
+# hold is warm, and the edge carries that offset (0.5 ps to 0.8 ps on 15 ps ramps).
+LATCH_EDGE_PS = 300.0
+
+
+def latch_runs(drive: dict, clock_slew_ns: float, stored: tuple) -> list:
+    """The waves and stored-net starts of a latch loading 1 and then 0, each on one rising clock edge."""
+    if len(stored) != 2:
+        raise ConstraintError("a latch's clock arc needs its two stored nets")
+    clock_low, clock_high = drive["clock"]
+    data_low, data_high = drive["data"]
+    runs = []
+    for loaded in (1, 0):
+        waves = {"clock": Wave(clock_low, clock_high, 0, [(LATCH_EDGE_PS, clock_slew_ns)]),
+                 "data": Wave(data_low, data_high, loaded, [])}
+        old_high = data_low if loaded else data_high
+        old_low = data_high if loaded else data_low
+        runs.append((waves, {stored[0].lower(): old_high, stored[1].lower(): old_low}))
+    return runs
+
+
 def clock_point(cell, netlist, corner, ports, outputs, pins: dict, kind: str, drive: dict, middles: dict,
-                slew_ns: float, load_pf: float, folder: Path, initial: dict = None) -> dict:
+                slew_ns: float, load_pf: float, folder: Path, initial: dict = None, stored: tuple = ()) -> dict:
     """Rise and fall delay and transition of each output from the rising clock edge."""
+    if kind == "latch":
+        return latch_clock_point(cell, netlist, corner, ports, outputs, pins, drive, middles, slew_ns, load_pf,
+                                 folder, stored)
     waves, moments, stop = clock_sequence(kind, drive, slew_ns, 0.015)
     named = {pins[role]: wave for role, wave in waves.items()}
     wave = simulate(cell, netlist, corner, ports, outputs, named, load_pf, stop, folder, initial)
@@ -174,6 +199,27 @@ def clock_point(cell, netlist, corner, ports, outputs, pins: dict, kind: str, dr
         if set(found) != {"rise", "fall"}:
             raise ConstraintError(f"{cell}: {output} moved the same way on both clock edges")
         result[output] = found
+    return result
+
+
+def latch_clock_point(cell, netlist, corner, ports, outputs, pins: dict, drive: dict, middles: dict, slew_ns: float,
+                      load_pf: float, folder: Path, stored: tuple) -> dict:
+    """A latch's clock arcs from two held starts, one for each loaded value."""
+    clock = pins["clock"]
+    low, high = drive["clock"]
+    result = {output: {} for output in outputs}
+    for index, (waves, initial) in enumerate(latch_runs(drive, slew_ns, stored)):
+        named = {pins[role]: wave for role, wave in waves.items()}
+        wave = simulate(cell, netlist, corner, ports, outputs, named, load_pf, LATCH_EDGE_PS + 250.0,
+                        Path(folder) / f"edge{index}", initial)
+        start = measure.crossing(wave["time"], wave[clock], (low + high) / 2, True, LATCH_EDGE_PS - 50)
+        for output in outputs:
+            rising, cross, transition_ps, swing = transition(wave, output, LATCH_EDGE_PS - 30, middles[output])
+            result[output]["rise" if rising else "fall"] = {"delay": cross - start, "slew": transition_ps,
+                                                            "swing": swing}
+    for output, found in result.items():
+        if set(found) != {"rise", "fall"}:
+            raise ConstraintError(f"{cell}: {output} moved the same way on both clock edges")
     return result
 
 

@@ -152,7 +152,8 @@ def sequential_job(task: Task, folder: Path) -> dict:
 
     with ThreadPoolExecutor(max_workers=cores.workers()) as pool:
         jobs = [pool.submit(sequential.clock_point, task.cell, netlist, corner, generator.PORTS, outputs, pins, kind,
-                            drive, middles, slew, load, folder / f"clock_point{index}", initial)
+                            drive, middles, slew, load, folder / f"clock_point{index}", initial,
+                            getattr(generator, "STORED", ()))
                 for index, (slew, load) in enumerate(grid)]
         points = [job.result() for job in jobs]
     figures = {}

@@ -179,3 +179,21 @@ def test_a_garbled_sequence_waveform_fails(tmp_path):
 def test_no_clock_sequence_for_an_unknown_kind():
     with pytest.raises(ConstraintError):
         sequential.clock_sequence("counter", DRIVE, 0.015, 0.015)
+
+
+# ------------------------------------------------------------------------------
+# a latch's clock arc from held starts
+# ------------------------------------------------------------------------------
+def test_each_latch_run_holds_the_complement_of_the_data_it_loads():
+    runs = sequential.latch_runs(DRIVE, 0.015, ("QI", "QI_N"))
+    assert len(runs) == 2
+    for (waves, initial), loaded in zip(runs, (1, 0)):
+        assert waves["clock"].start == 0 and len(waves["clock"].edges) == 1
+        assert waves["data"].start == loaded and waves["data"].edges == []
+        assert (initial["qi"] > initial["qi_n"]) == (not loaded)
+        assert sorted(initial.values()) == list(DRIVE["data"])
+
+
+def test_a_latch_without_its_stored_nets_has_no_clock_arc():
+    with pytest.raises(ConstraintError):
+        sequential.latch_runs(DRIVE, 0.015, ())

@@ -21,12 +21,12 @@ module drecl_latch_x1 (D, D_N, CLK, CLK_N, Q, Q_N, VB, VCC, VEE);
   specify
     if (CLK) (D => Q) = (13.2, 13.4);
     if (CLK) (D_N => Q) = (13.2, 13.4);
-    (posedge CLK => (Q : D)) = (15.0, 14.9);
-    (negedge CLK_N => (Q : D)) = (15.0, 14.9);
+    (posedge CLK => (Q : D)) = (15.8, 16.0);
+    (negedge CLK_N => (Q : D)) = (15.8, 16.0);
     if (CLK) (D => Q_N) = (13.2, 13.4);
     if (CLK) (D_N => Q_N) = (13.2, 13.4);
-    (posedge CLK => (Q_N : D)) = (14.6, 15.3);
-    (negedge CLK_N => (Q_N : D)) = (14.6, 15.3);
+    (posedge CLK => (Q_N : D)) = (15.8, 16.0);
+    (negedge CLK_N => (Q_N : D)) = (15.8, 16.0);
     $setup(D, negedge CLK, 9.4);
     $hold(negedge CLK, D, -1.9);
     $width(posedge CLK, 10.4);

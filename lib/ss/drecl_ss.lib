@@ -507,27 +507,27 @@ library (drecl_ss) {
         timing_type : rising_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01767, 0.01817, 0.01925", \
-            "0.01787, 0.01836, 0.01941", \
-            "0.01777, 0.01827, 0.01933" );
+            "0.01816, 0.01866, 0.01974", \
+            "0.01859, 0.01908, 0.02014", \
+            "0.01931, 0.01981, 0.02088" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01101, 0.01130, 0.01219", \
-            "0.01031, 0.01068, 0.01168", \
-            "0.01247, 0.01279, 0.01366" );
+            "0.01101, 0.01131, 0.01221", \
+            "0.01037, 0.01073, 0.01173", \
+            "0.01254, 0.01286, 0.01372" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01773, 0.01825, 0.01936", \
-            "0.01781, 0.01832, 0.01938", \
-            "0.01734, 0.01784, 0.01892" );
+            "0.01864, 0.01917, 0.02029", \
+            "0.01895, 0.01946, 0.02055", \
+            "0.01942, 0.01994, 0.02102" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00748, 0.00787, 0.00888", \
-            "0.00731, 0.00768, 0.00866", \
-            "0.00992, 0.01015, 0.01079" );
+            "0.00777, 0.00816, 0.00918", \
+            "0.00754, 0.00792, 0.00892", \
+            "0.00987, 0.01011, 0.01078" );
         }
       }
       timing () {
@@ -535,27 +535,27 @@ library (drecl_ss) {
         timing_type : falling_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01767, 0.01817, 0.01925", \
-            "0.01787, 0.01836, 0.01941", \
-            "0.01777, 0.01827, 0.01933" );
+            "0.01816, 0.01866, 0.01974", \
+            "0.01859, 0.01908, 0.02014", \
+            "0.01931, 0.01981, 0.02088" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01101, 0.01130, 0.01219", \
-            "0.01031, 0.01068, 0.01168", \
-            "0.01247, 0.01279, 0.01366" );
+            "0.01101, 0.01131, 0.01221", \
+            "0.01037, 0.01073, 0.01173", \
+            "0.01254, 0.01286, 0.01372" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01773, 0.01825, 0.01936", \
-            "0.01781, 0.01832, 0.01938", \
-            "0.01734, 0.01784, 0.01892" );
+            "0.01864, 0.01917, 0.02029", \
+            "0.01895, 0.01946, 0.02055", \
+            "0.01942, 0.01994, 0.02102" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00748, 0.00787, 0.00888", \
-            "0.00731, 0.00768, 0.00866", \
-            "0.00992, 0.01015, 0.01079" );
+            "0.00777, 0.00816, 0.00918", \
+            "0.00754, 0.00792, 0.00892", \
+            "0.00987, 0.01011, 0.01078" );
         }
       }
     }
@@ -629,27 +629,27 @@ library (drecl_ss) {
         timing_type : rising_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01721, 0.01771, 0.01879", \
-            "0.01745, 0.01793, 0.01897", \
-            "0.01719, 0.01769, 0.01875" );
+            "0.01813, 0.01863, 0.01972", \
+            "0.01856, 0.01905, 0.02011", \
+            "0.01929, 0.01978, 0.02085" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01055, 0.01087, 0.01180", \
-            "0.01001, 0.01038, 0.01139", \
-            "0.01250, 0.01282, 0.01367" );
+            "0.01100, 0.01130, 0.01220", \
+            "0.01035, 0.01072, 0.01171", \
+            "0.01254, 0.01286, 0.01372" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01818, 0.01871, 0.01983", \
-            "0.01824, 0.01875, 0.01983", \
-            "0.01790, 0.01840, 0.01948" );
+            "0.01866, 0.01920, 0.02032", \
+            "0.01897, 0.01949, 0.02057", \
+            "0.01945, 0.01997, 0.02105" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00772, 0.00811, 0.00913", \
-            "0.00748, 0.00787, 0.00885", \
-            "0.00986, 0.01010, 0.01076" );
+            "0.00779, 0.00818, 0.00920", \
+            "0.00756, 0.00793, 0.00894", \
+            "0.00988, 0.01012, 0.01079" );
         }
       }
       timing () {
@@ -657,27 +657,27 @@ library (drecl_ss) {
         timing_type : falling_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01721, 0.01771, 0.01879", \
-            "0.01745, 0.01793, 0.01897", \
-            "0.01719, 0.01769, 0.01875" );
+            "0.01813, 0.01863, 0.01972", \
+            "0.01856, 0.01905, 0.02011", \
+            "0.01929, 0.01978, 0.02085" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.01055, 0.01087, 0.01180", \
-            "0.01001, 0.01038, 0.01139", \
-            "0.01250, 0.01282, 0.01367" );
+            "0.01100, 0.01130, 0.01220", \
+            "0.01035, 0.01072, 0.01171", \
+            "0.01254, 0.01286, 0.01372" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01818, 0.01871, 0.01983", \
-            "0.01824, 0.01875, 0.01983", \
-            "0.01790, 0.01840, 0.01948" );
+            "0.01866, 0.01920, 0.02032", \
+            "0.01897, 0.01949, 0.02057", \
+            "0.01945, 0.01997, 0.02105" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00772, 0.00811, 0.00913", \
-            "0.00748, 0.00787, 0.00885", \
-            "0.00986, 0.01010, 0.01076" );
+            "0.00779, 0.00818, 0.00920", \
+            "0.00756, 0.00793, 0.00894", \
+            "0.00988, 0.01012, 0.01079" );
         }
       }
     }

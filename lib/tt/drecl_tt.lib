@@ -507,27 +507,27 @@ library (drecl_tt) {
         timing_type : rising_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01427, 0.01469, 0.01561", \
-            "0.01461, 0.01502, 0.01591", \
-            "0.01423, 0.01466, 0.01558" );
+            "0.01476, 0.01518, 0.01611", \
+            "0.01536, 0.01578, 0.01667", \
+            "0.01593, 0.01636, 0.01728" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00863, 0.00885, 0.00963", \
-            "0.00792, 0.00827, 0.00924", \
-            "0.00929, 0.00963, 0.01055" );
+            "0.00861, 0.00883, 0.00963", \
+            "0.00795, 0.00829, 0.00925", \
+            "0.00942, 0.00975, 0.01066" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01425, 0.01470, 0.01566", \
-            "0.01442, 0.01486, 0.01578", \
-            "0.01374, 0.01418, 0.01511" );
+            "0.01512, 0.01559, 0.01656", \
+            "0.01558, 0.01602, 0.01696", \
+            "0.01595, 0.01640, 0.01734" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00540, 0.00577, 0.00675", \
-            "0.00542, 0.00576, 0.00665", \
-            "0.00762, 0.00781, 0.00840" );
+            "0.00564, 0.00601, 0.00698", \
+            "0.00554, 0.00589, 0.00682", \
+            "0.00753, 0.00775, 0.00837" );
         }
       }
       timing () {
@@ -535,27 +535,27 @@ library (drecl_tt) {
         timing_type : falling_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01427, 0.01469, 0.01561", \
-            "0.01461, 0.01502, 0.01591", \
-            "0.01423, 0.01466, 0.01558" );
+            "0.01476, 0.01518, 0.01611", \
+            "0.01536, 0.01578, 0.01667", \
+            "0.01593, 0.01636, 0.01728" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00863, 0.00885, 0.00963", \
-            "0.00792, 0.00827, 0.00924", \
-            "0.00929, 0.00963, 0.01055" );
+            "0.00861, 0.00883, 0.00963", \
+            "0.00795, 0.00829, 0.00925", \
+            "0.00942, 0.00975, 0.01066" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01425, 0.01470, 0.01566", \
-            "0.01442, 0.01486, 0.01578", \
-            "0.01374, 0.01418, 0.01511" );
+            "0.01512, 0.01559, 0.01656", \
+            "0.01558, 0.01602, 0.01696", \
+            "0.01595, 0.01640, 0.01734" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00540, 0.00577, 0.00675", \
-            "0.00542, 0.00576, 0.00665", \
-            "0.00762, 0.00781, 0.00840" );
+            "0.00564, 0.00601, 0.00698", \
+            "0.00554, 0.00589, 0.00682", \
+            "0.00753, 0.00775, 0.00837" );
         }
       }
     }
@@ -629,27 +629,27 @@ library (drecl_tt) {
         timing_type : rising_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01384, 0.01426, 0.01518", \
-            "0.01419, 0.01461, 0.01550", \
-            "0.01367, 0.01411, 0.01503" );
+            "0.01474, 0.01516, 0.01608", \
+            "0.01534, 0.01575, 0.01665", \
+            "0.01590, 0.01634, 0.01726" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00822, 0.00847, 0.00931", \
-            "0.00774, 0.00809, 0.00906", \
-            "0.00944, 0.00977, 0.01065" );
+            "0.00861, 0.00883, 0.00963", \
+            "0.00795, 0.00828, 0.00924", \
+            "0.00942, 0.00975, 0.01065" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01466, 0.01513, 0.01609", \
-            "0.01483, 0.01527, 0.01620", \
-            "0.01427, 0.01471, 0.01565" );
+            "0.01514, 0.01561, 0.01658", \
+            "0.01560, 0.01605, 0.01698", \
+            "0.01598, 0.01643, 0.01737" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00559, 0.00596, 0.00694", \
-            "0.00553, 0.00587, 0.00678", \
-            "0.00747, 0.00768, 0.00830" );
+            "0.00565, 0.00602, 0.00699", \
+            "0.00555, 0.00590, 0.00683", \
+            "0.00754, 0.00775, 0.00837" );
         }
       }
       timing () {
@@ -657,27 +657,27 @@ library (drecl_tt) {
         timing_type : falling_edge;
         cell_rise (drecl_delay_3x3) {
           values ( \
-            "0.01384, 0.01426, 0.01518", \
-            "0.01419, 0.01461, 0.01550", \
-            "0.01367, 0.01411, 0.01503" );
+            "0.01474, 0.01516, 0.01608", \
+            "0.01534, 0.01575, 0.01665", \
+            "0.01590, 0.01634, 0.01726" );
         }
         rise_transition (drecl_delay_3x3) {
           values ( \
-            "0.00822, 0.00847, 0.00931", \
-            "0.00774, 0.00809, 0.00906", \
-            "0.00944, 0.00977, 0.01065" );
+            "0.00861, 0.00883, 0.00963", \
+            "0.00795, 0.00828, 0.00924", \
+            "0.00942, 0.00975, 0.01065" );
         }
         cell_fall (drecl_delay_3x3) {
           values ( \
-            "0.01466, 0.01513, 0.01609", \
-            "0.01483, 0.01527, 0.01620", \
-            "0.01427, 0.01471, 0.01565" );
+            "0.01514, 0.01561, 0.01658", \
+            "0.01560, 0.01605, 0.01698", \
+            "0.01598, 0.01643, 0.01737" );
         }
         fall_transition (drecl_delay_3x3) {
           values ( \
-            "0.00559, 0.00596, 0.00694", \
-            "0.00553, 0.00587, 0.00678", \
-            "0.00747, 0.00768, 0.00830" );
+            "0.00565, 0.00602, 0.00699", \
+            "0.00555, 0.00590, 0.00683", \
+            "0.00754, 0.00775, 0.00837" );
         }
       }
     }
