@@ -121,3 +121,5 @@ The runs below were made on a later machine of the same kind (8 cores), on which
      - 70.4 / 1,276
 
 At 4b5b177 the project's benches inside ``signoff run`` took 35.1 CPU-minutes in 72 runs. At b6b1c14 they took 45.7, because the timing benches of the thermal start (design review, section 12) run every case from each held start as well as from the balanced start. Its edge benches alone took 1,880 CPU-s in the sign-off run of 0deb5d4, against 1,011 CPU-s at 4b5b177.
+
+The output stage of the MUX2 and the latch, and the hardened storage of the latch and the divide-by-2, made the cells larger and the divide-by-2's devices of Nx = 2 slower to simulate. Clean-clone runs on eight cores (empty HOME): 44e8fed, with the output stage, took 1,247 s and 94.6 CPU-minutes, its benches inside ``signoff run`` 64.0 CPU-minutes in 72 runs and the upset benches 457 s of wall time summed; a25a773, with the hardened storage, took 1,523 s and 114.3 CPU-minutes (Liberty and Verilog 13.9, pytest 3.0, device study 6.5, signoff run drecl 89.3), its benches 77.3 CPU-minutes and the upset benches 469 s. The run of 44e8fed shared the machine with other simulations; that of a25a773 did not.
