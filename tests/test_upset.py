@@ -544,9 +544,12 @@ def test_the_control_loop_follows_the_search_charge_by_charge(tmp_path, steps):
 # condition on their outputs would leave each latch to settle where it will.
 def test_the_bias_row_sets_each_latch_on_its_stored_nets(tmp_path):
     setup = upset.row_setup("drecl_bias", typical_setting(tmp_path, ROOT / "build" / "extracted" / "drecl_bias.spice"))
-    starts = [line for line in setup.cases[0].lines if line.startswith(".ic")]
-    assert len(starts) == len(upset.ROW_PATTERN)
-    for index, (line, stored) in enumerate(zip(starts, upset.ROW_PATTERN)):
-        true, complement = (float(value) for value in re.findall(r"=([0-9.]+)", line))
-        assert f"v(xlatch{index}.qi)=" in line and f"v(xlatch{index}.qi_n)=" in line
-        assert (true > complement) == bool(stored)
+    starts = {}
+    for line in setup.cases[0].lines:
+        if line.startswith(".ic"):
+            latch, net, voltage = re.fullmatch(r"\.ic v\(xlatch(\d+)\.([a-z_]+)\)=([0-9.]+)", line).groups()
+            starts.setdefault(int(latch), {})[net] = float(voltage)
+    assert sorted(starts) == list(range(len(upset.ROW_PATTERN)))
+    for index, stored in enumerate(upset.ROW_PATTERN):
+        assert set(starts[index]) == {"qi", "qi_n"}
+        assert (starts[index]["qi"] > starts[index]["qi_n"]) == bool(stored)

@@ -14,6 +14,7 @@ import numpy as np
 
 from drecl import characterise, cores, measure, spice
 from drecl.arcs import held_levels
+from drecl.bench import edges
 from drecl.bench.frame import ROOT, SLEW_SPAN, Cell, Setting, held_sources, load_nets
 
 # ------------------------------------------------------------------------------
@@ -403,7 +404,6 @@ def row_setup(name: str, setting: Setting) -> Setup:
         raise spice.SimulationError(f"{path} is missing: run signoff extract first")
     clock, data = latch.generator.CLOCKED["clock"], latch.generator.CLOCKED["data"]
     clock_low, clock_high = latch.drive(setting.vdd, clock[0])
-    low, high = latch.drive(setting.vdd, data[0])
     lines = [f"VCLK_T c_t 0 {clock_low:.6f}", f"VCLK_C c_c 0 {clock_high:.6f}"]
     outputs = []
     count = len(ROW_PATTERN)
@@ -413,8 +413,7 @@ def row_setup(name: str, setting: Setting) -> Setup:
                 latch.outputs[0]: f"q{index}", latch.outputs[1]: f"qn{index}", "VB": "VB"}
         lines.append(latch.instance(f"LATCH{index}", nets))
         # the stored value is set on the nets that hold it, behind the latch's output stage
-        true, complement = (f"v(xlatch{index}.{net.lower()})" for net in latch.generator.STORED)
-        lines.append(f".ic {true}={high if stored else low:.6f} {complement}={low if stored else high:.6f}")
+        lines += edges.stored_lines(latch, setting, stored, (f"LATCH{index}",))
         outputs.append((f"q{index}", f"qn{index}"))
     case = Case("hold", lines, {"VB": "VB", "VCC": "VCC", "VEE": "VEE"}, STRIKE_PS, STRIKE_PS + OBSERVE_PS, outputs,
                 [bool(stored) for stored in ROW_PATTERN])
