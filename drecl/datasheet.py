@@ -81,7 +81,8 @@ DESCRIPTIONS = {
               "CLK is low and takes the slave's complement; the slave is transparent while CLK is high. A "
               "one-level buffer, drawn as drecl_buf_x1, takes the slave's outputs, so the common-mode step of "
               "each loading edge does not reach Q and Q_N. Emitter followers shift the buffer's outputs to "
-              "level 2, so Q and Q_N can clock a next divide-by-2. The cell starts with Q low.",
+              "level 2, so Q and Q_N can clock a next divide-by-2. The cell has no reset, so Q can power up high "
+              "or low. The Verilog model and the sign-off start it with Q low.",
     "bias":   "the tail bias of a row. Two Vbe multipliers fed from VCC set VB to about 1.57 Vbe through "
               "an emitter follower, so every tail with 500 ohm of degeneration carries about 0.57 Vbe / 500 ohm. "
               "A resistor from VCC into the upper multiplier cancels most of the supply dependence.",

@@ -28,9 +28,10 @@ def model(name: str, generator, liberty_path: Path) -> str:
                   "  wire IQN = ~IQ;", ""]
     flipflop = getattr(generator, "FLIPFLOP", None)
     if flipflop:
-        # edge-triggered storage from the power-up state that sign-off starts the cell in
+        # edge-triggered storage with no reset
         next_state = flipflop["next_state"].replace("!", "~")
-        lines += ["  reg IQ = 1'b0;", f"  wire IQN = ~IQ;",
+        lines += ["  reg IQ = 1'b0;  // Q can power up high or low on the chip, and the model starts it low as "
+                  "sign-off does", "  wire IQN = ~IQ;",
                   f"  always @(posedge {flipflop['clocked_on']}) IQ <= {next_state};", ""]
     for port, expression in generator.FUNCTION.items():
         lines.append(f"  assign {port} = {expression.replace('!', '~')};")

@@ -9,7 +9,7 @@ module drecl_div2_x1 (CLK, CLK_N, Q, Q_N, VB, VCC, VEE);
   inout  VCC;
   inout  VEE;
 
-  reg IQ = 1'b0;
+  reg IQ = 1'b0;  // Q can power up high or low on the chip, and the model starts it low as sign-off does
   wire IQN = ~IQ;
   always @(posedge CLK) IQ <= IQN;
 
